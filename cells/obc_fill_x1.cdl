@@ -1,0 +1,3 @@
+.SUBCKT obc_fill_x1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT obc_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,171 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SUPPLIES = ("VDD", "VSS")
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: int
+    length: int
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    transistors: list
+
+    def nets(self):
+        found = set(self.ports)
+        for device in self.transistors:
+            found.update((device.drain, device.gate, device.source))
+        return found
+
+
+def _length_nm(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unp]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{where}: cannot read the length {text!r}")
+    scale = {"u": 1e3, "n": 1.0, "p": 1e-3, "": 1e9}[match.group(2)]
+    value = float(match.group(1)) * scale
+    if abs(value - round(value)) > 1e-6:
+        raise NetlistError(f"{where}: {text} is not a whole number of nanometres")
+    return round(value)
+
+
+def read_cdl(path, cell=None, ports=None):
+    """The one subcircuit of a cell's CDL. ports, when given, must be the header's ports in any order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise NetlistError(f"cannot read {path}: {problem.strerror}") from problem
+    lines, header, devices, ended = [], None, [], False
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            if header is not None:
+                raise NetlistError(f"{where}: a second subcircuit; each CDL holds one cell")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .SUBCKT without a name")
+            header = (words[1], words[2:])
+        elif keyword == ".ENDS":
+            ended = True
+        elif keyword.startswith("M"):
+            if header is None or ended:
+                raise NetlistError(f"{where}: a device outside the subcircuit")
+            devices.append(_transistor(words, where))
+        else:
+            raise NetlistError(f"{where}: cannot read {line.strip()!r}; only MOS devices are allowed")
+    if header is None or not ended:
+        raise NetlistError(f"{path}: no complete .SUBCKT ... .ENDS")
+    name, header_ports = header
+    if cell is not None and name != cell:
+        raise NetlistError(f"{path}: the subcircuit is {name}, not {cell}")
+    if len(set(header_ports)) != len(header_ports):
+        raise NetlistError(f"{path}: a port is named twice")
+    if ports is not None:
+        missing = sorted(set(ports) - set(header_ports))
+        extra = sorted(set(header_ports) - set(ports))
+        if missing:
+            raise NetlistError(f"{path}: port {', '.join(missing)} of cells.toml is missing from .SUBCKT {name}")
+        if extra:
+            raise NetlistError(f"{path}: port {', '.join(extra)} of .SUBCKT {name} is not in cells.toml")
+    netlist = Netlist(name, header_ports, devices)
+    for device in devices:
+        body = "VSS" if device.kind == "n" else "VDD"
+        if device.body != body:
+            raise NetlistError(f"{path}: {device.name} has its body on {device.body}, not {body}")
+    return netlist
+
+
+def _transistor(words, where):
+    if len(words) < 6:
+        raise NetlistError(f"{where}: a MOS device needs drain, gate, source, body and model")
+    name, drain, gate, source, body, model = words[:6]
+    if model not in DEVICES:
+        raise NetlistError(f"{where}: unknown device {model}; use one of {', '.join(DEVICES)}")
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise NetlistError(f"{where}: cannot read the parameter {word!r}")
+        key, value = word.split("=", 1)
+        parameters[key.lower()] = value
+    if "m" in parameters:
+        raise NetlistError(f"{where}: {name} carries m=; repeat the instance instead")
+    for key in ("w", "l", "ng"):
+        if key not in parameters:
+            raise NetlistError(f"{where}: {name} has no {key}=")
+    unknown = sorted(set(parameters) - {"w", "l", "ng"})
+    if unknown:
+        raise NetlistError(f"{where}: {name} has the parameter {', '.join(unknown)}, which obcell does not draw")
+    if parameters["ng"] != "1":
+        raise NetlistError(f"{where}: {name} has ng={parameters['ng']}; obcell draws one gate a device")
+    return Transistor(name, DEVICES[model], drain, gate, source, body,
+                      _length_nm(parameters["w"], where), _length_nm(parameters["l"], where))
+
+
+# CELL LIST
+
+@dataclass
+class CellInfo:
+    name: str
+    kit: str
+    drive: int
+    pins: dict
+    functions: dict
+
+    @property
+    def ports(self):
+        return [*self.pins, *SUPPLIES]
+
+    @property
+    def is_tap(self):
+        return self.name == "obc_tap"
+
+
+def read_cells(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as problem:
+        raise NetlistError(f"cannot read {path}: {problem.strerror}") from problem
+    except tomllib.TOMLDecodeError as problem:
+        raise NetlistError(f"{path} is garbled: {problem}") from problem
+    cells = {}
+    for name, entry in table.items():
+        try:
+            pins, functions = dict(entry["pins"]), dict(entry["functions"])
+            cells[name] = CellInfo(name, entry["kit"], entry.get("drive", 0), pins, functions)
+        except (KeyError, TypeError) as problem:
+            raise NetlistError(f"{path}: cell {name} lacks {problem}") from problem
+        for pin, direction in pins.items():
+            if direction not in ("input", "output"):
+                raise NetlistError(f"{path}: pin {name}.{pin} has direction {direction!r}")
+        for output in functions:
+            if pins.get(output) != "output":
+                raise NetlistError(f"{path}: {name} gives a function for {output}, which is not an output")
+    return cells

@@ -1,0 +1,393 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .netlist import SUPPLIES
+from .place import Contact, Gate
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    net: str
+    box: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    shapes: list = field(default_factory=list)
+    labels: dict = field(default_factory=dict)
+
+    def add(self, layer, net, box):
+        self.shapes.append(Shape(layer, net, tuple(int(v) for v in box)))
+
+    def boxes(self, layer, net=None, other=False):
+        for shape in self.shapes:
+            if shape.layer != layer:
+                continue
+            if net is None or (shape.net == net) != other:
+                yield shape.box
+
+
+def region(boxes):
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.Box(*box))
+    return result.merged()
+
+
+# COMMON LAYERS
+
+def frame(cell, template):
+    """Boundary, rails, well and implant bands: what every cell of the row holds."""
+    t, width = template, cell.width
+    cell.add("prBoundary", None, (0, 0, width, t.height))
+    for net, box in zip(("VSS", "VDD"), t.rail_boxes(width)):
+        cell.add("Metal1", net, box)
+        cell.labels[net] = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+    cell.add("NWell", None, (-t.nwell_side, t.nwell_bottom, width + t.nwell_side, t.nwell_top))
+    cell.add("pSD", None, (-t.psd_side, t.psd_bottom, width + t.psd_side, t.psd_top))
+
+
+def contact_stack(rules, low, high, left, toward_top):
+    """Contacts of a column between low and high, packed toward one end."""
+    size, space, enclosure = rules.nm("Cnt_a"), rules.nm("Cnt_b"), rules.nm("Cnt_c")
+    room = high - low - 2 * enclosure
+    count = (room + space) // (size + space)
+    if count < 1:
+        raise RouteError(f"diffusion {high - low} nm high holds no contact")
+    boxes = []
+    for index in range(count):
+        if toward_top:
+            top = high - enclosure - index * (size + space)
+            boxes.append((left, top - size, left + size, top))
+        else:
+            bottom = low + enclosure + index * (size + space)
+            boxes.append((left, bottom, left + size, bottom + size))
+    return sorted(boxes, key=lambda b: b[1])
+
+
+def tap(cell, template):
+    """Tie lines under both rails, across the whole site."""
+    t, rules, width = template, template.rules, cell.width
+    for net, centre in (("VSS", 0), ("VDD", t.height)):
+        low, high = centre - t.tie_half, centre + t.tie_half
+        cell.add("Activ", net, (0, low, width, high))
+        size, space, enclosure = rules.nm("Cnt_a"), rules.nm("Cnt_b"), rules.nm("Cnt_c")
+        count = (width - 2 * enclosure + space) // (size + space)
+        span = count * size + (count - 1) * space
+        left = (width - span) // 2
+        left -= left % t.grid
+        for index in range(count):
+            x = left + index * (size + space)
+            cell.add("Cont", net, (x, centre - size // 2, x + size, centre + size // 2))
+    cell.add("pSD", None, (-t.tie_psd_side, -t.tie_psd_top, width + t.tie_psd_side, t.tie_psd_top))
+
+
+# DEVICE COLUMNS
+
+def columns(cell, template, placement):
+    """Diffusion, contacts, gate lines and the Metal1 over each contact column; returns the router's terminals."""
+    t, rules = template, template.rules
+    contact, gate_length, to_gate, enclosure = rules.nm("Cnt_a"), t.length, rules.nm("Cnt_f"), rules.nm("Cnt_c")
+    strip = 2 * enclosure
+    for column in placement.columns:
+        strip += contact if isinstance(column, Contact) else gate_length + 2 * to_gate
+    start = (cell.width - strip) // 2
+    start -= start % t.grid
+    if start < t.margin:
+        raise RouteError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
+
+    x = start + enclosure
+    positions = []
+    for column in placement.columns:
+        size = contact if isinstance(column, Contact) else gate_length
+        if isinstance(column, Gate):
+            x += to_gate
+        positions.append((x, x + size))
+        x += size
+        if isinstance(column, Gate):
+            x += to_gate
+
+    for column in placement.gates():
+        if column.nmos.width > t.nmos_max or column.pmos.width > t.pmos_max:
+            raise RouteError(f"{cell.name}: a finger is wider than the template allows")
+
+    terminals = []
+    for index, (column, (left, right)) in enumerate(zip(placement.columns, positions)):
+        if isinstance(column, Gate):
+            n_low, n_high = t.nmos_bottom, t.nmos_bottom + column.nmos.width
+            p_low, p_high = t.pmos_top - column.pmos.width, t.pmos_top
+            cell.add("Activ", None, (left, n_low, right, n_high))
+            cell.add("Activ", None, (left, p_low, right, p_high))
+            bottom, top = n_low - rules.nm("Gat_c"), p_high + rules.nm("Gat_c")
+            if column.split:
+                cell.add("GatPoly", column.nmos.gate, (left, bottom, right, t.row_low + gate_length // 2))
+                cell.add("GatPoly", column.pmos.gate, (left, t.row_high - gate_length // 2, right, top))
+            else:
+                cell.add("GatPoly", column.nmos.gate, (left, bottom, right, top))
+            continue
+        around = [(i, placement.columns[i]) for i in (index - 1, index + 1) if 0 <= i < len(placement.columns)]
+        for side, net in (("n", column.nmos), ("p", column.pmos)):
+            widths = [(getattr(gate, "nmos" if side == "n" else "pmos").width, i) for i, gate in around]
+            narrow, wide = min(widths), max(widths)
+            outer_left = left - enclosure if index == 0 else positions[index - 1][1]
+            outer_right = right + enclosure if index == len(positions) - 1 else positions[index + 1][0]
+            low, high = _span(t, side, narrow[0])
+            cell.add("Activ", None, (outer_left, low, outer_right, high))
+            if wide[0] > narrow[0]:
+                # The wider gate's diffusion steps back Gat.d from the narrower gate's poly; contacts stay in the narrow part.
+                step_left = outer_left + rules.nm("Gat_d") if narrow[1] < index else outer_left
+                step_right = outer_right - rules.nm("Gat_d") if narrow[1] > index else outer_right
+                cell.add("Activ", None, (step_left, *_span(t, side, wide[0])[:1], step_right, _span(t, side, wide[0])[1]))
+            supply = net in SUPPLIES
+            toward_top = (side == "n") != supply
+            stack = contact_stack(rules, low, high, left, toward_top)
+            for box in stack:
+                cell.add("Cont", net, box)
+            cap = rules.nm("M1_c1")
+            strip_low, strip_high = stack[0][1] - cap, stack[-1][3] + cap
+            if supply:
+                if net == "VSS":
+                    strip_low = 0
+                else:
+                    strip_high = t.height
+                cell.add("Metal1", net, (left, strip_low, right, strip_high))
+            else:
+                terminals.append((net, side, (left, strip_low, right, strip_high)))
+    return positions, terminals
+
+
+def _span(template, side, width):
+    """Diffusion of a finger, from its rail-side edge."""
+    if side == "n":
+        return template.nmos_bottom, template.nmos_bottom + width
+    return template.pmos_top - width, template.pmos_top
+
+
+# CHANNEL ROUTER
+
+class Router:
+    """Greedy channel router: each signal net gets one Metal1 row in the channel, in a fixed net order."""
+
+    def __init__(self, cell, template, placement, positions, terminals, pins, limit=4000):
+        self.cell, self.t, self.rules = cell, template, template.rules
+        self.placement, self.positions, self.terminals, self.pins = placement, positions, terminals, pins
+        self.limit, self.tried = limit, 0
+        r = self.rules
+        self.m1_space, self.m1_width, self.m1_area = r.nm("M1_b"), r.nm("M1_a"), r["M1_d"] * 1e6
+        self.poly_space, self.poly_width = r.nm("Gat_b"), r.nm("Gat_a")
+        self.contact, self.contact_space = r.nm("Cnt_a"), r.nm("Cnt_b")
+        self.cap, self.poly_cover = r.nm("M1_c1"), r.nm("Cnt_d")
+        self.commit_strips()
+
+    def commit_strips(self):
+        """Every signal strip as drawn so far; a net on both sides of one column crosses the channel."""
+        by_column = {}
+        for net, side, box in self.terminals:
+            by_column.setdefault((net, box[0]), []).append(box)
+        for (net, _), boxes in sorted(by_column.items()):
+            if len(boxes) == 2:
+                boxes = [(boxes[0][0], min(b[1] for b in boxes), boxes[0][2], max(b[3] for b in boxes))]
+            for box in boxes:
+                self.cell.add("Metal1", net, box)
+
+    def groups(self):
+        """Gate contacts to make: (net, row, gate indices)."""
+        found = []
+        for half in ("nmos", "pmos", "both"):
+            current = None
+            for index, column in enumerate(self.placement.columns):
+                if not isinstance(column, Gate):
+                    continue
+                if half == "both" and not column.split:
+                    net = column.nmos.gate
+                elif half != "both" and column.split:
+                    net = getattr(column, half).gate
+                else:
+                    current = None
+                    continue
+                row = {"nmos": "low", "pmos": "high", "both": None}[half]
+                if current and current[0] == net and current[1] == row:
+                    current[2].append(index)
+                else:
+                    current = [net, row, [index]]
+                    found.append(current)
+        return [(net, row, tuple(indices)) for net, row, indices in found]
+
+    def route(self):
+        nets = sorted({term[0] for term in self.terminals} | {g[0] for g in self.groups()} | set(self.pins))
+        for net in nets:
+            if net in SUPPLIES:
+                raise RouteError(f"{self.cell.name}: a gate on the supply {net}; the TIE pattern gives constants")
+            self.route_net(net)
+
+    def route_net(self, net):
+        groups = [g for g in self.groups() if g[0] == net]
+        rows = {g[1] for g in groups if g[1]}
+        if len(rows) > 1:
+            raise RouteError(f"{self.cell.name}: net {net} gates both split halves; one channel row a net")
+        choices = sorted(rows) if rows else ["low", "high"]
+        for row in choices:
+            shapes = self.try_row(net, row, groups)
+            if shapes is not None:
+                for shape in shapes:
+                    self.cell.add(*shape)
+                return
+        raise RouteError(f"{self.cell.name}: net {net} found no legal route after {self.tried} candidates")
+
+    def row_y(self, row):
+        return self.t.row_low if row == "low" else self.t.row_high
+
+    def try_row(self, net, row, groups):
+        y = self.row_y(row)
+        half = self.contact // 2
+        fixed = []
+        for name, side, (left, low, right, high) in self.terminals:
+            if name != net:
+                continue
+            if side == "n":
+                high = max(high, y + half)
+            else:
+                low = min(low, y - half)
+            fixed.append(("Metal1", net, (left, low, right, high)))
+        return self.search(net, y, groups, fixed)
+
+    def search(self, net, y, groups, placed):
+        """Depth first over the gate contacts, then the pin; the first whole legal route wins."""
+        if groups:
+            for shapes in self.contacts(net, y, groups[0], placed):
+                found = self.search(net, y, groups[1:], shapes)
+                if found is not None:
+                    return found
+            return None
+        if net in self.pins:
+            for shapes in self.landings(net, y, placed):
+                whole = self.with_bar(net, y, shapes)
+                if self.legal(net, whole, final=True):
+                    return whole
+            return None
+        whole = self.with_bar(net, y, placed)
+        return whole if self.legal(net, whole, final=True) else None
+
+    def with_bar(self, net, y, shapes):
+        """The net's Metal1 bar along its row, from its leftmost to its rightmost point there."""
+        half = self.contact // 2
+        points = [box for layer, name, box in shapes if layer == "Metal1" and name == net and box[1] <= y - half and box[3] >= y + half]
+        if len(points) < 2:
+            return shapes
+        left, right = min(b[0] for b in points), max(b[2] for b in points)
+        return shapes + [("Metal1", net, (left, y - half, right, y + half))]
+
+    def candidates(self, centre, low, high):
+        step = self.t.grid
+        xs = range(low - low % step, high + 1, step)
+        return sorted(xs, key=lambda x: (abs(x - centre), x))
+
+    def contacts(self, net, y, group, placed):
+        _, _, indices = group
+        spans = [self.positions[i] for i in indices]
+        first, last = spans[0][0], spans[-1][1]
+        centre = (first + last) // 2
+        pitch = self.contact + 2 * self.rules.nm("Cnt_f") + self.t.length
+        half, pad = self.contact // 2, self.contact // 2 + self.poly_cover
+        bar = self.poly_width // 2
+        for x in self.candidates(centre, first - 2 * pitch, last + 2 * pitch):
+            if x - pad < self.poly_space // 2 or x + pad > self.cell.width - self.poly_space // 2:
+                continue
+            for across, along in ((half + self.cap, half), (half, half + self.cap)):
+                self.tried += 1
+                if self.tried > self.limit:
+                    raise RouteError(f"{self.cell.name}: no route within {self.limit} candidates")
+                poly = [("GatPoly", net, (x - pad, y - pad, x + pad, y + pad)),
+                        ("GatPoly", net, (min(first, x), y - bar, max(last, x), y + bar))]
+                shapes = placed + poly + [("Cont", net, (x - half, y - half, x + half, y + half)),
+                                          ("Metal1", net, (x - across, y - along, x + across, y + along))]
+                if self.legal(net, self.with_bar(net, y, shapes)):
+                    yield shapes
+
+    def landings(self, net, y, placed):
+        across, along = self.t.via_landing()
+        points = [box for layer, name, box in placed if layer == "Metal1" and name == net]
+        centre = (min(b[0] for b in points) + max(b[2] for b in points)) // 2 if points else self.cell.width // 2
+        for x in sorted(self.t.pin_tracks(self.cell.width), key=lambda v: (abs(v - centre), v)):
+            for wide, tall in ((across, along), (along, across)):
+                self.tried += 1
+                landing = ("Metal1", net, (x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2))
+                self.cell.labels[net] = (x, y)
+                yield placed + [landing]
+
+    # LEGALITY
+
+    def legal(self, net, shapes, final=False):
+        own = {layer: [box for l, n, box in shapes if l == layer and n == net] for layer in ("Metal1", "GatPoly", "Cont")}
+        width = self.cell.width
+        metal = region(own["Metal1"])
+        others = region(list(self.cell.boxes("Metal1", net, other=True)) +
+                        [box for l, n, box in shapes if l == "Metal1" and n != net])
+        if not self._apart(metal, others, self.m1_space, self.m1_width):
+            return False
+        edge = self.m1_space // 2
+        if metal.bbox().left < edge or metal.bbox().right > width - edge:
+            return False
+        if own["GatPoly"]:
+            poly = region(own["GatPoly"] + list(self.cell.boxes("GatPoly", net)))
+            other_poly = region(list(self.cell.boxes("GatPoly", net, other=True)))
+            if not self._apart(poly, other_poly, self.poly_space, self.poly_width):
+                return False
+            active = region(self.cell.boxes("Activ"))
+            extra = region(own["GatPoly"])
+            if extra.interacting(active).count() or extra.separation_check(active, self.rules.nm("Gat_d")).count():
+                return False
+            contacts = region(own["Cont"])
+            all_contacts = region(list(self.cell.boxes("Cont")))
+            if contacts.separation_check(active, self.rules.nm("Cnt_e")).count():
+                return False
+            if contacts.separation_check(all_contacts, self.contact_space).count():
+                return False
+            if not (contacts - region(own["GatPoly"]).sized(-self.poly_cover)).is_empty():
+                return False
+        if final:
+            for polygon in metal.each():
+                if polygon.area() < self.m1_area:
+                    return False
+        return True
+
+    @staticmethod
+    def _apart(mine, others, space, width):
+        if mine.interacting(others).count():
+            return False
+        if mine.separation_check(others, space).count():
+            return False
+        if mine.space_check(space).count() or mine.width_check(width).count():
+            return False
+        return True
+
+
+# CELL
+
+def make_cell(netlist, info, template, placements):
+    """Shapes of one cell; the first placement that routes is taken."""
+    cell = Cell(netlist.name, template.planned_width(netlist.name))
+    if info.is_tap or not netlist.transistors:
+        frame(cell, template)
+        if info.is_tap:
+            tap(cell, template)
+        return cell
+    problems = []
+    for placement in placements:
+        cell = Cell(netlist.name, template.planned_width(netlist.name))
+        frame(cell, template)
+        try:
+            positions, terminals = columns(cell, template, placement)
+            Router(cell, template, placement, positions, terminals, list(info.pins)).route()
+            return cell
+        except RouteError as problem:
+            problems.append(str(problem))
+    raise RouteError(f"{netlist.name}: no placement routes; " + "; ".join(problems[:4]))

@@ -1,0 +1,273 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class TemplateError(Exception):
+    pass
+
+
+def _um(table, section, key, where):
+    try:
+        value = table[section][key]
+    except (KeyError, TypeError):
+        raise TemplateError(f"{where} has no {section}.{key}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise TemplateError(f"{where}: {section}.{key} must be a positive number, not {value!r}")
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6:
+        raise TemplateError(f"{where}: {section}.{key} = {value} um is not a whole number of nanometres")
+    return round(nm)
+
+
+@dataclass
+class Template:
+    site_name: str
+    site: int
+    height: int
+    track_pitch: int
+    rail_width: int
+    pin_offset: int
+    pin_pitch: int
+    length: int
+    nmos_max: int
+    pmos_max: int
+    planned: dict
+    grid: int
+    margin: int = 0
+    tie_half: int = 0
+    tie_psd_top: int = 0
+    tie_psd_side: int = 0
+    nmos_bottom: int = 0
+    nmos_top: int = 0
+    pmos_bottom: int = 0
+    pmos_top: int = 0
+    psd_bottom: int = 0
+    psd_top: int = 0
+    psd_side: int = 0
+    nwell_bottom: int = 0
+    nwell_top: int = 0
+    nwell_side: int = 0
+    row_low: int = 0
+    row_high: int = 0
+    rules: object = field(default=None, repr=False)
+
+    @classmethod
+    def load(cls, path, rules):
+        path = Path(path)
+        try:
+            table = tomllib.loads(path.read_text())
+        except OSError as problem:
+            raise TemplateError(f"cannot read template {path}: {problem.strerror}") from problem
+        except tomllib.TOMLDecodeError as problem:
+            raise TemplateError(f"template {path} is garbled: {problem}") from problem
+        where = f"template {path}"
+        tracks = table.get("row", {}).get("tracks")
+        if not isinstance(tracks, int) or isinstance(tracks, bool) or tracks < 2:
+            raise TemplateError(f"{where}: row.tracks must be a whole number of at least 2")
+        site_name = table.get("row", {}).get("site")
+        if not isinstance(site_name, str) or not site_name:
+            raise TemplateError(f"{where} has no row.site name")
+        planned = table.get("planned_sites")
+        if not isinstance(planned, dict) or not planned:
+            raise TemplateError(f"{where} has no planned_sites table")
+        for cell, sites in planned.items():
+            if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+                raise TemplateError(f"{where}: planned_sites.{cell} must be a whole number of sites")
+        pitch = _um(table, "row", "track_pitch", where)
+        template = cls(site_name=site_name, site=_um(table, "row", "site_width", where), height=tracks * pitch,
+                       track_pitch=pitch, rail_width=_um(table, "row", "rail_width", where),
+                       pin_offset=_um(table, "pins", "track_offset", where), pin_pitch=_um(table, "pins", "track_pitch", where),
+                       length=_um(table, "devices", "channel_length", where),
+                       nmos_max=_um(table, "devices", "nmos_finger_max", where),
+                       pmos_max=_um(table, "devices", "pmos_finger_max", where),
+                       planned=dict(planned), grid=rules.grid_nm, rules=rules)
+        template.derive()
+        return template
+
+    # DERIVED LINES
+    def derive(self):
+        r = self.rules
+        for name in ("site", "height", "track_pitch", "rail_width", "pin_offset", "pin_pitch", "nmos_max", "pmos_max"):
+            if getattr(self, name) % self.grid:
+                raise TemplateError(f"template value {name} = {getattr(self, name)} nm is off the {self.grid} nm grid")
+        if self.length != r.nm("Gat_a"):
+            raise TemplateError(f"channel length {self.length} nm differs from Gat.a = {r.nm('Gat_a')} nm")
+        self.margin = r.snap_up(r.nm("Act_b") / 2)
+        self.tie_half = r.nm("Cnt_a") // 2 + r.nm("Cnt_c")
+        self.tie_psd_top = self.tie_half + r.nm("pSD_c1")
+        # Half a site, so that the tie implants of two taps one site apart merge and leave no pSD.b gap.
+        self.tie_psd_side = r.snap_up(self.site // 2)
+        if (self.site + 2 * self.tie_psd_side) * 2 * self.tie_psd_top < r["pSD_k"] * 1e6:
+            raise TemplateError("the tie implant is smaller than pSD.k")
+        # A tap in the next row sits right under any NMOS gate, so pSD.j, Gat.d and Cnt.f hold across the rail.
+        self.nmos_bottom = max(self.tie_psd_top + max(r.nm("pSD_j"), r.nm("pSD_d")),
+                               self.tie_half + r.nm("Gat_d") + r.nm("Gat_c"),
+                               r.nm("Cnt_a") // 2 + r.nm("Cnt_f") + r.nm("Gat_c"))
+        self.nmos_top = self.nmos_bottom + self.nmos_max
+        self.psd_top = self.height - self.tie_half - r.nm("pSD_d1")
+        self.pmos_top = self.psd_top - max(r.nm("pSD_i"), r.nm("pSD_c"))
+        self.pmos_bottom = self.pmos_top - self.pmos_max
+        self.nwell_bottom = self._between("NWell bottom", self.nmos_top + r.nm("NW_d"), self.pmos_bottom - r.nm("NW_c"))
+        self.psd_bottom = self._between("pSD bottom", self.nmos_top + max(r.nm("pSD_j"), r.nm("pSD_d")),
+                                        self.pmos_bottom - max(r.nm("pSD_i"), r.nm("pSD_c")))
+        self.nwell_top = self.height + self.tie_half + r.nm("NW_e")
+        # The TAP's well tie reaches the side edge, so NW.e can outweigh NW.c there.
+        self.nwell_side = max(r.nm("NW_c") - self.margin, r.nm("NW_e"))
+        self.psd_side = max(r.nm("pSD_c") - self.margin, 0)
+        half_contact = r.nm("Cnt_a") // 2
+        self.row_low = self.nmos_top + r.nm("Cnt_e") + half_contact
+        self.row_high = self.pmos_bottom - r.nm("Cnt_e") - half_contact
+        if self.row_high - self.row_low < r.nm("Cnt_a") + r.nm("M1_b"):
+            raise TemplateError("the channel between NMOS and PMOS holds fewer than two Metal1 rows")
+        if self.nmos_bottom + self.nmos_max > self.nmos_top or self.nmos_max < 2 * self.tie_half:
+            raise TemplateError("the NMOS finger cannot hold a contact")
+        if self.pmos_max < 2 * self.tie_half:
+            raise TemplateError("the PMOS finger cannot hold a contact")
+
+    def _between(self, what, low, high):
+        if low > high:
+            raise TemplateError(f"no room for the {what}: it must lie between {low} and {high} nm")
+        middle = (low + high) // 2
+        return middle - middle % self.grid
+
+    def planned_width(self, cell):
+        if cell not in self.planned:
+            raise TemplateError(f"cell {cell} has no planned sites in the template")
+        return self.planned[cell] * self.site
+
+    def pin_tracks(self, width):
+        x, tracks = self.pin_offset, []
+        while x < width:
+            tracks.append(x)
+            x += self.pin_pitch
+        return tracks
+
+    def rail_boxes(self, width):
+        half = self.rail_width // 2
+        return [(0, -half, width, half), (0, self.height - half, width, self.height + half)]
+
+    def via_landing(self):
+        """Metal1 around a Via1: (across, along) in nm."""
+        r = self.rules
+        return r.nm("V1_a") + 2 * r.nm("V1_c"), r.nm("V1_a") + 2 * r.nm("V1_c1")
+
+
+# TEMPLATE CHECK
+
+def _box(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def check_cell(layout, cell, template, is_tap=False):
+    """Findings of one built cell against the row template; empty when it fits."""
+    import klayout.db as db
+
+    found = []
+    rules = template.rules
+
+    def region(name):
+        index = layout.find_layer(*rules.layer(name))
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    # BOUNDARY
+    boundary = region("prBoundary")
+    if boundary.count() != 1 or not boundary.is_box():
+        return [f"{cell.name}: the boundary is not one box"]
+    left, bottom, width, height = _box(boundary.bbox())
+    if (left, bottom) != (0, 0):
+        found.append(f"boundary starts at ({left}, {bottom}) nm, not at the origin")
+    if height != template.height:
+        found.append(f"height {height} nm, the row is {template.height} nm")
+    if width % template.site:
+        found.append(f"width {width} nm is not a whole number of {template.site} nm sites")
+    if cell.name not in template.planned:
+        found.append("the cell has no planned sites")
+    elif width > template.planned_width(cell.name):
+        found.append(f"width {width / template.site:g} sites is over the {template.planned[cell.name]} planned")
+
+    # GRID
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            points = []
+            if shape.is_text():
+                points = [(shape.text.x, shape.text.y)]
+            elif shape.is_box():
+                points = [(shape.box.left, shape.box.bottom), (shape.box.right, shape.box.top)]
+            else:
+                points = [(p.x, p.y) for p in shape.polygon.each_point_hull()]
+            if any(x % template.grid or y % template.grid for x, y in points):
+                found.append(f"a shape on {layout.get_info(index)} is off the {template.grid} nm grid")
+                break
+
+    # RAILS
+    half = template.rail_width // 2
+    metal = region("Metal1").merged()
+    if metal.is_empty():
+        found.append("no Metal1")
+    else:
+        low, high = metal.bbox().bottom, metal.bbox().top
+        if low != -half or high != template.height + half:
+            found.append(f"Metal1 spans y {low} to {high} nm, the rails end at {-half} and {template.height + half}")
+    pins = region("Metal1.pin")
+    for rail in template.rail_boxes(width):
+        box = db.Box(*rail)
+        if (db.Region(box) - metal).count() or (db.Region(box) - pins).count():
+            found.append(f"rail {rail} is not drawn and pinned")
+        edge = db.Region(db.Box(0, rail[1] - template.grid, width, rail[3] + template.grid))
+        if not (edge & pins & db.Region(db.Box(0, rail[1] - template.grid, width, rail[1]))).is_empty() or \
+           not (edge & pins & db.Region(db.Box(0, rail[3], width, rail[3] + template.grid))).is_empty():
+            found.append(f"rail {rail} is wider than {template.rail_width} nm")
+
+    # WELL AND IMPLANT
+    nwell = region("NWell").merged()
+    expected = (-template.nwell_side, template.nwell_bottom, width + template.nwell_side, template.nwell_top)
+    if nwell.count() != 1 or not nwell.is_box() or _box(nwell.bbox()) != expected:
+        found.append(f"NWell is {[_box(p.bbox()) for p in nwell.each()]}, the template's is {expected}")
+    band = (-template.psd_side, template.psd_bottom, width + template.psd_side, template.psd_top)
+    tie = (-template.tie_psd_side, -template.tie_psd_top, width + template.tie_psd_side, template.tie_psd_top)
+    implants = sorted(_box(p.bbox()) for p in region("pSD").merged().each())
+    wanted = sorted([band, tie] if is_tap else [band])
+    if implants != wanted:
+        found.append(f"pSD is {implants}, the template's is {wanted}")
+
+    # DIFFUSION
+    active, poly = region("Activ").merged(), region("GatPoly")
+    ties = active.not_interacting(poly)
+    devices = active.interacting(poly)
+    if is_tap:
+        lines = sorted([(0, -template.tie_half, width, template.tie_half),
+                        (0, template.height - template.tie_half, width, template.height + template.tie_half)])
+        if sorted(_box(p.bbox()) for p in ties.each()) != lines or not devices.is_empty():
+            found.append("the tap's diffusion is not the two tie lines")
+    elif not ties.is_empty():
+        found.append(f"a tie (diffusion with no gate) in a logic cell at {_box(ties.bbox())}")
+    if not devices.is_empty():
+        box = devices.bbox()
+        if box.left < template.margin or box.right > width - template.margin:
+            found.append(f"diffusion at x {box.left} to {box.right} nm is inside the {template.margin} nm side margin")
+
+    # PINS
+    across, along = template.via_landing()
+    labels = {}
+    text_index = layout.find_layer(*rules.layer("Metal1.pin.text"))
+    if text_index is not None:
+        for shape in cell.shapes(text_index).each():
+            if shape.is_text():
+                labels[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    for name, point in sorted(labels.items()):
+        if name in ("VDD", "VSS"):
+            continue
+        pin = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        if pin.is_empty():
+            found.append(f"label {name} is on no Metal1 pin shape")
+            continue
+        if not any(_holds(pin, x, across, along) or _holds(pin, x, along, across) for x in template.pin_tracks(width)):
+            found.append(f"pin {name} holds no Via1 landing on a pin track")
+    return found
+
+
+def _holds(pin, x, wide, tall):
+    import klayout.db as db
+    core = pin.sized(-(wide // 2 - 1), -(tall // 2 - 1))
+    return not core.interacting(db.Region(db.Box(x - 1, -10**7, x + 1, 10**7))).is_empty()

@@ -154,6 +154,7 @@ def main(argv=None):
     add("views", command_views, cells=False)
 
     arguments = parser.parse_args(argv)
+    from .area import AreaError
     from .netlist import NetlistError
     from .place import PlaceError
     from .route import RouteError
@@ -161,7 +162,7 @@ def main(argv=None):
     from .template import TemplateError
     try:
         arguments.function(arguments)
-    except (NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
+    except (AreaError, NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
         print(f"obcell: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -269,5 +269,5 @@ def check_cell(layout, cell, template, is_tap=False):
 
 def _holds(pin, x, wide, tall):
     import klayout.db as db
-    core = pin.sized(-(wide // 2 - 1), -(tall // 2 - 1))
+    core = pin.sized(-(wide // 2 - 1), -(tall // 2 - 1), 2)
     return not core.interacting(db.Region(db.Box(x - 1, -10**7, x + 1, 10**7))).is_empty()

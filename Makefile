@@ -1,0 +1,58 @@
+PYTHON ?= python3
+VENV := build/venv
+OBCELL := $(VENV)/bin/python -m obcell
+SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
+
+.PHONY: all venv rules cells check-template lef verilog area views test pytest signoff clean
+
+all: check-template lef verilog area
+
+# ENVIRONMENT
+# The environment holds the pinned dependencies only, never obcell, so that a
+# patched copy of the project imports its own sources.
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
+# LIBRARY
+build/rules/sg13g2_rules.json: $(VENV)/installed obcell/rules.py
+	$(OBCELL) rules
+
+rules: build/rules/sg13g2_rules.json
+
+build/gds/stamp: build/rules/sg13g2_rules.json $(SOURCES)
+	$(OBCELL) cells
+	touch $@
+
+cells: build/gds/stamp
+
+check-template: cells
+	$(OBCELL) check-template
+
+lef: cells
+	$(OBCELL) lef
+
+verilog: $(VENV)/installed
+	$(OBCELL) verilog
+
+area: cells
+	$(OBCELL) area
+
+views: all
+	$(OBCELL) views
+
+# TESTS
+pytest: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: all
+	signoff run signoff/obcell.toml
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

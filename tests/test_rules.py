@@ -1,0 +1,111 @@
+import json
+
+import pytest
+
+from conftest import ROOT, build, read
+from obcell.rules import RuleError, RuleTable, c4m_values, cross_check, kit_values
+from obcell.template import Template
+
+
+def edit(path, change):
+    table = json.loads(path.read_text())
+    change(table["drc_rules"])
+    path.write_text(json.dumps(table))
+
+
+def test_every_shared_rule_agrees(rules, kit_table_copy):
+    compared = cross_check(c4m_values(), kit_values(kit_table_copy))
+    assert {"Gat_b", "Cnt_f", "M1_b", "NW_c", "pSD_c"} <= set(compared)
+
+
+def test_cross_check_fails_on_one_changed_value(kit_table_copy):
+    edit(kit_table_copy, lambda rules: rules.update(Gat_b=0.185))
+    with pytest.raises(RuleError, match="Gat_b: c4m 0.18, kit 0.185"):
+        RuleTable.build(kit_table_copy)
+
+
+def test_missing_kit_rule_is_named(kit_table_copy):
+    edit(kit_table_copy, lambda rules: rules.pop("LU_a"))
+    with pytest.raises(RuleError, match="rule LU_a is missing"):
+        RuleTable.build(kit_table_copy)
+
+
+def test_garbled_kit_table_is_named(kit_table_copy):
+    kit_table_copy.write_text('{"drc_rules": {"Gat_b": 0.18,')
+    with pytest.raises(RuleError, match="sg13g2_tech_default.json is garbled"):
+        RuleTable.build(kit_table_copy)
+
+
+def test_missing_kit_table_is_named(tmp_path):
+    with pytest.raises(RuleError, match="cannot read the kit's DRC rule table"):
+        RuleTable.build(tmp_path / "none.json")
+
+
+def test_rule_that_is_not_a_number(kit_table_copy):
+    edit(kit_table_copy, lambda rules: rules.update(NW_e="wide"))
+    with pytest.raises(RuleError, match="rule NW_e .* is not a number"):
+        RuleTable.build(kit_table_copy)
+
+
+def test_garbled_and_short_rule_table_copies(rules, tmp_path):
+    path = tmp_path / "rules.json"
+    rules.write(path)
+    assert RuleTable.load(path).values == rules.values
+    data = json.loads(path.read_text())
+    del data["rules"]["Cnt_f"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(RuleError, match="rule Cnt_f is missing"):
+        RuleTable.load(path)
+    path.write_text("rules = 1")
+    with pytest.raises(RuleError, match="is garbled"):
+        RuleTable.load(path)
+
+
+# RULE COPIES MOVE GEOMETRY
+
+def changed_copy(rules, tmp_path, name, delta):
+    path = tmp_path / "rules.json"
+    rules.write(path)
+    data = json.loads(path.read_text())
+    data["rules"][name] = round(data["rules"][name] + delta, 6)
+    path.write_text(json.dumps(data))
+    return RuleTable.load(path)
+
+
+def contact_to_gate(layout, cell, rules):
+    import klayout.db as db
+    contacts = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Cont"))))
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Activ"))))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("GatPoly"))))
+    on_active = contacts.inside(active)
+    gates = poly & active
+    return min(pair.distance() for pair in on_active.separation_check(gates, 1000).each())
+
+
+def layer_shapes(layout, cell, spec):
+    import klayout.db as db
+    return sorted(str(p) for p in db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged().each())
+
+
+def test_cnt_f_copy_moves_exactly_the_contact_to_gate_space(rules, cells, tmp_path):
+    base_template = Template.load(ROOT / "template" / "obcell.toml", rules)
+    moved_rules = changed_copy(rules, tmp_path, "Cnt_f", 0.005)
+    moved_template = Template.load(ROOT / "template" / "obcell.toml", moved_rules)
+    base = read(build("obc_inv_x1", rules, base_template, cells, tmp_path / "base"))
+    moved = read(build("obc_inv_x1", moved_rules, moved_template, cells, tmp_path / "moved"))
+    base_cell, moved_cell = base.cell("obc_inv_x1"), moved.cell("obc_inv_x1")
+    assert contact_to_gate(base, base_cell, rules) == 110
+    assert contact_to_gate(moved, moved_cell, rules) == 115
+    for name in ("NWell", "pSD", "prBoundary"):
+        assert layer_shapes(base, base_cell, rules.layer(name)) == layer_shapes(moved, moved_cell, rules.layer(name))
+    base_active = layer_shapes(base, base_cell, rules.layer("Activ"))
+    assert base_active != layer_shapes(moved, moved_cell, rules.layer("Activ"))
+
+
+def test_m1_b_copy_one_grid_wider_no_longer_fits_the_channel_rows(rules, tmp_path):
+    from obcell.template import TemplateError
+    base = Template.load(ROOT / "template" / "obcell.toml", rules)
+    assert base.row_high - base.row_low == rules.nm("Cnt_a") + rules.nm("M1_b")
+    wider = changed_copy(rules, tmp_path, "M1_b", 0.005)
+    with pytest.raises(TemplateError, match="fewer than two Metal1 rows"):
+        Template.load(ROOT / "template" / "obcell.toml", wider)

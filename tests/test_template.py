@@ -1,0 +1,139 @@
+import copy
+
+import klayout.db as db
+import pytest
+
+from conftest import CENTRAL, ROOT, read
+from obcell.template import Template, TemplateError, check_cell
+
+
+def findings(path, name, template, change=None, is_tap=False):
+    layout = read(path)
+    cell = layout.cell(name)
+    if change:
+        change(layout, cell)
+    return check_cell(layout, cell, template, is_tap)
+
+
+def layer(layout, rules, name):
+    return layout.layer(*rules.layer(name))
+
+
+def replace(layout, cell, index, *boxes):
+    cell.shapes(index).clear()
+    for box in boxes:
+        cell.shapes(index).insert(db.Box(*box))
+
+
+def test_every_central_cell_fits(built, template):
+    for name in CENTRAL:
+        assert findings(built[name], name, template, is_tap=name == "obc_tap") == [], name
+
+
+# CASES JUST PAST EACH LIMIT
+
+def test_rail_five_nm_too_wide(built, template, rules):
+    def widen(layout, cell):
+        cell.shapes(layer(layout, rules, "Metal1")).insert(db.Box(0, -145, 1440, 145))
+        cell.shapes(layer(layout, rules, "Metal1.pin")).insert(db.Box(0, -145, 1440, 145))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, widen)
+    assert any("rails end at" in f for f in found) and any("wider than 280" in f for f in found)
+
+
+@pytest.mark.parametrize("edge", [0, 1, 2, 3])
+def test_nwell_edge_one_grid_off(built, template, rules, edge):
+    box = [-template.nwell_side, template.nwell_bottom, 1440 + template.nwell_side, template.nwell_top]
+    box[edge] += 5 if edge in (1, 3) else -5 if edge == 0 else 5
+
+    def move(layout, cell):
+        replace(layout, cell, layer(layout, rules, "NWell"), box)
+    assert any(f.startswith("NWell is") for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, move))
+
+
+def test_psd_overhang_one_grid_off(built, template, rules):
+    def move(layout, cell):
+        replace(layout, cell, layer(layout, rules, "pSD"),
+                (-template.psd_side + 5, template.psd_bottom, 1440 + template.psd_side, template.psd_top))
+    assert any(f.startswith("pSD is") for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, move))
+
+
+@pytest.mark.parametrize("left, fails", [(100, True), (105, False)])
+def test_diffusion_at_and_one_grid_inside_the_margin(built, template, rules, left, fails):
+    def add(layout, cell):
+        cell.shapes(layer(layout, rules, "Activ")).insert(db.Box(left, 2000, left + 300, 2600))
+        cell.shapes(layer(layout, rules, "GatPoly")).insert(db.Box(left + 100, 1900, left + 230, 2700))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, add)
+    assert any("side margin" in f for f in found) == fails
+
+
+def test_width_not_whole_sites(built, template, rules):
+    def stretch(layout, cell):
+        replace(layout, cell, layer(layout, rules, "prBoundary"), (0, 0, 1445, template.height))
+    assert any("not a whole number" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, stretch))
+
+
+def test_width_one_site_over_plan(built, template):
+    smaller = copy.copy(template)
+    smaller.planned = dict(template.planned, obc_inv_x1=2)
+    assert any("over the 2 planned" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", smaller))
+    assert findings(built["obc_inv_x1"], "obc_inv_x1", template) == []
+
+
+def test_pin_off_every_track(built, template, rules):
+    def shift(layout, cell):
+        pins = layer(layout, rules, "Metal1.pin")
+        moved = db.Region(cell.shapes(pins))
+        a_pin = moved.interacting(db.Region(db.Box(230, 1300, 250, 1340)))
+        cell.shapes(pins).clear()
+        cell.shapes(pins).insert((moved - a_pin) + a_pin.moved(5, 0))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, shift)
+    assert "pin A holds no Via1 landing on a pin track" in found
+
+
+def test_tie_in_a_logic_cell(built, template, rules):
+    def add(layout, cell):
+        cell.shapes(layer(layout, rules, "Activ")).insert(db.Box(0, -150, 1440, 150))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, add)
+    assert any("a tie (diffusion with no gate) in a logic cell" in f for f in found)
+
+
+def test_off_grid_coordinate(built, template, rules):
+    def add(layout, cell):
+        cell.shapes(layer(layout, rules, "Metal1")).insert(db.Box(602, 2000, 762, 2300))
+    assert any("off the 5 nm grid" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, add))
+
+
+def test_tap_without_its_tie_line(built, template, rules):
+    def remove(layout, cell):
+        replace(layout, cell, layer(layout, rules, "Activ"), (0, -150, 480, 150))
+    found = findings(built["obc_tap"], "obc_tap", template, remove, is_tap=True)
+    assert "the tap's diffusion is not the two tie lines" in found
+
+
+# TEMPLATE FILE
+
+def test_missing_template_file(rules, tmp_path):
+    with pytest.raises(TemplateError, match="cannot read template"):
+        Template.load(tmp_path / "obcell.toml", rules)
+
+
+def test_garbled_template_file(rules, tmp_path):
+    path = tmp_path / "obcell.toml"
+    path.write_text("[row\nsite = obcSite\n")
+    with pytest.raises(TemplateError, match="is garbled"):
+        Template.load(path, rules)
+
+
+def test_template_value_off_the_grid(rules, tmp_path):
+    path = tmp_path / "obcell.toml"
+    path.write_text((ROOT / "template" / "obcell.toml").read_text().replace("rail_width = 0.28", "rail_width = 0.282"))
+    with pytest.raises(TemplateError, match="rail_width = 282 nm is off the 5 nm grid"):
+        Template.load(path, rules)
+
+
+def test_template_without_planned_sites(rules, tmp_path):
+    path = tmp_path / "obcell.toml"
+    text = (ROOT / "template" / "obcell.toml").read_text()
+    path.write_text(text[:text.index("[planned_sites]")])
+    with pytest.raises(TemplateError, match="no planned_sites"):
+        Template.load(path, rules)

@@ -1,0 +1,64 @@
+import re
+
+import pytest
+
+from conftest import ROOT
+from obcell.area import AreaError, kit_areas, rows, write_area
+from obcell.lef import write_lef, write_site
+from obcell.verilog import expression, write_verilog
+
+
+def test_area_row_against_a_hand_calculation(cells, template, built, tmp_path):
+    table = rows({"obc_inv_x1": cells["obc_inv_x1"]}, template, built["obc_inv_x1"].parent, kit_liberty())
+    # 3 sites of 0.48 um on a 3.36 um row, against sg13g2_inv_1 at 5.4432 um2 in the kit's typical Liberty
+    assert table[0]["area"] == pytest.approx(3 * 0.48 * 3.36, abs=1e-9)
+    assert table[0]["kit_area"] == pytest.approx(5.4432)
+    assert table[0]["ratio"] == pytest.approx(4.8384 / 5.4432, abs=1e-6)
+
+
+def kit_liberty():
+    import os
+    from pathlib import Path
+    from obcell.area import KIT_LIBERTY
+    return Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+
+
+def test_area_fails_on_a_kit_liberty_without_the_cell(cells, template, built, tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text('library (kit) {\n  cell ("sg13g2_buf_1") {\n    area : 7.0;\n  }\n}\n')
+    with pytest.raises(AreaError, match="no cell sg13g2_inv_1"):
+        rows({"obc_inv_x1": cells["obc_inv_x1"]}, template, built["obc_inv_x1"].parent, path)
+
+
+def test_area_fails_on_a_garbled_or_missing_kit_liberty(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text('library (kit) {\n  cell ("sg13g2_inv_1") {\n    pin (A) { }\n')
+    with pytest.raises(AreaError, match="has no area"):
+        kit_areas(path)
+    with pytest.raises(AreaError, match="cannot read"):
+        kit_areas(tmp_path / "none.lib")
+
+
+def test_area_report_names_its_generator(cells, template, built, tmp_path):
+    out = tmp_path / "area.md"
+    write_area({"obc_tie": cells["obc_tie"]}, template, built["obc_tie"].parent, None, out)
+    assert "| obc_tie | 3 | 3 | 4.8384 | sg13g2_tiehi | 7.2576 | 0.667 |" in out.read_text()
+
+
+def test_lef_size_pins_and_site(cells, template, built, tmp_path):
+    write_lef(built["obc_clkbuf_x4"], cells["obc_clkbuf_x4"], template, tmp_path / "c.lef")
+    text = (tmp_path / "c.lef").read_text()
+    assert "SIZE 3.84 BY 3.36 ;" in text and "SITE obcSite ;" in text
+    assert re.search(r"PIN VDD\n\s+DIRECTION INOUT ;\n\s+USE POWER ;\n\s+SHAPE ABUTMENT ;", text)
+    assert "RECT 0 -0.14 3.84 0.14 ;" in text
+    write_site(template, tmp_path / "site.lef")
+    assert "SIZE 0.48 BY 3.36 ;" in (tmp_path / "site.lef").read_text()
+
+
+def test_verilog_functions(cells, tmp_path):
+    assert expression("!A", {"A": "input"}) == "~A"
+    assert expression("1", {}) == "1'b1"
+    with pytest.raises(ValueError, match="cannot write 'B'"):
+        expression("!B", {"A": "input"})
+    write_verilog(cells["obc_inv_x1"], tmp_path / "inv.v")
+    assert "assign Y = ~A;" in (tmp_path / "inv.v").read_text()

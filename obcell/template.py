@@ -125,6 +125,16 @@ class Template:
         if self.pmos_max < 2 * self.tie_half:
             raise TemplateError("the PMOS finger cannot hold a contact")
 
+    def lines(self):
+        return [("row height", self.height), ("diffusion side margin", self.margin),
+                ("tie line half height", self.tie_half), ("tie implant top", self.tie_psd_top),
+                ("tie implant side overhang", self.tie_psd_side), ("NMOS diffusion bottom", self.nmos_bottom),
+                ("NMOS finger top", self.nmos_top), ("PMOS finger bottom", self.pmos_bottom),
+                ("PMOS diffusion top", self.pmos_top), ("pSD bottom", self.psd_bottom), ("pSD top", self.psd_top),
+                ("pSD side overhang", self.psd_side), ("NWell bottom", self.nwell_bottom),
+                ("NWell top", self.nwell_top), ("NWell side overhang", self.nwell_side),
+                ("lower channel row", self.row_low), ("upper channel row", self.row_high)]
+
     def _between(self, what, low, high):
         if low > high:
             raise TemplateError(f"no room for the {what}: it must lie between {low} and {high} nm")

@@ -1,0 +1,24 @@
+Characterisation rules
+======================
+
+The characteriser is not built yet. These are the rules it is to follow beyond the plan's method, each answering a case of the second review (doc/design_review.rst, S1 to S3).
+
+Constraints by data edge
+------------------------
+
+- The setup and hold benches print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read.
+- A hold run that captures a 1 and then lets D fall belongs to ``fall_constraint``; the edge named is that of D, never that of the captured value.
+- ``check-constraints`` compares each edge's figure with its own Liberty entry, so a swapped pair fails even when the worse value agrees.
+
+Internal energy
+---------------
+
+- An arc's internal energy is the charge drawn from VDD times VDD, less leakage over the same time.
+- The load's C V^2 comes off rising-output arcs only. A falling output discharges the load into VSS and draws nothing from VDD for it.
+- One cell's rise plus fall energy is compared with a full-cycle supply-charge simulation of the same cell and load.
+
+Clock and data pin energy
+-------------------------
+
+- For the latch and the DFF, CLK edges and D edges that leave Q unchanged are characterised for both edges and each stored state, and written as pin-level ``internal_power`` on CLK and D.
+- The CLK-to-Q arc's energy is taken less the pin-level CLK energy of the same edge, so that nothing is counted twice.

@@ -1,0 +1,142 @@
+Design review table
+===================
+
+This table follows each finding of the plan's design review (R1 to R14), each finding of our own runs (O1 onwards) and each case of the second review (S1 to S3). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A copied ``.spiceinit`` with ``PDK=sky130A`` loads no models and ngspice exits 1.
+     - high
+     - The characteriser is not built yet. The one ngspice study we have, ``tools/clkbuf_sizing.py``, sets ``PDK=ihp-sg13g2`` for every process and fails on a library that could not be loaded.
+     - ``tests/test_sizing.py`` (log with "couldn't be loaded" fails). The ``PDK=nokit`` test comes with the characteriser.
+   * - R2
+     - ORFS removes the structural buffers of the central block.
+     - high
+     - The block flow is not built yet; the ``PRE_GLOBAL_PLACE_TCL`` hook comes with it.
+     - Not built. ``obcell:routed:run`` is pending.
+   * - R3
+     - With wells cut at the cell edge, a cell at a row end breaks NW.c and pSD.c.
+     - high
+     - NWell overhangs each side edge by the larger of NW.c less the side margin and NW.e (0.24 um, set by the TAP's well tie, which reaches the edge), and pSD by pSD.c less the margin (0.075 um). The template check holds both.
+     - ``tests/test_template.py`` (NWell edge and pSD overhang one grid off). The row end itself is judged by the routed block, which is not built yet.
+   * - R4
+     - Views written in place make ``[[rebuilt]]`` compare a file with itself.
+     - high
+     - Every step writes under ``build/``, ``make views`` copies, and ``[[rebuilt]]`` pairs each committed view with its build copy.
+     - signoff check ``rebuilt`` (14 items pass).
+   * - R5
+     - ``dlat_seq.tpdq_ps`` and ``dff_seq.overhead_ps`` have no bench figure.
+     - medium
+     - The latch and DFF benches are not built yet; they print both figures.
+     - Not built. The rows are pending.
+   * - R6
+     - CI took longer than 60 minutes on 2 cores.
+     - high
+     - Every stage of ``.ci/run`` runs under a time-out and prints its time. doc/budget.rst holds the measured times.
+     - ``.ci/run`` on 8 cores and under ``taskset -c 0,1``.
+   * - R7
+     - 4 x 4 constraint tables would take 72 minutes on 2 cores.
+     - high
+     - Not built yet; the constraint tables will be 2 x 2 with ``alter`` loops.
+     - Not built.
+   * - R8
+     - The independent sweeps would run three or four times.
+     - high
+     - Not built yet; ``make`` runs them once into ``build/seq/``.
+     - Not built.
+   * - R9
+     - Fault copies imported the unpatched package from the environment.
+     - high
+     - ``build/venv`` holds only ``requirements.txt``, and every command runs as ``build/venv/bin/python -m obcell`` from the root.
+     - ``Makefile``; the fault builds that depend on it are not built yet.
+   * - R10
+     - The area target had no slack; a TAP that cuts its neighbours' pSD needs 2 sites.
+     - medium
+     - The planned sites are in ``template/obcell.toml``. Tie lines lie under the rails clear of the pSD band, so the TAP is one site. All five central cells are within their planned sites.
+     - ``make`` (template check, reports/template.md), ``tests/test_netlist.py`` (planned sites), reports/area.md.
+   * - R11
+     - Latch setup from clock-to-Q is set by the sweep's start.
+     - high
+     - Not built yet.
+     - Not built.
+   * - R12
+     - The maximum clock-to-Q fault crashes or hides.
+     - high
+     - Not built yet.
+     - Not built; the fault is pending.
+   * - R13
+     - The setup-edge fault passes OpenSTA and the writer's cross-check crashed the build.
+     - medium
+     - Not built yet; ``check-liberty`` will be its own step.
+     - Not built; the fault is pending.
+   * - R14
+     - The poly-spacing patch moved no shape.
+     - medium
+     - The placer pairs devices with different gate nets as split gates (the TIE draws one). The series pitch at Gat.b comes with the latch.
+     - Not built; the fault is pending.
+
+Findings of our own runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - O1
+     - A TAP in the next row puts its tie implant and contacts right under any NMOS gate across the shared VSS rail. With the NMOS diffusion at 0.36 um the abutment run found 14 pSD.j, 6 Cnt.f and 6 Gat.d violations, the first in obc_inv_x1 at (0.72, 0.27).
+     - high
+     - The NMOS diffusion starts at the tie implant's top plus pSD.j (0.48 um). To keep two Metal1 rows in the channel the NMOS finger limit falls from the plan's 0.74 um to 0.62 um, and obc_inv_x1 uses 0.62 um.
+     - signoff check ``abutment``.
+   * - O2
+     - Two TAPs with a one-site cell between them left a pSD gap of 0.26 um under the VSS rail (2 pSD.b violations in obc_fill_x1 at (0.24, 0)).
+     - medium
+     - The tie implant overhangs each side by half a site, so such implants meet.
+     - signoff check ``abutment``.
+   * - O3
+     - A well tie centred under the VDD rail is enclosed by NW.e only if the NWell reaches 0.39 um past the top edge; the plan's 0.31 um leaves 0.16 um. Found from the rules; no layout was drawn with 0.31 um.
+     - medium
+     - The NWell's top is the tie's half height plus NW.e past the edge.
+     - signoff check ``drc`` on obc_tap.
+   * - O4
+     - Fingers of different width in one strip put the wider contact column's diffusion against the narrower gate's poly (Gat.d in obc_clkbuf_x4 at (1.22, 1.03)).
+     - medium
+     - The wider part of a contact column steps back Gat.d from the narrower gate's poly, and its contacts stay in the narrower part.
+     - signoff check ``drc``.
+
+Cases of the second review
+--------------------------
+
+Nothing of characterisation is built yet, so none of these cases was simulated. Each holds for the plan as written, by reading it. The rules that answer them are in doc/characterisation.rst and each case is a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - what fails
+     - status
+   * - S1
+     - One worst-edge setup and hold figure cannot tell a rise and fall constraint filed in the wrong table.
+     - Not built yet. The benches will print each data edge's figures, each compared with its own Liberty entry.
+   * - S2
+     - Subtracting the load's C V^2 on every arc removes the load's energy on falling outputs twice.
+     - Not built yet. The load's C V^2 comes off rising-output arcs only, checked against one full-cycle supply charge.
+   * - S3
+     - A register whose Q holds still draws clock energy that no arc carries.
+     - Not built yet. CLK and D edges that leave Q unchanged will be written as pin-level internal power.

@@ -3,9 +3,11 @@ VENV := build/venv
 OBCELL := $(VENV)/bin/python -m obcell
 SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
 
-.PHONY: all venv rules cells check-template lef verilog area views test pytest signoff clean
+.PHONY: all venv rules cells check-template lef liberty verilog area datasheets views test pytest signoff clean
 
-all: check-template lef verilog area
+CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
+
+all: check-template lef liberty verilog area datasheets
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -36,11 +38,27 @@ check-template: cells
 lef: cells
 	$(OBCELL) lef
 
-verilog: $(VENV)/installed
+verilog: liberty
 	$(OBCELL) verilog
 
 area: cells
 	$(OBCELL) area
+
+# CHARACTERISATION
+# signoff extract writes the netlists that the characteriser and sign-off both simulate.
+build/extracted/stamp: build/gds/stamp cells/cells.toml signoff/obcell.toml
+	signoff extract signoff/obcell.toml $(CELLS)
+	touch $@
+
+build/charz/stamp: build/extracted/stamp $(wildcard obcell/charz/*.py)
+	$(OBCELL) charz
+	touch $@
+
+liberty: build/charz/stamp
+	$(OBCELL) liberty
+
+datasheets: liberty area
+	$(OBCELL) datasheets
 
 views: all
 	$(OBCELL) views

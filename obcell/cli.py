@@ -9,8 +9,8 @@ TEMPLATE = Path("template/obcell.toml")
 CELLS = Path("cells/cells.toml")
 
 # Committed view, and the build copy that `make views` takes it from
-VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"),
-         ("reports", "reports/template.md"), ("reports", "reports/area.md")]
+VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"), ("lib", "lib/*.lib"),
+         ("reports", "reports/template.md"), ("reports", "reports/area.md"), ("datasheets", "doc/datasheets/*.md")]
 
 
 def load_rules(path=RULES):
@@ -105,9 +105,15 @@ def command_lef(arguments):
 
 
 def command_verilog(arguments):
+    from .charz.corners import read_corners
+    from .libread import read_liberty as read
+    from .liberty import STATED_POINT, library_name
     from .verilog import write_verilog
+
+    typical = f"{library_name(read_corners()[0].name)}.lib"
+    library = read(BUILD / "lib" / typical)
     for name, info in selected(arguments.cells).items():
-        write_verilog(info, BUILD / "verilog" / f"{name}.v")
+        write_verilog(info, BUILD / "verilog" / f"{name}.v", library, STATED_POINT, f"lib/{typical}")
     print("obcell: wrote Verilog under build/verilog")
 
 
@@ -116,6 +122,60 @@ def command_area(arguments):
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
     write_area(selected(arguments.cells), template, BUILD / "gds", arguments.kit_liberty, BUILD / "reports" / "area.md")
+
+
+def command_charz(arguments):
+    from .charz import characterise
+    characterise(selected(arguments.cells), arguments.corner or None, workers=arguments.workers)
+
+
+def command_liberty(arguments):
+    from .area import drawn_width
+    from .charz.corners import read_corners
+    from .liberty import library_name, read_results, write_liberty
+
+    rules = load_rules(arguments.rules)
+    template = load_template(rules, arguments.template)
+    cells = selected(arguments.cells)
+    areas = {name: drawn_width(BUILD / "gds" / f"{name}.gds", name, rules.layer("prBoundary")) * template.height / 1e6
+             for name in cells}
+    for corner in read_corners():
+        results = read_results(BUILD / "charz" / f"{corner.name}.json")
+        out = BUILD / "lib" / f"{library_name(corner.name)}.lib"
+        write_liberty(results, cells, areas, out)
+        print(f"obcell: wrote {out}")
+
+
+def command_datasheets(arguments):
+    import os
+    from .area import rows
+    from .charz.corners import read_corners
+    from .datasheet import write_datasheet
+    from .libread import read_liberty as read
+    from .liberty import STATED_POINT, library_name
+
+    rules = load_rules(arguments.rules)
+    template = load_template(rules, arguments.template)
+    cells = selected(arguments.cells)
+    kit_folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    ours, kit = {}, {}
+    for corner in read_corners():
+        path = BUILD / "lib" / f"{library_name(corner.name)}.lib"
+        ours[corner.name] = (read(path), f"lib/{path.name} (`make`, obcell charz)")
+        kit_path = kit_folder / f"sg13g2_stdcell_{corner.name}.lib"
+        kit[corner.name] = (read(kit_path), f"the kit's {kit_path.name}")
+    typical = ours[read_corners()[0].name][0]
+    for row in rows(cells, template, BUILD / "gds", kit_folder / f"sg13g2_stdcell_{read_corners()[0].name}.lib"):
+        info = cells[row["cell"]]
+        first = next(iter(typical.templates.values()))
+        point = (first.index_1[STATED_POINT[0]], first.index_2[STATED_POINT[1]])
+        for pin in typical.cells[info.name].pins.values():
+            for timing in pin.timings:
+                table = timing.tables["cell_rise"]
+                point = (table.index_1[STATED_POINT[0]], table.index_2[STATED_POINT[1]])
+        out = BUILD / "datasheets" / f"{info.name}.md"
+        write_datasheet(info, ours, kit, row, point, out)
+    print("obcell: wrote datasheets under build/datasheets")
 
 
 def command_views(arguments):
@@ -154,10 +214,20 @@ def main(argv=None):
     add("lef", command_lef)
     add("verilog", command_verilog)
     add("area", command_area).add_argument("--kit-liberty")
+    sub = add("charz", command_charz)
+    sub.add_argument("--corner", action="append")
+    sub.add_argument("--workers", type=int)
+    add("liberty", command_liberty)
+    add("datasheets", command_datasheets)
     add("views", command_views, cells=False)
 
     arguments = parser.parse_args(argv)
     from .area import AreaError
+    from .charz import CharacterisationError
+    from .charz.ngspice import SimulationError
+    from .datasheet import DatasheetError
+    from .libread import LibertyError
+    from .liberty import LibertyWriteError
     from .netlist import NetlistError
     from .place import PlaceError
     from .route import RouteError
@@ -165,7 +235,7 @@ def main(argv=None):
     from .template import TemplateError
     try:
         arguments.function(arguments)
-    except (AreaError, NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
+    except (AreaError, CharacterisationError, DatasheetError, LibertyError, SimulationError, LibertyWriteError, NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
         print(f"obcell: {problem}", file=sys.stderr)
         return 1
     return 0

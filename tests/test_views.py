@@ -62,3 +62,17 @@ def test_verilog_functions(cells, tmp_path):
         expression("!B", {"A": "input"})
     write_verilog(cells["obc_inv_x1"], tmp_path / "inv.v")
     assert "assign Y = ~A;" in (tmp_path / "inv.v").read_text()
+
+
+def test_specify_delay_is_the_typical_table_entry_at_the_stated_point(cells, tmp_path):
+    from obcell.libread import read_liberty
+    from obcell.liberty import STATED_POINT
+    library = read_liberty(ROOT / "build" / "lib" / "obcell_typ_1p20V_25C.lib")
+    write_verilog(cells["obc_inv_x1"], tmp_path / "inv.v", library, STATED_POINT, "typical")
+    text = (tmp_path / "inv.v").read_text()
+    rise, fall = re.search(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);", text).groups()
+    tables = library.cells["obc_inv_x1"].pins["Y"].timings[0].tables
+    i, j = STATED_POINT
+    assert float(rise) == pytest.approx(tables["cell_rise"].values[i][j], abs=5e-5)
+    assert float(fall) == pytest.approx(tables["cell_fall"].values[i][j], abs=5e-5)
+    assert float(rise) != pytest.approx(float(fall), abs=5e-5)

@@ -1,0 +1,101 @@
+import json
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ngspice, tables
+from .corners import read_corners
+from .tables import CharacterisationError
+
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def subcircuit_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacterisationError(f"{netlist} holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def sense_of(function, pin):
+    text = function.replace(" ", "")
+    if text in (pin, f"({pin})"):
+        return "positive_unate"
+    if text in (f"!{pin}", f"!({pin})"):
+        return "negative_unate"
+    raise CharacterisationError(f"the function {function} is not one that the characteriser handles yet")
+
+
+def jobs_for(info, corner, netlist, folder, kit_liberty):
+    """(name, deck, finish) for every ngspice run of one cell at one corner."""
+    ports = subcircuit_ports(netlist, info.name)
+    inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
+    jobs = []
+    if info.pins:
+        deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
+        jobs.append(("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)}))
+    else:
+        deck, states = tables.leakage_deck(info.name, netlist, corner, ports, [])
+        jobs.append(("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, [], states)}))
+    for output, function in info.functions.items():
+        related = [pin for pin in inputs if re.search(rf"\b{re.escape(pin)}\b", function)]
+        if not related:
+            continue
+        if len(related) > 1:
+            raise CharacterisationError(f"{info.name}.{output}: arcs of several inputs are not characterised yet")
+        pin = related[0]
+        sense = sense_of(function, pin)
+        index_1, index_2 = tables.kit_indices(kit_liberty, info.kit)
+        drive = max(info.drive, 1)
+        deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, {}, index_1, index_2, drive)
+
+        def finish(figures, pin=pin, output=output, sense=sense, index_1=index_1, index_2=index_2, drive=drive):
+            arc_tables, capacitance = tables.arc_tables(figures, corner, sense, index_1, index_2, drive)
+            return {"arcs": [{"related": pin, "output": output, "sense": sense, "index_1": index_1, "index_2": index_2,
+                              "tables": arc_tables}],
+                    "capacitance": {pin: capacitance}}
+        jobs.append((f"{pin}_{output}", deck, finish))
+    return jobs
+
+
+def characterise(cells, corner_names=None, netlists="build/extracted", out="build/charz", kit_liberty=None, workers=None):
+    corners = [c for c in read_corners() if corner_names is None or c.name in corner_names]
+    kit_liberty = kit_liberty or ngspice.pdk_root() / KIT_LIBERTY
+    out = Path(out)
+    work = []
+    for corner in corners:
+        for info in cells.values():
+            netlist = Path(netlists).resolve() / f"{info.name}.spice"
+            if not netlist.exists():
+                raise CharacterisationError(f"no extracted netlist {netlist}; run signoff extract first")
+            for name, deck, finish in jobs_for(info, corner, netlist, out / "runs", kit_liberty):
+                work.append((corner, info, name, deck, finish))
+
+    def one(item):
+        corner, info, name, deck, finish = item
+        figures = ngspice.run(out / "runs" / corner.name / info.name / name, deck)
+        return corner.name, info.name, finish(figures)
+
+    with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
+        results = list(pool.map(one, work))
+
+    for corner in corners:
+        data = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+                "cells": {}}
+        for corner_name, cell, result in results:
+            if corner_name != corner.name:
+                continue
+            entry = data["cells"].setdefault(cell, {"arcs": [], "capacitance": {}, "leakage": []})
+            entry["arcs"] += result.get("arcs", [])
+            entry["capacitance"].update(result.get("capacitance", {}))
+            entry["leakage"] += result.get("leakage", [])
+        path = out / f"{corner.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        print(f"obcell: wrote {path}")

@@ -1,0 +1,10 @@
+library (obcell_typ_1p20V_25C) {
+  time_unit : "1ns";
+  cell (obc_inv_x1) {
+    area : 4.8384;
+    pin (Y) {
+      direction : "output";
+      function : "!A ;
+    }
+  }
+}

@@ -6,34 +6,48 @@ CI budget
 Measured times
 --------------
 
-Both runs are ``bash .ci/run`` on a clean clone of commit ``ad77ccc`` on 2026-12-22, with an empty HOME. The first ran on all 8 cores of this machine, the second under ``taskset -c 0,1``. The package step found make and python3-venv installed and so took no time.
+Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 cores of this machine and once under ``taskset -c 0,1``. The package step found make and python3-venv installed and so took no time.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - time-out (s)
-     - 8 cores (s)
-     - 2 cores (s)
+     - commit ``ad77ccc``, 8 cores (s)
+     - ``ad77ccc``, 2 cores (s)
+     - commit ``f3386ce``, 8 cores (s)
+     - ``f3386ce``, 2 cores (s)
    * - apt packages
      - 600
+     - 0
+     - 0
      - 0
      - 0
    * - virtual environment
      - 600
      - 17
      - 17
+     - 17
+     - 20
    * - build
      - 900
      - 3
      - 3
+     - 26
+     - 37
    * - make test (pytest and ``signoff run``)
      - 2400
      - 10
      - 17
+     - 17
+     - 28
    * - total
      -
      - 30
      - 37
+     - 60
+     - 85
 
-The sign-off run is short because ten of the fifteen cells, the Liberty, the benches and the routed block are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.
+Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
+
+The sign-off run stays short because ten of the fifteen cells, the latch and DFF benches and the routed block are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

@@ -1,7 +1,7 @@
 Characterisation rules
 ======================
 
-The characteriser is not built yet. These are the rules it is to follow beyond the plan's method, each answering a case of the second review (doc/design_review.rst, S1 to S3).
+``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. These are the rules it follows beyond the plan's method, each answering a case of the second review (doc/design_review.rst, S1 to S3). The internal-energy rule is built for the combinational cells; the constraint and pin-energy rules wait for the latch and the DFF.
 
 Constraints by data edge
 ------------------------

@@ -18,8 +18,8 @@ Findings of the plan's review
    * - R1
      - A copied ``.spiceinit`` with ``PDK=sky130A`` loads no models and ngspice exits 1.
      - high
-     - The characteriser is not built yet. The one ngspice study we have, ``tools/clkbuf_sizing.py``, sets ``PDK=ihp-sg13g2`` for every process and fails on a library that could not be loaded.
-     - ``tests/test_sizing.py`` (log with "couldn't be loaded" fails). The ``PDK=nokit`` test comes with the characteriser.
+     - The characteriser (``obcell/charz``) copies the kit's ``.spiceinit`` beside each deck, sets ``PDK=ihp-sg13g2`` for every ngspice process, and fails a run whose log reports a library not loaded, an unknown model type or a failed measurement. ``tools/clkbuf_sizing.py`` does the same.
+     - ``tests/test_charz.py`` (a run with ``PDK=nokit`` fails, a failed measurement fails), ``tests/test_sizing.py``.
    * - R2
      - ORFS removes the structural buffers of the central block.
      - high
@@ -118,11 +118,16 @@ Findings of our own runs
      - medium
      - The wider part of a contact column steps back Gat.d from the narrower gate's poly, and its contacts stay in the narrower part.
      - signoff check ``drc``.
+   * - O5
+     - The tap and fill benches read -0 nA at both corners, because Magic's extraction of obc_tap and obc_fill_x1 holds one wiring capacitor and no well or substrate diode. The figure cannot show junction leakage.
+     - low
+     - None in our views. A short between the rails would still show, as a merged net in ``lvs`` and as current in the bench.
+     - signoff rows ``tap_supply_current`` and ``fill_supply_current``.
 
 Cases of the second review
 --------------------------
 
-Nothing of characterisation is built yet, so none of these cases was simulated. Each holds for the plan as written, by reading it. The rules that answer them are in doc/characterisation.rst and each case is a row of signoff/pending.
+Each case holds for the plan as written, by reading it. The rules that answer them are in doc/characterisation.rst. S2 is fixed in the characteriser of the combinational cells and shown by a simulation; S1 and S3 concern the latch and the DFF, which are not built yet, and stay rows of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +140,8 @@ Nothing of characterisation is built yet, so none of these cases was simulated. 
      - One worst-edge setup and hold figure cannot tell a rise and fall constraint filed in the wrong table.
      - Not built yet. The benches will print each data edge's figures, each compared with its own Liberty entry.
    * - S2
-     - Subtracting the load's C V^2 on every arc removes the load's energy on falling outputs twice.
-     - Not built yet. The load's C V^2 comes off rising-output arcs only, checked against one full-cycle supply charge.
+     - Subtracting the load's C V^2 on every arc removes the load's energy from the falling arc too, so a power tool's total loses one C V^2 a cycle.
+     - Fixed. The load's C V^2 comes off rising-output arcs only. For obc_inv_x1 at the typical corner, 96.6 ps slew and 23.4 fF, a full-cycle simulation gave 36.73 fJ beyond leakage against 36.69 fJ from the Liberty's rise and fall energy plus C V^2; with C V^2 taken off both arcs the Liberty would account for 3.0 fJ. ``tests/test_charz.py`` (full cycle within 3%, and the wrong subtraction caught).
    * - S3
      - A register whose Q holds still draws clock energy that no arc carries.
      - Not built yet. CLK and D edges that leave Q unchanged will be written as pin-level internal power.

@@ -6,26 +6,27 @@ obcell draws IHP SG13G2 standard cells from transistor netlists on our own 8-tra
 
 | command | does |
 |---|---|
-| `make` | builds the library under `build/`: rule table, GDS, template check, LEF, Verilog, area report |
+| `make` | builds the library under `build/`: rule table, GDS, template check, LEF, extraction, characterisation, Liberty, Verilog, area report, datasheets |
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
-| `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `verilog/`, `reports/`) |
+| `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`) |
 
 Every command runs from the project's root as `build/venv/bin/python -m obcell`. The first target creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. The environment never holds obcell itself.
 
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice, which `signoff` runs.
+- The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, and ngspice for the characterisation itself.
 - GNU make and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `obcell/` | rules, template, netlist, place, route, draw, lef, verilog, area, cli |
+| `obcell/` | rules, template, netlist, place, route, draw, lef, verilog, liberty, libread, charz, datasheet, area, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
-| `rules/`, `lef/`, `verilog/`, `reports/` | generated views, committed through `make views` |
+| `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |
+| `benches/` | ngspice decks for the specification's rows |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes, design review table, budget |
 | `tools/` | study scripts |

@@ -2,12 +2,13 @@ PYTHON ?= python3
 VENV := build/venv
 OBCELL := $(VENV)/bin/python -m obcell
 SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
-
-.PHONY: all venv rules cells check-template lef liberty verilog area datasheets views test pytest signoff clean
-
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
+BLOCK := build/block/central/results/ihp-sg13g2/central/base
 
-all: check-template lef liberty verilog area datasheets
+.PHONY: all venv rules cells check-template lef liberty verilog area datasheets block block-report views \
+	test pytest signoff clean
+
+all: check-template lef liberty verilog area datasheets block-report
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -35,18 +36,18 @@ cells: build/gds/stamp
 check-template: cells
 	$(OBCELL) check-template
 
-lef: cells
+build/lef/stamp: build/gds/stamp
 	$(OBCELL) lef
+	touch $@
 
-verilog: liberty
-	$(OBCELL) verilog
+lef: build/lef/stamp
 
 area: cells
 	$(OBCELL) area
 
 # CHARACTERISATION
 # signoff extract writes the netlists that the characteriser and sign-off both simulate.
-build/extracted/stamp: build/gds/stamp cells/cells.toml signoff/obcell.toml
+build/extracted/stamp: build/gds/stamp build/lef/stamp signoff/obcell.toml
 	signoff extract signoff/obcell.toml $(CELLS)
 	touch $@
 
@@ -54,11 +55,32 @@ build/charz/stamp: build/extracted/stamp $(wildcard obcell/charz/*.py)
 	$(OBCELL) charz
 	touch $@
 
-liberty: build/charz/stamp
+build/lib/stamp: build/charz/stamp obcell/liberty.py
 	$(OBCELL) liberty
+	touch $@
+
+liberty: build/lib/stamp
+
+build/verilog/stamp: build/lib/stamp obcell/verilog.py
+	$(OBCELL) verilog
+	touch $@
+
+verilog: build/verilog/stamp
 
 datasheets: liberty area
 	$(OBCELL) datasheets
+
+# CENTRAL BLOCK
+$(BLOCK)/6_final.gds: build/lef/stamp build/lib/stamp $(wildcard block/central/*) $(wildcard block/platform/*)
+	rm -rf build/block/central
+	mkdir -p build/block/central
+	cd build/block/central && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+		> flow.log 2>&1 || (tail -40 flow.log; exit 1)
+
+block: $(BLOCK)/6_final.gds
+
+block-report: block
+	$(OBCELL) block-report
 
 views: all
 	$(OBCELL) views

@@ -14,8 +14,9 @@ MACRO obc_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.215 0.385 1.425 ;
-        RECT 0.385 1.24 0.545 2.86 ;
+        RECT 1.095 1.11 1.305 1.24 ;
+        RECT 0.895 1.24 1.305 1.4 ;
+        RECT 0.895 1.4 1.055 2.86 ;
     END
   END HI
   PIN LO
@@ -23,8 +24,9 @@ MACRO obc_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.5 1.055 1.74 ;
-        RECT 1.055 1.555 1.345 1.765 ;
+        RECT 0.385 0.5 0.545 1.58 ;
+        RECT 0.135 1.58 0.545 1.74 ;
+        RECT 0.135 1.74 0.345 1.87 ;
     END
   END LO
   PIN VDD
@@ -47,8 +49,8 @@ MACRO obc_tie
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 0.14 0.545 0.76 ;
-      RECT 0.895 2.6 1.055 3.22 ;
+      RECT 0.895 0.14 1.055 0.76 ;
+      RECT 0.385 2.6 0.545 3.22 ;
   END
 END obc_tie
 

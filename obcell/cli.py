@@ -10,7 +10,8 @@ CELLS = Path("cells/cells.toml")
 
 # Committed view, and the build copy that `make views` takes it from
 VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"), ("lib", "lib/*.lib"),
-         ("reports", "reports/template.md"), ("reports", "reports/area.md"), ("datasheets", "doc/datasheets/*.md")]
+         ("reports", "reports/template.md"), ("reports", "reports/area.md"),
+         ("reports", "reports/central_block.md"), ("datasheets", "doc/datasheets/*.md")]
 
 
 def load_rules(path=RULES):
@@ -178,6 +179,18 @@ def command_datasheets(arguments):
     print("obcell: wrote datasheets under build/datasheets")
 
 
+def command_block_report(arguments):
+    import os
+    from .block import run_report, write_report
+
+    results = BUILD / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base"
+    figures = run_report(results, BUILD / "lib" / "obcell_typ_1p20V_25C.lib", Path("block/central/central.sdc"))
+    run = (f"the OpenROAD flow run of block/central/config.mk by `make` (OR_SEED in block/platform/config.mk, "
+           f"{len(os.sched_getaffinity(0))} cores)")
+    write_report(figures, BUILD / "reports" / "central_block.md", run)
+    print((BUILD / "reports" / "central_block.md").read_text(), end="")
+
+
 def command_views(arguments):
     copied = 0
     for folder, pattern in VIEWS:
@@ -219,10 +232,12 @@ def main(argv=None):
     sub.add_argument("--workers", type=int)
     add("liberty", command_liberty)
     add("datasheets", command_datasheets)
+    add("block-report", command_block_report, cells=False)
     add("views", command_views, cells=False)
 
     arguments = parser.parse_args(argv)
     from .area import AreaError
+    from .block import BlockError
     from .charz import CharacterisationError
     from .charz.ngspice import SimulationError
     from .datasheet import DatasheetError
@@ -235,7 +250,7 @@ def main(argv=None):
     from .template import TemplateError
     try:
         arguments.function(arguments)
-    except (AreaError, CharacterisationError, DatasheetError, LibertyError, SimulationError, LibertyWriteError, NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
+    except (AreaError, BlockError, CharacterisationError, DatasheetError, LibertyError, SimulationError, LibertyWriteError, NetlistError, PlaceError, RouteError, RuleError, TemplateError) as problem:
         print(f"obcell: {problem}", file=sys.stderr)
         return 1
     return 0

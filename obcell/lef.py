@@ -16,7 +16,7 @@ def _rects(region):
     boxes = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     for polygon in sorted(boxes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         if not polygon.is_box():
-            raise ValueError(f"a Metal1 shape at {polygon.bbox()} is not rectilinear")
+            raise ValueError(f"a metal shape at {polygon.bbox()} is not rectilinear")
         box = polygon.bbox()
         yield f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
@@ -66,9 +66,13 @@ def write_lef(gds, info, template, path):
             lines += [f"    DIRECTION {info.pins[name].upper()} ;", "    USE SIGNAL ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"] + [f"        {rect}" for rect in _rects(shapes)]
         lines += ["    END", f"  END {name}"]
-    rest = metal - drawn
-    if not rest.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"] + [f"      {rect}" for rect in _rects(rest)] + ["  END"]
+    rest, second = metal - drawn, region("Metal2")
+    if not rest.is_empty() or not second.is_empty():
+        lines.append("  OBS")
+        for name, shapes in (("Metal1", rest), ("Metal2", second)):
+            if not shapes.is_empty():
+                lines += [f"    LAYER {name} ;"] + [f"      {rect}" for rect in _rects(shapes)]
+        lines.append("  END")
     lines.append(f"END {info.name}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -92,17 +93,32 @@ def tap(cell, template):
 
 # DEVICE COLUMNS
 
-def columns(cell, template, placement):
+def strip_length(template, placement):
+    rules = template.rules
+    length = 2 * rules.nm("Cnt_c")
+    for column in placement.columns:
+        length += rules.nm("Cnt_a") if isinstance(column, Contact) else template.length + 2 * rules.nm("Cnt_f")
+    return length
+
+
+def strip_starts(cell, template, placement, step=40):
+    """Left edges for the diffusion strip: centred first, then stepping out to the side margins."""
+    strip = strip_length(template, placement)
+    low, high = template.margin, cell.width - template.margin - strip
+    if high < low:
+        raise RouteError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
+    centre = (low + high) // 2
+    centre -= centre % template.grid
+    starts = {centre}
+    for offset in range(step, high - low + step, step):
+        starts.update(x for x in (centre - offset, centre + offset) if low <= x <= high)
+    return sorted(starts, key=lambda x: (abs(x - centre), x))
+
+
+def columns(cell, template, placement, start):
     """Diffusion, contacts, gate lines and the Metal1 over each contact column; returns the router's terminals."""
     t, rules = template, template.rules
     contact, gate_length, to_gate, enclosure = rules.nm("Cnt_a"), t.length, rules.nm("Cnt_f"), rules.nm("Cnt_c")
-    strip = 2 * enclosure
-    for column in placement.columns:
-        strip += contact if isinstance(column, Contact) else gate_length + 2 * to_gate
-    start = (cell.width - strip) // 2
-    start -= start % t.grid
-    if start < t.margin:
-        raise RouteError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
 
     x = start + enclosure
     positions = []
@@ -176,7 +192,7 @@ def _span(template, side, width):
 class Router:
     """Greedy channel router: each signal net gets one Metal1 row in the channel, in a fixed net order."""
 
-    def __init__(self, cell, template, placement, positions, terminals, pins, limit=4000):
+    def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000):
         self.cell, self.t, self.rules = cell, template, template.rules
         self.placement, self.positions, self.terminals, self.pins = placement, positions, terminals, pins
         self.limit, self.tried = limit, 0
@@ -185,6 +201,7 @@ class Router:
         self.poly_space, self.poly_width = r.nm("Gat_b"), r.nm("Gat_a")
         self.contact, self.contact_space = r.nm("Cnt_a"), r.nm("Cnt_b")
         self.cap, self.poly_cover = r.nm("M1_c1"), r.nm("Cnt_d")
+        self.bridge, self.bridge_first, self.cache, self.generation = False, set(), {}, 0
         self.commit_strips()
 
     def commit_strips(self):
@@ -221,12 +238,28 @@ class Router:
                     found.append(current)
         return [(net, row, tuple(indices)) for net, row, indices in found]
 
-    def route(self):
+    def route(self, configurations=64):
+        """Nets in each order, each with Metal1 or the Metal2 bridge tried first, until all route."""
         nets = sorted({term[0] for term in self.terminals} | {g[0] for g in self.groups()} | set(self.pins))
         for net in nets:
             if net in SUPPLIES:
                 raise RouteError(f"{self.cell.name}: a gate on the supply {net}; the TIE pattern gives constants")
-            self.route_net(net)
+        shapes, labels = list(self.cell.shapes), dict(self.cell.labels)
+        masks = sorted(itertools.product((False, True), repeat=len(nets)), key=lambda m: (sum(m), m))
+        problem = None
+        for count, (mask, order) in enumerate(itertools.product(masks, itertools.permutations(nets))):
+            if count >= configurations:
+                break
+            self.cell.shapes, self.cell.labels = list(shapes), dict(labels)
+            self.generation += 1
+            self.bridge_first = {net for net, first in zip(nets, mask) if first}
+            try:
+                for net in order:
+                    self.route_net(net)
+                return
+            except RouteError as error:
+                problem = error
+        raise problem
 
     def route_net(self, net):
         groups = [g for g in self.groups() if g[0] == net]
@@ -234,12 +267,15 @@ class Router:
         if len(rows) > 1:
             raise RouteError(f"{self.cell.name}: net {net} gates both split halves; one channel row a net")
         choices = sorted(rows) if rows else ["low", "high"]
-        for row in choices:
-            shapes = self.try_row(net, row, groups)
-            if shapes is not None:
-                for shape in shapes:
-                    self.cell.add(*shape)
-                return
+        # Metal2 joins a net's pieces only where a Metal1 bar along the row cannot.
+        for self.bridge in ((True, False) if net in self.bridge_first else (False, True)):
+            for row in choices:
+                shapes = self.try_row(net, row, groups)
+                if shapes is not None:
+                    for shape in shapes:
+                        self.cell.add(*shape)
+                    self.generation += 1
+                    return
         raise RouteError(f"{self.cell.name}: net {net} found no legal route after {self.tried} candidates")
 
     def row_y(self, row):
@@ -277,13 +313,45 @@ class Router:
         return whole if self.legal(net, whole, final=True) else None
 
     def with_bar(self, net, y, shapes):
-        """The net's Metal1 bar along its row, from its leftmost to its rightmost point there."""
+        """The net's Metal1 bar along its row, from its leftmost to its rightmost point there, or its Metal2 bridge."""
         half = self.contact // 2
         points = [box for layer, name, box in shapes if layer == "Metal1" and name == net and box[1] <= y - half and box[3] >= y + half]
         if len(points) < 2:
             return shapes
+        if self.bridge:
+            return shapes + self.bridge_shapes(net, y, points, [b for l, n, b in shapes if l == "Metal1" and n == net])
         left, right = min(b[0] for b in points), max(b[2] for b in points)
         return shapes + [("Metal1", net, (left, y - half, right, y + half))]
+
+    def bridge_shapes(self, net, y, points, metal):
+        """A Via1 on each separate piece of the net in the row, joined by one Metal2 bar."""
+        r = self.rules
+        pieces = []
+        for left, _, right, _ in sorted(points):
+            if pieces and left <= pieces[-1][1]:
+                pieces[-1][1] = max(pieces[-1][1], right)
+            else:
+                pieces.append([left, right])
+        via, across, along = r.nm("V1_a"), r.nm("V1_c"), r.nm("V1_c1")
+        shapes, centres = [], []
+        for left, right in pieces:
+            x = (left + right) // 2
+            x -= x % self.t.grid
+            centres.append(x)
+            shapes.append(("Via1", net, (x - via // 2, y - via // 2, x + via // 2, y + via // 2)))
+            pad = (x - via // 2 - across, y - via // 2 - along, x + via // 2 + across, y + via // 2 + along)
+            # A gate contact's island alone falls short of M1.d, so its pad grows along the row.
+            island = region(metal + [pad]).interacting(region([pad]))
+            short = self.m1_area - island.area()
+            if short > 0:
+                grow = -(-int(short) // (2 * (pad[3] - pad[1])))
+                grow += -grow % self.t.grid
+                pad = (pad[0] - grow, pad[1], pad[2] + grow, pad[3])
+            shapes.append(("Metal1", net, pad))
+        height = max(r.nm("Mn_a"), via + 2 * r.nm("Mn_c"))
+        cap = via // 2 + r.nm("Mn_c1")
+        shapes.append(("Metal2", net, (min(centres) - cap, y - height // 2, max(centres) + cap, y + height // 2)))
+        return shapes
 
     def candidates(self, centre, low, high):
         step = self.t.grid
@@ -316,42 +384,73 @@ class Router:
         across, along = self.t.via_landing()
         points = [box for layer, name, box in placed if layer == "Metal1" and name == net]
         centre = (min(b[0] for b in points) + max(b[2] for b in points)) // 2 if points else self.cell.width // 2
+        # A pin of little metal otherwise falls short of M1.d, so longer landings follow the plain ones.
+        longer = [0, 2 * self.t.grid * 4, 2 * self.t.grid * 8, 2 * self.t.grid * 12]
+        # A landing centred on its row reaches within M1.b of the other row's bars, so one flush
+        # with the row's outer edge follows, leaving the other row free above or below it.
+        half = self.contact // 2
+        outward = -1 if y == self.t.row_low else 1
         for x in sorted(self.t.pin_tracks(self.cell.width), key=lambda v: (abs(v - centre), v)):
-            for wide, tall in ((across, along), (along, across)):
-                self.tried += 1
-                landing = ("Metal1", net, (x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2))
-                self.cell.labels[net] = (x, y)
-                yield placed + [landing]
+            for extra in longer:
+                for wide, tall in ((across, along + extra), (along + extra, across)):
+                    for middle in (y, y + outward * (tall // 2 - half)):
+                        self.tried += 1
+                        landing = ("Metal1", net, (x - wide // 2, middle - tall // 2, x + wide // 2, middle + tall // 2))
+                        self.cell.labels[net] = (x, middle)
+                        yield placed + [landing]
 
     # LEGALITY
+
+    def committed(self, layer, net=None, other=False):
+        """Merged shapes already in the cell, kept until the cell gains more."""
+        key = (layer, net, other, self.generation)
+        if key not in self.cache:
+            self.cache[key] = region(list(self.cell.boxes(layer, net, other)))
+        return self.cache[key]
 
     def legal(self, net, shapes, final=False):
         own = {layer: [box for l, n, box in shapes if l == layer and n == net] for layer in ("Metal1", "GatPoly", "Cont")}
         width = self.cell.width
         metal = region(own["Metal1"])
-        others = region(list(self.cell.boxes("Metal1", net, other=True)) +
-                        [box for l, n, box in shapes if l == "Metal1" and n != net])
+        foreign = [box for l, n, box in shapes if l == "Metal1" and n != net]
+        others = self.committed("Metal1", net, True) + region(foreign) if foreign else self.committed("Metal1", net, True)
         if not self._apart(metal, others, self.m1_space, self.m1_width):
             return False
         edge = self.m1_space // 2
         if metal.bbox().left < edge or metal.bbox().right > width - edge:
             return False
         if own["GatPoly"]:
-            poly = region(own["GatPoly"] + list(self.cell.boxes("GatPoly", net)))
-            other_poly = region(list(self.cell.boxes("GatPoly", net, other=True)))
+            poly = (region(own["GatPoly"]) + self.committed("GatPoly", net)).merged()
+            other_poly = self.committed("GatPoly", net, True)
             if not self._apart(poly, other_poly, self.poly_space, self.poly_width):
                 return False
-            active = region(self.cell.boxes("Activ"))
+            active = self.committed("Activ")
             extra = region(own["GatPoly"])
             if extra.interacting(active).count() or extra.separation_check(active, self.rules.nm("Gat_d")).count():
                 return False
             contacts = region(own["Cont"])
-            all_contacts = region(list(self.cell.boxes("Cont")))
+            all_contacts = self.committed("Cont")
             if contacts.separation_check(active, self.rules.nm("Cnt_e")).count():
                 return False
             if contacts.separation_check(all_contacts, self.contact_space).count():
                 return False
             if not (contacts - region(own["GatPoly"]).sized(-self.poly_cover)).is_empty():
+                return False
+        wires = [box for l, n, box in shapes if l == "Metal2" and n == net]
+        if wires:
+            r = self.rules
+            second = region(wires)
+            other_second = self.committed("Metal2", net, True)
+            if not self._apart(second, other_second, r.nm("Mn_b"), r.nm("Mn_a")):
+                return False
+            if second.bbox().left < r.nm("Mn_b") // 2 or second.bbox().right > width - r.nm("Mn_b") // 2:
+                return False
+            vias = region([box for l, n, box in shapes if l == "Via1" and n == net])
+            if vias.separation_check(self.committed("Via1", net, True), r.nm("V1_b")).count():
+                return False
+            if vias.space_check(r.nm("V1_b")).count():
+                return False
+            if final and any(polygon.area() < r["Mn_d"] * 1e6 for polygon in second.each()):
                 return False
         if final:
             for polygon in metal.each():
@@ -381,12 +480,15 @@ def make_cell(netlist, info, template, placements):
             tap(cell, template)
         return cell
     problems = []
-    for placement in placements:
+    starts = [strip_starts(cell, template, placement) for placement in placements]
+    # Every placement at its centred strip first, then each one moved a step further out
+    trials = sorted((rank, index) for index, options in enumerate(starts) for rank in range(len(options)))
+    for rank, index in trials:
         cell = Cell(netlist.name, template.planned_width(netlist.name))
         frame(cell, template)
         try:
-            positions, terminals = columns(cell, template, placement)
-            Router(cell, template, placement, positions, terminals, list(info.pins)).route()
+            positions, terminals = columns(cell, template, placements[index], starts[index][rank])
+            Router(cell, template, placements[index], positions, terminals, list(info.pins)).route()
             return cell
         except RouteError as problem:
             problems.append(str(problem))

@@ -62,6 +62,8 @@ C4M_RULES = {
     "V1_c1": lambda t, p: _enclosure(p["Via1"].min_bottom_enclosure[0], 1),
     "Mn_a": lambda t, p: p["Metal2"].min_width,
     "Mn_b": lambda t, p: p["Metal2"].min_space,
+    "Mn_c": lambda t, p: _enclosure(p["Via1"].min_top_enclosure[0], 0),
+    "Mn_c1": lambda t, p: _enclosure(p["Via1"].min_top_enclosure[0], 1),
     "Mn_d": lambda t, p: p["Metal2"].min_area,
     "NW_a": lambda t, p: p["NWell"].min_width,
     "NW_b": lambda t, p: p["NWell"].min_space,

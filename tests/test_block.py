@@ -1,0 +1,62 @@
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+RESULTS = ROOT / "build" / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base"
+MASTERS = """read_db {odb}
+foreach master [lsort -unique [lmap inst [[ord::get_db_block] getInsts] {{[$inst getMaster] getName}}]] {{
+  puts "master $master"
+}}
+"""
+
+
+def masters(odb, tmp_path):
+    script = tmp_path / "masters.tcl"
+    script.write_text(MASTERS.format(odb=odb))
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    return {line.split()[1] for line in done.stdout.splitlines() if line.startswith("master ")}
+
+
+def test_the_routed_block_holds_every_drawn_row_cell(cells, tmp_path):
+    used = masters(RESULTS / "6_final.odb", tmp_path)
+    missing = sorted(set(cells) - used)
+    assert not missing, f"6_final.odb lacks {missing}"
+
+
+def test_the_master_list_is_read_from_the_database(tmp_path):
+    # The placed database before the filler step holds no obc_fill_x1, so the same listing must miss it.
+    used = masters(RESULTS / "5_2_route.odb", tmp_path)
+    assert "obc_inv_x1" in used and "obc_fill_x1" not in used
+
+
+REPORT = """[INFO ODB-0227] LEF file
+cell_area_um2 = 529.0
+placed_area_um2 = 211.3
+core_area_um2 = 529.0
+instances = 243
+setup_slack_ns = 0.9462
+hold_slack_ns = 0.9186
+"""
+
+
+def test_block_report_figures_and_utilisation(tmp_path):
+    from obcell.block import read_figures, write_report
+    figures = read_figures(REPORT)
+    # 211.3 um2 of cells without fill in a core of 529.0 um2 is 39.94 %
+    assert write_report(figures, tmp_path / "r.md", "a test") == pytest.approx(39.94, abs=0.01)
+    text = (tmp_path / "r.md").read_text()
+    assert "| worst setup slack | 946.2 ps |" in text and "| worst hold slack | 918.6 ps |" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (REPORT.replace("hold_slack_ns = 0.9186\n", ""), "no hold_slack_ns"),
+    (REPORT.replace("0.9462", "INF"), "cannot read"),
+    (REPORT.replace("core_area_um2 = 529.0", "core_area_um2 = 0"), "core area is not positive"),
+])
+def test_block_report_fails_on_a_missing_or_garbled_figure(text, message):
+    from obcell.block import BlockError, read_figures
+    with pytest.raises(BlockError, match=message):
+        read_figures(text)

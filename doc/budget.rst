@@ -6,48 +6,54 @@ CI budget
 Measured times
 --------------
 
-Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 cores of this machine and once under ``taskset -c 0,1``. The package step found make and python3-venv installed and so took no time.
+Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 cores of this machine and once under ``taskset -c 0,1``. The package step found make and python3-venv installed and took no time in any run. The stage time-outs are 600 s for the packages and the environment, 900 s for the build and 2400 s for ``make test``.
 
 .. list-table::
    :header-rows: 1
 
-   * - stage
-     - time-out (s)
-     - commit ``ad77ccc``, 8 cores (s)
-     - ``ad77ccc``, 2 cores (s)
-     - commit ``f3386ce``, 8 cores (s)
-     - ``f3386ce``, 2 cores (s)
-   * - apt packages
-     - 600
-     - 0
-     - 0
-     - 0
-     - 0
-   * - virtual environment
-     - 600
+   * - commit
+     - cores
+     - virtual environment (s)
+     - build (s)
+     - make test, pytest and ``signoff run`` (s)
+     - total (s)
+   * - ``ad77ccc``
+     - 8
      - 17
-     - 17
-     - 17
-     - 20
-   * - build
-     - 900
      - 3
-     - 3
-     - 26
-     - 37
-   * - make test (pytest and ``signoff run``)
-     - 2400
      - 10
-     - 17
-     - 17
-     - 28
-   * - total
-     -
      - 30
+   * - ``ad77ccc``
+     - 2
+     - 17
+     - 3
+     - 17
      - 37
+   * - ``f3386ce``
+     - 8
+     - 17
+     - 26
+     - 17
      - 60
+   * - ``f3386ce``
+     - 2
+     - 20
+     - 37
+     - 28
      - 85
+   * - ``12ab8c6``
+     - 8
+     - 16
+     - 106
+     - 42
+     - 164
+   * - ``12ab8c6``
+     - 2
+     - 23
+     - 117
+     - 62
+     - 202
 
-Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
+Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
-The sign-off run stays short because ten of the fifteen cells, the latch and DFF benches and the routed block are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.
+The sign-off run stays short because nine of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

@@ -23,13 +23,13 @@ Findings of the plan's review
    * - R2
      - ORFS removes the structural buffers of the central block.
      - high
-     - The block flow is not built yet; the ``PRE_GLOBAL_PLACE_TCL`` hook comes with it.
-     - Not built. ``obcell:routed:run`` is pending.
+     - ``block/platform/dont_touch.tcl`` sets ``set_dont_touch`` on every instance, run as ``PRE_FLOORPLAN_TCL`` (before the floorplan's repair) and as ``PRE_GLOBAL_PLACE_TCL``.
+     - ``tests/test_block.py`` lists the masters of ``6_final.odb`` against every drawn row cell; signoff check ``routed`` (uses every drawn row cell).
    * - R3
      - With wells cut at the cell edge, a cell at a row end breaks NW.c and pSD.c.
      - high
      - NWell overhangs each side edge by the larger of NW.c less the side margin and NW.e (0.24 um, set by the TAP's well tie, which reaches the edge), and pSD by pSD.c less the margin (0.075 um). The template check holds both.
-     - ``tests/test_template.py`` (NWell edge and pSD overhang one grid off). The row end itself is judged by the routed block, which is not built yet.
+     - ``tests/test_template.py`` (NWell edge and pSD overhang one grid off), and the kit's DRC on the routed central block, whose five rows each end in obc_tap (signoff check ``routed``).
    * - R4
      - Views written in place make ``[[rebuilt]]`` compare a file with itself.
      - high
@@ -123,6 +123,21 @@ Findings of our own runs
      - low
      - None in our views. A short between the rails would still show, as a merged net in ``lvs`` and as current in the bench.
      - signoff rows ``tap_supply_current`` and ``fill_supply_current``.
+   * - O6
+     - ``set_dont_touch`` also keeps ``global_connect`` from an instance's supply pins. With the hook alone, the routed block's LVS found 49 nets in the layout and 119 in the schematic, with each cell's VDD and VSS unconnected (first chain_0_0/vss).
+     - high
+     - The hook makes the global supply connections before it sets ``dont_touch``.
+     - signoff check ``routed`` (lvs: 100 devices match).
+   * - O7
+     - OpenROAD's resizer takes no clock buffer for repair, so with obc_clkbuf_x4 as the only buffer the floorplan step stopped with RSZ-0022 "no buffers found".
+     - high
+     - obc_buf_x2 is drawn and characterised with the central cells and serves as the flow's smallest buffer, as the plan's platform names it. The central block uses it once.
+     - The flow run in ``make``; signoff checks on obc_buf_x2.
+   * - O8
+     - In obc_buf_x2 the first stage's output sits at the strip's end, and its Metal1 path to the second stage's gates crosses the input's contact and pin in both channel rows. The channel router found no Metal1-only route in 5 sites at any strip offset.
+     - medium
+     - The router joins such a net's pieces with a Via1 on each and one Metal2 bar, declared as OBS in the LEF.
+     - signoff checks ``drc``, ``lvs``, ``lef`` and ``abutment`` on obc_buf_x2.
 
 Cases of the second review
 --------------------------

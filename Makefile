@@ -42,7 +42,7 @@ build/lef/stamp: build/gds/stamp
 
 lef: build/lef/stamp
 
-area: cells
+area: cells liberty
 	$(OBCELL) area
 
 # CHARACTERISATION

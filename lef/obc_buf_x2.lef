@@ -14,8 +14,9 @@ MACRO obc_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.63 1.53 0.79 1.58 ;
-        RECT 0.615 1.58 0.825 1.99 ;
+        RECT 0.6 1.53 0.76 1.79 ;
+        RECT 0.76 1.58 0.825 1.79 ;
+        RECT 0.615 1.79 0.825 1.99 ;
     END
   END A
   PIN X
@@ -23,8 +24,8 @@ MACRO obc_buf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 0.82 1.455 2.84 ;
-        RECT 1.095 1.175 1.295 1.465 ;
+        RECT 1.255 0.82 1.415 2.84 ;
+        RECT 1.095 1.58 1.255 1.95 ;
     END
   END X
   PIN VDD
@@ -47,16 +48,16 @@ MACRO obc_buf_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.785 0.14 0.945 0.76 ;
-      RECT 1.805 0.14 1.965 0.76 ;
-      RECT 0.275 0.62 0.435 1.175 ;
-      RECT 0.25 1.175 0.46 1.465 ;
-      RECT 1.635 1.175 1.955 1.465 ;
-      RECT 0.275 1.465 0.435 2.86 ;
-      RECT 1.805 1.92 1.965 3.22 ;
-      RECT 0.785 2.26 0.945 3.22 ;
+      RECT 0.745 0.14 0.905 0.76 ;
+      RECT 1.765 0.14 1.925 0.76 ;
+      RECT 0.235 0.62 0.395 1.175 ;
+      RECT 0.21 1.175 0.42 1.465 ;
+      RECT 1.595 1.175 1.915 1.465 ;
+      RECT 0.235 1.465 0.395 2.86 ;
+      RECT 1.765 1.92 1.925 3.22 ;
+      RECT 0.745 2.26 0.905 3.22 ;
     LAYER Metal2 ;
-      RECT 0.21 1.22 1.94 1.42 ;
+      RECT 0.17 1.22 1.9 1.42 ;
   END
 END obc_buf_x2
 

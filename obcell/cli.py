@@ -52,7 +52,7 @@ def command_cells(arguments):
     template = load_template(rules, arguments.template)
     for name, info in selected(arguments.cells).items():
         netlist = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
-        cell = make_cell(netlist, info, template, orders(netlist) if netlist.transistors else [])
+        cell = make_cell(netlist, info, template, orders(netlist, template) if netlist.transistors else [])
         path = BUILD / "gds" / f"{name}.gds"
         write_gds(to_layout(cell, rules), path)
         print(f"obcell: wrote {path} ({cell.width // template.site} sites)")
@@ -119,10 +119,17 @@ def command_verilog(arguments):
 
 
 def command_area(arguments):
-    from .area import write_area
+    import os
+    from .area import KIT_LIBERTY, write_area
+    from .libread import read_liberty
+
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
-    write_area(selected(arguments.cells), template, BUILD / "gds", arguments.kit_liberty, BUILD / "reports" / "area.md")
+    kit_liberty = arguments.kit_liberty or Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY
+    ours_path = BUILD / "lib" / "obcell_typ_1p20V_25C.lib"
+    ours = read_liberty(ours_path)
+    write_area(selected(arguments.cells), template, BUILD / "gds", kit_liberty, BUILD / "reports" / "area.md",
+               ours, read_liberty(kit_liberty), f"our typical Liberty, lib/{ours_path.name}")
 
 
 def command_charz(arguments):

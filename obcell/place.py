@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .netlist import SUPPLIES
 
@@ -36,12 +36,47 @@ class Placement:
         return tuple((c.nmos, c.pmos) if isinstance(c, Contact) else (c.nmos.gate, c.pmos.gate) for c in self.columns)
 
 
-# PAIRS
+# FOLDING
 
-def pair(netlist):
-    """Each PMOS with an NMOS on its gate net; the rest pair up as split gates."""
+def fold(device, fingers, grid):
+    """A device as equal fingers in parallel, each on the grid; their widths add up to the device's."""
+    base = device.width // fingers
+    base -= base % grid
+    widths = [base] * fingers
+    rest = device.width - base * fingers
+    for index in range(rest // grid):
+        widths[index % fingers] += grid
+    if sum(widths) != device.width or len(set(widths)) > 2:
+        raise PlaceError(f"{device.name} of {device.width} nm does not fold into {fingers} fingers on the grid")
+    return [replace(device, name=f"{device.name}_{index}" if fingers > 1 else device.name, width=width)
+            for index, width in enumerate(widths)]
+
+
+def folded(netlist, nmos_max, pmos_max, grid):
+    """Every device no wider than its finger limit; an NMOS and a PMOS on one gate fold alike."""
     nmos = sorted((d for d in netlist.transistors if d.kind == "n"), key=lambda d: d.name)
     pmos = sorted((d for d in netlist.transistors if d.kind == "p"), key=lambda d: d.name)
+    result = []
+    for device in pmos:
+        partner = next((n for n in nmos if n.gate == device.gate), None)
+        count = -(-device.width // pmos_max)
+        if partner is not None:
+            nmos.remove(partner)
+            count = max(count, -(-partner.width // nmos_max))
+            result += fold(partner, count, grid)
+        result += fold(device, count, grid)
+    for device in nmos:
+        result += fold(device, -(-device.width // nmos_max), grid)
+    return result
+
+
+# PAIRS
+
+def pair(netlist, devices=None):
+    """Each PMOS with an NMOS on its gate net; the rest pair up as split gates."""
+    devices = netlist.transistors if devices is None else devices
+    nmos = sorted((d for d in devices if d.kind == "n"), key=lambda d: d.name)
+    pmos = sorted((d for d in devices if d.kind == "p"), key=lambda d: d.name)
     if len(nmos) != len(pmos):
         raise PlaceError(f"{netlist.name}: {len(nmos)} NMOS and {len(pmos)} PMOS; every column holds one of each")
     pairs, left = [], list(nmos)
@@ -63,9 +98,12 @@ def _ends(device, flipped):
     return (device.drain, device.source) if flipped else (device.source, device.drain)
 
 
-def orders(netlist, limit=2000):
+def orders(netlist, template=None, limit=2000):
     """Column orders in which every neighbour shares diffusion, best first. The search stops after limit candidates."""
-    pairs = pair(netlist)
+    devices = None
+    if template is not None:
+        devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid)
+    pairs = pair(netlist, devices)
     if not pairs:
         return [Placement([])]
     found, visited = [], [0]

@@ -201,7 +201,7 @@ class Router:
         self.poly_space, self.poly_width = r.nm("Gat_b"), r.nm("Gat_a")
         self.contact, self.contact_space = r.nm("Cnt_a"), r.nm("Cnt_b")
         self.cap, self.poly_cover = r.nm("M1_c1"), r.nm("Cnt_d")
-        self.bridge, self.bridge_first, self.cache, self.generation = False, set(), {}, 0
+        self.bridge, self.cache, self.clashes, self.generation = False, {}, {}, 0
         self.commit_strips()
 
     def commit_strips(self):
@@ -238,45 +238,87 @@ class Router:
                     found.append(current)
         return [(net, row, tuple(indices)) for net, row, indices in found]
 
-    def route(self, configurations=64):
-        """Nets in each order, each with Metal1 or the Metal2 bridge tried first, until all route."""
+    def route(self, passes=8, candidates=24):
+        """Negotiated rip-up and reroute over each net's candidate routes, in a fixed net order.
+
+        Each pass routes every net, in name order, on the candidate of least cost: its rank, the
+        conflicts with the other nets' present choices weighted by the pass, and the history of
+        conflicts that it met in earlier passes. The first pass without a conflict is kept."""
         nets = sorted({term[0] for term in self.terminals} | {g[0] for g in self.groups()} | set(self.pins))
         for net in nets:
             if net in SUPPLIES:
                 raise RouteError(f"{self.cell.name}: a gate on the supply {net}; the TIE pattern gives constants")
-        shapes, labels = list(self.cell.shapes), dict(self.cell.labels)
-        masks = sorted(itertools.product((False, True), repeat=len(nets)), key=lambda m: (sum(m), m))
-        problem = None
-        for count, (mask, order) in enumerate(itertools.product(masks, itertools.permutations(nets))):
-            if count >= configurations:
-                break
-            self.cell.shapes, self.cell.labels = list(shapes), dict(labels)
-            self.generation += 1
-            self.bridge_first = {net for net, first in zip(nets, mask) if first}
-            try:
-                for net in order:
-                    self.route_net(net)
-                return
-            except RouteError as error:
-                problem = error
-        raise problem
+        options = {net: self.choices(net, candidates) for net in nets}
+        for net, found in options.items():
+            if not found:
+                raise RouteError(f"{self.cell.name}: net {net} found no legal route after {self.tried} candidates")
+        chosen = negotiate(nets, {net: len(found) for net, found in options.items()},
+                           lambda net, index, other, other_index: self.clash(net, index, other, other_index, options), passes)
+        if isinstance(chosen, set):
+            raise RouteError(f"{self.cell.name}: nets {', '.join(sorted(chosen))} still clash after {passes} passes")
+        for net in nets:
+            shapes, label = options[net][chosen[net]]
+            for shape in shapes:
+                self.cell.add(*shape)
+            if label:
+                self.cell.labels[net] = label
+        self.generation += 1
 
-    def route_net(self, net):
+    def choices(self, net, count):
+        """Up to count distinct legal routes of one net against the fixed shapes only: Metal1 first, then bridges."""
         groups = [g for g in self.groups() if g[0] == net]
         rows = {g[1] for g in groups if g[1]}
         if len(rows) > 1:
             raise RouteError(f"{self.cell.name}: net {net} gates both split halves; one channel row a net")
-        choices = sorted(rows) if rows else ["low", "high"]
-        # Metal2 joins a net's pieces only where a Metal1 bar along the row cannot.
-        for self.bridge in ((True, False) if net in self.bridge_first else (False, True)):
-            for row in choices:
-                shapes = self.try_row(net, row, groups)
-                if shapes is not None:
-                    for shape in shapes:
-                        self.cell.add(*shape)
-                    self.generation += 1
-                    return
-        raise RouteError(f"{self.cell.name}: net {net} found no legal route after {self.tried} candidates")
+        found, seen = [], set()
+        for self.bridge in (False, True):
+            streams = [self.try_row(net, row, groups) for row in (sorted(rows) if rows else ["low", "high"])]
+            while streams and len(found) < count:
+                for stream in list(streams):
+                    whole = next(stream, None)
+                    if whole is None:
+                        streams.remove(stream)
+                        continue
+                    key = self.signature(net, whole)
+                    if key not in seen:
+                        seen.add(key)
+                        found.append((whole, self.cell.labels.get(net)))
+                    if len(found) >= count:
+                        break
+        self.bridge = False
+        return found
+
+    def signature(self, net, whole):
+        """Routes that differ by less than a quarter of the site are the same choice."""
+        step = self.t.site // 4
+        return tuple(sorted((layer, tuple(v // step for v in box)) for layer, name, box in whole
+                            if name == net and layer in ("Cont", "Metal1", "Metal2")))
+
+    def clash(self, net, index, other, other_index, options):
+        key = (net, index, other, other_index) if net < other else (other, other_index, net, index)
+        if key not in self.clashes:
+            (mine, my_label), (theirs, their_label) = options[net][index], options[other][other_index]
+            self.clashes[key] = not (self.legal(net, mine + theirs) and self.legal(other, theirs + mine)
+                                     and self.reachable(my_label, mine, theirs) and self.reachable(their_label, theirs, mine))
+        return self.clashes[key]
+
+    def reachable(self, label, mine, shapes):
+        """The block's router lands a Via1 on the pin with a Metal2 pad along its track; some place on the
+        landing must keep that pad clear of every other net's Metal2."""
+        wires = region([box for layer, _, box in shapes if layer == "Metal2"])
+        if label is None or wires.is_empty():
+            return True
+        r = self.rules
+        x, y = label
+        landing = next(box for layer, _, box in mine if layer == "Metal1" and (box[0] + box[2]) // 2 == x
+                       and (box[1] + box[3]) // 2 == y)
+        half_width, half_length = r.nm("Mn_a") // 2, r.nm("V1_a") // 2 + r.nm("Mn_c1")
+        inset = r.nm("V1_a") // 2 + r.nm("V1_c1")
+        for middle in range(landing[1] + inset, landing[3] - inset + 1, self.t.grid):
+            pad = region([(x - half_width, middle - half_length, x + half_width, middle + half_length)])
+            if not (pad.interacting(wires).count() or pad.separation_check(wires, r.nm("Mn_b")).count()):
+                return True
+        return False
 
     def row_y(self, row):
         return self.t.row_low if row == "low" else self.t.row_high
@@ -296,21 +338,20 @@ class Router:
         return self.search(net, y, groups, fixed)
 
     def search(self, net, y, groups, placed):
-        """Depth first over the gate contacts, then the pin; the first whole legal route wins."""
+        """Depth first over the gate contacts, then the pin: every whole legal route, in order."""
         if groups:
             for shapes in self.contacts(net, y, groups[0], placed):
-                found = self.search(net, y, groups[1:], shapes)
-                if found is not None:
-                    return found
-            return None
+                yield from self.search(net, y, groups[1:], shapes)
+            return
         if net in self.pins:
             for shapes in self.landings(net, y, placed):
                 whole = self.with_bar(net, y, shapes)
                 if self.legal(net, whole, final=True):
-                    return whole
-            return None
+                    yield whole
+            return
         whole = self.with_bar(net, y, placed)
-        return whole if self.legal(net, whole, final=True) else None
+        if self.legal(net, whole, final=True):
+            yield whole
 
     def with_bar(self, net, y, shapes):
         """The net's Metal1 bar along its row, from its leftmost to its rightmost point there, or its Metal2 bridge."""
@@ -467,6 +508,26 @@ class Router:
         if mine.space_check(space).count() or mine.width_check(width).count():
             return False
         return True
+
+
+# NEGOTIATION
+
+def negotiate(nets, sizes, clash, passes):
+    """Index of the chosen candidate of each net, or the set of nets that still clash after the last pass."""
+    history = {net: [0] * sizes[net] for net in nets}
+    chosen = {}
+    for number in range(1, passes + 1):
+        for net in nets:
+            def cost(index):
+                clashes = sum(clash(net, index, other, chosen[other]) for other in chosen if other != net)
+                return (number * clashes + history[net][index], index)
+            chosen[net] = min(range(sizes[net]), key=cost)
+        clashing = {net for net in nets for other in nets if other != net and clash(net, chosen[net], other, chosen[other])}
+        if not clashing:
+            return chosen
+        for net in clashing:
+            history[net][chosen[net]] += 1
+    return clashing
 
 
 # CELL

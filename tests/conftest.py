@@ -36,7 +36,7 @@ def cells():
 def build(name, rules, template, cells, folder):
     info = cells[name]
     netlist = read_cdl(ROOT / "cells" / f"{name}.cdl", name, info.ports)
-    cell = make_cell(netlist, info, template, orders(netlist) if netlist.transistors else [])
+    cell = make_cell(netlist, info, template, orders(netlist, template) if netlist.transistors else [])
     path = Path(folder) / f"{name}.gds"
     write_gds(to_layout(cell, rules), path)
     return path

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 
 import pytest
@@ -34,3 +35,30 @@ def test_log_figures_are_read_in_picoseconds():
 def test_failed_or_garbled_logs_fail(text, message):
     with pytest.raises(sizing.RunFailure, match=message):
         sizing.parse_log(text, "bad.log")
+
+
+SIZES = (355, 690, 570, 1000)
+
+X8_DEVICES = (
+    [f"XMN1_{finger} N1 A VSS VSS sg13_lv_nmos w=0.355u l=0.13u ng=1" for finger in range(4)]
+    + [f"XMP1_{finger} N1 A VDD VDD sg13_lv_pmos w=0.690u l=0.13u ng=1" for finger in range(4)]
+    + [f"XMN2_{finger} X N1 VSS VSS sg13_lv_nmos w=0.570u l=0.13u ng=1" for finger in range(8)]
+    + [f"XMP2_{finger} X N1 VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1" for finger in range(8)]
+)
+
+
+def device_lines(deck):
+    return sorted(line for line in deck.splitlines() if line.startswith("XM"))
+
+
+def test_x8_deck_has_four_and_eight_fingers_of_each_kind():
+    lines = sizing.deck_text(sizing.CELLS["x8"], SIZES, "tt").splitlines()
+    assert device_lines("\n".join(lines)) == sorted(X8_DEVICES)
+    assert ".SUBCKT obc_clkbuf_x8 A X VDD VSS" in lines
+    assert "CLOAD x 0 4.000e-14" in lines
+
+
+@pytest.mark.parametrize("changes", [{"stage1_fingers": 3}, {"stage2_fingers": 9}])
+def test_a_wrong_finger_count_is_caught(changes):
+    wrong = dataclasses.replace(sizing.CELLS["x8"], **changes)
+    assert device_lines(sizing.deck_text(wrong, SIZES, "tt")) != sorted(X8_DEVICES)

@@ -33,10 +33,25 @@ def test_area_fails_on_a_kit_liberty_without_the_cell(cells, template, built, tm
 def test_area_fails_on_a_garbled_or_missing_kit_liberty(tmp_path):
     path = tmp_path / "kit.lib"
     path.write_text('library (kit) {\n  cell ("sg13g2_inv_1") {\n    pin (A) { }\n')
+    with pytest.raises(AreaError, match=r"kit.lib:2: .*never closed"):
+        kit_areas(path)
+    path.write_text('library (kit) {\n  cell ("sg13g2_inv_1") {\n    pin (A) { }\n  }\n}\n')
     with pytest.raises(AreaError, match="has no area"):
         kit_areas(path)
     with pytest.raises(AreaError, match="cannot read"):
-        kit_areas(tmp_path / "none.lib")
+        kit_areas(tmp_path / "nokit.lib")
+
+
+def test_delay_at_equal_load_against_the_tables(cells, template, built):
+    from obcell.libread import read_liberty
+    ours = read_liberty(ROOT / "build" / "lib" / "obcell_typ_1p20V_25C.lib")
+    kit = read_liberty(kit_liberty())
+    row = rows({"obc_inv_x1": cells["obc_inv_x1"]}, template, built["obc_inv_x1"].parent, kit_liberty(), ours, kit)[0]
+    # the kit's sg13g2_inv_1 at 96.6 ps and 23.4 fF: cell_rise 127.379 ps and cell_fall 117.850 ps, mean 122.61 ps
+    assert row["point"] == (0.0966, 0.0234)
+    assert row["kit_delay"] == pytest.approx(122.61, abs=0.01)
+    tables = ours.cells["obc_inv_x1"].pins["Y"].timings[0].tables
+    assert row["delay"] == pytest.approx((tables["cell_rise"].values[1][1] + tables["cell_fall"].values[1][1]) / 2 * 1000)
 
 
 def test_area_report_names_its_generator(cells, template, built, tmp_path):

@@ -1,4 +1,6 @@
+import argparse
 import concurrent.futures
+import dataclasses
 import os
 import re
 import shutil
@@ -11,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sizing"
-REPORT = ROOT / "reports" / "clkbuf_x4_sizing.md"
+REPORTS = ROOT / "reports"
 COMMAND = "python3 tools/clkbuf_sizing.py"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,20 +29,47 @@ CORNERS = {
 WORKERS = 4
 RUN_TIMEOUT = 300
 
+# CELLS
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    key: str
+    name: str
+    stage1_fingers: int
+    stage2_fingers: int
+    load: float
+    note: str = ""
+
+    @property
+    def report(self):
+        return REPORTS / f"clkbuf_{self.key}_sizing.md"
+
+
+CELLS = {
+    "x4": Cell("x4", "obc_clkbuf_x4", 2, 4, 20e-15),
+    "x8": Cell(
+        "x8", "obc_clkbuf_x8", 4, 8, 40e-15,
+        note="obc_clkbuf_x8 is obc_clkbuf_x4 with every finger count and the load doubled."
+        " On the schematic its node voltages are therefore those of obc_clkbuf_x4, and the"
+        " sizing lands on the same finger widths and the same figures. Layout parasitics,"
+        " which this sizing leaves out, are where the two cells can differ.",
+    ),
+}
+
 # SPECIFICATION
 
 INPUT_SLEW = 50e-12
-LOAD = 20e-15
 DELAY_LIMIT = 10.0
 SLEW_LIMIT = 20.0
 
 # SIZING RULES
 
-# Widths are whole nanometres on the 5 nm grid. The lower bound is the kit's wmin.
+# Widths are whole nanometres on the 5 nm grid. The lower bound is the row template's
+# narrowest finger that still takes a contact.
 GRID = 5
 NMOS_MAX = 620
 PMOS_MAX = 1000
-WIDTH_MIN = 150
+WIDTH_MIN = 300
 
 # Stage 2 carries three times the gate width of stage 1, close to the 7.44u to 2.42u
 # ratio of the kit's sg13g2_buf_4.
@@ -75,22 +104,22 @@ def microns(width):
     return f"{width / 1000:.3f}u"
 
 
-def cell_lines(sizes):
+def cell_lines(cell, sizes):
     wn1, wp1, wn2, wp2 = sizes
-    lines = [".SUBCKT obc_clkbuf_x4 A X VDD VSS"]
-    for finger in range(2):
+    lines = [f".SUBCKT {cell.name} A X VDD VSS"]
+    for finger in range(cell.stage1_fingers):
         lines.append(f"MN1_{finger} N1 A VSS VSS sg13_lv_nmos w={microns(wn1)} l=0.13u ng=1")
-    for finger in range(2):
+    for finger in range(cell.stage1_fingers):
         lines.append(f"MP1_{finger} N1 A VDD VDD sg13_lv_pmos w={microns(wp1)} l=0.13u ng=1")
-    for finger in range(4):
+    for finger in range(cell.stage2_fingers):
         lines.append(f"MN2_{finger} X N1 VSS VSS sg13_lv_nmos w={microns(wn2)} l=0.13u ng=1")
-    for finger in range(4):
+    for finger in range(cell.stage2_fingers):
         lines.append(f"MP2_{finger} X N1 VDD VDD sg13_lv_pmos w={microns(wp2)} l=0.13u ng=1")
     lines.append(".ENDS")
     return lines
 
 
-def deck_text(sizes, corner):
+def deck_text(cell, sizes, corner):
     setting = CORNERS[corner]
     vdd = setting["vdd"]
     ramp = INPUT_SLEW / 0.6
@@ -100,25 +129,25 @@ def deck_text(sizes, corner):
 
     # ngspice reaches the kit's MOS devices only as subcircuits, so the deck calls each
     # M instance through an X prefix. The cell netlist itself keeps the M names.
-    cell = []
-    for line in cell_lines(sizes):
-        cell.append("X" + line if line.startswith("M") else line)
+    subcircuit = []
+    for line in cell_lines(cell, sizes):
+        subcircuit.append("X" + line if line.startswith("M") else line)
 
     # thresholds
     half = f"{0.5 * vdd:.4g}"
     low = f"{0.2 * vdd:.4g}"
     high = f"{0.8 * vdd:.4g}"
     lines = [
-        f"* obc_clkbuf_x4 {corner}",
+        f"* {cell.name} {corner}",
         f".lib {MODELS} {setting['lib']}",
-        *cell,
+        *subcircuit,
         # testbench
         f"VDD vdd 0 {vdd}",
         "VSS vss 0 0",
         f"VA a 0 PWL(0 0 {rise_start:.6e} 0 {rise_start + ramp:.6e} {vdd}"
         f" {fall_start:.6e} {vdd} {fall_start + ramp:.6e} 0)",
-        "XDUT a x vdd vss obc_clkbuf_x4",
-        f"CLOAD x 0 {LOAD:.3e}",
+        f"XDUT a x vdd vss {cell.name}",
+        f"CLOAD x 0 {cell.load:.3e}",
         f".temp {setting['temp']}",
         f".tran 0.2p {stop:.6e}",
         # measurements
@@ -162,12 +191,12 @@ def parse_log(text, log_path):
     return figures
 
 
-def simulate(sizes, corner):
+def simulate(cell, sizes, corner):
     # run folder
-    folder = BUILD / run_name(sizes, corner)
+    folder = BUILD / cell.key / run_name(sizes, corner)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck_text(sizes, corner))
+    (folder / "deck.sp").write_text(deck_text(cell, sizes, corner))
 
     # The machine's default PDK points the kit's .spiceinit at another kit, whose OSDI
     # libraries do not exist, so every run sets PDK explicitly.
@@ -210,7 +239,8 @@ def summarise(figures):
 
 
 class Runner:
-    def __init__(self):
+    def __init__(self, cell):
+        self.cell = cell
         self.results = {}
         self.count = 0
 
@@ -220,7 +250,7 @@ class Runner:
             if (sizes, corner) not in self.results and sizes not in pending:
                 pending.append(sizes)
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = [pool.submit(simulate, sizes, corner) for sizes in pending]
+            futures = [pool.submit(simulate, self.cell, sizes, corner) for sizes in pending]
             for sizes, future in zip(pending, futures):
                 self.results[(sizes, corner)] = summarise(future.result())
         self.count += len(pending)
@@ -233,12 +263,12 @@ def snap(width):
     return int(round(width / GRID)) * GRID
 
 
-def stage1_sum(wn2, wp2):
-    return snap(2 * (wn2 + wp2) / FANOUT)
+def stage1_sum(cell, wn2, wp2):
+    return snap(cell.stage2_fingers * (wn2 + wp2) / (cell.stage1_fingers * FANOUT))
 
 
 def trim_stage1(runner, wn2, wp2):
-    total = stage1_sum(wn2, wp2)
+    total = stage1_sum(runner.cell, wn2, wp2)
     low = max(WIDTH_MIN, total - PMOS_MAX)
     high = min(NMOS_MAX, total - WIDTH_MIN)
     tried = {}
@@ -280,7 +310,7 @@ def sweep(runner):
         sizes, result = trim_stage1(runner, wn2, wp2)
         history.append((sizes, result))
         print(
-            f"wn2 {microns(wn2)} wn1 {microns(sizes[0])} wp1 {microns(sizes[1])}:"
+            f"{runner.cell.key}: wn2 {microns(wn2)} wn1 {microns(sizes[0])} wp1 {microns(sizes[1])}:"
             f" delay mismatch {result['delay_mismatch']:.2f}%,"
             f" slew mismatch {result['slew_mismatch']:.2f}%",
             flush=True,
@@ -300,25 +330,28 @@ def passes(figures):
     return figures["delay_mismatch"] <= DELAY_LIMIT and figures["slew_mismatch"] <= SLEW_LIMIT
 
 
-def write_report(sizes, corners, history, runs, elapsed):
+def write_report(cell, sizes, corners, history, runs, elapsed, command):
     wn1, wp1, wn2, wp2 = sizes
+    first = cell.stage1_fingers
+    second = cell.stage2_fingers
     lines = [
         "Generated by tools/clkbuf_sizing.py.",
         "",
-        "# obc_clkbuf_x4 sizing",
+        f"# {cell.name} sizing",
         "",
-        "We size the two inverter stages of obc_clkbuf_x4 on the schematic with ngspice and the"
+        f"We size the two inverter stages of {cell.name} on the schematic with ngspice and the"
         " IHP SG13G2 lv MOS models. Input A is driven by a linear ramp of 50 ps from 20% to 80%,"
-        " and X is loaded with 20 fF. Delays are taken at 50% and slews from 20% to 80%.",
+        f" and X is loaded with {cell.load * 1e15:.0f} fF. Delays are taken at 50% and slews"
+        " from 20% to 80%.",
         "",
         "## Chosen widths",
         "",
         "| stage | device | fingers | w per finger | total w |",
         "| --- | --- | --- | --- | --- |",
-        f"| 1 | sg13_lv_nmos | 2 | {microns(wn1)} | {microns(2 * wn1)} |",
-        f"| 1 | sg13_lv_pmos | 2 | {microns(wp1)} | {microns(2 * wp1)} |",
-        f"| 2 | sg13_lv_nmos | 4 | {microns(wn2)} | {microns(4 * wn2)} |",
-        f"| 2 | sg13_lv_pmos | 4 | {microns(wp2)} | {microns(4 * wp2)} |",
+        f"| 1 | sg13_lv_nmos | {first} | {microns(wn1)} | {microns(first * wn1)} |",
+        f"| 1 | sg13_lv_pmos | {first} | {microns(wp1)} | {microns(first * wp1)} |",
+        f"| 2 | sg13_lv_nmos | {second} | {microns(wn2)} | {microns(second * wn2)} |",
+        f"| 2 | sg13_lv_pmos | {second} | {microns(wp2)} | {microns(second * wp2)} |",
         "",
         "## Figures",
         "",
@@ -341,16 +374,18 @@ def write_report(sizes, corners, history, runs, elapsed):
         " mismatch, each taken as |rise - fall| / mean(rise, fall). The measured input ramp"
         f" is {corners['tt']['slew_input']:.2f} ps from 20% to 80%.",
         "",
+        *([cell.note, ""] if cell.note else []),
         "## Method",
         "",
         "Stage 2 keeps the full 1.00u PMOS finger, because the PMOS is the weaker device."
-        f" We step the NMOS finger of stage 2 down from {microns(NMOS_MAX)}, the row template's NMOS finger limit, in {STAGE2_STEP} nm steps."
-        f" Stage 1 carries 1/{FANOUT} of the gate width of stage 2, and for each stage 2"
-        " candidate we move width between its NMOS and PMOS fingers until the tt rise and fall"
-        f" delays match, narrowing a bracket {WORKERS} points at a time down to the 5 nm grid."
-        f" We keep the widest stage 2 NMOS whose trimmed tt slew mismatch is at most"
-        f" {SLEW_TARGET:.0f}%, and then run ss once at the chosen widths. The table lists each"
-        " stage 2 candidate at tt after its stage 1 trim.",
+        f" We step the NMOS finger of stage 2 down from {microns(NMOS_MAX)}, the row template's"
+        f" NMOS finger limit, in {STAGE2_STEP} nm steps. Stage 1 carries 1/{FANOUT} of the gate"
+        " width of stage 2, and for each stage 2 candidate we move width between its NMOS and"
+        " PMOS fingers until the tt rise and fall delays match, narrowing a bracket"
+        f" {WORKERS} points at a time down to the 5 nm grid. No finger is narrower than"
+        f" {microns(WIDTH_MIN)}, so that a contact fits. We keep the widest stage 2 NMOS whose"
+        f" trimmed tt slew mismatch is at most {SLEW_TARGET:.0f}%, and then run ss once at the"
+        " chosen widths. The table lists each stage 2 candidate at tt after its stage 1 trim.",
         "",
         "| wn2 | wn1 | wp1 | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) |"
         " delay mismatch (%) | slew mismatch (%) |",
@@ -368,7 +403,7 @@ def write_report(sizes, corners, history, runs, elapsed):
         "## Cell netlist",
         "",
         "```",
-        *cell_lines(sizes),
+        *cell_lines(cell, sizes),
         "```",
         "",
         "In the simulation decks each M instance is called as X (XMN1_0 and so on), because"
@@ -376,19 +411,61 @@ def write_report(sizes, corners, history, runs, elapsed):
         "",
         "## Run",
         "",
-        f"We ran `{COMMAND}` from the top of the work tree. It made {runs} ngspice runs,"
-        f" at most {WORKERS} at a time with one thread each, in {elapsed:.0f} s. Decks and"
-        " logs are under build/sizing/.",
+        f"We ran `{command}` from the top of the work tree. For {cell.name} it made {runs}"
+        f" ngspice runs, at most {WORKERS} at a time with one thread each, in {elapsed:.0f} s."
+        f" Decks and logs are under build/sizing/{cell.key}/.",
         "",
     ]
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines))
+    cell.report.parent.mkdir(parents=True, exist_ok=True)
+    cell.report.write_text("\n".join(lines))
 
 
 # MAIN
 
-def main():
+def size_cell(cell, command):
     start = time.monotonic()
+    folder = BUILD / cell.key
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # sweep and corners
+    runner = Runner(cell)
+    try:
+        sizes, history = sweep(runner)
+        corners = {corner: runner.evaluate([sizes], corner)[0] for corner in CORNERS}
+    except RunFailure as failure:
+        print(f"{cell.name}: ngspice run failed: {failure}", file=sys.stderr)
+        return 1
+    except SizingFailure as failure:
+        print(f"{cell.name}: sizing stopped: {failure}", file=sys.stderr)
+        return 1
+
+    # report
+    elapsed = time.monotonic() - start
+    write_report(cell, sizes, corners, history, runner.count, elapsed, command)
+    for corner, result in corners.items():
+        print(
+            f"{cell.key} {corner}: delay {result['delay_rise']:.2f}/{result['delay_fall']:.2f} ps"
+            f" ({result['delay_mismatch']:.2f}%), slew {result['slew_rise']:.2f}/"
+            f"{result['slew_fall']:.2f} ps ({result['slew_mismatch']:.2f}%)"
+        )
+    print(
+        f"{cell.key}: {runner.count} runs in {elapsed:.0f} s,"
+        f" report in {cell.report.relative_to(ROOT)}"
+    )
+    if not all(passes(result) for result in corners.values()):
+        print(f"{cell.name}: chosen widths break a mismatch limit", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Size the obcell clock buffers with ngspice.")
+    parser.add_argument("cell", nargs="?", choices=sorted(CELLS), help="one buffer, both if left out")
+    arguments = parser.parse_args()
+    command = f"{COMMAND} {arguments.cell}" if arguments.cell else COMMAND
+    keys = [arguments.cell] if arguments.cell else list(CELLS)
 
     # kit check
     for needed in (MODELS, SPICEINIT):
@@ -396,35 +473,11 @@ def main():
             print(f"missing kit file {needed}", file=sys.stderr)
             return 1
 
-    if BUILD.exists():
-        shutil.rmtree(BUILD)
-    BUILD.mkdir(parents=True)
-
-    # sweep and corners
-    runner = Runner()
-    try:
-        sizes, history = sweep(runner)
-        corners = {corner: runner.evaluate([sizes], corner)[0] for corner in CORNERS}
-    except RunFailure as failure:
-        print(f"ngspice run failed: {failure}", file=sys.stderr)
-        return 1
-    except SizingFailure as failure:
-        print(f"sizing stopped: {failure}", file=sys.stderr)
-        return 1
-
-    # report
-    elapsed = time.monotonic() - start
-    write_report(sizes, corners, history, runner.count, elapsed)
-    for corner, result in corners.items():
-        print(
-            f"{corner}: delay {result['delay_rise']:.2f}/{result['delay_fall']:.2f} ps"
-            f" ({result['delay_mismatch']:.2f}%), slew {result['slew_rise']:.2f}/"
-            f"{result['slew_fall']:.2f} ps ({result['slew_mismatch']:.2f}%)"
-        )
-    print(f"{runner.count} runs in {elapsed:.0f} s, report in {REPORT.relative_to(ROOT)}")
-    if not all(passes(result) for result in corners.values()):
-        print("chosen widths break a mismatch limit", file=sys.stderr)
-        return 1
+    # Stop at the first cell that fails, since a broken run usually breaks the next cell too.
+    for key in keys:
+        status = size_cell(CELLS[key], command)
+        if status != 0:
+            return status
     return 0
 
 

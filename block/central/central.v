@@ -4,6 +4,10 @@ module obc_central (
   output wire [3:0] chain_out,
   input  wire       fan_in,
   output wire [7:0] fan_out,
+  input  wire       drive_in,
+  output wire       drive_out,
+  input  wire       clock_in,
+  output wire [3:0] clock_out,
   output wire       tie_high,
   output wire       tie_low
 );
@@ -58,6 +62,20 @@ module obc_central (
   obc_inv_x1 fan_5 (.A(fan), .Y(fan_out[5]));
   obc_inv_x1 fan_6 (.A(fan), .Y(fan_out[6]));
   obc_inv_x1 fan_7 (.A(fan), .Y(fan_out[7]));
+
+  // DRIVE CHAIN
+  wire [1:0] drive;
+  obc_inv_x2 drive_0 (.A(drive_in), .Y(drive[0]));
+  obc_inv_x4 drive_1 (.A(drive[0]), .Y(drive[1]));
+  obc_inv_x8 drive_2 (.A(drive[1]), .Y(drive_out));
+
+  // CLOCK FANOUT
+  wire clock;
+  obc_clkbuf_x8 clock_buffer (.A(clock_in), .X(clock));
+  obc_inv_x1 clock_0 (.A(clock), .Y(clock_out[0]));
+  obc_inv_x1 clock_1 (.A(clock), .Y(clock_out[1]));
+  obc_inv_x1 clock_2 (.A(clock), .Y(clock_out[2]));
+  obc_inv_x1 clock_3 (.A(clock), .Y(clock_out[3]));
 
   // CONSTANTS
   obc_tie constants (.HI(tie_high), .LO(tie_low));

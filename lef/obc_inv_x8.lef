@@ -1,0 +1,71 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO obc_inv_x8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN obc_inv_x8 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE obcSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.175 0.345 1.465 ;
+        RECT 0.345 1.24 0.61 1.4 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.79 0.82 0.95 1.24 ;
+        RECT 1.81 0.82 1.97 1.215 ;
+        RECT 2.83 0.82 2.99 1.24 ;
+        RECT 3.85 0.82 4.01 2.84 ;
+        RECT 1.81 1.215 2.365 1.24 ;
+        RECT 0.79 1.24 3.85 1.4 ;
+        RECT 0.79 1.4 0.95 2.84 ;
+        RECT 1.81 1.4 2.365 1.425 ;
+        RECT 2.83 1.4 2.99 2.84 ;
+        RECT 1.81 1.425 1.97 2.84 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.22 4.8 3.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 4.8 0.14 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.28 0.14 0.44 0.76 ;
+      RECT 1.3 0.14 1.46 0.76 ;
+      RECT 2.32 0.14 2.48 0.76 ;
+      RECT 3.34 0.14 3.5 0.76 ;
+      RECT 4.36 0.14 4.52 0.76 ;
+      RECT 0.28 1.92 0.44 3.22 ;
+      RECT 1.3 1.92 1.46 3.22 ;
+      RECT 2.32 1.92 2.48 3.22 ;
+      RECT 3.34 1.92 3.5 3.22 ;
+      RECT 4.36 1.92 4.52 3.22 ;
+  END
+END obc_inv_x8
+
+END LIBRARY

@@ -24,7 +24,7 @@ The limits are 10% for delay mismatch and 20% for slew mismatch, each taken as |
 
 ## Method
 
-Stage 2 keeps the full 1.00u PMOS finger, because the PMOS is the weaker device. We step the NMOS finger of stage 2 down from 0.620u, the row template's NMOS finger limit, in 10 nm steps. Stage 1 carries 1/3 of the gate width of stage 2, and for each stage 2 candidate we move width between its NMOS and PMOS fingers until the tt rise and fall delays match, narrowing a bracket 4 points at a time down to the 5 nm grid. We keep the widest stage 2 NMOS whose trimmed tt slew mismatch is at most 5%, and then run ss once at the chosen widths. The table lists each stage 2 candidate at tt after its stage 1 trim.
+Stage 2 keeps the full 1.00u PMOS finger, because the PMOS is the weaker device. We step the NMOS finger of stage 2 down from 0.620u, the row template's NMOS finger limit, in 10 nm steps. Stage 1 carries 1/3 of the gate width of stage 2, and for each stage 2 candidate we move width between its NMOS and PMOS fingers until the tt rise and fall delays match, narrowing a bracket 4 points at a time down to the 5 nm grid. No finger is narrower than 0.300u, so that a contact fits. We keep the widest stage 2 NMOS whose trimmed tt slew mismatch is at most 5%, and then run ss once at the chosen widths. The table lists each stage 2 candidate at tt after its stage 1 trim.
 
 | wn2 | wn1 | wp1 | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | delay mismatch (%) | slew mismatch (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -58,4 +58,4 @@ In the simulation decks each M instance is called as X (XMN1_0 and so on), becau
 
 ## Run
 
-We ran `python3 tools/clkbuf_sizing.py` from the top of the work tree. It made 64 ngspice runs, at most 4 at a time with one thread each, in 25 s. Decks and logs are under build/sizing/.
+We ran `python3 tools/clkbuf_sizing.py` from the top of the work tree. For obc_clkbuf_x4 it made 61 ngspice runs, at most 4 at a time with one thread each, in 26 s. Decks and logs are under build/sizing/x4/.

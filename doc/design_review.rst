@@ -138,6 +138,16 @@ Findings of our own runs
      - medium
      - The router joins such a net's pieces with a Via1 on each and one Metal2 bar, declared as OBS in the LEF.
      - signoff checks ``drc``, ``lvs``, ``lef`` and ``abutment`` on obc_buf_x2.
+   * - O9
+     - A Metal2 bridge inside a cell can sit across the track of another net's pin. The central block with the negotiated router's first obc_buf_x2 and obc_clkbuf_x8 stopped in global routing with DRT-0073 "No access point" for both cells' A.
+     - high
+     - A route counts as clashing when no place on another net's pin landing leaves the Via1's Metal2 pad Mn.b clear of its Metal2.
+     - ``tests/test_place_route.py`` (pad at and 5 nm inside Mn.b); the flow run in ``make``; signoff check ``routed``.
+   * - O10
+     - The plan's account of the c4m-flexcell trial does not match a repeat of it. On our row the DFF builds with the template's own settings, and the inverter breaks Cnt.f and other rules but not Gat.c, pSD.i, M1.c1 or the contact-bar rules.
+     - low
+     - None needed for the design: neither flexcell cell passes the kit's DRC on our row, so we keep drawing with klayout.db. doc/engine.rst holds the probe's output.
+     - ``tools/flexcell_probe.py``.
 
 Cases of the second review
 --------------------------

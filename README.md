@@ -31,5 +31,5 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell`.
 | `block/` | our OpenROAD-flow-scripts platform (`block/platform/`) and the central block (`block/central/`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design notes, design review table, budget |
-| `tools/` | study scripts |
+| `tools/` | study scripts: the clock buffer sizing (`clkbuf_sizing.py`) and the c4m-flexcell probe (`flexcell_probe.py`, see doc/engine.rst) |
 | `tests/` | pytest; `tests/cases/` holds our own inputs |

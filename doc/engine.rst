@@ -67,7 +67,7 @@ rails 0.71, well edge 1.68, min widths 0.49/0.49  kit canvas scaled to the row h
 Against the plan
 ----------------
 
-The plan says that on our row the DFF does not build ("Not enough height for fitting one row") and that the inverter breaks Cnt.f, Gat.c, pSD.i, M1.c1 and the contact-bar rules. This run differs from that statement.
+The architecture note (obcell architecture, section "Rule adapter") states that on our row the DFF does not build ("Not enough height for fitting one row") and that the inverter breaks Cnt.f, Gat.c, pSD.i, M1.c1 and the contact-bar rules. This run differs from that statement.
 
 - On the kit canvas the result agrees. Both cells are clean in both rule sets.
 - With the settings above, the DFF builds on our row, 7.68 um wide. We see "Not enough height for fitting one row" only with the kit's rails scaled to our row (0.71 um), with the kit's MOSFET minimum of 0.15 um as the smallest widths, or with the whole kit canvas scaled. Rails of 0.28 um stop it with an AssertionError instead.

@@ -55,7 +55,7 @@ def drawn_width(gds, cell, boundary_layer):
     return top.bbox_per_layer(index).width()
 
 
-def rows(cells, template, gds_folder, kit_liberty, ours=None, kit=None, point_index=(1, 1)):
+def rows(cells, template, gds_folder, kit_liberty, ours=None, kit=None):
     """One row a cell: sites, area, the kit cell's area and, given both typical libraries, delays at equal load."""
     areas = kit_areas(kit_liberty)
     table = []
@@ -68,10 +68,10 @@ def rows(cells, template, gds_folder, kit_liberty, ours=None, kit=None, point_in
                "kit": info.kit, "kit_area": areas[info.kit], "ratio": area / areas[info.kit], "delay": None,
                "kit_delay": None, "point": None}
         if ours is not None and kit is not None:
+            from .liberty import stated_point
             timings = [t for pin in ours.cells[name].pins.values() for t in pin.timings] if name in ours.cells else []
             if timings:
-                rise = timings[0].tables["cell_rise"]
-                point = (rise.index_1[point_index[0]], rise.index_2[point_index[1]])
+                point = stated_point(ours, name)
                 row.update(point=point, delay=delay_at(ours, name, point), kit_delay=delay_at(kit, info.kit, point))
         table.append(row)
     return table

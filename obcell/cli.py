@@ -160,7 +160,7 @@ def command_datasheets(arguments):
     from .charz.corners import read_corners
     from .datasheet import write_datasheet
     from .libread import read_liberty as read
-    from .liberty import STATED_POINT, library_name
+    from .liberty import library_name, stated_point
 
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
@@ -175,14 +175,8 @@ def command_datasheets(arguments):
     typical = ours[read_corners()[0].name][0]
     for row in rows(cells, template, BUILD / "gds", kit_folder / f"sg13g2_stdcell_{read_corners()[0].name}.lib"):
         info = cells[row["cell"]]
-        first = next(iter(typical.templates.values()))
-        point = (first.index_1[STATED_POINT[0]], first.index_2[STATED_POINT[1]])
-        for pin in typical.cells[info.name].pins.values():
-            for timing in pin.timings:
-                table = timing.tables["cell_rise"]
-                point = (table.index_1[STATED_POINT[0]], table.index_2[STATED_POINT[1]])
         out = BUILD / "datasheets" / f"{info.name}.md"
-        write_datasheet(info, ours, kit, row, point, out)
+        write_datasheet(info, ours, kit, row, stated_point(typical, info.name), out)
     print("obcell: wrote datasheets under build/datasheets")
 
 

@@ -12,6 +12,14 @@ class LibertyWriteError(Exception):
     pass
 
 
+def stated_point(library, cell_name):
+    """(slew, load) at STATED_POINT of the cell's first delay table, or of the library's first template."""
+    cell = library.cells.get(cell_name)
+    timings = [t for pin in cell.pins.values() for t in pin.timings] if cell is not None else []
+    source = timings[0].tables["cell_rise"] if timings else next(iter(library.templates.values()))
+    return source.index_1[STATED_POINT[0]], source.index_2[STATED_POINT[1]]
+
+
 def library_name(corner):
     return f"obcell_{corner}"
 

@@ -189,7 +189,7 @@ def _span(template, side, width):
 # CHANNEL ROUTER
 
 class Router:
-    """Greedy channel router: each signal net gets one Metal1 row in the channel, in a fixed net order."""
+    """Channel router: each signal net takes one channel row, on Metal1 or a Metal2 bridge, by negotiation."""
 
     def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000):
         self.cell, self.t, self.rules = cell, template, template.rules

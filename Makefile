@@ -5,10 +5,10 @@ SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) temp
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 
-.PHONY: all venv rules cells check-template lef liberty verilog area datasheets block block-report views \
+.PHONY: all venv rules cells lef liberty verilog area datasheets block block-report views \
 	test pytest signoff clean
 
-all: check-template lef liberty verilog area datasheets block-report
+all: lef liberty verilog area datasheets block-report
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -27,14 +27,13 @@ build/rules/sg13g2_rules.json: $(VENV)/installed obcell/rules.py
 
 rules: build/rules/sg13g2_rules.json
 
+# obcell cells checks every cell against the row template before it writes any GDS.
 build/gds/stamp: build/rules/sg13g2_rules.json $(SOURCES)
+	rm -f $@
 	$(OBCELL) cells
 	touch $@
 
 cells: build/gds/stamp
-
-check-template: cells
-	$(OBCELL) check-template
 
 build/lef/stamp: build/gds/stamp
 	$(OBCELL) lef
@@ -74,7 +73,8 @@ datasheets: liberty area
 $(BLOCK)/6_final.gds: build/lef/stamp build/lib/stamp $(wildcard block/central/*) $(wildcard block/platform/*)
 	rm -rf build/block/central
 	mkdir -p build/block/central
-	cd build/block/central && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+	liberty=$$($(OBCELL) typical-liberty) && cd build/block/central && \
+		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk LIB_FILES=$(CURDIR)/$$liberty \
 		> flow.log 2>&1 || (tail -40 flow.log; exit 1)
 
 block: $(BLOCK)/6_final.gds
@@ -86,7 +86,8 @@ views: all
 	$(OBCELL) views
 
 # TESTS
-pytest: $(VENV)/installed
+# Some tests read the built library, the extracted netlists and the routed block.
+pytest: all
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all

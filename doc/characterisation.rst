@@ -1,24 +1,26 @@
 Characterisation rules
 ======================
 
-``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. These are the rules it follows beyond the plan's method, each answering a case of the second review (doc/design_review.rst, S1 to S3). The internal-energy rule is built for the combinational cells; the constraint and pin-energy rules wait for the latch and the DFF.
+``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it, each answering a case of the second review (doc/design_review.rst, S1 to S3).
 
-Constraints by data edge
-------------------------
-
-- The setup and hold benches print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read.
-- A hold run that captures a 1 and then lets D fall belongs to ``fall_constraint``; the edge named is that of D, never that of the captured value.
-- ``check-constraints`` compares each edge's figure with its own Liberty entry, so a swapped pair fails even when the worse value agrees.
+Only the internal-energy rule is built, for the combinational cells. The constraint and pin-energy rules are written for the latch and the DFF, which are not drawn yet. The setup and hold benches, their Liberty tables and ``obcell check-constraints`` do not exist yet, and the two cases stand as rows of signoff/pending.
 
 Internal energy
 ---------------
 
 - An arc's internal energy is the charge drawn from VDD times VDD, less leakage over the same time.
 - The load's C V^2 comes off rising-output arcs only. A falling output discharges the load into VSS and draws nothing from VDD for it.
-- One cell's rise plus fall energy is compared with a full-cycle supply-charge simulation of the same cell and load.
+- One cell's rise plus fall energy is compared with a full-cycle supply-charge simulation of the same cell and load (``tests/test_charz.py``).
 
-Clock and data pin energy
--------------------------
+Constraints by data edge (not built)
+------------------------------------
 
-- For the latch and the DFF, CLK edges and D edges that leave Q unchanged are characterised for both edges and each stored state, and written as pin-level ``internal_power`` on CLK and D.
-- The CLK-to-Q arc's energy is taken less the pin-level CLK energy of the same edge, so that nothing is counted twice.
+- The setup and hold benches are to print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read.
+- A hold run that captures a 1 and then lets D fall belongs to ``fall_constraint``. The edge named is that of D, never that of the captured value.
+- ``check-constraints`` is to compare each edge's figure with its own Liberty entry, so that a swapped pair fails even when the worse value agrees.
+
+Clock and data pin energy (not built)
+-------------------------------------
+
+- For the latch and the DFF, CLK edges and D edges that leave Q unchanged are to be characterised for both edges and each stored state, and written as pin-level ``internal_power`` on CLK and D.
+- The CLK-to-Q arc's energy is then taken less the pin-level CLK energy of the same edge, so that nothing is counted twice.

@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-This table follows each finding of the plan's design review (R1 to R14), each finding of our own runs (O1 onwards) and each case of the second review (S1 to S3). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R14), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3) and each group of the first review of the landed library (F1 to F9). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
-Findings of the plan's review
------------------------------
+Findings of the obcell design review
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +63,8 @@ Findings of the plan's review
    * - R10
      - The area target had no slack; a TAP that cuts its neighbours' pSD needs 2 sites.
      - medium
-     - The planned sites are in ``template/obcell.toml``. Tie lines lie under the rails clear of the pSD band, so the TAP is one site. All five central cells are within their planned sites.
-     - ``make`` (template check, reports/template.md), ``tests/test_netlist.py`` (planned sites), reports/area.md.
+     - The planned sites are in ``template/obcell.toml``. Tie lines lie under the rails clear of the pSD band, so the TAP is one site. Width is a figure: a cell that routes in none of its planned sites is drawn up to four sites wider, and ``signoff/area_goals.toml`` (written by ``obcell area``) bounds each cell's ``area_um2`` by its planned area and by its kit cell's, so a wider cell stands in signoff/pending as an area miss.
+     - signoff check ``goals``; ``tests/test_template.py`` (a cell planned one site short is drawn wider and fits), ``tests/test_netlist.py`` (planned sites), reports/area.md.
    * - R11
      - Latch setup from clock-to-Q is set by the sweep's start.
      - high
@@ -170,3 +170,63 @@ Each case holds for the plan as written, by reading it. The rules that answer th
    * - S3
      - A register whose Q holds still draws clock energy that no arc carries.
      - Not built yet. CLK and D edges that leave Q unchanged will be written as pin-level internal power.
+
+First review of the landed library
+----------------------------------
+
+The first review fed the commands bad inputs from a clean clone. Each group below lists the cases it found. Severity is ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - group
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Netlist reader: ``l=0.14u`` built a GDS byte-equal to ``l=0.13u``; a duplicate instance and a parameter given twice were read silently; a MOS line short of one terminal reported "unknown device w=1.00u"; a misspelt gate net ended in the router with "no legal route".
+     - high
+     - A gate length other than the template's is an error that names the line, the instance and both lengths. A duplicate instance names both lines, a repeated parameter its line, a short line its missing terminals. A port that reaches no device, a net that reaches one terminal and a net that only gates reach are netlist errors before placement.
+     - ``tests/test_netlist.py`` (one case each, line numbers across a continued line).
+   * - F2
+     - Template: ``rail_width = 0.285`` and ``site_width = 0.485`` drew rails at 142.5 nm; ``obcell cells`` exited 0 and the phony ``check-template`` let ``make lef`` go on.
+     - high
+     - A value of which half is drawn must be an even number of grid steps. ``obcell cells`` checks every drawn cell before it writes any GDS, deletes the GDS of the cells it was asked for first, and writes none when a cell fails. The Makefile's ``build/gds/stamp`` rule is that command.
+     - ``tests/test_template.py`` (0.285 and 0.485 refused, 0.29 and 0.49 accepted); ``tests/test_cli.py`` (a planted finding leaves no GDS of either cell).
+   * - F3
+     - A cell wider than its planned sites stopped the build, so it could never stand in signoff/pending as an area miss.
+     - medium
+     - See R10: width is the sign-off figure ``CELL.area_um2`` under two goals a cell.
+     - signoff check ``goals``; ``tests/test_template.py``.
+   * - F4
+     - Rule table: ``M1_b = 0`` built a GDS, ``M1_b = -0.18`` and a one-number layer entry ended in a KLayout TypeError.
+     - high
+     - Every rule must be positive, or zero where the kit's own DRC table gives zero (M1.c). Every layer entry is a layer and a datatype. Each failure names the rule or layer.
+     - ``tests/test_rules.py``.
+   * - F5
+     - ``obcell charz --corner typ`` wrote nothing and exited 0; ``PDK_ROOT=/nonexistent`` ended in a traceback; ValueError escaped the CLI from three modules.
+     - high
+     - An unknown corner is an error that lists the known ones. Every kit file is found through ``obcell/kit.py``, which names a missing path. Every obcell error derives from ``ObcellError``, which the CLI prints as one line with exit 1.
+     - ``tests/test_cli.py`` (each case in a separate process, one line and no traceback; every error class of the package derives from ``ObcellError``).
+   * - F6
+     - Tests that could not fail: the wrong finger count test compared two decks, the wrong kit test took any error, the byte-equal GDS test built twice in one process, and five tests needed a build that ``make test`` did not make first.
+     - medium
+     - The sizing study's ``check_netlist`` compares the committed CDL with the sized devices, and the wrong finger counts fail it. The wrong kit test matches the OSDI library path under ``nokit``. Two processes with different ``PYTHONHASHSEED`` build obc_buf_x2, obc_clkbuf_x4 and obc_tie. The ``pytest`` target depends on ``all``.
+     - ``tests/test_sizing.py``, ``tests/test_charz.py``, ``tests/test_netlist.py``; ``Makefile``.
+   * - F7
+     - ``--help`` gave no descriptions, and the README listed no options, Python version, network fetch or environment size.
+     - low
+     - Every command and option has a help line. The README's command table lists them, with the Python version, the fetch and the size of ``build/venv``.
+     - ``tests/test_cli.py`` (every command and option has help, and the README names each).
+   * - F8
+     - One thing said in several places: the Liberty function parsed three times, the kit's Liberty path written three times, the typical library's name hard-coded in ``obcell/cli.py`` and ``block/platform/config.mk``, the kit's Liberty read with regular expressions, an unused ``jobs_for`` parameter, docs in the present tense for parts not built, and row heights typed as text.
+     - low
+     - ``obcell/function.py`` evaluates a function, writes it as Verilog and gives each input's unateness. ``obcell/kit.py`` holds the kit's paths. ``obcell typical-liberty`` names the typical Liberty, and the Makefile passes it to the flow as ``LIB_FILES``. ``charz`` reads the kit through ``obcell/libread.py``. The area report reads both row heights, ours from the template and the kit's from its LEF site.
+     - ``tests/test_function.py``; the views ``make`` rebuilds (signoff check ``rebuilt``).
+   * - F9
+     - Random draw of the review: two surviving mutants sat on boundaries no test reached, a ``.SUBCKT`` with a name and no ports, and two Metal1 pieces that touch where a Metal2 bridge joins them.
+     - low
+     - A case for each.
+     - ``tests/test_netlist.py`` (a subcircuit with a name and no ports), ``tests/test_place_route.py`` (touching pieces take one Via1, pieces 5 nm apart take two). Both mutants were applied and each fails its test.

@@ -4,11 +4,13 @@ import re
 import subprocess
 from pathlib import Path
 
+from .errors import ObcellError
+
 FIGURES = ("cell_area_um2", "placed_area_um2", "core_area_um2", "instances", "setup_slack_ns", "hold_slack_ns")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-class BlockError(Exception):
+class BlockError(ObcellError):
     pass
 
 

@@ -1,9 +1,9 @@
 import itertools
 import math
-import re
 from pathlib import Path
 
-from .area import KIT_LIBERTY
+from .errors import ObcellError
+from .function import evaluate
 from .libread import LibertyError
 
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -11,76 +11,11 @@ SLEWS = ("input_net_transition", "input_transition_time")
 LOADS = ("total_output_net_capacitance",)
 
 
-class DatasheetError(Exception):
+class DatasheetError(ObcellError):
     pass
 
 
-# LIBERTY FUNCTIONS
-
-def evaluate(function, values):
-    """The value, 0 or 1, of a Liberty function for the given pin values."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S", function)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            value |= both()
-        return value
-
-    def both():
-        value = exclusive()
-        while peek() not in (None, "|", "+", ")"):
-            if peek() in ("&", "*"):
-                take()
-            value &= exclusive()
-        return value
-
-    def exclusive():
-        value = inverted()
-        while peek() == "^":
-            take()
-            value ^= inverted()
-        return value
-
-    def inverted():
-        if peek() == "!":
-            take()
-            return 1 - inverted()
-        value = operand()
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def operand():
-        token = take() if peek() is not None else None
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise DatasheetError(f"the function {function!r} has an unclosed parenthesis")
-            take()
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token in values:
-            return values[token]
-        raise DatasheetError(f"cannot evaluate {token!r} in the function {function!r}")
-
-    result = either()
-    if position != len(tokens):
-        raise DatasheetError(f"cannot evaluate {tokens[position]!r} in the function {function!r}")
-    return result
-
+# FUNCTION TABLE
 
 def truth_table(inputs, functions):
     rows = []
@@ -195,7 +130,7 @@ def _area_section(info, area):
     return ["## Area", "", "| cell | sites | area (um2) |", "|---|---|---|",
             f"| {info.name} | {area['sites']} | {area['area']:.4f} |", f"| {info.kit} | - | {area['kit_area']:.4f} |", "",
             f"{info.name} takes {area['ratio']:.3f} of the area of {info.kit}.", "",
-            f"Source: `obcell area` on the built GDS, and {Path(KIT_LIBERTY).name} for {info.kit}.", ""]
+            f"Source: `obcell area` on the built GDS, and {area['kit_source']} for {info.kit}.", ""]
 
 
 def _kit_pins(info, kit_cell):

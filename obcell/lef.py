@@ -2,9 +2,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .errors import ObcellError
 from .netlist import SUPPLIES
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+
+class LefError(ObcellError):
+    pass
 
 
 def _um(value):
@@ -16,7 +21,7 @@ def _rects(region):
     boxes = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     for polygon in sorted(boxes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         if not polygon.is_box():
-            raise ValueError(f"a metal shape at {polygon.bbox()} is not rectilinear")
+            raise LefError(f"a metal shape at {polygon.bbox()} is not rectilinear")
         box = polygon.bbox()
         yield f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
@@ -32,10 +37,13 @@ def write_site(template, path):
 def write_lef(gds, info, template, path):
     rules = template.rules
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as problem:
+        raise LefError(f"cannot read {gds}: {problem}") from problem
     cell = layout.cell(info.name)
     if cell is None:
-        raise ValueError(f"{gds} holds no cell {info.name}")
+        raise LefError(f"{gds} holds no cell {info.name}")
 
     def region(name):
         return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
@@ -53,11 +61,11 @@ def write_lef(gds, info, template, path):
     drawn = db.Region()
     for name in [*info.pins, *SUPPLIES]:
         if name not in labels:
-            raise ValueError(f"{gds} has no label {name}")
+            raise LefError(f"{gds} has no label {name}")
         point = labels[name]
         shapes = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
         if shapes.is_empty():
-            raise ValueError(f"label {name} of {gds} is on no pin shape")
+            raise LefError(f"label {name} of {gds} is on no pin shape")
         drawn += shapes
         lines.append(f"  PIN {name}")
         if name in SUPPLIES:

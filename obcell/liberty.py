@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from .errors import ObcellError
+
 # Grid position (slew index, load index) at which Verilog delays and datasheet figures are read
 STATED_POINT = (1, 1)
 
@@ -8,7 +10,7 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
 
 
-class LibertyWriteError(Exception):
+class LibertyWriteError(ObcellError):
     pass
 
 

@@ -3,8 +3,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import ObcellError
 
-class LibertyError(Exception):
+
+class LibertyError(ObcellError):
     pass
 
 

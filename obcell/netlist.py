@@ -1,13 +1,15 @@
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from .errors import ObcellError
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
 
 
-class NetlistError(Exception):
+class NetlistError(ObcellError):
     pass
 
 
@@ -21,6 +23,7 @@ class Transistor:
     body: str
     width: int
     length: int
+    where: str = field(default="", compare=False)
 
 
 @dataclass
@@ -34,6 +37,13 @@ class Netlist:
         for device in self.transistors:
             found.update((device.drain, device.gate, device.source))
         return found
+
+    def check_length(self, length):
+        """Every device at the one channel length that the template draws."""
+        for device in self.transistors:
+            if device.length != length:
+                raise NetlistError(f"{device.where}: {device.name} has l = {device.length} nm, "
+                                   f"but the template draws every gate at {length} nm")
 
 
 def _length_nm(text, where):
@@ -55,12 +65,13 @@ def read_cdl(path, cell=None, ports=None):
     except OSError as problem:
         raise NetlistError(f"cannot read {path}: {problem.strerror}") from problem
     lines, header, devices, ended = [], None, [], False
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
         else:
-            lines.append(raw)
-    for number, line in enumerate(lines, 1):
+            lines.append((number, raw))
+    names = {}
+    for number, line in lines:
         where = f"{path}:{number}"
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -77,7 +88,11 @@ def read_cdl(path, cell=None, ports=None):
         elif keyword.startswith("M"):
             if header is None or ended:
                 raise NetlistError(f"{where}: a device outside the subcircuit")
-            devices.append(_transistor(words, where))
+            device = _transistor(words, where)
+            if device.name.upper() in names:
+                raise NetlistError(f"{where}: the instance {device.name} is already on line {names[device.name.upper()]}")
+            names[device.name.upper()] = number
+            devices.append(device)
         else:
             raise NetlistError(f"{where}: cannot read {line.strip()!r}; only MOS devices are allowed")
     if header is None or not ended:
@@ -98,13 +113,38 @@ def read_cdl(path, cell=None, ports=None):
     for device in devices:
         body = "VSS" if device.kind == "n" else "VDD"
         if device.body != body:
-            raise NetlistError(f"{path}: {device.name} has its body on {device.body}, not {body}")
+            raise NetlistError(f"{device.where}: {device.name} has its body on {device.body}, not {body}")
+    _check_connections(netlist, path)
     return netlist
 
 
+def _check_connections(netlist, path):
+    """Ports that no device touches, and nets that reach one terminal or only gates, are netlist errors."""
+    terminals = {}
+    for device in netlist.transistors:
+        for role in ("drain", "gate", "source"):
+            terminals.setdefault(getattr(device, role), []).append((device, role))
+        terminals.setdefault(device.body, [])
+    for port in netlist.ports:
+        if port in SUPPLIES and not netlist.transistors:
+            continue
+        if port not in terminals:
+            raise NetlistError(f"{path}: port {port} of .SUBCKT {netlist.name} reaches no device")
+    for net, touched in sorted(terminals.items()):
+        if net in netlist.ports:
+            continue
+        if len(touched) == 1:
+            device, role = touched[0]
+            raise NetlistError(f"{device.where}: net {net} reaches only the {role} of {device.name}")
+        if all(role == "gate" for _, role in touched):
+            device = touched[0][0]
+            raise NetlistError(f"{device.where}: net {net} reaches only gates, so nothing drives it")
+
+
 def _transistor(words, where):
-    if len(words) < 6:
-        raise NetlistError(f"{where}: a MOS device needs drain, gate, source, body and model")
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise NetlistError(f"{where}: the MOS line has too few terminals; it needs drain, gate, source and body "
+                           "before the model")
     name, drain, gate, source, body, model = words[:6]
     if model not in DEVICES:
         raise NetlistError(f"{where}: unknown device {model}; use one of {', '.join(DEVICES)}")
@@ -113,6 +153,8 @@ def _transistor(words, where):
         if "=" not in word:
             raise NetlistError(f"{where}: cannot read the parameter {word!r}")
         key, value = word.split("=", 1)
+        if key.lower() in parameters:
+            raise NetlistError(f"{where}: {name} gives {key.lower()}= twice")
         parameters[key.lower()] = value
     if "m" in parameters:
         raise NetlistError(f"{where}: {name} carries m=; repeat the instance instead")
@@ -125,7 +167,7 @@ def _transistor(words, where):
     if parameters["ng"] != "1":
         raise NetlistError(f"{where}: {name} has ng={parameters['ng']}; obcell draws one gate a device")
     return Transistor(name, DEVICES[model], drain, gate, source, body,
-                      _length_nm(parameters["w"], where), _length_nm(parameters["l"], where))
+                      _length_nm(parameters["w"], where), _length_nm(parameters["l"], where), where)
 
 
 # CELL LIST

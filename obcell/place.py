@@ -1,9 +1,10 @@
 from dataclasses import dataclass, replace
 
+from .errors import ObcellError
 from .netlist import SUPPLIES
 
 
-class PlaceError(Exception):
+class PlaceError(ObcellError):
     pass
 
 

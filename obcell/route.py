@@ -2,11 +2,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .errors import ObcellError
 from .netlist import SUPPLIES
-from .place import Contact, Gate
+from .place import Contact, Gate, orders
 
 
-class RouteError(Exception):
+class RouteError(ObcellError):
     pass
 
 
@@ -531,25 +532,52 @@ def negotiate(nets, sizes, clash, passes):
 
 # CELL
 
-def make_cell(netlist, info, template, placements):
-    """Shapes of one cell; the first placement that routes is taken."""
-    cell = Cell(netlist.name, template.planned_width(netlist.name))
+# A cell that routes in none of its planned sites is drawn up to this many sites wider; sign-off's goals
+# then show it as an area miss with its width.
+EXTRA_SITES = 4
+
+
+def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES):
+    """Shapes of one cell at the narrowest width from its planned sites up that routes."""
+    netlist.check_length(template.length)
+    planned = template.planned_width(netlist.name)
     if info.is_tap or not netlist.transistors:
+        cell = Cell(netlist.name, planned)
         frame(cell, template)
         if info.is_tap:
             tap(cell, template)
         return cell
+    if placements is None:
+        placements = orders(netlist, template)
     problems = []
-    starts = [strip_starts(cell, template, placement) for placement in placements]
+    for width in range(planned, planned + (extra_sites + 1) * template.site, template.site):
+        try:
+            return _routed(netlist, template, placements, width, list(info.pins))
+        except RouteError as problem:
+            problems.append(f"{width // template.site} sites: {problem}")
+    raise RouteError(f"{netlist.name}: no placement routes; " + "; ".join(problems[:4]))
+
+
+def _routed(netlist, template, placements, width, pins):
+    """The first placement that routes in this width."""
+    problems = []
+    probe = Cell(netlist.name, width)
+    starts = []
+    for placement in placements:
+        try:
+            starts.append(strip_starts(probe, template, placement))
+        except RouteError as problem:
+            problems.append(str(problem))
+            starts.append([])
     # Every placement at its centred strip first, then each one moved a step further out
     trials = sorted((rank, index) for index, options in enumerate(starts) for rank in range(len(options)))
     for rank, index in trials:
-        cell = Cell(netlist.name, template.planned_width(netlist.name))
+        cell = Cell(netlist.name, width)
         frame(cell, template)
         try:
             positions, terminals = columns(cell, template, placements[index], starts[index][rank])
-            Router(cell, template, placements[index], positions, terminals, list(info.pins)).route()
+            Router(cell, template, placements[index], positions, terminals, pins).route()
             return cell
         except RouteError as problem:
             problems.append(str(problem))
-    raise RouteError(f"{netlist.name}: no placement routes; " + "; ".join(problems[:4]))
+    raise RouteError("; ".join(problems[:2]) or "no placement")

@@ -1,15 +1,16 @@
 import json
 import math
-import os
 from pathlib import Path
 
-KIT_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+from .errors import ObcellError
+from .kit import DRC_TABLE, kit_file
+
 LAYER_NAMES = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.obs", "Via1", "Metal2",
                "Metal2.pin", "NWell", "pSD", "prBoundary")
 TEXT_LAYER_NAMES = ("Metal1.pin", "Metal2.pin")
 
 
-class RuleError(Exception):
+class RuleError(ObcellError):
     pass
 
 
@@ -114,11 +115,8 @@ def c4m_layers():
     return layers
 
 
-def kit_table_path(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set, so the kit's DRC rule table cannot be found")
-    return Path(root) / KIT_TABLE
+def kit_table_path():
+    return kit_file(DRC_TABLE)
 
 
 def kit_values(path):
@@ -160,16 +158,30 @@ def cross_check(c4m, kit, where="the kit's DRC rule table"):
     return compared
 
 
+def zero_rules(kit):
+    return {name for name, value in kit.items() if not isinstance(value, bool) and value == 0}
+
+
 # RULE TABLE
 
 class RuleTable:
-    def __init__(self, values, layers, sources):
+    def __init__(self, values, layers, sources, zero=()):
+        """zero names the rules that the kit's own table gives as 0; every other rule must be positive."""
         self.values = dict(values)
-        self.layers = {name: tuple(spec) for name, spec in layers.items()}
         self.sources = dict(sources)
+        for name, value in sorted(self.values.items()):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RuleError(f"rule {name} is not a number: {value!r}")
+            if value < 0 or (value == 0 and name not in zero):
+                raise RuleError(f"rule {name} = {value:g} must be positive; only a rule that the kit's own "
+                                "table gives as 0 may be 0")
+        self.layers = {}
+        for name, spec in layers.items():
+            if (not isinstance(spec, (list, tuple)) or len(spec) != 2
+                    or any(isinstance(v, bool) or not isinstance(v, int) or v < 0 for v in spec)):
+                raise RuleError(f"layer {name} must be a GDS layer and datatype, not {spec!r}")
+            self.layers[name] = tuple(spec)
         self.grid_nm = self.nm("grid")
-        if self.grid_nm <= 0:
-            raise RuleError("rule grid must be positive")
 
     def __getitem__(self, name):
         if name not in self.values:
@@ -202,10 +214,11 @@ class RuleTable:
         for name in KIT_ONLY_RULES:
             values[name] = _number(kit, name, f"the kit's DRC rule table {path}")
             sources[name] = "kit DRC rule table"
-        return cls(values, c4m_layers(), sources)
+        return cls(values, c4m_layers(), sources, zero_rules(kit))
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, kit_table=None):
+        """A written table; the kit's own table says which rules may be 0."""
         path = Path(path)
         try:
             data = json.loads(path.read_text())
@@ -219,7 +232,11 @@ class RuleTable:
         for name in LAYER_NAMES:
             if name not in layers:
                 raise RuleError(f"layer {name} is missing from rule table {path}")
-        return cls(values, layers, sources)
+        kit = kit_values(Path(kit_table) if kit_table else kit_table_path())
+        try:
+            return cls(values, layers, sources, zero_rules(kit))
+        except RuleError as problem:
+            raise RuleError(f"rule table {path}: {problem}") from None
 
     def write(self, path):
         path = Path(path)

@@ -1,29 +1,18 @@
-import re
 from pathlib import Path
 
-OPERATORS = {"!": "~", "&": "&", "|": "|", "^": "^", "(": "(", ")": ")"}
+from .errors import ObcellError
+from .function import verilog
 
 
-def expression(function, pins):
-    """A Liberty function in Verilog."""
-    if function.strip() in ("0", "1"):
-        return f"1'b{function.strip()}"
-    words = []
-    for token in re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[!&|^()]|\S", function):
-        if token in OPERATORS:
-            words.append(OPERATORS[token])
-        elif token in pins:
-            words.append(token)
-        else:
-            raise ValueError(f"cannot write {token!r} of the function {function!r} in Verilog")
-    return " ".join(words).replace("~ ", "~")
+class VerilogError(ObcellError):
+    pass
 
 
 def specify(info, library, point, source):
     """Path delays of the typical Liberty at one grid point of each table: (slew index, load index)."""
     cell = library.cells.get(info.name)
     if cell is None:
-        raise ValueError(f"{source} has no cell {info.name}")
+        raise VerilogError(f"{source} has no cell {info.name}")
     lines = []
     for output in info.functions:
         for timing in cell.pins[output].timings:
@@ -41,7 +30,7 @@ def write_verilog(info, path, library=None, point=None, source=""):
              "`timescale 1ns / 1ps", "", f"module {info.name} ({', '.join(ports)});"]
     lines += [f"  {direction} {pin};" for pin, direction in info.pins.items()]
     for output, function in info.functions.items():
-        lines.append(f"  assign {output} = {expression(function, info.pins)};")
+        lines.append(f"  assign {output} = {verilog(function, info.pins)};")
     if library is not None:
         lines += specify(info, library, point, source)
     lines.append("endmodule")

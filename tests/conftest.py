@@ -1,4 +1,6 @@
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 
 from obcell.draw import to_layout, write_gds  # noqa: E402
 from obcell.netlist import read_cdl, read_cells  # noqa: E402
-from obcell.place import orders  # noqa: E402
 from obcell.route import make_cell  # noqa: E402
 from obcell.rules import RuleTable  # noqa: E402
 from obcell.template import Template  # noqa: E402
@@ -36,7 +37,7 @@ def cells():
 def build(name, rules, template, cells, folder):
     info = cells[name]
     netlist = read_cdl(ROOT / "cells" / f"{name}.cdl", name, info.ports)
-    cell = make_cell(netlist, info, template, orders(netlist, template) if netlist.transistors else [])
+    cell = make_cell(netlist, info, template)
     path = Path(folder) / f"{name}.gds"
     write_gds(to_layout(cell, rules), path)
     return path
@@ -54,9 +55,42 @@ def read(path):
     return layout
 
 
+def typical_liberty():
+    from obcell.cli import typical_liberty as path
+    return ROOT / path()
+
+
+def typical_kit_liberty():
+    from obcell.cli import typical_kit_liberty as path
+    return path()
+
+
 @pytest.fixture
 def kit_table_copy(tmp_path):
     source = RuleTable.build.__globals__["kit_table_path"]()
     target = tmp_path / "sg13g2_tech_default.json"
     shutil.copyfile(source, target)
     return target
+
+
+class ProjectCopy:
+    """The sources that obcell reads, copied to a folder of their own, with obcell run there as a user would."""
+
+    def __init__(self, root):
+        self.root = root
+        for folder in ("cells", "template"):
+            shutil.copytree(ROOT / folder, root / folder)
+        (root / "signoff").mkdir()
+        shutil.copyfile(ROOT / "signoff" / "obcell.limits.toml", root / "signoff" / "obcell.limits.toml")
+        (root / "build" / "rules").mkdir(parents=True)
+        shutil.copyfile(ROOT / "rules" / "sg13g2_rules.json", root / "build" / "rules" / "sg13g2_rules.json")
+
+    def run(self, *arguments, seed="0", **environment):
+        values = dict(os.environ, PYTHONPATH=str(ROOT), PYTHONHASHSEED=seed, **environment)
+        return subprocess.run([sys.executable, "-m", "obcell", *arguments], cwd=self.root, env=values,
+                              capture_output=True, text=True, timeout=600)
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    return ProjectCopy(tmp_path / "project")

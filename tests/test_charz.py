@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 from obcell.charz import ngspice, tables
-from obcell.charz.corners import Corner, read_corners
+from obcell.charz.corners import Corner, CornerError, read_corners, select, typical
 from obcell.charz.energy import compare, expected_cycle, run_cycle
 from obcell.liberty import LibertyWriteError, write_liberty
 
@@ -28,8 +28,8 @@ def test_one_device_runs_with_the_kit(tmp_path):
     assert 1e-5 < figures["current"] < 1e-3
 
 
-def test_a_wrong_kit_name_fails(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
+def test_a_wrong_kit_name_fails_on_its_model_library(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match=r'osdi lib "[^"]*/nokit/libs.tech/ngspice/osdi/psp103.osdi"'):
         ngspice.run(tmp_path / "run", ONE_DEVICE.format(models=ngspice.model_library()), kit="nokit")
 
 
@@ -48,7 +48,7 @@ def test_corners_come_from_the_locked_limits():
 def test_corners_of_a_garbled_limits_file_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[corner]]\nname = 'x'\nprocess = 'tt'\n")
-    with pytest.raises(ValueError, match="a corner lacks"):
+    with pytest.raises(CornerError, match="a corner lacks"):
         read_corners(path)
 
 
@@ -123,3 +123,18 @@ def test_liberty_writer_refuses_a_cell_without_results(cells, tmp_path):
     results = {"corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}, "cells": {}}
     with pytest.raises(LibertyWriteError, match="no characterisation of obc_inv_x1"):
         write_liberty(results, {"obc_inv_x1": cells["obc_inv_x1"]}, {"obc_inv_x1": 4.8384}, tmp_path / "x.lib")
+
+
+SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+
+
+@pytest.mark.parametrize("corners", [[TYPICAL, SLOW], [SLOW, TYPICAL]])
+def test_the_typical_corner_is_the_tt_one_in_either_order(corners):
+    assert typical(corners) is TYPICAL
+    assert select(corners, ["slow_1p08V_125C"]) == [SLOW]
+
+
+@pytest.mark.parametrize("corners", [[SLOW], [TYPICAL, TYPICAL]])
+def test_no_or_two_typical_corners_fail(corners):
+    with pytest.raises(CornerError, match="corners of the process tt"):
+        typical(corners)

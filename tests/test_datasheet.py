@@ -3,12 +3,13 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from obcell.datasheet import DatasheetError, evaluate, write_datasheet
+from obcell.datasheet import DatasheetError, write_datasheet
 from obcell.libread import read_liberty
 
 CASES = ROOT / "tests" / "cases"
 POINT = (0.06, 0.006)
-AREA = {"sites": 3, "area": 4.8384, "kit": "sg13g2_inv_1", "kit_area": 5.4432, "ratio": 4.8384 / 5.4432}
+AREA = {"sites": 3, "area": 4.8384, "kit": "sg13g2_inv_1", "kit_area": 5.4432, "ratio": 4.8384 / 5.4432,
+        "kit_source": "liberty_kit.lib"}
 
 
 @pytest.fixture(scope="module")
@@ -70,12 +71,3 @@ def test_datasheet_fails_on_a_wrong_kit_cell_or_point(cells, libraries, tmp_path
                         POINT, tmp_path)
     with pytest.raises(DatasheetError, match=r"liberty_ours_typ.lib:\d+: 0.5 is outside index_1 of cell_rise"):
         write_datasheet(cells["obc_inv_x1"], ours, kit, AREA, (0.5, 0.006), tmp_path)
-
-
-def test_liberty_functions():
-    assert evaluate("!(A)", {"A": 0}) == 1
-    assert evaluate("((A1*A2)+B1)", {"A1": 1, "A2": 0, "B1": 0}) == 0
-    assert evaluate("A B + C'", {"A": 1, "B": 1, "C": 1}) == 1
-    assert evaluate("A^B", {"A": 1, "B": 1}) == 0
-    with pytest.raises(DatasheetError, match="cannot evaluate 'B'"):
-        evaluate("!B", {"A": 1})

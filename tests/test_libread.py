@@ -1,14 +1,10 @@
-import os
-from pathlib import Path
-
 import pytest
 
-from conftest import ROOT
-from obcell.area import KIT_LIBERTY
+from conftest import ROOT, typical_kit_liberty
 from obcell.libread import LibertyError, read_liberty
 
 CASES = ROOT / "tests" / "cases"
-KIT_TYPICAL = Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+KIT_TYPICAL = typical_kit_liberty()
 KIT_SLOW = KIT_TYPICAL.with_name("sg13g2_stdcell_slow_1p08V_125C.lib")
 
 

@@ -2,9 +2,10 @@ import filecmp
 
 import pytest
 
-from conftest import CENTRAL, ROOT, build
+from conftest import CENTRAL, ROOT
 from obcell.netlist import NetlistError, read_cdl
 from obcell.place import orders
+from obcell.route import make_cell
 
 CASES = ROOT / "tests" / "cases"
 PORTS = ["A", "Y", "VDD", "VSS"]
@@ -21,10 +22,33 @@ def test_central_netlists_read(cells):
     ("multiplier", "MP0 carries m=; repeat the instance instead"),
     ("missing_port", "port VSS of cells.toml is missing from .SUBCKT obc_inv_x1"),
     ("no_ends", r"no complete .SUBCKT ... .ENDS"),
+    ("duplicate_instance", r"duplicate_instance.cdl:3: the instance MN0 is already on line 2"),
+    ("continued_duplicate", r"continued_duplicate.cdl:4: the instance MN0 is already on line 2"),
+    ("parameter_twice", r"parameter_twice.cdl:2: MN0 gives w= twice"),
+    ("missing_terminal", r"missing_terminal.cdl:2: the MOS line has too few terminals"),
+    ("floating_port", r"port A of .SUBCKT obc_inv_x1 reaches no device"),
+    ("one_terminal_net", r"one_terminal_net.cdl:2: net AA reaches only the gate of MN0"),
 ])
 def test_bad_netlists_fail_with_a_named_error(case, message):
     with pytest.raises(NetlistError, match=message):
         read_cdl(CASES / f"{case}.cdl", "obc_inv_x1", PORTS)
+
+
+def test_a_net_that_only_gates_reach_is_named():
+    with pytest.raises(NetlistError, match=r"undriven_net.cdl:4: net N2 reaches only gates, so nothing drives it"):
+        read_cdl(CASES / "undriven_net.cdl", "obc_buf_x2", ["A", "X", "VDD", "VSS"])
+
+
+def test_a_gate_length_the_template_does_not_draw_names_both(template, cells):
+    netlist = read_cdl(CASES / "long_gate.cdl", "obc_inv_x1", PORTS)
+    message = r"long_gate.cdl:2: MN0 has l = 140 nm, but the template draws every gate at 130 nm"
+    with pytest.raises(NetlistError, match=message):
+        make_cell(netlist, cells["obc_inv_x1"], template)
+
+
+def test_a_subcircuit_with_a_name_and_no_ports_is_read():
+    netlist = read_cdl(CASES / "no_ports.cdl", "obc_fill_x1")
+    assert netlist.name == "obc_fill_x1" and netlist.ports == [] and netlist.transistors == []
 
 
 def test_tie_is_cross_coupled_with_no_gate_on_a_rail(cells):
@@ -41,11 +65,15 @@ def test_clock_buffer_shares_diffusion_throughout(cells):
     assert len(best.gates()) == 6 and len(best.columns) == 13
 
 
-def test_same_netlist_and_rules_give_byte_equal_gds(rules, template, cells, tmp_path):
-    for name in ("obc_clkbuf_x4", "obc_tie"):
-        first = build(name, rules, template, cells, tmp_path / "first")
-        second = build(name, rules, template, cells, tmp_path / "second")
-        assert filecmp.cmp(first, second, shallow=False)
+def test_builds_in_two_processes_give_byte_equal_gds(project_copy):
+    names = ["obc_buf_x2", "obc_clkbuf_x4", "obc_tie"]
+    for seed in ("1", "2"):
+        done = project_copy.run("cells", *names, seed=seed)
+        assert done.returncode == 0, done.stderr
+        for name in names:
+            (project_copy.root / "build" / "gds" / f"{name}.gds").rename(project_copy.root / f"{name}.{seed}.gds")
+    for name in names:
+        assert filecmp.cmp(project_copy.root / f"{name}.1.gds", project_copy.root / f"{name}.2.gds", shallow=False), name
 
 
 def test_each_central_cell_is_within_its_planned_sites(built, template, rules):

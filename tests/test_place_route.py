@@ -86,3 +86,14 @@ def test_pin_access_pad_at_and_just_inside_the_metal2_space(rules, template, cel
     assert router.reachable((720, 1320), mine, [wire]) is reachable
     below = ("Metal2", "B", (0, 1320 - 145 - gap - 200, 1440, 1320 - 145 - gap))
     assert router.reachable((720, 1320), mine, [below]) is reachable
+
+
+# METAL2 BRIDGE
+
+@pytest.mark.parametrize("second_left, vias", [(300, 2), (305, 3)])
+def test_metal1_pieces_that_touch_take_one_via(rules, template, cells, second_left, vias):
+    router = router_for("obc_inv_x1", rules, template, cells)
+    y = template.row_low
+    points = [(100, y - 80, 300, y + 80), (second_left, y - 80, 500, y + 80), (900, y - 80, 1100, y + 80)]
+    shapes = router.bridge_shapes("A", y, points, points)
+    assert sum(layer == "Via1" for layer, _, _ in shapes) == vias

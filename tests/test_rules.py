@@ -61,6 +61,38 @@ def test_garbled_and_short_rule_table_copies(rules, tmp_path):
         RuleTable.load(path)
 
 
+def table_copy(rules, tmp_path, change):
+    path = tmp_path / "rules.json"
+    rules.write(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("value, message", [
+    (0, "rule M1_b = 0 must be positive; only a rule that the kit's own table gives as 0 may be 0"),
+    (-0.18, "rule M1_b = -0.18 must be positive"),
+    ("0.18", "rule M1_b .*is not a number"),
+])
+def test_a_rule_that_is_not_positive_is_named(rules, tmp_path, value, message):
+    path = table_copy(rules, tmp_path, lambda data: data["rules"].update(M1_b=value))
+    with pytest.raises(RuleError, match=message):
+        RuleTable.load(path)
+
+
+def test_a_rule_the_kit_gives_as_zero_may_be_zero(rules, tmp_path):
+    path = table_copy(rules, tmp_path, lambda data: data["rules"].update(M1_c=0))
+    assert RuleTable.load(path)["M1_c"] == 0
+
+
+@pytest.mark.parametrize("spec", [[8], [8, -1], [8, 0.5], "8/0"])
+def test_a_layer_that_is_not_a_layer_and_datatype_is_named(rules, tmp_path, spec):
+    path = table_copy(rules, tmp_path, lambda data: data["layers"].update(Metal1=spec))
+    with pytest.raises(RuleError, match="layer Metal1 must be a GDS layer and datatype"):
+        RuleTable.load(path)
+
+
 # RULE COPIES MOVE GEOMETRY
 
 def changed_copy(rules, tmp_path, name, delta):

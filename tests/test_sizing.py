@@ -58,7 +58,15 @@ def test_x8_deck_has_four_and_eight_fingers_of_each_kind():
     assert "CLOAD x 0 4.000e-14" in lines
 
 
-@pytest.mark.parametrize("changes", [{"stage1_fingers": 3}, {"stage2_fingers": 9}])
-def test_a_wrong_finger_count_is_caught(changes):
+def test_the_committed_x8_netlist_is_the_sized_one():
+    sizing.check_netlist(sizing.CELLS["x8"], SIZES, ROOT / "cells" / "obc_clkbuf_x8.cdl")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"stage1_fingers": 3}, "0 device lines missing and 2 extra"),
+    ({"stage2_fingers": 9}, "2 device lines missing and 0 extra"),
+])
+def test_a_wrong_finger_count_fails_the_sizing_check(changes, message):
     wrong = dataclasses.replace(sizing.CELLS["x8"], **changes)
-    assert device_lines(sizing.deck_text(wrong, SIZES, "tt")) != sorted(X8_DEVICES)
+    with pytest.raises(sizing.SizingFailure, match=message):
+        sizing.check_netlist(wrong, SIZES, ROOT / "cells" / "obc_clkbuf_x8.cdl")

@@ -3,7 +3,7 @@ import copy
 import klayout.db as db
 import pytest
 
-from conftest import CENTRAL, ROOT, read
+from conftest import CENTRAL, ROOT, build, read
 from obcell.template import Template, TemplateError, check_cell
 
 
@@ -72,11 +72,14 @@ def test_width_not_whole_sites(built, template, rules):
     assert any("not a whole number" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, stretch))
 
 
-def test_width_one_site_over_plan(built, template):
+def test_a_cell_over_its_planned_sites_is_drawn_wider_and_fits(rules, template, cells, tmp_path):
+    # Width is an area figure for sign-off's goals, never a template fault that stops the build.
     smaller = copy.copy(template)
     smaller.planned = dict(template.planned, obc_inv_x1=2)
-    assert any("over the 2 planned" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", smaller))
-    assert findings(built["obc_inv_x1"], "obc_inv_x1", template) == []
+    layout = read(build("obc_inv_x1", rules, smaller, cells, tmp_path))
+    cell = layout.cell("obc_inv_x1")
+    assert cell.bbox_per_layer(layer(layout, rules, "prBoundary")).width() == 3 * template.site
+    assert check_cell(layout, cell, smaller) == []
 
 
 def test_pin_off_every_track(built, template, rules):
@@ -129,6 +132,23 @@ def test_template_value_off_the_grid(rules, tmp_path):
     path.write_text((ROOT / "template" / "obcell.toml").read_text().replace("rail_width = 0.28", "rail_width = 0.282"))
     with pytest.raises(TemplateError, match="rail_width = 282 nm is off the 5 nm grid"):
         Template.load(path, rules)
+
+
+@pytest.mark.parametrize("name, value, fails", [
+    ("rail_width", "0.285", True), ("rail_width", "0.29", False), ("site_width", "0.485", True), ("site_width", "0.49", False),
+])
+def test_a_value_of_which_half_is_drawn_takes_an_even_number_of_grid_steps(rules, tmp_path, name, value, fails):
+    path = tmp_path / "obcell.toml"
+    text = (ROOT / "template" / "obcell.toml").read_text()
+    old = {"rail_width": "rail_width = 0.28", "site_width": "site_width = 0.48"}[name]
+    path.write_text(text.replace(old, f"{name} = {value}"))
+    message = f"row.{name} = {round(float(value) * 1000)} nm: half of it is drawn"
+    if fails:
+        with pytest.raises(TemplateError, match=message):
+            Template.load(path, rules)
+    else:
+        loaded = Template.load(path, rules)
+        assert (loaded.rail_width, loaded.site) in ((290, 480), (280, 490))
 
 
 def test_template_without_planned_sites(rules, tmp_path):

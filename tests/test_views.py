@@ -2,10 +2,11 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, typical_kit_liberty, typical_liberty
 from obcell.area import AreaError, kit_areas, rows, write_area
 from obcell.lef import write_lef, write_site
-from obcell.verilog import expression, write_verilog
+from obcell.function import FunctionError, verilog
+from obcell.verilog import write_verilog
 
 
 def test_area_row_against_a_hand_calculation(cells, template, built, tmp_path):
@@ -17,10 +18,7 @@ def test_area_row_against_a_hand_calculation(cells, template, built, tmp_path):
 
 
 def kit_liberty():
-    import os
-    from pathlib import Path
-    from obcell.area import KIT_LIBERTY
-    return Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+    return typical_kit_liberty()
 
 
 def test_area_fails_on_a_kit_liberty_without_the_cell(cells, template, built, tmp_path):
@@ -44,7 +42,7 @@ def test_area_fails_on_a_garbled_or_missing_kit_liberty(tmp_path):
 
 def test_delay_at_equal_load_against_the_tables(cells, template, built):
     from obcell.libread import read_liberty
-    ours = read_liberty(ROOT / "build" / "lib" / "obcell_typ_1p20V_25C.lib")
+    ours = read_liberty(typical_liberty())
     kit = read_liberty(kit_liberty())
     row = rows({"obc_inv_x1": cells["obc_inv_x1"]}, template, built["obc_inv_x1"].parent, kit_liberty(), ours, kit)[0]
     # the kit's sg13g2_inv_1 at 96.6 ps and 23.4 fF: cell_rise 127.379 ps and cell_fall 117.850 ps, mean 122.61 ps
@@ -56,7 +54,7 @@ def test_delay_at_equal_load_against_the_tables(cells, template, built):
 
 def test_area_report_names_its_generator(cells, template, built, tmp_path):
     out = tmp_path / "area.md"
-    write_area({"obc_tie": cells["obc_tie"]}, template, built["obc_tie"].parent, None, out)
+    write_area({"obc_tie": cells["obc_tie"]}, template, built["obc_tie"].parent, kit_liberty(), out)
     assert "| obc_tie | 3 | 3 | 4.8384 | sg13g2_tiehi | 7.2576 | 0.667 |" in out.read_text()
 
 
@@ -71,10 +69,10 @@ def test_lef_size_pins_and_site(cells, template, built, tmp_path):
 
 
 def test_verilog_functions(cells, tmp_path):
-    assert expression("!A", {"A": "input"}) == "~A"
-    assert expression("1", {}) == "1'b1"
-    with pytest.raises(ValueError, match="cannot write 'B'"):
-        expression("!B", {"A": "input"})
+    assert verilog("!A", {"A": "input"}) == "~A"
+    assert verilog("1", {}) == "1'b1"
+    with pytest.raises(FunctionError, match="cannot write 'B'"):
+        verilog("!B", {"A": "input"})
     write_verilog(cells["obc_inv_x1"], tmp_path / "inv.v")
     assert "assign Y = ~A;" in (tmp_path / "inv.v").read_text()
 
@@ -82,7 +80,7 @@ def test_verilog_functions(cells, tmp_path):
 def test_specify_delay_is_the_typical_table_entry_at_the_stated_point(cells, tmp_path):
     from obcell.libread import read_liberty
     from obcell.liberty import STATED_POINT
-    library = read_liberty(ROOT / "build" / "lib" / "obcell_typ_1p20V_25C.lib")
+    library = read_liberty(typical_liberty())
     write_verilog(cells["obc_inv_x1"], tmp_path / "inv.v", library, STATED_POINT, "typical")
     text = (tmp_path / "inv.v").read_text()
     rise, fall = re.search(r"\(A => Y\) = \(([0-9.]+), ([0-9.]+)\);", text).groups()

@@ -119,6 +119,18 @@ def cell_lines(cell, sizes):
     return lines
 
 
+def check_netlist(cell, sizes, path):
+    """The committed CDL holds exactly the devices of the sized cell."""
+    wanted = sorted(line for line in cell_lines(cell, sizes) if line.startswith("M"))
+    found = sorted(line.strip() for line in Path(path).read_text().splitlines() if line.startswith("M"))
+    missing = [line for line in wanted if line not in found]
+    extra = [line for line in found if line not in wanted]
+    if missing or extra:
+        first = (missing or extra)[0]
+        raise SizingFailure(f"{path} differs from the sizing of {cell.name}: {len(missing)} device lines missing and "
+                            f"{len(extra)} extra, the first {first!r}")
+
+
 def deck_text(cell, sizes, corner):
     setting = CORNERS[corner]
     vdd = setting["vdd"]

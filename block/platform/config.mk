@@ -8,7 +8,11 @@ export PROCESS = ihp-sg13g2
 export TECH_LEF = $(KIT_STDCELL)/lef/sg13g2_tech.lef
 export SC_LEF = $(OBCELL_ROOT)/build/lef/obcell_site.lef
 export ADDITIONAL_LEFS += $(sort $(filter-out %/obcell_site.lef,$(wildcard $(OBCELL_ROOT)/build/lef/*.lef)))
-export LIB_FILES = $(OBCELL_ROOT)/build/lib/obcell_typ_1p20V_25C.lib
+# The project's Makefile passes LIB_FILES, the typical Liberty that obcell names.
+ifeq ($(LIB_FILES),)
+$(error LIB_FILES must name obcell's typical Liberty; run the flow through the project's Makefile)
+endif
+export LIB_FILES
 export GDS_FILES = $(sort $(wildcard $(OBCELL_ROOT)/build/gds/obc_*.gds))
 
 export DONT_USE_CELLS = obc_tap obc_fill_x1

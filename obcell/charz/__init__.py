@@ -5,10 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice, tables
-from .corners import read_corners
+from ..function import pins_of, unateness
+from ..kit import stdcell_liberty
+from ..libread import read_liberty
+from .corners import read_corners, select, typical
 from .tables import CharacterisationError
-
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def cores():
@@ -23,35 +24,24 @@ def subcircuit_ports(netlist, cell):
     return match.group(1).split()
 
 
-def sense_of(function, pin):
-    text = function.replace(" ", "")
-    if text in (pin, f"({pin})"):
-        return "positive_unate"
-    if text in (f"!{pin}", f"!({pin})"):
-        return "negative_unate"
-    raise CharacterisationError(f"the function {function} is not one that the characteriser handles yet")
-
-
-def jobs_for(info, corner, netlist, folder, kit_liberty):
+def jobs_for(info, corner, netlist, kit_library):
     """(name, deck, finish) for every ngspice run of one cell at one corner."""
     ports = subcircuit_ports(netlist, info.name)
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
-    jobs = []
-    if info.pins:
-        deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
-        jobs.append(("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)}))
-    else:
-        deck, states = tables.leakage_deck(info.name, netlist, corner, ports, [])
-        jobs.append(("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, [], states)}))
+    deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
+    jobs = [("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)})]
     for output, function in info.functions.items():
-        related = [pin for pin in inputs if re.search(rf"\b{re.escape(pin)}\b", function)]
+        related = [pin for pin in pins_of(function) if pin in inputs]
         if not related:
             continue
         if len(related) > 1:
             raise CharacterisationError(f"{info.name}.{output}: arcs of several inputs are not characterised yet")
         pin = related[0]
-        sense = sense_of(function, pin)
-        index_1, index_2 = tables.kit_indices(kit_liberty, info.kit)
+        sense = unateness(function, pin, inputs)
+        if sense not in ("positive_unate", "negative_unate"):
+            raise CharacterisationError(f"{info.name}.{output} = {function} is {sense} in {pin}, "
+                                        "which the characteriser does not handle yet")
+        index_1, index_2 = tables.kit_indices(kit_library, info.kit)
         drive = max(info.drive, 1)
         deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, {}, index_1, index_2, drive)
 
@@ -64,9 +54,10 @@ def jobs_for(info, corner, netlist, folder, kit_liberty):
     return jobs
 
 
-def characterise(cells, corner_names=None, netlists="build/extracted", out="build/charz", kit_liberty=None, workers=None):
-    corners = [c for c in read_corners() if corner_names is None or c.name in corner_names]
-    kit_liberty = kit_liberty or ngspice.pdk_root() / KIT_LIBERTY
+def characterise(cells, corner_names=None, netlists="build/extracted", out="build/charz", workers=None):
+    every = read_corners()
+    corners = select(every, corner_names)
+    kit_library = read_liberty(stdcell_liberty(typical(every).name))
     out = Path(out)
     work = []
     for corner in corners:
@@ -74,7 +65,7 @@ def characterise(cells, corner_names=None, netlists="build/extracted", out="buil
             netlist = Path(netlists).resolve() / f"{info.name}.spice"
             if not netlist.exists():
                 raise CharacterisationError(f"no extracted netlist {netlist}; run signoff extract first")
-            for name, deck, finish in jobs_for(info, corner, netlist, out / "runs", kit_liberty):
+            for name, deck, finish in jobs_for(info, corner, netlist, kit_library):
                 work.append((corner, info, name, deck, finish))
 
     def one(item):

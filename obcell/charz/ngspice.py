@@ -4,28 +4,21 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
-MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
+from ..errors import ObcellError
+from ..kit import KIT, MODELS, SPICEINIT, kit_file
+
 FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"could(n't| not) be loaded", r"unknown model type", r"\bfailed\b", r"\berror\b", r"could not find",
     r"no such file", r"measurement .* not", r"timestep too small", r"singular matrix")]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
 
-class SimulationError(Exception):
+class SimulationError(ObcellError):
     pass
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    return Path(root)
-
-
 def model_library():
-    return pdk_root() / KIT / MODELS
+    return kit_file(MODELS)
 
 
 def environment(kit=KIT):
@@ -42,7 +35,7 @@ def run(folder, deck, kit=KIT, timeout=900):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copyfile(pdk_root() / KIT / SPICEINIT, folder / ".spiceinit")
+    shutil.copyfile(kit_file(SPICEINIT), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     log = folder / "ngspice.log"
     try:

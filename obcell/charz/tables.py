@@ -1,8 +1,7 @@
 import itertools
-import re
-from pathlib import Path
 
 from . import ngspice
+from ..errors import ObcellError
 
 # Liberty thresholds of the kit: delay at 50%, slew from 20% to 80%
 DELAY_AT, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
@@ -12,20 +11,21 @@ DELAY_AT, SLEW_LOW, SLEW_HIGH = 0.5, 0.2, 0.8
 SETTLE_NS, SETTLE_NS_PER_PF = 1.0, 60.0
 
 
-class CharacterisationError(Exception):
+class CharacterisationError(ObcellError):
     pass
 
 
-def kit_indices(kit_liberty, kit_cell):
+def kit_indices(library, kit_cell):
     """Slew and load indices of the kit cell's first delay table: our grid, so datasheets compare at grid points."""
-    text = Path(kit_liberty).read_text()
-    start = re.search(rf'\bcell\s*\(\s*"?{re.escape(kit_cell)}"?\s*\)', text)
-    if not start:
-        raise CharacterisationError(f"the kit's Liberty {kit_liberty} has no cell {kit_cell}")
-    table = re.search(r'cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\("([^"]*)"\);\s*index_2\s*\("([^"]*)"\);', text[start.end():])
-    if not table:
-        raise CharacterisationError(f"{kit_cell} in {kit_liberty} has no cell_rise table")
-    return [float(v) for v in table.group(1).split(",")], [float(v) for v in table.group(2).split(",")]
+    cell = library.cells.get(kit_cell)
+    if cell is None:
+        raise CharacterisationError(f"the kit's Liberty {library.path} has no cell {kit_cell}")
+    for pin in cell.pins.values():
+        for timing in pin.timings:
+            table = timing.tables.get("cell_rise")
+            if table is not None and table.index_1 and table.index_2:
+                return list(table.index_1), list(table.index_2)
+    raise CharacterisationError(f"{kit_cell} in {library.path} has no cell_rise table")
 
 
 def header(cell, netlist, corner):

@@ -1,0 +1,2 @@
+.SUBCKT obc_fill_x1
+.ENDS

@@ -2,15 +2,37 @@
 
 obcell draws IHP SG13G2 standard cells from transistor netlists on our own 8-track row of 3.36 um, and builds the views that a digital block needs. The first library is a small register-and-clock set that must be smaller than the matching sg13g2_stdcell cells.
 
+## Getting started
+
+We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and Debian's `python3-venv`. The first `make` creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. That step fetches the pinned packages from PyPI over the network, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make` | builds the library under `build/`: rule table, GDS with the template check, LEF, extraction, characterisation, Liberty, Verilog, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
+| `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
+| `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
+
 ## Commands
 
-| command | does |
-|---|---|
-| `make` | builds the library under `build/`: rule table, GDS, template check, LEF, extraction, characterisation, Liberty, Verilog, area report, datasheets, and the central block through OpenROAD-flow-scripts with its report |
-| `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
-| `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`) |
+Every command runs from the project's root as `build/venv/bin/python -m obcell COMMAND`. Commands that take cells act on all cells of `cells/cells.toml` when none is named. Each accepts `--rules` (the rule table, default `build/rules/sg13g2_rules.json`) and `--template` (default `template/obcell.toml`). `--help` after any command gives its options.
 
-Every command runs from the project's root as `build/venv/bin/python -m obcell`. The first target creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. The environment never holds obcell itself.
+| command | does | own options |
+|---|---|---|
+| `rules` | writes the rule table from c4m-pdk-ihpsg13g2 and the kit's DRC rule table | `--kit-table`, `--out` |
+| `cells` | draws each cell, checks it against the row template, writes `reports/template.md`, and writes the GDS only if every cell fits | |
+| `lef` | writes each cell's LEF and the site's LEF from the built GDS | |
+| `charz` | characterises the extracted netlists with ngspice | `--corner` (repeatable), `--workers` |
+| `liberty` | writes one Liberty a corner from the characterisation results | |
+| `verilog` | writes each cell's Verilog model, with delays from the typical Liberty | |
+| `area` | writes `reports/area.md` and the sign-off area goals | `--kit-liberty` |
+| `datasheets` | writes one datasheet a cell | |
+| `block-report` | reports the routed central block's area and timing | |
+| `typical-liberty` | prints the path of the typical Liberty under `build/`, which the block flow reads | |
+| `views` | copies the built views to their committed paths | |
+
+A user error ends in one line that starts with `obcell:` and a non-zero exit. A Python traceback is a bug.
 
 ## Tools the project needs
 
@@ -23,13 +45,13 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell`.
 
 | folder | holds |
 |---|---|
-| `obcell/` | rules, template, netlist, place, route, draw, lef, verilog, liberty, libread, charz, datasheet, area, cli |
+| `obcell/` | errors, kit, rules, template, netlist, place, route, draw, lef, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |
 | `benches/` | ngspice decks for the specification's rows |
 | `block/` | our OpenROAD-flow-scripts platform (`block/platform/`) and the central block (`block/central/`) |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configuration, locked limits, generated area goals, pending list |
 | `doc/` | design notes, design review table, budget |
 | `tools/` | study scripts: the clock buffer sizing (`clkbuf_sizing.py`) and the c4m-flexcell probe (`flexcell_probe.py`, see doc/engine.rst) |
 | `tests/` | pytest; `tests/cases/` holds our own inputs |

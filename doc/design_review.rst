@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R14), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3) and each group of the first review of the landed library (F1 to F9). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9) and the template revision (T1). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -29,7 +29,7 @@ Findings of the obcell design review
      - With wells cut at the cell edge, a cell at a row end breaks NW.c and pSD.c.
      - high
      - NWell overhangs each side edge by the larger of NW.c less the side margin and NW.e (0.24 um, set by the TAP's well tie, which reaches the edge), and pSD by pSD.c less the margin (0.075 um). The template check holds both.
-     - ``tests/test_template.py`` (NWell edge and pSD overhang one grid off), and the kit's DRC on the routed central block, whose five rows each end in obc_tap (signoff check ``routed``).
+     - ``tests/test_template.py`` (NWell edge and pSD overhang one grid off), and the kit's DRC on the routed central block, whose rows end in whatever cell the placer puts there, with no end cap (signoff check ``routed``).
    * - R4
      - Views written in place make ``[[rebuilt]]`` compare a file with itself.
      - high
@@ -101,7 +101,7 @@ Findings of our own runs
    * - O1
      - A TAP in the next row puts its tie implant and contacts right under any NMOS gate across the shared VSS rail. With the NMOS diffusion at 0.36 um the abutment run found 14 pSD.j, 6 Cnt.f and 6 Gat.d violations, the first in obc_inv_x1 at (0.72, 0.27).
      - high
-     - The NMOS diffusion starts at the tie implant's top plus pSD.j (0.48 um). To keep two Metal1 rows in the channel the NMOS finger limit falls from the plan's 0.74 um to 0.62 um, and obc_inv_x1 uses 0.62 um.
+     - The NMOS diffusion starts at the tie implant's top plus pSD.j (0.48 um). To keep two Metal1 rows in the channel the NMOS finger limit falls from the architecture note's first 0.74 um to 0.62 um, and obc_inv_x1 uses 0.62 um. Since the template revision (T1) the band under each rail holds the cell's own tie lines instead of a neighbouring TAP's, so the band is paid for once.
      - signoff check ``abutment``.
    * - O2
      - Two TAPs with a one-site cell between them left a pSD gap of 0.26 um under the VSS rail (2 pSD.b violations in obc_fill_x1 at (0.24, 0)).
@@ -230,3 +230,43 @@ The first review fed the commands bad inputs from a clean clone. Each group belo
      - low
      - A case for each.
      - ``tests/test_netlist.py`` (a subcircuit with a name and no ports), ``tests/test_place_route.py`` (touching pieces take one Via1, pieces 5 nm apart take two). Both mutants were applied and each fails its test.
+
+Template revision
+-----------------
+
+The revised section "Row template" of the obcell architecture note makes every cell self-tapped. R15 to R19 concern the placer and router and are taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - Our cells held the band under each rail clear for a TAP's tie implant (O1), and the block then added TAPs too, so the cells paid for ties twice.
+     - high
+     - Every cell with a transistor draws an N+ well tie under VDD and a P+ substrate tie with its own pSD under VSS, across its whole width, with one contact on the centre of each site, so that the two rows of a shared rail put their contacts at one x. ``obc_tap`` draws only the ties and ``obc_fill_x1`` none. ``template/obcell.toml`` states the policy (``ties.policy``), and ``reports/template.md`` counts each cell's tie lines and contacts. ``signoff/obcell.toml`` names no tap cell.
+     - signoff checks ``drc`` (each cell alone with no TAP beside it; the kit deck's log of the run at this change reports LU.a and LU.b executed with 0 errors), ``abutment`` and ``lvs`` on every drawn cell; ``tests/test_template.py``.
+   * - R20
+     - Two-site TAPs would have taken 17.8% of the central block's cell area.
+     - high
+     - Self-tapped cells (T1). The platform has no tapcell step, and ORFS only cuts rows. The central block instantiates ``obc_tap`` once, by name ``tap``, so that it uses every row cell. reports/central_block.md gives the placed instance area with physical cells and the TAP and end-cap share.
+     - ``tests/test_block.py`` (the routed block's only WELLTAP or ENDCAP instance is ``tap``); signoff check ``routed`` (the kit's DRC and LVS on the block with no inserted tap).
+   * - R21
+     - The off-rail template's well, implant and TAP lines contradicted each other.
+     - medium
+     - None needed: that template was never built here. The template check holds the self-tapped lines.
+     - ``tests/test_template.py`` (NWell and pSD one grid off).
+   * - R22
+     - The off-rail template left the central block without obc_buf_x2.
+     - medium
+     - None needed: obc_buf_x2 is drawn self-tapped in its 5 planned sites.
+     - reports/template.md; signoff checks on obc_buf_x2.
+   * - R23
+     - The template check compared the bounding box of merged pSD, so a hole in the band or a tie under pSD looked correct.
+     - low
+     - The check compares tie diffusion, tie contacts and pSD with the template's boxes by XOR in every cell: a tie moved, missing, extra or merged into a device's diffusion fails, and so does any tie in FILL.
+     - ``tests/test_template.py`` (a tie line one grid off in a logic cell and in the TAP, a tie contact 5 nm off its site centre, a missing tie line, a tie in FILL, a missing tie implant, the pSD overhang one grid off).

@@ -61,7 +61,7 @@ def command_cells(arguments):
     from .draw import to_layout, write_gds
     from .netlist import read_cdl
     from .route import make_cell
-    from .template import check_cell, write_report
+    from .template import check_cell, drawn_ties, write_report
 
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
@@ -76,9 +76,9 @@ def command_cells(arguments):
         netlist = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
         layout = to_layout(make_cell(netlist, info, template), rules)
         findings = check_cell(layout, layout.cell(name), template, info.is_tap)
-        rows.append((name, _width(layout, name, rules), findings))
+        rows.append((name, _width(layout, name, rules), drawn_ties(layout, layout.cell(name), rules), findings))
         layouts[name] = layout
-    failed = [name for name, _, findings in rows if findings]
+    failed = [name for name, _, _, findings in rows if findings]
     print(write_report(rows, template, BUILD / "reports" / "template.md"), end="")
     if failed:
         raise ObcellError(f"{', '.join(failed)} do not fit the row template; no GDS written")
@@ -183,7 +183,7 @@ def command_block_report(arguments):
     figures = run_report(results, typical_liberty(), Path("block/central/central.sdc"))
     run = (f"the OpenROAD flow run of block/central/config.mk by `make` (OR_SEED in block/platform/config.mk, "
            f"{len(os.sched_getaffinity(0))} cores)")
-    write_report(figures, BUILD / "reports" / "central_block.md", run)
+    write_report(figures, BUILD / "reports" / "central_block.md", run, netlist_taps=["tap"])
     print((BUILD / "reports" / "central_block.md").read_text(), end="")
 
 

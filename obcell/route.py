@@ -74,21 +74,13 @@ def contact_stack(rules, low, high, left, toward_top):
     return sorted(boxes, key=lambda b: b[1])
 
 
-def tap(cell, template):
-    """Tie lines under both rails, across the whole site."""
-    t, rules, width = template, template.rules, cell.width
-    for net, centre in (("VSS", 0), ("VDD", t.height)):
-        low, high = centre - t.tie_half, centre + t.tie_half
-        cell.add("Activ", net, (0, low, width, high))
-        size, space, enclosure = rules.nm("Cnt_a"), rules.nm("Cnt_b"), rules.nm("Cnt_c")
-        count = (width - 2 * enclosure + space) // (size + space)
-        span = count * size + (count - 1) * space
-        left = (width - span) // 2
-        left -= left % t.grid
-        for index in range(count):
-            x = left + index * (size + space)
-            cell.add("Cont", net, (x, centre - size // 2, x + size, centre + size // 2))
-    cell.add("pSD", None, (-t.tie_psd_side, -t.tie_psd_top, width + t.tie_psd_side, t.tie_psd_top))
+def ties(cell, template):
+    """Tie lines under both rails, with one contact on the centre of each site, and the substrate tie's implant."""
+    for net, box in template.tie_lines(cell.width):
+        cell.add("Activ", net, box)
+    for net, box in template.tie_contacts(cell.width):
+        cell.add("Cont", net, box)
+    cell.add("pSD", None, template.tie_implant(cell.width))
 
 
 # DEVICE COLUMNS
@@ -545,7 +537,7 @@ def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES)
         cell = Cell(netlist.name, planned)
         frame(cell, template)
         if info.is_tap:
-            tap(cell, template)
+            ties(cell, template)
         return cell
     if placements is None:
         placements = orders(netlist, template)
@@ -574,6 +566,7 @@ def _routed(netlist, template, placements, width, pins):
     for rank, index in trials:
         cell = Cell(netlist.name, width)
         frame(cell, template)
+        ties(cell, template)
         try:
             positions, terminals = columns(cell, template, placements[index], starts[index][rank])
             Router(cell, template, placements[index], positions, terminals, pins).route()

@@ -47,7 +47,7 @@ def test_a_failed_template_check_leaves_no_gds(project_copy, monkeypatch):
     assert cli.main(["cells", "obc_tie", "obc_tap"]) == 1
     assert not (root / "build" / "gds" / "obc_tie.gds").exists()
     assert not (root / "build" / "gds" / "obc_tap.gds").exists()
-    assert "| obc_tap | 1 | 1 | 0.48 | fails | a finding planted by the test |" in (root / "build" / "reports" / "template.md").read_text()
+    assert "| obc_tap | 1 | 1 | 0.48 | 2 | 2 | fails | a finding planted by the test |" in (root / "build" / "reports" / "template.md").read_text()
 
 
 def test_every_command_describes_itself():

@@ -53,8 +53,11 @@ def test_nwell_edge_one_grid_off(built, template, rules, edge):
 def test_psd_overhang_one_grid_off(built, template, rules):
     def move(layout, cell):
         replace(layout, cell, layer(layout, rules, "pSD"),
-                (-template.psd_side + 5, template.psd_bottom, 1440 + template.psd_side, template.psd_top))
-    assert any(f.startswith("pSD is") for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, move))
+                (-template.psd_side + 5, template.psd_bottom, 1440 + template.psd_side, template.psd_top),
+                template.tie_implant(1440))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, move)
+    assert found == [f"pSD differs from the template's by XOR at ({-template.psd_side}, {template.psd_bottom}, "
+                     f"{-template.psd_side + 5}, {template.psd_top})"]
 
 
 @pytest.mark.parametrize("left, fails", [(100, True), (105, False)])
@@ -93,24 +96,74 @@ def test_pin_off_every_track(built, template, rules):
     assert "pin A holds no Via1 landing on a pin track" in found
 
 
-def test_tie_in_a_logic_cell(built, template, rules):
+# TIES
+
+def ties_replaced(rules, lines=None, contacts=None):
+    """A change that swaps the cell's tie lines or tie contacts for the boxes given."""
+    def change(layout, cell):
+        active, poly = layer(layout, rules, "Activ"), layer(layout, rules, "GatPoly")
+        contact = layer(layout, rules, "Cont")
+        devices = db.Region(cell.shapes(active)).merged().interacting(db.Region(cell.shapes(poly)))
+        if lines is not None:
+            kept = db.Region(cell.shapes(active)).merged().interacting(devices)
+            replace(layout, cell, active)
+            cell.shapes(active).insert(kept)
+            for box in lines:
+                cell.shapes(active).insert(db.Box(*box))
+        if contacts is not None:
+            kept = db.Region(cell.shapes(contact)).interacting(devices) + db.Region(cell.shapes(contact)).interacting(
+                db.Region(cell.shapes(poly)))
+            replace(layout, cell, contact)
+            cell.shapes(contact).insert(kept)
+            for box in contacts:
+                cell.shapes(contact).insert(db.Box(*box))
+    return change
+
+
+@pytest.mark.parametrize("name", ["obc_inv_x1", "obc_tap"])
+def test_tie_line_one_grid_off(built, template, rules, name):
+    width = 480 if name == "obc_tap" else 1440
+    (_, low), (_, high) = template.tie_lines(width)
+    moved = [(low[0], low[1] + 5, low[2], low[3] + 5), high]
+    found = findings(built[name], name, template, ties_replaced(rules, lines=moved), is_tap=name == "obc_tap")
+    assert any(f.startswith("tie diffusion differs from the template's by XOR") for f in found), found
+
+
+def test_tie_contact_off_its_site_centre(built, template, rules):
+    contacts = [box for _, box in template.tie_contacts(1440)]
+    left, bottom, right, top = contacts[1]
+    contacts[1] = (left + 5, bottom, right + 5, top)
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, ties_replaced(rules, contacts=contacts))
+    assert any(f.startswith("tie contacts differ from the template's by XOR at (640, -80, 805, 80)") for f in found), found
+
+
+def test_missing_tie_in_a_logic_cell(built, template, rules):
+    (_, low), _ = template.tie_lines(1440)
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, ties_replaced(rules, lines=[low]))
+    assert any(f.startswith("tie diffusion differs from the template's by XOR at (0, 3210, 1440, 3510)") for f in found), found
+
+
+def test_tie_in_fill(built, template, rules):
+    (_, low), _ = template.tie_lines(480)
+
     def add(layout, cell):
-        cell.shapes(layer(layout, rules, "Activ")).insert(db.Box(0, -150, 1440, 150))
-    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, add)
-    assert any("a tie (diffusion with no gate) in a logic cell" in f for f in found)
+        cell.shapes(layout.layer(*rules.layer("Activ"))).insert(db.Box(*low))
+    found = findings(built["obc_fill_x1"], "obc_fill_x1", template, add)
+    assert found == ["tie diffusion in a cell that holds no tie, at (0, -150, 480, 150)"]
+
+
+def test_substrate_tie_implant_missing_in_a_logic_cell(built, template, rules):
+    def remove(layout, cell):
+        replace(layout, cell, layer(layout, rules, "pSD"),
+                (-template.psd_side, template.psd_bottom, 1440 + template.psd_side, template.psd_top))
+    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, remove)
+    assert any(f.startswith("pSD differs from the template's by XOR") for f in found), found
 
 
 def test_off_grid_coordinate(built, template, rules):
     def add(layout, cell):
         cell.shapes(layer(layout, rules, "Metal1")).insert(db.Box(602, 2000, 762, 2300))
     assert any("off the 5 nm grid" in f for f in findings(built["obc_inv_x1"], "obc_inv_x1", template, add))
-
-
-def test_tap_without_its_tie_line(built, template, rules):
-    def remove(layout, cell):
-        replace(layout, cell, layer(layout, rules, "Activ"), (0, -150, 480, 150))
-    found = findings(built["obc_tap"], "obc_tap", template, remove, is_tap=True)
-    assert "the tap's diffusion is not the two tie lines" in found
 
 
 # TEMPLATE FILE

@@ -1,4 +1,4 @@
-// Central block: inverter chains between ports, a buffered fanout net and tied outputs.
+// Central block: inverter chains between ports, a buffered fanout net, tied outputs and one well tap.
 module obc_central (
   input  wire [3:0] chain_in,
   output wire [3:0] chain_out,
@@ -79,5 +79,9 @@ module obc_central (
 
   // CONSTANTS
   obc_tie constants (.HI(tie_high), .LO(tie_low));
+
+  // WELL TAP
+  // Every cell ties its own wells and the flow inserts no tap, so this one is here only so that the block uses every row cell.
+  (* keep *) obc_tap tap ();
 
 endmodule

@@ -30,7 +30,6 @@ export PLACE_SITE = obcSite
 export IO_PLACER_V = Metal2
 export IO_PLACER_H = Metal3
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
-export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 
 # PLACE, CLOCK TREE AND ROUTE
 export PLACE_DENSITY ?= 0.5

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9) and the template revision (T1). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) and the repairs of the library review that compared our cells with the kit's (K1 to K5). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -270,3 +270,28 @@ The revised section "Row template" of the obcell architecture note makes every c
      - low
      - The check compares tie diffusion, tie contacts and pSD with the template's boxes by XOR in every cell: a tie moved, missing, extra or merged into a device's diffusion fails, and so does any tie in FILL.
      - ``tests/test_template.py`` (a tie line one grid off in a logic cell and in the TAP, a tie contact 5 nm off its site centre, a missing tie line, a tie in FILL, a missing tie implant, the pSD overhang one grid off).
+
+Library review against the kit
+------------------------------
+
+The review compared the ten drawn cells with the kit's own, read their LEF as a router would, and ran our platform on a second, denser block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K4
+     - reports/central_block.md named the core count of its run, and OpenROAD's results differ with the thread count, so the report was outside ``[[rebuilt]]``.
+     - medium
+     - The platform runs the flow with ``NUM_CORES = 2`` on every machine, the report names no core count, and ``[[rebuilt]]`` pairs it with its build copy.
+     - signoff check ``rebuilt``; two flow runs in one tree gave the same report.
+   * - K5
+     - block/central/config.mk said five rows, but the run had four: IFP-0028 snapped the core's lower-left corner from y = 5.04 to 6.72 um.
+     - low
+     - The core starts and ends on whole rows from the die's origin (3.36 to 20.16 um), and the block report reads the row count from the ODB.
+     - ``tests/test_block.py`` (the rows in 6_final.odb are the ones the config's core gives, five); reports/central_block.md.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .errors import ObcellError
 
-FIGURES = ("cell_area_um2", "placed_area_um2", "tap_area_um2", "core_area_um2", "instances", "setup_slack_ns",
+FIGURES = ("cell_area_um2", "placed_area_um2", "tap_area_um2", "core_area_um2", "rows", "instances", "setup_slack_ns",
            "hold_slack_ns")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 TAPS = re.compile(r"^taps =\s*(.*)$")
@@ -71,6 +71,7 @@ def write_report(figures, out, run, netlist_taps=()):
              f"| TAPs and end caps | {len(figures['taps'])}, {figures['tap_area_um2']:.2f} um2, {tap_share:.1f} % of the "
              "placed instance area |",
              f"| core area | {figures['core_area_um2']:.2f} um2 |",
+             f"| rows | {figures['rows']:.0f} |",
              f"| utilisation without fill | {utilisation:.1f} % |",
              f"| worst setup slack | {figures['setup_slack_ns'] * 1000:.1f} ps |",
              f"| worst hold slack | {figures['hold_slack_ns'] * 1000:.1f} ps |", "",

@@ -176,13 +176,12 @@ def command_datasheets(arguments):
 
 
 def command_block_report(arguments):
-    import os
     from .block import run_report, write_report
 
     results = BUILD / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base"
     figures = run_report(results, typical_liberty(), Path("block/central/central.sdc"))
-    run = (f"the OpenROAD flow run of block/central/config.mk by `make` (OR_SEED in block/platform/config.mk, "
-           f"{len(os.sched_getaffinity(0))} cores)")
+    run = ("the OpenROAD flow run of block/central/config.mk by `make` (OR_SEED and NUM_CORES in "
+           "block/platform/config.mk)")
     write_report(figures, BUILD / "reports" / "central_block.md", run, netlist_taps=["tap"])
     print((BUILD / "reports" / "central_block.md").read_text(), end="")
 

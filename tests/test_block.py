@@ -53,6 +53,7 @@ placed_area_um2 = 211.3
 tap_area_um2 = 3.2256
 taps = tap TAP_1
 core_area_um2 = 529.0
+rows = 5
 instances = 243
 setup_slack_ns = 0.9462
 hold_slack_ns = 0.9186
@@ -66,6 +67,7 @@ def test_block_report_figures_and_utilisation(tmp_path):
     assert write_report(figures, tmp_path / "r.md", "a test", ["tap"]) == pytest.approx(39.94, abs=0.01)
     text = (tmp_path / "r.md").read_text()
     assert "| worst setup slack | 946.2 ps |" in text and "| worst hold slack | 918.6 ps |" in text
+    assert "| rows | 5 |" in text
     # two one-site TAPs of 1.6128 um2 are 1.53 % of 211.3 um2, and the one the netlist lacks was inserted
     assert "| TAPs and end caps | 2, 3.23 um2, 1.5 % of the placed instance area |" in text
     assert "The flow inserted 1: TAP_1." in text
@@ -74,6 +76,7 @@ def test_block_report_figures_and_utilisation(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (REPORT.replace("hold_slack_ns = 0.9186\n", ""), "no hold_slack_ns"),
     (REPORT.replace("taps = tap TAP_1\n", ""), "no taps"),
+    (REPORT.replace("rows = 5\n", ""), "no rows"),
     (REPORT.replace("0.9462", "INF"), "cannot read"),
     (REPORT.replace("core_area_um2 = 529.0", "core_area_um2 = 0"), "core area is not positive"),
 ])
@@ -89,3 +92,20 @@ def test_a_block_without_taps_reads_an_empty_list(tmp_path):
     assert figures["taps"] == []
     write_report(figures, tmp_path / "r.md", "a test", ["tap"])
     assert "| TAPs and end caps | 0, 0.00 um2, 0.0 % of the placed instance area |" in (tmp_path / "r.md").read_text()
+
+
+ROWS = """read_db {odb}
+puts "rows [llength [[ord::get_db_block] getRows]]"
+"""
+
+
+def test_the_routed_block_has_the_rows_its_config_gives(template, tmp_path):
+    import re
+    config = (ROOT / "block" / "central" / "config.mk").read_text()
+    low, high = (float(v) for v in re.search(r"^export CORE_AREA = \S+ (\S+) \S+ (\S+)$", config, re.M).groups())
+    script = tmp_path / "rows.tcl"
+    script.write_text(ROWS.format(odb=RESULTS / "6_final.odb"))
+    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    rows = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("rows ")]
+    assert rows == [round((high - low) * 1000 / template.height)] == [5]

@@ -7,9 +7,10 @@ export PLATFORM_DIR = $(abspath $(dir $(DESIGN_CONFIG))/../platform)
 export VERILOG_FILES = $(abspath $(dir $(DESIGN_CONFIG)))/central.v
 export SDC_FILE = $(abspath $(dir $(DESIGN_CONFIG)))/central.sdc
 
-# Five rows of 3.36 um between margins that keep the core on the 0.48 um and 0.42 um tracks
-export DIE_AREA = 0 0 48.96 27.72
-export CORE_AREA = 4.80 5.04 44.16 21.84
+# Five rows of 3.36 um. The floorplan snaps the core's corners to whole rows from the die's
+# origin (IFP-0028), so the core starts and ends on a multiple of 3.36 um.
+export DIE_AREA = 0 0 48.96 23.52
+export CORE_AREA = 4.80 3.36 44.16 20.16
 
 # The netlist is structural: synthesis only reads and links it.
 export SYNTH_HIERARCHICAL = 0

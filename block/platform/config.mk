@@ -37,7 +37,8 @@ export CTS_BUF_CELL = obc_clkbuf_x4
 export MIN_ROUTING_LAYER = Metal2
 export MAX_ROUTING_LAYER = Metal5
 export OR_SEED = 4217
-export NUM_CORES ?= $(shell nproc)
+# OpenROAD's results differ with its thread count, so every machine runs the flow on two threads.
+export NUM_CORES = 2
 
 # Both hooks keep the structural netlist as written: floorplan repair may unbuffer and
 # timing-driven global placement removes every buffer that the flow did not insert.

@@ -3,6 +3,7 @@ VENV := build/venv
 OBCELL := $(VENV)/bin/python -m obcell
 SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
+KIT_CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(sorted({c["kit"] for c in tomllib.load(open("cells/cells.toml", "rb")).values()})))')
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 
 .PHONY: all venv rules cells lef liberty verilog area datasheets block block-report views \
@@ -41,7 +42,7 @@ build/lef/stamp: build/gds/stamp
 
 lef: build/lef/stamp
 
-area: cells liberty
+area: cells liberty build/charz/kit/stamp
 	$(OBCELL) area
 
 # CHARACTERISATION
@@ -52,6 +53,17 @@ build/extracted/stamp: build/gds/stamp build/lef/stamp signoff/obcell.toml
 
 build/charz/stamp: build/extracted/stamp $(wildcard obcell/charz/*.py)
 	$(OBCELL) charz
+	touch $@
+
+# The kit cells that reports/area.md compares with, extracted as ours are and characterised by the same decks
+# at the compared points only. The order-only prerequisite keeps the two extractions apart without rerunning
+# this one when our GDS changes.
+build/extracted/kit.stamp: cells/cells.toml signoff/obcell.toml | build/extracted/stamp
+	signoff extract signoff/obcell.toml $(KIT_CELLS)
+	touch $@
+
+build/charz/kit/stamp: build/extracted/kit.stamp obcell/liberty.py $(wildcard obcell/charz/*.py)
+	$(OBCELL) charz --kit
 	touch $@
 
 build/lib/stamp: build/charz/stamp obcell/liberty.py

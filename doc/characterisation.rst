@@ -1,7 +1,7 @@
 Characterisation rules
 ======================
 
-``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it, each answering a case of the second review (doc/design_review.rst, S1 to S3).
+``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it. The energy, constraint and pin-energy rules each answer a case of the second review (doc/design_review.rst, S1 to S3), and the kit comparison puts our cells beside the kit's by one method.
 
 Only the internal-energy rule is built, for the combinational cells. The constraint and pin-energy rules are written for the latch and the DFF, which are not drawn yet. The setup and hold benches, their Liberty tables and ``obcell check-constraints`` do not exist yet, and the two cases stand as rows of signoff/pending.
 
@@ -11,6 +11,15 @@ Internal energy
 - An arc's internal energy is the charge drawn from VDD times VDD, less leakage over the same time.
 - The load's C V^2 comes off rising-output arcs only. A falling output discharges the load into VSS and draws nothing from VDD for it.
 - One cell's rise plus fall energy is compared with a full-cycle supply-charge simulation of the same cell and load (``tests/test_charz.py``).
+
+Kit comparison
+--------------
+
+- Each kit cell that ``cells/cells.toml`` names is extracted by ``signoff extract signoff/obcell.toml``, as ours are, and takes its pins, directions and functions from the kit's Liberty.
+- ``obcell charz --kit`` runs our decks on it at both corners, at two grid points only: the stated point of ``obcell/liberty.py`` and the largest load of the kit cell's table at the same slew. The nine kit cells make 32 ngspice jobs, one process a job with one thread, on the characteriser's pool. The results go to ``build/charz/kit/``, never to ``lib/``.
+- reports/area.md puts our figures and the kit cell's side by side at those points, with the fall output resistance as the slope of fall delay between the two loads, and our area times that resistance over the kit cell's. A cell that is smaller but weaker reads above 1.
+- The kit's own Liberty comes from another characteriser and stays in a table of its own. At the typical corner its sg13g2_inv_1 falls in 117.8 ps at 96.6 ps and 23.4 fF, where our decks give 103.0 ps on the same cell's extracted netlist (reports/area.md as ``make`` writes it).
+- ``obcell area`` stops with an error that names the file when any characterisation it reads is missing.
 
 Constraints by data edge (not built)
 ------------------------------------

@@ -1,8 +1,13 @@
+import json
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from .errors import ObcellError
+
+FIGURES = ("area", "capacitance", "rise_light", "fall_light", "rise_heavy", "fall_heavy", "leakage", "resistance")
 
 
 class AreaError(ObcellError):
@@ -25,22 +30,6 @@ def kit_areas(path):
     return areas
 
 
-def delay_at(library, cell_name, point):
-    """Mean of rise and fall delay of the cell's first arc at (slew, load); None for a cell without arcs."""
-    from .libread import LibertyError
-    cell = library.cells.get(cell_name)
-    if cell is None:
-        raise AreaError(f"{library.path} has no cell {cell_name}")
-    timings = [t for pin in cell.pins.values() for t in pin.timings]
-    if not timings:
-        return None
-    try:
-        tables = timings[0].tables
-        return (tables["cell_rise"].at(*point) + tables["cell_fall"].at(*point)) / 2 * library.time_scale * 1e12
-    except (KeyError, LibertyError) as problem:
-        raise AreaError(f"{cell_name} in {library.path}: {problem}") from problem
-
-
 def drawn_width(gds, cell, boundary_layer):
     layout = db.Layout()
     try:
@@ -54,8 +43,8 @@ def drawn_width(gds, cell, boundary_layer):
     return top.bbox_per_layer(index).width()
 
 
-def rows(cells, template, gds_folder, kit_liberty, ours=None, kit=None):
-    """One row a cell: sites, area, the kit cell's area and, given both typical libraries, delays at equal load."""
+def rows(cells, template, gds_folder, kit_liberty):
+    """One row a cell: sites, area and the kit cell's area."""
     areas = kit_areas(kit_liberty)
     table = []
     for name, info in cells.items():
@@ -63,48 +52,268 @@ def rows(cells, template, gds_folder, kit_liberty, ours=None, kit=None):
             raise AreaError(f"the kit's Liberty has no cell {info.kit}, which {name} is compared with")
         width = drawn_width(Path(gds_folder) / f"{name}.gds", name, template.rules.layer("prBoundary"))
         area = width * template.height / 1e6
-        row = {"cell": name, "sites": width // template.site, "planned": template.planned[name], "area": area,
-               "kit": info.kit, "kit_area": areas[info.kit], "ratio": area / areas[info.kit], "delay": None,
-               "kit_delay": None, "point": None, "kit_source": Path(kit_liberty).name}
-        if ours is not None and kit is not None:
-            from .liberty import stated_point
-            timings = [t for pin in ours.cells[name].pins.values() for t in pin.timings] if name in ours.cells else []
-            if timings:
-                point = stated_point(ours, name)
-                row.update(point=point, delay=delay_at(ours, name, point), kit_delay=delay_at(kit, info.kit, point))
-        table.append(row)
+        table.append({"cell": name, "sites": width // template.site, "planned": template.planned[name], "area": area,
+                      "kit": info.kit, "kit_area": areas[info.kit], "ratio": area / areas[info.kit],
+                      "kit_source": Path(kit_liberty).name})
     return table
 
 
-def write_area(cells, template, gds_folder, kit_liberty, out, ours=None, kit=None, run=""):
-    from .kit import stdcell_site
+# SAME-METHOD FIGURES
 
-    table = rows(cells, template, gds_folder, kit_liberty, ours, kit)
+@dataclass
+class Results:
+    path: Path
+    corner: str
+    cells: dict
+
+
+def read_results(path, writer):
+    """One corner's characterisation; writer names the command that writes it."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise AreaError(f"no characterisation {path}; {writer} writes it") from None
+    except OSError as problem:
+        raise AreaError(f"cannot read {path}: {problem.strerror}") from problem
+    except ValueError as problem:
+        raise AreaError(f"{path} is garbled: {problem}") from problem
+    try:
+        return Results(path, data["corner"]["name"], dict(data["cells"]))
+    except (KeyError, TypeError, ValueError) as problem:
+        raise AreaError(f"{path} is garbled: no {problem}") from problem
+
+
+def compared_points(kit_library, kit_cell):
+    """(slew in ns, light load, heavy load in pF) of the kit cell's table; None for a kit cell without arcs."""
+    from .charz.tables import kit_indices
+    from .liberty import compared_grid
+    cell = kit_library.cells.get(kit_cell)
+    if cell is None:
+        raise AreaError(f"{kit_library.path} has no cell {kit_cell}")
+    if not any(pin.timings for pin in cell.pins.values()):
+        return None
+    try:
+        slews, loads = compared_grid(*kit_indices(kit_library, kit_cell))
+    except ObcellError as problem:
+        raise AreaError(str(problem)) from problem
+    return slews[0], loads[0], loads[1]
+
+
+def _position(index, value, what, where):
+    for position, entry in enumerate(index):
+        if math.isclose(entry, value, rel_tol=1e-9):
+            return position
+    raise AreaError(f"{where}: the table has no {what} {value:g}; the compared points must be grid points")
+
+
+def measured(results, cell, points, area):
+    """Figures of one cell of a characterisation at the compared points, in um2, fF, ps, pW and ohm."""
+    where = f"{results.path}: {cell}"
+    entry = results.cells.get(cell)
+    if entry is None:
+        raise AreaError(f"{results.path} has no cell {cell}")
+    try:
+        leakage = [float(value) for _, value in entry["leakage"]]
+        arcs = entry["arcs"]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise AreaError(f"{where} is garbled: {problem}") from problem
+    if not leakage:
+        raise AreaError(f"{where} has no leakage")
+    figures = dict.fromkeys(FIGURES)
+    figures.update(area=area, leakage=sum(leakage) / len(leakage) * 1000)
+    if points is None:
+        if arcs:
+            raise AreaError(f"{where} has arcs, but the cell it is compared with has none")
+        return figures
+    if len(arcs) != 1:
+        raise AreaError(f"{where} has {len(arcs)} arcs; the comparison reads cells of one arc")
+    slew, light, heavy = points
+    try:
+        arc = arcs[0]
+        i = _position(arc["index_1"], slew, "slew", where)
+        columns = {"light": _position(arc["index_2"], light, "load", where),
+                   "heavy": _position(arc["index_2"], heavy, "load", where)}
+        for load, j in columns.items():
+            for edge in ("rise", "fall"):
+                figures[f"{edge}_{load}"] = arc["tables"][f"cell_{edge}"][i][j] * 1000
+        capacitance = entry["capacitance"][arc["related"]]
+        figures["capacitance"] = (capacitance["rise"] + capacitance["fall"]) / 2 * 1000
+    except (KeyError, IndexError, TypeError) as problem:
+        raise AreaError(f"{where} is garbled: no {problem}") from problem
+    figures["resistance"] = resistance(figures, light, heavy)
+    return figures
+
+
+def listed(library, cell_name, points, area):
+    """The same figures from a Liberty's own tables."""
+    from .datasheet import DatasheetError, table_ps
+    from .libread import LibertyError
+    cell = library.cells.get(cell_name)
+    if cell is None:
+        raise AreaError(f"{library.path} has no cell {cell_name}")
+    if cell.cell_leakage_power is None:
+        raise AreaError(f"{cell.where}: {cell_name} has no cell_leakage_power")
+    figures = dict.fromkeys(FIGURES)
+    try:
+        figures.update(area=area, leakage=cell.cell_leakage_power * library.leakage_scale * 1e12)
+        if points is None:
+            return figures
+        timings = [timing for pin in cell.pins.values() for timing in pin.timings]
+        if len(timings) != 1:
+            raise AreaError(f"{cell.where}: {cell_name} has {len(timings)} arcs; the comparison reads cells of one arc")
+        slew, light, heavy = points
+        for load, value in (("light", light), ("heavy", heavy)):
+            for edge in ("rise", "fall"):
+                figures[f"{edge}_{load}"] = table_ps(library, timings[0].tables[f"cell_{edge}"], slew, value)
+        related = cell.pins.get(timings[0].related_pin)
+        if related is None or related.capacitance is None:
+            raise AreaError(f"{cell.where}: {cell_name} has no capacitance on its arc's input")
+        figures["capacitance"] = related.capacitance * library.capacitance_scale * 1e15
+    except KeyError as problem:
+        raise AreaError(f"{cell.where}: {cell_name} has no table {problem}") from problem
+    except (DatasheetError, LibertyError) as problem:
+        raise AreaError(str(problem)) from problem
+    figures["resistance"] = resistance(figures, light, heavy)
+    return figures
+
+
+def resistance(figures, light, heavy):
+    """Fall output resistance in ohm: the slope of fall delay (ps) over load (pF) between the two loads."""
+    return (figures["fall_heavy"] - figures["fall_light"]) / (heavy - light)
+
+
+def strength_ratio(ours, kit):
+    """Area times fall resistance of ours over the kit cell's; above 1, ours gives less drive for its area."""
+    if ours["resistance"] is None or kit["resistance"] is None:
+        return None
+    return ours["area"] * ours["resistance"] / (kit["area"] * kit["resistance"])
+
+
+def why_no_arcs(pins):
+    """What a cell without arcs has instead, or None for a cell with an input."""
+    if not pins:
+        return "only the supplies"
+    if "input" not in pins.values():
+        return "no input, only constant outputs"
+    return None
+
+
+def _no_arcs(cells, kit_library, pairs):
+    groups = {}
+    for name, kit_name, points, _, _, _ in pairs:
+        if points is not None:
+            continue
+        kit_pins = {pin.name: pin.direction for pin in kit_library.cells[kit_name].pins.values()}
+        for cell, pins in ((name, cells[name].pins), (kit_name, kit_pins)):
+            reason = why_no_arcs(pins)
+            if reason is None:
+                raise AreaError(f"{cell} has an input but no arc to compare")
+            group = groups.setdefault(reason, [])
+            if cell not in group:
+                group.append(cell)
+    if not groups:
+        return []
+    sentences = [f"{', '.join(names[:-1]) + ' and ' if len(names) > 1 else ''}{names[-1]} "
+                 f"{'have' if len(names) > 1 else 'has'} {reason}." for reason, names in groups.items()]
+    return ["", " ".join(sentences) + " None of them has an arc, an input capacitance or an output resistance, so "
+            "their rows hold area and leakage only."]
+
+
+# REPORT
+
+def _figure(value, digits):
+    return "-" if value is None else f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def _row(name, figures, points, *extra):
+    slew, loads = ("-", "-") if points is None else (f"{points[0] * 1000:g}", f"{points[1] * 1000:g}, {points[2] * 1000:g}")
+    entries = [name, _figure(figures["area"], 4), slew, loads, _figure(figures["capacitance"], 2),
+               *(_figure(figures[f"{edge}_{load}"], 1) for load in ("light", "heavy") for edge in ("rise", "fall")),
+               _figure(figures["leakage"], 1), _figure(figures["resistance"], 0), *extra]
+    return "| " + " | ".join(entries) + " |"
+
+
+COLUMNS = ["cell", "area (um2)", "slew (ps)", "loads (fF)", "input (fF)", "rise, light (ps)", "fall, light (ps)",
+           "rise, heavy (ps)", "fall, heavy (ps)", "leakage (pW)", "fall resistance (ohm)"]
+
+
+def _header(columns):
+    return ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+
+
+def comparison(cells, table, kit_library, corners):
+    """Per corner, one pair of rows a cell: ours and its kit cell, both from obcell charz's decks."""
+    by_cell = {row["cell"]: row for row in table}
+    compared = []
+    for ours, kit in corners:
+        if ours.corner != kit.corner:
+            raise AreaError(f"{ours.path} is of {ours.corner} and {kit.path} of {kit.corner}")
+        pairs = []
+        for name, info in cells.items():
+            row = by_cell[name]
+            points = compared_points(kit_library, info.kit)
+            our_figures = measured(ours, name, points, row["area"])
+            kit_figures = measured(kit, info.kit, points, row["kit_area"])
+            pairs.append((name, info.kit, points, our_figures, kit_figures, strength_ratio(our_figures, kit_figures)))
+        compared.append((ours.corner, pairs))
+    return compared
+
+
+def write_area(cells, template, gds_folder, kit_liberty, corners, out):
+    """The area report; corners holds (ours, kit) characterisations, one pair a corner, the typical one first."""
+    from .kit import stdcell_site
+    from .libread import LibertyError, read_liberty
+
+    table = rows(cells, template, gds_folder, kit_liberty)
+    try:
+        kit_library = read_liberty(kit_liberty)
+    except LibertyError as problem:
+        raise AreaError(str(problem)) from problem
+    compared = comparison(cells, table, kit_library, corners)
     _, kit_site, kit_height = stdcell_site()
     smaller = sum(row["ratio"] < 1 for row in table)
     over = [row["cell"] for row in table if row["sites"] > row["planned"]]
-
-    def ps(value):
-        return "-" if value is None else f"{value:.1f}"
-
-    def point(row):
-        return "-" if row["point"] is None else f"{row['point'][0] * 1000:g} ps, {row['point'][1] * 1000:g} fF"
+    folders = sorted({str(results.path.parent) for pair in corners for results in pair})
 
     lines = ["# Cell area against the kit", "",
              "Generated by `build/venv/bin/python -m obcell area` from the built GDS boundaries, the kit's typical "
-             f"Liberty ({Path(kit_liberty).stem}) and {run or 'no Liberty of ours'}. The kit's site is "
-             f"{kit_site / 1000:g} by {kit_height / 1000:g} um and ours {template.site / 1000:g} by "
-             f"{template.height / 1000:g} um. Each delay is the mean of rise and fall at the input slew and "
-             "load given, a grid point of our table and of the kit cell's.", "",
-             "| cell | sites | planned | area (um2) | kit cell | kit area (um2) | ours / kit | slew, load | delay (ps) | kit delay (ps) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             f"Liberty ({Path(kit_liberty).stem}) and the characterisations that `make` writes in "
+             f"{' and '.join(folder + '/' for folder in folders)}, one file a corner. "
+             f"The kit's site is {kit_site / 1000:g} by {kit_height / 1000:g} um and ours "
+             f"{template.site / 1000:g} by {template.height / 1000:g} um.", "",
+             "## Area", "",
+             "| cell | sites | planned | area (um2) | kit cell | kit area (um2) | ours / kit |",
+             "|---|---|---|---|---|---|---|"]
     for row in table:
         lines.append(f"| {row['cell']} | {row['sites']} | {row['planned']} | {row['area']:.4f} | {row['kit']} | "
-                     f"{row['kit_area']:.4f} | {row['ratio']:.3f} | {point(row)} | {ps(row['delay'])} | {ps(row['kit_delay'])} |")
+                     f"{row['kit_area']:.4f} | {row['ratio']:.3f} |")
     lines += ["", f"{smaller} of the {len(table)} cells built are smaller than their kit cell, and "
               f"{len(over)} {'is' if len(over) == 1 else 'are'} wider than planned{': ' + ', '.join(over) if over else ''}. "
               "The kit has no tap cell and no clock buffer, so obc_tap is compared with sg13g2_fill_1 and the clock "
-              "buffers with sg13g2_buf_4 and sg13g2_buf_8."]
+              "buffers with sg13g2_buf_4 and sg13g2_buf_8.", "",
+              "## Ours and the kit cells by one method", "",
+              "We extract each kit cell with `signoff extract signoff/obcell.toml` as we extract ours, take its pins, "
+              "directions and functions from the kit's Liberty, and characterise it with our own decks "
+              "(`obcell charz --kit`). Ours are characterised over the whole grid and the kit cells at the compared "
+              "points only. The slew and the light load are the stated point of obcell/liberty.py and the heavy load "
+              "is the largest of the kit cell's table, all of them grid points of both tables.", "",
+              "Input capacitance is the mean of rise and fall, and leakage the mean over the input states. Fall "
+              "resistance is the slope of fall delay between the two loads. The last column is our area times fall "
+              "resistance over the kit cell's, so a cell that is smaller but weaker than its kit cell reads above 1."]
+    for corner, pairs in compared:
+        lines += ["", f"### {corner}", "", *_header(COLUMNS + ["area x resistance / kit"])]
+        for name, kit_name, points, ours, kit, ratio in pairs:
+            lines += [_row(name, ours, points, _figure(ratio, 3)), _row(kit_name, kit, points, "-")]
+    lines += _no_arcs(cells, kit_library, compared[0][1])
+    lines += ["", "## The kit's own Liberty", "",
+              f"These figures are read from the kit's typical Liberty, {Path(kit_liberty).name}, which another "
+              "characteriser made. They are not ours and not by our method, and stand here to show how far the two "
+              "characterisations differ. The points are those above.", "",
+              *_header(COLUMNS)]
+    kit_areas_by_name = {row["kit"]: row["kit_area"] for row in table}
+    for kit_name, points in dict.fromkeys((pair[1], pair[2]) for pair in compared[0][1]):
+        lines.append(_row(kit_name, listed(kit_library, kit_name, points, kit_areas_by_name[kit_name]), points))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

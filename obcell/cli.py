@@ -9,6 +9,7 @@ BUILD = Path("build")
 RULES = BUILD / "rules" / "sg13g2_rules.json"
 TEMPLATE = Path("template/obcell.toml")
 CELLS = Path("cells/cells.toml")
+KIT_CHARZ = BUILD / "charz" / "kit"
 
 # Committed view, and the build copy that `make views` takes it from
 VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"), ("lib", "lib/*.lib"),
@@ -115,22 +116,28 @@ def command_verilog(arguments):
 
 
 def command_area(arguments):
-    from .area import write_area, write_goals
-    from .libread import read_liberty
+    from .area import read_results, write_area, write_goals
+    from .charz.corners import read_corners, typical
 
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
     cells = selected(arguments.cells)
     kit_liberty = arguments.kit_liberty or typical_kit_liberty()
-    ours_path = typical_liberty()
-    write_area(cells, template, BUILD / "gds", kit_liberty, BUILD / "reports" / "area.md",
-               read_liberty(ours_path), read_liberty(kit_liberty), f"our typical Liberty, lib/{ours_path.name}")
+    every = read_corners()
+    first = typical(every)
+    corners = [first] + [corner for corner in every if corner is not first]
+    results = [(read_results(BUILD / "charz" / f"{corner.name}.json", "`obcell charz`"),
+                read_results(KIT_CHARZ / f"{corner.name}.json", "`obcell charz --kit`")) for corner in corners]
+    write_area(cells, template, BUILD / "gds", kit_liberty, results, BUILD / "reports" / "area.md")
     write_goals(cells, template, kit_liberty, BUILD / "goals" / "area_goals.toml")
 
 
 def command_charz(arguments):
-    from .charz import characterise
-    characterise(selected(arguments.cells), arguments.corner, workers=arguments.workers)
+    from .charz import characterise, characterise_kit
+    if arguments.kit:
+        characterise_kit(selected(arguments.cells), arguments.corner, out=KIT_CHARZ, workers=arguments.workers)
+    else:
+        characterise(selected(arguments.cells), arguments.corner, workers=arguments.workers)
 
 
 def command_liberty(arguments):
@@ -234,6 +241,8 @@ def parser():
     sub = add("charz", command_charz, "characterise the extracted netlists with ngspice")
     sub.add_argument("--corner", action="append", help="a corner of signoff/obcell.limits.toml; every corner if none")
     sub.add_argument("--workers", type=int, help="ngspice processes at once (default: the cores available)")
+    sub.add_argument("--kit", action="store_true", help=f"characterise the kit cells that the cells are compared with, "
+                     f"at the points of reports/area.md only, into {KIT_CHARZ}")
     add("liberty", command_liberty, "write one Liberty a corner from the characterisation results")
     add("datasheets", command_datasheets, "write one datasheet a cell")
     add("block-report", command_block_report, "report the routed central block's area and timing", cells=False)

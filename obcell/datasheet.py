@@ -38,7 +38,7 @@ def _ratio(scale, unit):
     return float(f"{scale / unit:.12g}")
 
 
-def _ps(library, table, slew_ns, load_pf):
+def table_ps(library, table, slew_ns, load_pf):
     # Round the point in the library's units so that a point on a table's edge stays inside it.
     slew = float(f"{slew_ns * _ratio(1e-9, library.time_scale):.12g}")
     load = float(f"{load_pf * _ratio(1e-12, library.capacitance_scale):.12g}")
@@ -193,13 +193,13 @@ def _delay_section(info, ours, kit, point):
                 if len(same) != 1:
                     raise DatasheetError(f"{corner_run} has no single {name} of {info.name} from {timing.related_pin} "
                                          f"to {output}{when}")
-                figures.append(f"{_ps(library, same[0].tables[name], slew_ns, load_pf):.1f}")
+                figures.append(f"{table_ps(library, same[0].tables[name], slew_ns, load_pf):.1f}")
                 kit_library = kit[corner][0]
                 kit_arc = _kit_timing(kit_cells[corner], _kit_pins(info, kit_cells[corner]), output, timing)
                 if kit_arc is None or name not in kit_arc.tables:
                     figures.append("-")
                 else:
-                    figures.append(f"{_ps(kit_library, kit_arc.tables[name], slew_ns, load_pf):.1f}")
+                    figures.append(f"{table_ps(kit_library, kit_arc.tables[name], slew_ns, load_pf):.1f}")
             lines.append(f"| {timing.related_pin} to {output}{when} | {name} | " + " | ".join(figures) + " |")
     lines.append("")
     if not kit_timed:

@@ -22,6 +22,15 @@ def stated_point(library, cell_name):
     return source.index_1[STATED_POINT[0]], source.index_2[STATED_POINT[1]]
 
 
+def compared_grid(index_1, index_2):
+    """Slews and loads at which reports/area.md compares with the kit: the stated point, and the table's largest
+    load at the same slew."""
+    slew, light = index_1[STATED_POINT[0]], index_2[STATED_POINT[1]]
+    if light >= index_2[-1]:
+        raise LibertyWriteError(f"the stated load {light:g} pF is the largest of {_list(index_2)}, so no heavier load is left")
+    return [slew], [light, index_2[-1]]
+
+
 def library_name(corner):
     return f"obcell_{corner}"
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT, typical_kit_liberty, typical_liberty
-from obcell.area import AreaError, kit_areas, rows, write_area
+from obcell.area import AreaError, kit_areas, rows
 from obcell.lef import write_lef, write_site
 from obcell.function import FunctionError, verilog
 from obcell.verilog import write_verilog
@@ -38,24 +38,6 @@ def test_area_fails_on_a_garbled_or_missing_kit_liberty(tmp_path):
         kit_areas(path)
     with pytest.raises(AreaError, match="cannot read"):
         kit_areas(tmp_path / "nokit.lib")
-
-
-def test_delay_at_equal_load_against_the_tables(cells, template, built):
-    from obcell.libread import read_liberty
-    ours = read_liberty(typical_liberty())
-    kit = read_liberty(kit_liberty())
-    row = rows({"obc_inv_x1": cells["obc_inv_x1"]}, template, built["obc_inv_x1"].parent, kit_liberty(), ours, kit)[0]
-    # the kit's sg13g2_inv_1 at 96.6 ps and 23.4 fF: cell_rise 127.379 ps and cell_fall 117.850 ps, mean 122.61 ps
-    assert row["point"] == (0.0966, 0.0234)
-    assert row["kit_delay"] == pytest.approx(122.61, abs=0.01)
-    tables = ours.cells["obc_inv_x1"].pins["Y"].timings[0].tables
-    assert row["delay"] == pytest.approx((tables["cell_rise"].values[1][1] + tables["cell_fall"].values[1][1]) / 2 * 1000)
-
-
-def test_area_report_names_its_generator(cells, template, built, tmp_path):
-    out = tmp_path / "area.md"
-    write_area({"obc_tie": cells["obc_tie"]}, template, built["obc_tie"].parent, kit_liberty(), out)
-    assert "| obc_tie | 3 | 3 | 4.8384 | sg13g2_tiehi | 7.2576 | 0.667 |" in out.read_text()
 
 
 def test_lef_size_pins_and_site(cells, template, built, tmp_path):

@@ -8,6 +8,8 @@ from . import ngspice, tables
 from ..function import pins_of, unateness
 from ..kit import stdcell_liberty
 from ..libread import read_liberty
+from ..liberty import compared_grid
+from ..netlist import CellInfo
 from .corners import read_corners, select, typical
 from .tables import CharacterisationError
 
@@ -24,9 +26,37 @@ def subcircuit_ports(netlist, cell):
     return match.group(1).split()
 
 
-def jobs_for(info, corner, netlist, kit_library):
-    """(name, deck, finish) for every ngspice run of one cell at one corner."""
+def kit_cells(cells, kit_library):
+    """The kit cells that the given cells are compared with, with pins, directions and functions from the kit's
+    Liberty and the drive of the cell that names them."""
+    found = {}
+    for info in cells.values():
+        cell = kit_library.cells.get(info.kit)
+        if cell is None:
+            raise CharacterisationError(f"the kit's Liberty {kit_library.path} has no cell {info.kit}, "
+                                        f"which {info.name} is compared with")
+        pins, functions = {}, {}
+        for pin in cell.pins.values():
+            if pin.direction not in ("input", "output"):
+                raise CharacterisationError(f"{info.kit}.{pin.name} in {kit_library.path} has the direction "
+                                            f"{pin.direction!r}, which the characteriser does not handle")
+            pins[pin.name] = pin.direction
+            if pin.direction == "output":
+                if not pin.function:
+                    raise CharacterisationError(f"{info.kit}.{pin.name} in {kit_library.path} has no function")
+                functions[pin.name] = pin.function
+        drive = max(info.drive, found[info.kit].drive) if info.kit in found else info.drive
+        found[info.kit] = CellInfo(info.kit, info.kit, drive, pins, functions)
+    return found
+
+
+def jobs_for(info, corner, netlist, kit_library, grid=None):
+    """(name, deck, finish) for every ngspice run of one cell at one corner; grid, given, picks the slews and loads
+    from the kit cell's table."""
     ports = subcircuit_ports(netlist, info.name)
+    missing = [pin for pin in info.pins if pin not in ports]
+    if missing:
+        raise CharacterisationError(f"{netlist} has no port {', '.join(missing)} of {info.name}")
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
     deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
     jobs = [("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)})]
@@ -42,6 +72,8 @@ def jobs_for(info, corner, netlist, kit_library):
             raise CharacterisationError(f"{info.name}.{output} = {function} is {sense} in {pin}, "
                                         "which the characteriser does not handle yet")
         index_1, index_2 = tables.kit_indices(kit_library, info.kit)
+        if grid is not None:
+            index_1, index_2 = grid(index_1, index_2)
         drive = max(info.drive, 1)
         deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, {}, index_1, index_2, drive)
 
@@ -58,6 +90,18 @@ def characterise(cells, corner_names=None, netlists="build/extracted", out="buil
     every = read_corners()
     corners = select(every, corner_names)
     kit_library = read_liberty(stdcell_liberty(typical(every).name))
+    run_cells(cells, corners, kit_library, netlists, out, workers, None)
+
+
+def characterise_kit(cells, corner_names=None, netlists="build/extracted", out="build/charz/kit", workers=None):
+    """The kit cells that the given cells are compared with, by the same decks, at the points of reports/area.md only."""
+    every = read_corners()
+    corners = select(every, corner_names)
+    kit_library = read_liberty(stdcell_liberty(typical(every).name))
+    run_cells(kit_cells(cells, kit_library), corners, kit_library, netlists, out, workers, compared_grid)
+
+
+def run_cells(cells, corners, kit_library, netlists, out, workers, grid):
     out = Path(out)
     work = []
     for corner in corners:
@@ -65,7 +109,7 @@ def characterise(cells, corner_names=None, netlists="build/extracted", out="buil
             netlist = Path(netlists).resolve() / f"{info.name}.spice"
             if not netlist.exists():
                 raise CharacterisationError(f"no extracted netlist {netlist}; run signoff extract first")
-            for name, deck, finish in jobs_for(info, corner, netlist, kit_library):
+            for name, deck, finish in jobs_for(info, corner, netlist, kit_library, grid):
                 work.append((corner, info, name, deck, finish))
 
     def one(item):

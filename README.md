@@ -10,7 +10,7 @@ We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and De
 
 | target | does |
 |---|---|
-| `make` | builds the library under `build/`: rule table, GDS with the template check, LEF, extraction, characterisation, Liberty, Verilog, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
+| `make` | builds the library under `build/`: rule table, GDS with the template check, LEF, extraction, characterisation, Liberty, Verilog, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
@@ -23,10 +23,10 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `rules` | writes the rule table from c4m-pdk-ihpsg13g2 and the kit's DRC rule table | `--kit-table`, `--out` |
 | `cells` | draws each cell, checks it against the row template, writes `reports/template.md`, and writes the GDS only if every cell fits | |
 | `lef` | writes each cell's LEF and the site's LEF from the built GDS | |
-| `charz` | characterises the extracted netlists with ngspice | `--corner` (repeatable), `--workers` |
+| `charz` | characterises the extracted netlists with ngspice into `build/charz/`, or with `--kit` the kit cells that ours are compared with, at the points of `reports/area.md` only, into `build/charz/kit/` | `--corner` (repeatable), `--workers`, `--kit` |
 | `liberty` | writes one Liberty a corner from the characterisation results | |
 | `verilog` | writes each cell's Verilog model, with delays from the typical Liberty | |
-| `area` | writes `reports/area.md` and the sign-off area goals | `--kit-liberty` |
+| `area` | writes `reports/area.md`, with our cells against the kit cells by one characterisation method, and the sign-off area goals | `--kit-liberty` |
 | `datasheets` | writes one datasheet a cell | |
 | `block-report` | reports the routed central block's area and timing | |
 | `typical-liberty` | prints the path of the typical Liberty under `build/`, which the block flow reads | |
@@ -37,7 +37,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, and ngspice for the characterisation itself.
+- The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, ours and the compared kit cells', and ngspice for the characterisation itself.
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the routed block.
 - GNU make and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 

@@ -148,6 +148,11 @@ Findings of our own runs
      - low
      - None needed for the design: neither flexcell cell passes the kit's DRC on our row, so we keep drawing with klayout.db. doc/engine.rst holds the probe's output.
      - ``tools/flexcell_probe.py``.
+   * - O11
+     - By one method, every drawn cell with an arc has area times fall output resistance above its kit cell's: 1.076 for INV X1 to X8, 1.075 for BUF X2, 1.176 for CLKBUF X4 and 1.266 for CLKBUF X8 at typ_1p20V_25C, with fall resistance 1.21 to 1.32 times the kit's (reports/area.md, from ``make`` at the kit comparison's commit). Our cells are smaller but weaker by more than they are smaller.
+     - medium
+     - None yet: this change only reports it. The NMOS of each cell is held at 0.62 um by the template's finger limit (O1), so a stronger fall needs the sizing work that the placer revision makes room for.
+     - reports/area.md, last column of the same-method tables.
 
 Cases of the second review
 --------------------------
@@ -285,6 +290,11 @@ The review compared the ten drawn cells with the kit's own, read their LEF as a 
      - severity
      - fix
      - covered by
+   * - K3
+     - reports/area.md compared our delay with the kit's own Liberty, made by another characteriser, at one light load only. On one ngspice deck obc_inv_x1 was 1.10 times slower falling, 1.06 rising and leaked 0.85 times as much as sg13g2_inv_1, while the two Liberty files said 0.97, 0.96 and 0.64. The weaker fall drive of every drawn cell did not show.
+     - medium
+     - ``signoff extract`` extracts each kit cell of cells/cells.toml, and ``obcell charz --kit`` characterises it with our decks at both corners, at the stated point and the largest load of the kit cell's table only, into build/charz/kit/. reports/area.md shows area, input capacitance, rise and fall at both loads, leakage, fall resistance and area times fall resistance over the kit, by one method, and the kit's own Liberty in a table of its own. ``obcell area`` stops on a missing result.
+     - ``tests/test_kit.py`` (a hand-written deck, tests/cases/kit_inv_1.sp, within 1% on rise, fall, input capacitance and leakage of sg13g2_inv_1, with a swapped edge caught; missing and garbled results; the two-point grid); signoff check ``rebuilt`` on reports/area.md.
    * - K4
      - reports/central_block.md named the core count of its run, and OpenROAD's results differ with the thread count, so the report was outside ``[[rebuilt]]``.
      - medium

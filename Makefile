@@ -5,10 +5,10 @@ SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) temp
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 
-.PHONY: all venv rules cells lef liberty verilog area datasheets block block-report views \
+.PHONY: all venv rules cells lef pins liberty verilog area datasheets block block-report views \
 	test pytest signoff clean
 
-all: lef liberty verilog area datasheets block-report
+all: lef pins liberty verilog area datasheets block-report
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -40,6 +40,11 @@ build/lef/stamp: build/gds/stamp
 	touch $@
 
 lef: build/lef/stamp
+
+build/reports/pins.md: build/lef/stamp
+	$(OBCELL) pins
+
+pins: build/reports/pins.md
 
 area: cells liberty
 	$(OBCELL) area

@@ -12,6 +12,8 @@ MACRO obc_buf_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.6 1.53 0.76 1.79 ;
@@ -22,6 +24,7 @@ MACRO obc_buf_x2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.255 0.82 1.415 2.84 ;

@@ -12,6 +12,8 @@ MACRO obc_clkbuf_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2717 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.175 0.345 1.465 ;
@@ -21,14 +23,15 @@ MACRO obc_clkbuf_x4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1932 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 0.77 2 1.215 ;
+        RECT 1.84 0.77 2 1.24 ;
         RECT 2.86 0.77 3.02 2.84 ;
-        RECT 1.84 1.215 2.325 1.24 ;
-        RECT 1.84 1.24 2.86 1.4 ;
-        RECT 1.84 1.4 2.325 1.425 ;
-        RECT 1.84 1.425 2 2.84 ;
+        RECT 2.535 1.175 2.86 1.465 ;
+        RECT 3.02 1.175 3.225 1.465 ;
+        RECT 1.84 1.24 2.535 1.4 ;
+        RECT 1.84 1.4 2 2.84 ;
     END
   END X
   PIN VDD

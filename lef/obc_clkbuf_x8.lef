@@ -12,6 +12,8 @@ MACRO obc_clkbuf_x8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.5434 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.385 1.19 0.545 1.45 ;
@@ -21,18 +23,19 @@ MACRO obc_clkbuf_x8
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.3864 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.77 0.77 2.93 1.24 ;
-        RECT 3.79 0.77 3.95 1.215 ;
-        RECT 4.81 0.77 4.97 1.24 ;
+        RECT 3.79 0.77 3.95 1.24 ;
+        RECT 4.81 0.77 4.97 1.175 ;
         RECT 5.83 0.77 5.99 2.84 ;
-        RECT 3.79 1.215 4.225 1.24 ;
+        RECT 4.455 1.175 5.145 1.24 ;
         RECT 2.77 1.24 5.83 1.4 ;
         RECT 2.77 1.4 2.93 2.84 ;
-        RECT 3.79 1.4 4.225 1.425 ;
-        RECT 4.81 1.4 4.97 2.84 ;
-        RECT 3.79 1.425 3.95 2.84 ;
+        RECT 3.79 1.4 3.95 2.84 ;
+        RECT 4.455 1.4 5.145 1.465 ;
+        RECT 4.81 1.465 4.97 2.84 ;
     END
   END X
   PIN VDD

@@ -12,21 +12,22 @@ MACRO obc_inv_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.175 0.345 1.24 ;
-        RECT 0.555 1.19 0.715 1.45 ;
-        RECT 0.135 1.24 0.555 1.4 ;
-        RECT 0.135 1.4 0.345 1.465 ;
+        RECT 0.135 1.175 0.825 1.465 ;
+        RECT 0.825 1.19 0.915 1.45 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5508 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.82 1.055 2.84 ;
-        RECT 1.055 1.215 1.345 1.425 ;
+        RECT 1.095 0.82 1.255 2.84 ;
+        RECT 1.255 1.175 1.305 1.465 ;
     END
   END Y
   PIN VDD
@@ -49,8 +50,8 @@ MACRO obc_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 0.14 0.545 0.76 ;
-      RECT 0.385 1.92 0.545 3.22 ;
+      RECT 0.585 0.14 0.745 0.76 ;
+      RECT 0.585 1.92 0.745 3.22 ;
   END
 END obc_inv_x1
 

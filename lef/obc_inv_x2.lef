@@ -12,21 +12,22 @@ MACRO obc_inv_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4212 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.175 0.345 1.24 ;
-        RECT 0.54 1.19 0.7 1.45 ;
-        RECT 0.135 1.24 0.54 1.4 ;
-        RECT 0.135 1.4 0.345 1.465 ;
+        RECT 1.095 1.175 1.785 1.465 ;
+        RECT 1.06 1.19 1.095 1.45 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 0.82 1.04 2.84 ;
-        RECT 1.04 1.215 1.365 1.425 ;
+        RECT 0.72 0.82 0.88 2.84 ;
+        RECT 0.135 1.175 0.72 1.465 ;
     END
   END Y
   PIN VDD
@@ -49,10 +50,10 @@ MACRO obc_inv_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.37 0.14 0.53 0.76 ;
-      RECT 1.39 0.14 1.55 0.76 ;
-      RECT 0.37 1.92 0.53 3.22 ;
-      RECT 1.39 1.92 1.55 3.22 ;
+      RECT 0.21 0.14 0.37 0.76 ;
+      RECT 1.23 0.14 1.39 0.76 ;
+      RECT 0.21 1.92 0.37 3.22 ;
+      RECT 1.23 1.92 1.39 3.22 ;
   END
 END obc_inv_x2
 

@@ -12,23 +12,25 @@ MACRO obc_inv_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.8424 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.175 0.345 1.465 ;
-        RECT 0.345 1.24 0.67 1.4 ;
+        RECT 2.055 1.175 2.745 1.465 ;
+        RECT 2.05 1.19 2.055 1.45 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.2312 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 0.82 1.01 1.215 ;
-        RECT 1.87 0.82 2.03 2.84 ;
-        RECT 0.85 1.215 1.405 1.24 ;
-        RECT 0.85 1.24 1.87 1.4 ;
-        RECT 0.85 1.4 1.405 1.425 ;
-        RECT 0.85 1.425 1.01 2.84 ;
+        RECT 0.69 0.82 0.85 1.24 ;
+        RECT 1.71 0.82 1.87 2.84 ;
+        RECT 1.095 1.175 1.71 1.465 ;
+        RECT 0.69 1.24 1.095 1.4 ;
+        RECT 0.69 1.4 0.85 2.84 ;
     END
   END Y
   PIN VDD
@@ -51,12 +53,12 @@ MACRO obc_inv_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.34 0.14 0.5 0.76 ;
-      RECT 1.36 0.14 1.52 0.76 ;
-      RECT 2.38 0.14 2.54 0.76 ;
-      RECT 0.34 1.92 0.5 3.22 ;
-      RECT 1.36 1.92 1.52 3.22 ;
-      RECT 2.38 1.92 2.54 3.22 ;
+      RECT 0.18 0.14 0.34 0.76 ;
+      RECT 1.2 0.14 1.36 0.76 ;
+      RECT 2.22 0.14 2.38 0.76 ;
+      RECT 0.18 1.92 0.34 3.22 ;
+      RECT 1.2 1.92 1.36 3.22 ;
+      RECT 2.22 1.92 2.38 3.22 ;
   END
 END obc_inv_x4
 

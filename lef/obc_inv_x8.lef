@@ -12,6 +12,8 @@ MACRO obc_inv_x8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.6848 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.175 0.345 1.465 ;
@@ -21,18 +23,19 @@ MACRO obc_inv_x8
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.4624 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.79 0.82 0.95 1.24 ;
-        RECT 1.81 0.82 1.97 1.215 ;
+        RECT 1.81 0.82 1.97 1.175 ;
         RECT 2.83 0.82 2.99 1.24 ;
         RECT 3.85 0.82 4.01 2.84 ;
-        RECT 1.81 1.215 2.365 1.24 ;
+        RECT 1.575 1.175 2.265 1.24 ;
         RECT 0.79 1.24 3.85 1.4 ;
         RECT 0.79 1.4 0.95 2.84 ;
-        RECT 1.81 1.4 2.365 1.425 ;
+        RECT 1.575 1.4 2.265 1.465 ;
         RECT 2.83 1.4 2.99 2.84 ;
-        RECT 1.81 1.425 1.97 2.84 ;
+        RECT 1.81 1.465 1.97 2.84 ;
     END
   END Y
   PIN VDD

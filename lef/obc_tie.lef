@@ -12,6 +12,9 @@ MACRO obc_tie
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.102 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.095 1.175 1.305 1.465 ;
@@ -21,6 +24,9 @@ MACRO obc_tie
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.102 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.425 0.5 0.585 1.58 ;

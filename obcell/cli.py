@@ -12,7 +12,7 @@ CELLS = Path("cells/cells.toml")
 
 # Committed view, and the build copy that `make views` takes it from
 VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"), ("lib", "lib/*.lib"),
-         ("reports", "reports/template.md"), ("reports", "reports/area.md"),
+         ("reports", "reports/template.md"), ("reports", "reports/pins.md"), ("reports", "reports/area.md"),
          ("reports", "reports/central_block.md"), ("datasheets", "doc/datasheets/*.md"),
          ("goals", "signoff/area_goals.toml")]
 
@@ -93,13 +93,41 @@ def _width(layout, name, rules):
 
 
 def command_lef(arguments):
-    from .lef import write_lef, write_site
+    from .lef import LefError, lacking_antenna, write_lef, write_site
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
     write_site(template, BUILD / "lef" / "obcell_site.lef")
     for name, info in selected(arguments.cells).items():
-        write_lef(BUILD / "gds" / f"{name}.gds", info, template, BUILD / "lef" / f"{name}.lef")
+        path = BUILD / "lef" / f"{name}.lef"
+        write_lef(BUILD / "gds" / f"{name}.gds", info, template, path)
+
+        # read back
+        lacking = lacking_antenna(path.read_text(), str(path))
+        if lacking:
+            raise LefError(f"{path}: signal pins without their antenna figure: {', '.join(lacking)}")
     print("obcell: wrote LEF under build/lef")
+
+
+def command_pins(arguments):
+    from .lef import LefError, read_lef
+    from .pins import access, write_report
+
+    rules = load_rules(arguments.rules)
+    template = load_template(rules, arguments.template)
+    found = []
+    for name, info in selected(arguments.cells).items():
+        if not info.pins:
+            continue
+        path = BUILD / "lef" / f"{name}.lef"
+        macros = read_lef(path)
+        if name not in macros:
+            raise LefError(f"{path} holds no macro {name}")
+        found += access(macros[name], template)
+    out = BUILD / "reports" / "pins.md"
+    command = "build/venv/bin/python -m obcell pins"
+    if arguments.cells:
+        command += " " + " ".join(arguments.cells)
+    print(write_report(found, template, out, command), end="")
 
 
 def command_verilog(arguments):
@@ -228,6 +256,7 @@ def parser():
     sub.add_argument("--out", default=RULES, help=f"where to write it (default {RULES})")
     add("cells", command_cells, "draw each cell, check it against the row template and write its GDS")
     add("lef", command_lef, "write each cell's LEF and the site's from the built GDS")
+    add("pins", command_pins, "report each pin's Metal2 tracks and legal Via1 landings from the built LEF")
     add("verilog", command_verilog, "write each cell's Verilog model with delays from the typical Liberty")
     add("area", command_area, "write the area report and the sign-off area goals").add_argument(
         "--kit-liberty", help="the kit's Liberty to compare with (default: its typical corner)")

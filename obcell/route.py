@@ -4,6 +4,7 @@ import klayout.db as db
 
 from .errors import ObcellError
 from .netlist import SUPPLIES
+from .pins import windows
 from .place import Contact, Gate, orders
 
 
@@ -193,7 +194,7 @@ class Router:
         self.poly_space, self.poly_width = r.nm("Gat_b"), r.nm("Gat_a")
         self.contact, self.contact_space = r.nm("Cnt_a"), r.nm("Cnt_b")
         self.cap, self.poly_cover = r.nm("M1_c1"), r.nm("Cnt_d")
-        self.bridge, self.cache, self.clashes, self.generation = False, {}, {}, 0
+        self.bridge, self.double, self.cache, self.clashes, self.generation = False, False, {}, {}, 0
         self.commit_strips()
 
     def commit_strips(self):
@@ -235,7 +236,8 @@ class Router:
 
         Each pass routes every net, in name order, on the candidate of least cost: its rank, the
         conflicts with the other nets' present choices weighted by the pass, and the history of
-        conflicts that it met in earlier passes. The first pass without a conflict is kept."""
+        conflicts that it met in earlier passes. The first pass without a conflict is kept. Returns the
+        pins whose landing covers two tracks."""
         nets = sorted({term[0] for term in self.terminals} | {g[0] for g in self.groups()} | set(self.pins))
         for net in nets:
             if net in SUPPLIES:
@@ -244,8 +246,21 @@ class Router:
         for net, found in options.items():
             if not found:
                 raise RouteError(f"{self.cell.name}: net {net} found no legal route after {self.tried} candidates")
-        chosen = negotiate(nets, {net: len(found) for net, found in options.items()},
-                           lambda net, index, other, other_index: self.clash(net, index, other, other_index, options), passes)
+
+        # Landings across two pin tracks rank first wherever they settle. Their search has a budget of its
+        # own, and when no set of them settles the single landings are negotiated alone, as before.
+        spent, self.tried = self.tried, 0
+        doubles = {net: self.choices(net, candidates, double=True) if net in self.pins else [] for net in nets}
+        wider = {net: doubles[net] + found for net, found in options.items()}
+        self.tried = spent
+        for trial in (wider, options):
+            self.clashes = {}
+            chosen = negotiate(nets, {net: len(found) for net, found in trial.items()},
+                               lambda net, index, other, other_index: self.clash(net, index, other, other_index, trial),
+                               passes)
+            if not isinstance(chosen, set):
+                options = trial
+                break
         if isinstance(chosen, set):
             raise RouteError(f"{self.cell.name}: nets {', '.join(sorted(chosen))} still clash after {passes} passes")
         for net in nets:
@@ -255,14 +270,17 @@ class Router:
             if label:
                 self.cell.labels[net] = label
         self.generation += 1
+        return {net for net in self.pins if options is wider and chosen[net] < len(doubles[net])}
 
-    def choices(self, net, count):
-        """Up to count distinct legal routes of one net against the fixed shapes only: Metal1 first, then bridges."""
+    def choices(self, net, count, double=False):
+        """Up to count distinct legal routes of one net against the fixed shapes only: Metal1 first, then bridges.
+        With double, only routes whose pin landing covers two pin tracks."""
         groups = [g for g in self.groups() if g[0] == net]
         rows = {g[1] for g in groups if g[1]}
         if len(rows) > 1:
             raise RouteError(f"{self.cell.name}: net {net} gates both split halves; one channel row a net")
         found, seen = [], set()
+        self.double = double
         for self.bridge in (False, True):
             streams = [self.try_row(net, row, groups) for row in (sorted(rows) if rows else ["low", "high"])]
             while streams and len(found) < count:
@@ -277,7 +295,7 @@ class Router:
                         found.append((whole, self.cell.labels.get(net)))
                     if len(found) >= count:
                         break
-        self.bridge = False
+        self.bridge = self.double = False
         return found
 
     def signature(self, net, whole):
@@ -295,22 +313,15 @@ class Router:
         return self.clashes[key]
 
     def reachable(self, label, mine, shapes):
-        """The block's router lands a Via1 on the pin with a Metal2 pad along its track; some place on the
-        landing must keep that pad clear of every other net's Metal2."""
+        """The block's router lands a Via1 on the pin with a Metal2 pad along its track. On every track that
+        the landing covers, some place must keep that pad clear of every other net's Metal2."""
         wires = region([box for layer, _, box in shapes if layer == "Metal2"])
         if label is None or wires.is_empty():
             return True
-        r = self.rules
-        x, y = label
-        landing = next(box for layer, _, box in mine if layer == "Metal1" and (box[0] + box[2]) // 2 == x
-                       and (box[1] + box[3]) // 2 == y)
-        half_width, half_length = r.nm("Mn_a") // 2, r.nm("V1_a") // 2 + r.nm("Mn_c1")
-        inset = r.nm("V1_a") // 2 + r.nm("V1_c1")
-        for middle in range(landing[1] + inset, landing[3] - inset + 1, self.t.grid):
-            pad = region([(x - half_width, middle - half_length, x + half_width, middle + half_length)])
-            if not (pad.interacting(wires).count() or pad.separation_check(wires, r.nm("Mn_b")).count()):
-                return True
-        return False
+        landing = region([next(box for layer, _, box in mine if layer == "Metal1"
+                               and ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2) == label)])
+        tracks = [x for x in self.t.pin_tracks(self.cell.width) if windows(landing, db.Region(), x, self.t)]
+        return all(windows(landing, wires, x, self.t) for x in tracks)
 
     def row_y(self, row):
         return self.t.row_low if row == "low" else self.t.row_high
@@ -417,20 +428,26 @@ class Router:
         across, along = self.t.via_landing()
         points = [box for layer, name, box in placed if layer == "Metal1" and name == net]
         centre = (min(b[0] for b in points) + max(b[2] for b in points)) // 2 if points else self.cell.width // 2
-        # A pin of little metal otherwise falls short of M1.d, so longer landings follow the plain ones.
-        longer = [0, 2 * self.t.grid * 4, 2 * self.t.grid * 8, 2 * self.t.grid * 12]
         # A landing centred on its row reaches within M1.b of the other row's bars, so one flush
         # with the row's outer edge follows, leaving the other row free above or below it.
         half = self.contact // 2
         outward = -1 if y == self.t.row_low else 1
-        for x in sorted(self.t.pin_tracks(self.cell.width), key=lambda v: (abs(v - centre), v)):
-            for extra in longer:
+        tracks = self.t.pin_tracks(self.cell.width)
+        if self.double:
+            spans = [(x, x + self.t.pin_pitch) for x in tracks if x + self.t.pin_pitch in tracks]
+            lengths = [0]
+        else:
+            spans = [(x, x) for x in tracks]
+            # A pin of little metal otherwise falls short of M1.d, so longer landings follow the plain ones.
+            lengths = [0, 2 * self.t.grid * 4, 2 * self.t.grid * 8, 2 * self.t.grid * 12]
+        for first, last in sorted(spans, key=lambda span: (abs(span[0] + span[1] - 2 * centre), span)):
+            for extra in lengths:
                 for wide, tall in ((across, along + extra), (along + extra, across)):
                     for middle in (y, y + outward * (tall // 2 - half)):
                         self.tried += 1
-                        landing = ("Metal1", net, (x - wide // 2, middle - tall // 2, x + wide // 2, middle + tall // 2))
-                        self.cell.labels[net] = (x, middle)
-                        yield placed + [landing]
+                        box = (first - wide // 2, middle - tall // 2, last + wide // 2, middle + tall // 2)
+                        self.cell.labels[net] = ((box[0] + box[2]) // 2, middle)
+                        yield placed + [("Metal1", net, box)]
 
     # LEGALITY
 
@@ -551,7 +568,7 @@ def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES)
 
 
 def _routed(netlist, template, placements, width, pins):
-    """The first placement that routes in this width."""
+    """The first placement that routes in this width, at the strip offset that lands the most pins on two tracks."""
     problems = []
     probe = Cell(netlist.name, width)
     starts = []
@@ -564,13 +581,30 @@ def _routed(netlist, template, placements, width, pins):
     # Every placement at its centred strip first, then each one moved a step further out
     trials = sorted((rank, index) for index, options in enumerate(starts) for rank in range(len(options)))
     for rank, index in trials:
-        cell = Cell(netlist.name, width)
-        frame(cell, template)
-        ties(cell, template)
         try:
-            positions, terminals = columns(cell, template, placements[index], starts[index][rank])
-            Router(cell, template, placements[index], positions, terminals, pins).route()
-            return cell
+            cell, doubled = _attempt(netlist, template, placements[index], starts[index][rank], width, pins)
         except RouteError as problem:
             problems.append(str(problem))
+            continue
+
+        # A strip moved to either side margin can leave room beside it for a landing across two tracks.
+        for start in (min(starts[index]), max(starts[index])):
+            if len(doubled) == len(pins) or start == starts[index][rank]:
+                continue
+            try:
+                moved, more = _attempt(netlist, template, placements[index], start, width, pins)
+            except RouteError:
+                continue
+            if len(more) > len(doubled):
+                cell, doubled = moved, more
+        return cell
     raise RouteError("; ".join(problems[:2]) or "no placement")
+
+
+def _attempt(netlist, template, placement, start, width, pins):
+    """One placement at one strip offset, routed; the cell and its pins on two tracks."""
+    cell = Cell(netlist.name, width)
+    frame(cell, template)
+    ties(cell, template)
+    positions, terminals = columns(cell, template, placement, start)
+    return cell, Router(cell, template, placement, positions, terminals, pins).route()

@@ -190,6 +190,11 @@ class Template:
         r = self.rules
         return r.nm("V1_a") + 2 * r.nm("V1_c"), r.nm("V1_a") + 2 * r.nm("V1_c1")
 
+    def via_pad(self):
+        """Metal2 around a Via1 on a vertical track: (across, along) in nm."""
+        r = self.rules
+        return max(r.nm("Mn_a"), r.nm("V1_a") + 2 * r.nm("Mn_c")), r.nm("V1_a") + 2 * r.nm("Mn_c1")
+
 
 # TEMPLATE CHECK
 

@@ -88,6 +88,17 @@ def test_pin_access_pad_at_and_just_inside_the_metal2_space(rules, template, cel
     assert router.reachable((720, 1320), mine, [below]) is reachable
 
 
+@pytest.mark.parametrize("gap, reachable", [(210, True), (205, False)])
+def test_a_landing_on_two_tracks_needs_both_clear(rules, template, cells, gap, reachable):
+    router = router_for("obc_inv_x1", rules, template, cells)
+    # tracks 720 and 1200 under one landing, labelled at its centre; the wire passes over 1200 only
+    mine = [("Metal1", "A", (615, 1175, 1305, 1465))]
+    wire = ("Metal2", "B", (1100, 1320 + 145 + gap, 1440, 1320 + 145 + gap + 200))
+    assert router.reachable((960, 1320), mine, [wire]) is reachable
+    # the same wire beside the track at 720 does not touch its pad, so a landing on 720 alone stays reachable
+    assert router.reachable((720, 1320), [("Metal1", "A", (615, 1175, 825, 1465))], [wire]) is True
+
+
 # METAL2 BRIDGE
 
 @pytest.mark.parametrize("second_left, vias", [(300, 2), (305, 3)])

@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 20.23 | 19.41 |
+| A | input | 20.24 | 19.41 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).

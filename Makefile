@@ -6,10 +6,10 @@ CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open(
 KIT_CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(sorted({c["kit"] for c in tomllib.load(open("cells/cells.toml", "rb")).values()})))')
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 
-.PHONY: all venv rules cells lef liberty verilog area datasheets block block-report views \
+.PHONY: all venv rules cells lef pins liberty verilog area datasheets block block-report views \
 	test pytest signoff clean
 
-all: lef liberty verilog area datasheets block-report
+all: lef pins liberty verilog area datasheets block-report
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -41,6 +41,11 @@ build/lef/stamp: build/gds/stamp
 	touch $@
 
 lef: build/lef/stamp
+
+build/reports/pins.md: build/lef/stamp
+	$(OBCELL) pins
+
+pins: build/reports/pins.md
 
 area: cells liberty build/charz/kit/stamp
 	$(OBCELL) area

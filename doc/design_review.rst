@@ -290,6 +290,16 @@ The review compared the ten drawn cells with the kit's own, read their LEF as a 
      - severity
      - fix
      - covered by
+   * - K1
+     - No LEF of ours carried ANTENNAGATEAREA or ANTENNADIFFAREA, so the block flow's antenna check and repair_antennas had no data for our cells.
+     - medium
+     - ``obcell lef`` traces each signal pin's net in the GDS through Metal1, Via1, Metal2 and contacts to poly and to source and drain diffusion. It writes the gate area on inputs and the diffusion area on outputs (both on obc_tie's HI and LO) in the kit LEF's syntax, and reads every LEF back, failing on any signal pin without its figure.
+     - ``tests/test_antenna.py`` (obc_clkbuf_x4 A 0.2717 um2 and X 1.1932 um2 against a hand calculation, obc_tie, the Metal2 bridge, every committed LEF, a copy with one figure removed, garbled and missing LEF); signoff checks ``lef``, ``rebuilt`` and ``routed``.
+   * - K2
+     - Every pin offered a Via1 landing on one Metal2 track only, and obc_buf_x2's Metal2 bridge crosses four of its five tracks, narrowing A's window of via centres to 1.775 to 1.845 um and X's to 1.775 to 1.805 um.
+     - medium
+     - ``obcell pins`` writes reports/pins.md from the LEF: tracks crossed, tracks with a legal landing and each window. The router ranks landings across two tracks first and tries the strip at both side margins, keeping the single landing where two do not settle. The cells keep their planned sites, and reports/pins.md lists the pins that still have one landing.
+     - ``tests/test_pins.py`` (hand count on obc_buf_x2, pad at and 5 nm inside Mn.b, enclosure just short, garbled and missing LEF, a pin with no landing fails), ``tests/test_place_route.py`` (both tracks must be clear), ``tests/test_template.py`` (a one-track pin 5 nm off fails, a two-track pin does not); signoff checks ``drc``, ``lvs``, ``abutment``, ``routed`` and ``rebuilt``.
    * - K3
      - reports/area.md compared our delay with the kit's own Liberty, made by another characteriser, at one light load only. On one ngspice deck obc_inv_x1 was 1.10 times slower falling, 1.06 rising and leaked 0.85 times as much as sg13g2_inv_1, while the two Liberty files said 0.97, 0.96 and 0.64. The weaker fall drive of every drawn cell did not show.
      - medium

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .errors import ObcellError
+from .template import region
 
 
 class PinsError(ObcellError):
@@ -21,13 +22,6 @@ class Access:
     @property
     def landed(self):
         return [x for x in self.crossed if self.windows[x]]
-
-
-def _region(boxes):
-    result = db.Region()
-    for box in boxes:
-        result.insert(db.Box(*box))
-    return result.merged()
 
 
 # LEGAL LANDINGS
@@ -78,13 +72,13 @@ def access(macro, template):
     """Pin access of each signal pin of one LEF macro."""
     if not macro.width:
         raise PinsError(f"{macro.name} has no SIZE in its LEF")
-    obstacles = _region(box for layer, box in macro.obstructions if layer == "Metal2")
+    obstacles = region(box for layer, box in macro.obstructions if layer == "Metal2")
     tracks = template.pin_tracks(macro.width)
     found = []
     for pin in macro.pins.values():
         if pin.use != "SIGNAL":
             continue
-        metal = _region(box for layer, box in pin.rects if layer == "Metal1")
+        metal = region(box for layer, box in pin.rects if layer == "Metal1")
         if metal.is_empty():
             raise PinsError(f"{macro.name} pin {pin.name} has no Metal1 in its LEF")
         lines = crossed(metal, tracks)

@@ -6,6 +6,7 @@ from .errors import ObcellError
 from .netlist import SUPPLIES
 from .pins import windows
 from .place import Contact, Gate, orders
+from .template import region
 
 
 class RouteError(ObcellError):
@@ -35,13 +36,6 @@ class Cell:
                 continue
             if net is None or (shape.net == net) != other:
                 yield shape.box
-
-
-def region(boxes):
-    result = db.Region()
-    for box in boxes:
-        result.insert(db.Box(*box))
-    return result.merged()
 
 
 # COMMON LAYERS

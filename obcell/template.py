@@ -9,6 +9,15 @@ class TemplateError(ObcellError):
     pass
 
 
+def region(boxes):
+    """Merged klayout.db region of (left, bottom, right, top) boxes in nm."""
+    import klayout.db as db
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.Box(*box))
+    return result.merged()
+
+
 def _um(table, section, key, where):
     try:
         value = table[section][key]
@@ -202,12 +211,12 @@ def drawn_ties(layout, cell, rules):
     """Tie lines and tie contacts as drawn: diffusion with no gate, and the contacts on it."""
     import klayout.db as db
 
-    def region(name):
+    def drawn(name):
         index = layout.find_layer(*rules.layer(name))
         return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
-    lines = region("Activ").not_interacting(region("GatPoly"))
-    return lines.count(), region("Cont").interacting(lines).count()
+    lines = drawn("Activ").not_interacting(drawn("GatPoly"))
+    return lines.count(), drawn("Cont").interacting(lines).count()
 
 
 def write_report(rows, template, out):
@@ -240,12 +249,12 @@ def check_cell(layout, cell, template, is_tap=False):
     found = []
     rules = template.rules
 
-    def region(name):
+    def drawn(name):
         index = layout.find_layer(*rules.layer(name))
         return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
     # BOUNDARY
-    boundary = region("prBoundary")
+    boundary = drawn("prBoundary")
     if boundary.count() != 1 or not boundary.is_box():
         return [f"{cell.name}: the boundary is not one box"]
     left, bottom, width, height = _box(boundary.bbox())
@@ -274,14 +283,14 @@ def check_cell(layout, cell, template, is_tap=False):
 
     # RAILS
     half = template.rail_width // 2
-    metal = region("Metal1").merged()
+    metal = drawn("Metal1").merged()
     if metal.is_empty():
         found.append("no Metal1")
     else:
         low, high = metal.bbox().bottom, metal.bbox().top
         if low != -half or high != template.height + half:
             found.append(f"Metal1 spans y {low} to {high} nm, the rails end at {-half} and {template.height + half}")
-    pins = region("Metal1.pin")
+    pins = drawn("Metal1.pin")
     for rail in template.rail_boxes(width):
         box = db.Box(*rail)
         if (db.Region(box) - metal).count() or (db.Region(box) - pins).count():
@@ -292,13 +301,13 @@ def check_cell(layout, cell, template, is_tap=False):
             found.append(f"rail {rail} is wider than {template.rail_width} nm")
 
     # WELL
-    nwell = region("NWell").merged()
+    nwell = drawn("NWell").merged()
     expected = (-template.nwell_side, template.nwell_bottom, width + template.nwell_side, template.nwell_top)
     if nwell.count() != 1 or not nwell.is_box() or _box(nwell.bbox()) != expected:
         found.append(f"NWell is {[_box(p.bbox()) for p in nwell.each()]}, the template's is {expected}")
 
     # DIFFUSION
-    active, poly = region("Activ").merged(), region("GatPoly")
+    active, poly = drawn("Activ").merged(), drawn("GatPoly")
     devices = active.interacting(poly)
     if not devices.is_empty():
         box = devices.bbox()
@@ -308,14 +317,14 @@ def check_cell(layout, cell, template, is_tap=False):
     # TIES AND IMPLANT
     # Compared by XOR, so that a tie moved, missing, extra or merged into a device's diffusion shows.
     tied = is_tap or not devices.is_empty()
-    lines = _boxes(box for _, box in template.tie_lines(width)) if tied else db.Region()
-    contacts = _boxes(box for _, box in template.tie_contacts(width)) if tied else db.Region()
-    implant = _boxes([(-template.psd_side, template.psd_bottom, width + template.psd_side, template.psd_top)]
+    lines = region(box for _, box in template.tie_lines(width)) if tied else db.Region()
+    contacts = region(box for _, box in template.tie_contacts(width)) if tied else db.Region()
+    implant = region([(-template.psd_side, template.psd_bottom, width + template.psd_side, template.psd_top)]
                      + ([template.tie_implant(width)] if tied else []))
     drawn_lines = active.not_interacting(poly)
-    drawn_contacts = region("Cont").not_interacting(devices).not_interacting(poly)
+    drawn_contacts = drawn("Cont").not_interacting(devices).not_interacting(poly)
     for what, drawn, wanted in (("tie diffusion", drawn_lines, lines), ("tie contacts", drawn_contacts, contacts),
-                                ("pSD", region("pSD").merged(), implant)):
+                                ("pSD", drawn("pSD").merged(), implant)):
         difference = drawn ^ wanted
         if not difference.is_empty():
             where = _box(difference.bbox())
@@ -342,14 +351,6 @@ def check_cell(layout, cell, template, is_tap=False):
         if not any(_holds(pin, x, across, along) or _holds(pin, x, along, across) for x in template.pin_tracks(width)):
             found.append(f"pin {name} holds no Via1 landing on a pin track")
     return found
-
-
-def _boxes(boxes):
-    import klayout.db as db
-    result = db.Region()
-    for box in boxes:
-        result.insert(db.Box(*box))
-    return result.merged()
 
 
 def _holds(pin, x, wide, tall):

@@ -2,7 +2,8 @@ import pytest
 
 from conftest import ROOT
 from obcell.lef import Macro, Pin, read_lef, write_lef
-from obcell.pins import PinsError, _region, access, pad_clear, write_report
+from obcell.pins import PinsError, access, pad_clear, write_report
+from obcell.template import region
 
 CASES = ROOT / "tests" / "cases"
 
@@ -41,7 +42,7 @@ def test_buf_x2_pins_against_a_hand_count(template):
 def test_pad_at_and_just_inside_mn_b_from_an_obstruction(template, gap, clear):
     # the pad is 0.20 um wide and 0.29 um tall about (240, 1320): x 140 to 340, y 1175 to 1465
     for box in [(0, 1465 + gap, 1440, 1665 + gap), (0, 975 - gap, 1440, 1175 - gap), (340 + gap, 1000, 540 + gap, 1600)]:
-        assert pad_clear(240, 1320, _region([box]), template) is clear, box
+        assert pad_clear(240, 1320, region([box]), template) is clear, box
     found = access(macro([(135, 1175, 345, 1465)], [(0, 1465 + gap, 1440, 1665 + gap)]), template)[0]
     assert found.windows == {240: [(1320, 1320)] if clear else []}
 

@@ -62,12 +62,12 @@ def _runs(corners):
 
 
 def _summary(info):
-    if not info.pins:
-        if info.is_tap:
-            return f"{info.name} is a well tap with no signal pins. It ties the NWell to VDD and the substrate to VSS."
+    if info.kind == "tap":
+        return f"{info.name} is a well tap with no signal pins. It ties the NWell to VDD and the substrate to VSS."
+    if info.kind == "filler":
         return f"{info.name} is a filler with no signal pins."
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
-    if not inputs:
+    if info.kind == "tie":
         held = " and ".join(f"{pin} at {function.strip()}" for pin, function in info.functions.items())
         return f"{info.name} is a tie cell that holds {held}."
     if len(inputs) == 1 and len(info.functions) == 1:
@@ -75,7 +75,7 @@ def _summary(info):
         outputs = [evaluate(function, {inputs[0]: bit}) for bit in (0, 1)]
         kind = {(0, 1): "buffer", (1, 0): "inverter"}.get(tuple(outputs))
         if kind:
-            kind = "clock buffer" if kind == "buffer" and "clkbuf" in info.name else kind
+            kind = "clock buffer" if kind == "buffer" and info.clock else kind
             article = "an" if kind[0] in "aeiou" else "a"
             return f"{info.name} is {article} {kind} of drive {info.drive}, {output} = {function}."
     functions = " and ".join(f"{output} = {function}" for output, function in info.functions.items())

@@ -7,6 +7,7 @@ from .errors import ObcellError
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
+KINDS = ("combinational", "tie", "tap", "filler", "latch", "flip-flop")
 
 
 class NetlistError(ObcellError):
@@ -175,10 +176,12 @@ def _transistor(words, where):
 @dataclass
 class CellInfo:
     name: str
+    kind: str
     kit: str
     drive: int
     pins: dict
     functions: dict
+    clock: bool = False
 
     @property
     def ports(self):
@@ -186,7 +189,7 @@ class CellInfo:
 
     @property
     def is_tap(self):
-        return self.name == "obc_tap"
+        return self.kind == "tap"
 
 
 def read_cells(path):
@@ -201,9 +204,16 @@ def read_cells(path):
     for name, entry in table.items():
         try:
             pins, functions = dict(entry["pins"]), dict(entry["functions"])
-            cells[name] = CellInfo(name, entry["kit"], entry.get("drive", 0), pins, functions)
+            kind, clock = entry["kind"], entry.get("clock", False)
+            cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock)
         except (KeyError, TypeError) as problem:
             raise NetlistError(f"{path}: cell {name} lacks {problem}") from problem
+        if kind not in KINDS:
+            raise NetlistError(f"{path}: cell {name} has the kind {kind!r}; use one of {', '.join(KINDS)}")
+        if not isinstance(clock, bool):
+            raise NetlistError(f"{path}: cell {name} gives clock = {clock!r}; it must be true or false")
+        if (kind in ("tap", "filler")) != (not pins):
+            raise NetlistError(f"{path}: cell {name} of kind {kind} {'has' if pins else 'lacks'} signal pins")
         for pin, direction in pins.items():
             if direction not in ("input", "output"):
                 raise NetlistError(f"{path}: pin {name}.{pin} has direction {direction!r}")

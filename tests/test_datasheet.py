@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
-from obcell.datasheet import DatasheetError, write_datasheet
+from obcell.datasheet import DatasheetError, _summary, write_datasheet
 from obcell.libread import read_liberty
 
 CASES = ROOT / "tests" / "cases"
@@ -71,3 +71,14 @@ def test_datasheet_fails_on_a_wrong_kit_cell_or_point(cells, libraries, tmp_path
                         POINT, tmp_path)
     with pytest.raises(DatasheetError, match=r"liberty_ours_typ.lib:\d+: 0.5 is outside index_1 of cell_rise"):
         write_datasheet(cells["obc_inv_x1"], ours, kit, AREA, (0.5, 0.006), tmp_path)
+
+
+@pytest.mark.parametrize("name, kind, clock, summary", [
+    ("obc_clkbuf_x4", "combinational", True, "is a clock buffer of drive 4"),
+    ("obc_clkbuf_x4", "combinational", False, "is a buffer of drive 4"),
+    ("obc_buf_x2", "combinational", True, "is a clock buffer of drive 2"),
+    ("obc_tap", "filler", False, "is a filler with no signal pins"),
+    ("obc_fill_x1", "tap", False, "is a well tap with no signal pins"),
+])
+def test_summary_follows_the_kind_not_the_name(cells, name, kind, clock, summary):
+    assert summary in _summary(dataclasses.replace(cells[name], kind=kind, clock=clock))

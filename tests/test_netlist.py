@@ -3,7 +3,7 @@ import filecmp
 import pytest
 
 from conftest import CENTRAL, ROOT
-from obcell.netlist import NetlistError, read_cdl
+from obcell.netlist import NetlistError, read_cdl, read_cells
 from obcell.place import orders
 from obcell.route import make_cell
 
@@ -44,6 +44,36 @@ def test_a_gate_length_the_template_does_not_draw_names_both(template, cells):
     message = r"long_gate.cdl:2: MN0 has l = 140 nm, but the template draws every gate at 130 nm"
     with pytest.raises(NetlistError, match=message):
         make_cell(netlist, cells["obc_inv_x1"], template)
+
+
+# CELL KINDS
+
+def test_every_cell_has_its_kind_from_the_cell_list(cells):
+    kinds = {name: info.kind for name, info in cells.items()}
+    assert kinds["obc_tap"] == "tap" and kinds["obc_fill_x1"] == "filler" and kinds["obc_tie"] == "tie"
+    assert kinds["obc_inv_x1"] == "combinational" and cells["obc_clkbuf_x4"].clock and not cells["obc_buf_x2"].clock
+
+
+def test_a_tap_is_known_by_its_kind_not_its_name(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[well_ties]\nkind = "tap"\nkit = "sg13g2_fill_1"\npins = {}\nfunctions = {}\n\n'
+                    '[obc_tap]\nkind = "filler"\nkit = "sg13g2_fill_1"\npins = {}\nfunctions = {}\n')
+    found = read_cells(path)
+    assert found["well_ties"].is_tap and not found["obc_tap"].is_tap
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('kind = "flipflop"\n', r"cell obc_x has the kind 'flipflop'; use one of combinational, tie, tap"),
+    ("", r"cell obc_x lacks 'kind'"),
+    ('kind = "filler"\n', r"cell obc_x of kind filler has signal pins"),
+    ('kind = "combinational"\nclock = "yes"\n', r"cell obc_x gives clock = 'yes'"),
+])
+def test_a_missing_or_wrong_kind_is_named(tmp_path, entry, message):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[obc_x]\n{entry}kit = "sg13g2_inv_1"\npins = {{ A = "input", Y = "output" }}\n'
+                    'functions = { Y = "!A" }\n')
+    with pytest.raises(NetlistError, match=message):
+        read_cells(path)
 
 
 def test_a_subcircuit_with_a_name_and_no_ports_is_read():

@@ -60,6 +60,7 @@ def command_rules(arguments):
 def command_cells(arguments):
     from .draw import to_layout, write_gds
     from .netlist import read_cdl
+    from .place import orders
     from .route import make_cell
     from .template import check_cell, drawn_ties, write_report
 
@@ -74,7 +75,12 @@ def command_cells(arguments):
     layouts, rows = {}, []
     for name, info in cells.items():
         netlist = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
-        layout = to_layout(make_cell(netlist, info, template), rules)
+        placements = None
+        if netlist.transistors:
+            placements = orders(netlist, template)
+            print(f"obcell: placed {name} after {placements[0].candidates} candidates, {placements[0].sites(template)} "
+                  f"sites of diffusion, {placements[0].breaks()} breaks")
+        layout = to_layout(make_cell(netlist, info, template, placements), rules)
         findings = check_cell(layout, layout.cell(name), template, info.is_tap)
         rows.append((name, _width(layout, name, rules), drawn_ties(layout, layout.cell(name), rules), findings))
         layouts[name] = layout

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 from .errors import ObcellError
 from .netlist import SUPPLIES
@@ -10,31 +10,88 @@ class PlaceError(ObcellError):
 
 @dataclass(frozen=True)
 class Gate:
-    """One gate column: an NMOS and a PMOS on one poly line, or on a line cut in the channel."""
+    """One gate column: an NMOS and a PMOS on one poly line or on a line cut in the channel, or one device alone."""
     nmos: object
     pmos: object
 
     @property
     def split(self):
-        return self.nmos.gate != self.pmos.gate
+        return self.nmos is not None and self.pmos is not None and self.nmos.gate != self.pmos.gate
+
+    @property
+    def lone(self):
+        return self.nmos is None or self.pmos is None
+
+    def nets(self):
+        return {device.gate for device in (self.nmos, self.pmos) if device is not None}
 
 
 @dataclass(frozen=True)
 class Contact:
-    """One diffusion contact column: the net of the NMOS side and of the PMOS side."""
+    """One diffusion column: the net of the NMOS side and of the PMOS side, None where that row has no diffusion.
+    A column between two gates whose nets are internal in both rows is drawn without a contact."""
     nmos: str
     pmos: str
+    contacted: bool = True
+
+    def nets(self):
+        return {net for net in (self.nmos, self.pmos) if net is not None and net not in SUPPLIES}
+
+
+@dataclass(frozen=True)
+class Break:
+    """A diffusion break of Act.b between the end contacts of two strips."""
+
+    def nets(self):
+        return set()
 
 
 @dataclass
 class Placement:
     columns: list
+    score: tuple = field(default=(), compare=False)
+    candidates: int = field(default=0, compare=False)
 
     def gates(self):
         return [column for column in self.columns if isinstance(column, Gate)]
 
+    def breaks(self):
+        return sum(isinstance(column, Break) for column in self.columns)
+
     def key(self):
-        return tuple((c.nmos, c.pmos) if isinstance(c, Contact) else (c.nmos.gate, c.pmos.gate) for c in self.columns)
+        def name(device):
+            return device.gate if device is not None else "-"
+        key = []
+        for column in self.columns:
+            if isinstance(column, Contact):
+                key.append((column.nmos or "-", column.pmos or "-"))
+            elif isinstance(column, Gate):
+                key.append((name(column.nmos), name(column.pmos)))
+            else:
+                key.append(("|", "|"))
+        return tuple(key)
+
+    def length(self, template):
+        """Diffusion length in nm, from the first diffusion edge to the last."""
+        r = template.rules
+        enclosure, contact, to_gate = r.nm("Cnt_c"), r.nm("Cnt_a"), r.nm("Cnt_f")
+        total = 2 * enclosure
+        for index, column in enumerate(self.columns):
+            if isinstance(column, Break):
+                total += 2 * enclosure + r.nm("Act_b")
+            elif isinstance(column, Gate):
+                total += template.length
+            elif column.contacted:
+                total += contact + to_gate * sum(isinstance(c, Gate) for c in self._around(index))
+            else:
+                total += r.nm("Gat_b")
+        return total
+
+    def sites(self, template):
+        return -(-(self.length(template) + 2 * template.margin) // template.site)
+
+    def _around(self, index):
+        return [self.columns[i] for i in (index - 1, index + 1) if 0 <= i < len(self.columns)]
 
 
 # FOLDING
@@ -68,98 +125,356 @@ def folded(netlist, nmos_max, pmos_max, grid):
         result += fold(device, count, grid)
     for device in nmos:
         result += fold(device, -(-device.width // nmos_max), grid)
-    return result
+    return sorted(result, key=lambda d: d.name)
 
 
-# PAIRS
+# STAGES
 
-def pair(netlist, devices=None):
-    """Each PMOS with an NMOS on its gate net; the rest pair up as split gates."""
-    devices = netlist.transistors if devices is None else devices
-    nmos = sorted((d for d in devices if d.kind == "n"), key=lambda d: d.name)
-    pmos = sorted((d for d in devices if d.kind == "p"), key=lambda d: d.name)
-    if len(nmos) != len(pmos):
-        raise PlaceError(f"{netlist.name}: {len(nmos)} NMOS and {len(pmos)} PMOS; every column holds one of each")
-    pairs, left = [], list(nmos)
-    unpaired = []
-    for device in pmos:
-        match = next((n for n in left if n.gate == device.gate), None)
-        if match is None:
-            unpaired.append(device)
-        else:
-            left.remove(match)
-            pairs.append(Gate(match, device))
-    pairs.extend(Gate(n, p) for n, p in zip(left, unpaired))
-    return pairs
+def stages(devices):
+    """Channel-connected groups: devices joined through source and drain without passing a supply."""
+    parent = {device.name: device.name for device in devices}
 
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
 
-# EULER PATHS
+    by_net = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            if net not in SUPPLIES:
+                by_net.setdefault(net, []).append(device.name)
+    for names in by_net.values():
+        for name in names[1:]:
+            parent[root(name)] = root(names[0])
+    groups = {}
+    for device in sorted(devices, key=lambda d: d.name):
+        groups.setdefault(root(device.name), []).append(device)
+    return sorted(groups.values(), key=lambda group: group[0].name)
+
 
 def _ends(device, flipped):
     return (device.drain, device.source) if flipped else (device.source, device.drain)
 
 
-def orders(netlist, template=None, limit=2000):
-    """Column orders in which every neighbour shares diffusion, best first. The search stops after limit candidates."""
-    devices = None
-    if template is not None:
-        devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid)
-    pairs = pair(netlist, devices)
-    if not pairs:
-        return [Placement([])]
-    found, visited = [], [0]
+class Counter:
+    """Candidates tried across the whole placement of one cell, against a fixed limit."""
 
-    def walk(sequence, remaining):
-        if visited[0] >= limit:
+    def __init__(self, cell, limit):
+        self.cell, self.limit, self.count = cell, limit, 0
+
+    def tick(self):
+        self.count += 1
+        if self.count > self.limit:
+            raise PlaceError(f"{self.cell}: the placement search used all {self.limit} candidates of its limit "
+                             f"and had not finished")
+
+
+# COLUMNS OF A STAGE
+
+@dataclass(frozen=True)
+class Run:
+    """Columns of one stage or of one cross-stage pair, starting and ending with a contact column."""
+    columns: tuple
+    rank: tuple
+
+    def flipped(self):
+        return Run(tuple(reversed(self.columns)), self.rank)
+
+    @property
+    def left(self):
+        return self.columns[0]
+
+    @property
+    def right(self):
+        return self.columns[-1]
+
+
+def _columns(sequence):
+    """Gate steps (gate, NMOS ends, PMOS ends) or None for a break, as contact and gate columns."""
+    columns, last = [], None
+    for step in sequence:
+        if step is None:
+            columns.append(Break())
+            last = None
+            continue
+        gate, n_ends, p_ends = step
+        left = Contact(n_ends[0] if n_ends else None, p_ends[0] if p_ends else None)
+        if last is None:
+            columns.append(left)
+        else:
+            previous = columns[-1]
+            columns[-1] = Contact(previous.nmos if previous.nmos is not None else left.nmos,
+                                  previous.pmos if previous.pmos is not None else left.pmos)
+        columns.append(gate)
+        columns.append(Contact(n_ends[1] if n_ends else None, p_ends[1] if p_ends else None))
+        last = step
+    return tuple(columns)
+
+
+def stage_runs(stage, template, counter, keep=4):
+    """The best few column sequences of one stage: the fewest lone devices, then breaks, then split gates."""
+    nmos = [d for d in stage if d.kind == "n"]
+    pmos = [d for d in stage if d.kind == "p"]
+    base = abs(len(nmos) - len(pmos))
+    size = len(stage)
+    for lone in range(base, size + 1, 2):
+        for breaks in range(size):
+            found = _search(nmos, pmos, template, counter, breaks, lone)
+            if found:
+                return _best(found, keep)
+    raise PlaceError(f"stage {', '.join(d.name for d in stage)} found no column sequence")
+
+
+def _search(nmos, pmos, template, counter, most_breaks, most_lone):
+    found = []
+
+    def walk(sequence, left_n, left_p, breaks, lone):
+        counter.tick()
+        if not left_n and not left_p:
+            found.append(tuple(sequence))
             return
-        visited[0] += 1
-        if not remaining:
-            found.append(list(sequence))
-            return
+        last = sequence[-1] if sequence else None
+        if last is not None and breaks < most_breaks:
+            sequence.append(None)
+            walk(sequence, left_n, left_p, breaks + 1, lone)
+            sequence.pop()
         tried = set()
-        for index, gate in enumerate(remaining):
-            for flip_n in (False, True):
-                for flip_p in (False, True):
-                    left_n, _ = _ends(gate.nmos, flip_n)
-                    left_p, _ = _ends(gate.pmos, flip_p)
-                    if sequence:
-                        last_gate, last_n, last_p = sequence[-1]
-                        if _ends(last_gate.nmos, last_n)[1] != left_n or _ends(last_gate.pmos, last_p)[1] != left_p:
-                            continue
-                    signature = (gate.nmos.gate, gate.pmos.gate, gate.nmos.width, gate.pmos.width,
-                                 _ends(gate.nmos, flip_n), _ends(gate.pmos, flip_p))
-                    if signature in tried:
+        for n in [*left_n, None]:
+            for p in [*left_p, None]:
+                if n is None and p is None:
+                    continue
+                alone = n is None or p is None
+                if alone and lone >= most_lone:
+                    continue
+                if n is not None and p is not None and n.gate != p.gate and n.width + p.width > template.split_max:
+                    continue
+                for n_ends in (_ends(n, False), _ends(n, True)) if n is not None else (None,):
+                    if n_ends is not None and last is not None and last[1] is not None and last[1][1] != n_ends[0]:
                         continue
-                    tried.add(signature)
-                    sequence.append((gate, flip_n, flip_p))
-                    walk(sequence, remaining[:index] + remaining[index + 1:])
-                    sequence.pop()
+                    for p_ends in (_ends(p, False), _ends(p, True)) if p is not None else (None,):
+                        if p_ends is not None and last is not None and last[2] is not None and last[2][1] != p_ends[0]:
+                            continue
+                        signature = (n and n.gate, n and n.width, n_ends, p and p.gate, p and p.width, p_ends)
+                        if signature in tried:
+                            continue
+                        tried.add(signature)
+                        sequence.append((Gate(n, p), n_ends, p_ends))
+                        walk(sequence, [d for d in left_n if d is not n], [d for d in left_p if d is not p],
+                             breaks, lone + alone)
+                        sequence.pop()
 
-    walk([], pairs)
-    if not found:
-        raise PlaceError(f"{netlist.name}: no column order shares diffusion throughout "
-                         f"within {limit} candidates; diffusion breaks are not drawn yet")
-    placements = []
+    walk([], nmos, pmos, 0, 0)
+    return found
+
+
+def _best(found, keep):
+    """Distinct runs by their end columns, best first: lone devices, split gates, contacts of two signal nets."""
+    runs = {}
     for sequence in found:
+        columns = _columns(sequence)
+        gates = [c for c in columns if isinstance(c, Gate)]
+        mixed = sum(isinstance(c, Contact) and c.nmos != c.pmos and c.nmos not in SUPPLIES and c.pmos not in SUPPLIES
+                    and c.nmos is not None and c.pmos is not None for c in columns)
+        rank = (sum(g.lone for g in gates), sum(g.split for g in gates), mixed)
+        run = Run(columns, rank)
+        ends = (run.left, run.right)
+        if ends not in runs or (rank, _names(columns)) < (runs[ends].rank, _names(runs[ends].columns)):
+            runs[ends] = run
+    return sorted(runs.values(), key=lambda run: (run.rank, _names(run.columns)))[:keep]
+
+
+def _names(columns):
+    return Placement(list(columns)).key()
+
+
+def cross_pairs(singles, template):
+    """One-device stages with no partner in their stage, an NMOS with a PMOS in one split column: same gate first."""
+    nmos = [stage[0] for stage in singles if stage[0].kind == "n"]
+    pmos = [stage[0] for stage in singles if stage[0].kind == "p"]
+    pairs = []
+    for n in list(nmos):
+        p = next((p for p in pmos if p.gate == n.gate), None)
+        if p is not None:
+            pairs.append((n, p))
+            nmos.remove(n)
+            pmos.remove(p)
+    pairs += list(zip(nmos, pmos))
+    for n, p in pairs:
+        if n.gate != p.gate and n.width + p.width > template.split_max:
+            raise PlaceError(f"the split column of {n.name} and {p.name} holds {n.width + p.width} nm of NMOS plus "
+                             f"PMOS, over the template's split column limit of {template.split_max} nm")
+    paired = {d.name for pair in pairs for d in pair}
+    rest = [stage for stage in singles if stage[0].name not in paired]
+    return pairs, rest
+
+
+def pair_runs(n, p):
+    found = [((Gate(n, p), _ends(n, flip_n), _ends(p, flip_p)),) for flip_n in (False, True) for flip_p in (False, True)]
+    return _best(found, 4)
+
+
+# METAL1 ROWS
+
+def free_rows(template, column, around):
+    """Metal1 rows at the in-cell pitch that fit beside a contact column's strips, between the rails."""
+    r = template.rules
+    space, width, cap = r.nm("M1_b"), r.nm("M1_a"), r.nm("M1_c1")
+    contact, contact_space, enclosure = r.nm("Cnt_a"), r.nm("Cnt_b"), r.nm("Cnt_c")
+    blocked = [(-template.rail_width // 2, template.rail_width // 2),
+               (template.height - template.rail_width // 2, template.height + template.rail_width // 2)]
+    for side, net in (("n", column.nmos), ("p", column.pmos)):
+        devices = [getattr(g, "nmos" if side == "n" else "pmos") for g in around if isinstance(g, Gate)]
+        widths = [d.width for d in devices if d is not None]
+        if net is None or not widths or not column.contacted:
+            continue
+        narrow = min(widths)
+        count = max(1, (narrow - 2 * enclosure + contact_space) // (contact + contact_space))
+        stack = count * contact + (count - 1) * contact_space
+        if side == "n":
+            low, high = template.nmos_bottom, template.nmos_bottom + narrow
+        else:
+            low, high = template.pmos_top - narrow, template.pmos_top
+        toward_top = (side == "n") != (net in SUPPLIES)
+        bottom = high - enclosure - stack if toward_top else low + enclosure
+        strip = (bottom - cap, bottom + stack + cap)
+        if net in SUPPLIES:
+            strip = (0, strip[1]) if net == "VSS" else (strip[0], template.height)
+        blocked.append(strip)
+    blocked.sort()
+    rows = 0
+    for (_, low), (high, _) in zip(blocked, blocked[1:]):
+        room = high - low - 2 * space
+        if room >= width:
+            rows += (room - width) // template.inner_pitch + 1
+    return rows
+
+
+# ORDER OF STAGES
+
+class Orders:
+    """Branch and bound over stage orders, runs and flips; keeps the best few complete orders."""
+
+    def __init__(self, units, template, internal, counter, keep):
+        self.units, self.t, self.internal, self.counter, self.keep = units, template, internal, counter, keep
+        self.unit_nets = [set().union(*(c.nets() for c in unit[0].columns)) for unit in units]
+        self.best = []
+        self.rows = {}
+
+    def search(self):
+        self.walk([], [], tuple(range(len(self.units))))
+        return sorted(self.best)
+
+    def bound(self):
+        return self.best[-1][0] if len(self.best) >= self.keep else None
+
+    def walk(self, columns, chosen, remaining):
+        if not remaining:
+            score = self.score(columns, ())
+            entry = (score, Placement(list(columns)).key(), tuple(chosen))
+            self.best.append(entry)
+            self.best.sort()
+            del self.best[self.keep:]
+            return
+        # Children best first, so that a tight bound comes early
+        children = []
+        for unit in remaining:
+            rest = tuple(u for u in remaining if u != unit)
+            for index, run in enumerate(self.units[unit]):
+                for flip in (False, True):
+                    if flip and run.columns == run.flipped().columns:
+                        continue
+                    self.counter.tick()
+                    joined = self.join(columns, run.flipped() if flip else run)
+                    children.append((self.score(joined, rest), unit, index, flip, joined, rest))
+        children.sort(key=lambda child: child[:4])
+        for score, unit, index, flip, joined, rest in children:
+            bound = self.bound()
+            if bound is not None and score > bound:
+                break
+            self.walk(joined, chosen + [(unit, index, flip)], rest)
+
+    def join(self, columns, run):
+        new = list(run.columns)
+        if not columns:
+            return new
+        last, first = columns[-1], new[0]
+        agree = all(a is None or b is None or a == b for a, b in ((last.nmos, first.nmos), (last.pmos, first.pmos)))
+        if agree:
+            merged = Contact(last.nmos if last.nmos is not None else first.nmos,
+                             last.pmos if last.pmos is not None else first.pmos)
+            return columns[:-1] + [merged] + new[1:]
+        return columns + [Break()] + new
+
+    def score(self, columns, rest):
+        """Cut overflow, breaks, channel density and net span. Nets of the units still to come reach past the
+        right end, and the last column's overflow waits for its right neighbour, which can only free rows."""
+        pending = set().union(*(self.unit_nets[u] for u in rest)) if rest else set()
+        columns = self.contacts(columns)
+        places = {}
+        for index, column in enumerate(columns):
+            for net in column.nets():
+                places.setdefault(net, []).append(index)
+        end = len(columns)
+        spans = {net: (found[0], end if net in pending else found[-1]) for net, found in places.items()}
+        overflow, density = 0, 0
+        for index, column in enumerate(columns):
+            density = max(density, sum(first <= index < last for first, last in spans.values()))
+            if not isinstance(column, Contact) or not column.contacted or (rest and index == end - 1):
+                continue
+            own = column.nets()
+            crossing = sum(first < index < last and net not in own for net, (first, last) in spans.items())
+            around = tuple(columns[i] for i in (index - 1, index + 1) if 0 <= i < end)
+            overflow += max(0, crossing - self.free(column, around))
+        span = sum(last - first for first, last in spans.values())
+        return overflow, sum(isinstance(c, Break) for c in columns), density, span
+
+    def free(self, column, around):
+        key = (column, around)
+        if key not in self.rows:
+            self.rows[key] = free_rows(self.t, column, around)
+        return self.rows[key]
+
+    def contacts(self, columns):
+        """Columns between two gates whose nets are internal in both rows lose their contact."""
+        result = list(columns)
+        for index in range(1, len(columns) - 1):
+            column = columns[index]
+            if (isinstance(column, Contact) and isinstance(columns[index - 1], Gate) and isinstance(columns[index + 1], Gate)
+                    and column.nmos in self.internal and column.pmos in self.internal):
+                result[index] = Contact(column.nmos, column.pmos, contacted=False)
+        return result
+
+
+def internal_nets(netlist, devices):
+    """Nets with exactly two diffusion terminals that are neither a port nor a gate."""
+    count = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            count[net] = count.get(net, 0) + 1
+    gates = {device.gate for device in devices}
+    return {net for net, number in count.items() if number == 2 and net not in netlist.ports and net not in gates}
+
+
+def orders(netlist, template, limit=200000, keep=8):
+    """The best few placements of a cell, best first; each carries its score and the candidates searched."""
+    devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid)
+    if not devices:
+        return [Placement([])]
+    counter = Counter(netlist.name, limit)
+    groups = stages(devices)
+    singles = [stage for stage in groups if len(stage) == 1]
+    pairs, rest = cross_pairs(singles, template)
+    units = [stage_runs(stage, template, counter) for stage in groups if len(stage) > 1 or stage in rest]
+    units += [pair_runs(n, p) for n, p in pairs]
+    search = Orders(units, template, internal_nets(netlist, devices), counter, keep)
+    found = search.search()
+    placements = []
+    for score, _, chosen in found:
         columns = []
-        for gate, flip_n, flip_p in sequence:
-            left_n, right_n = _ends(gate.nmos, flip_n)
-            left_p, right_p = _ends(gate.pmos, flip_p)
-            if not columns:
-                columns.append(Contact(left_n, left_p))
-            columns.append(gate)
-            columns.append(Contact(right_n, right_p))
-        placements.append(Placement(columns))
-    unique = {}
-    for placement in placements:
-        unique.setdefault(placement.key(), placement)
-    return sorted(unique.values(), key=_score)
-
-
-def _score(placement):
-    """Fewer signal contacts at the strip ends first, then fewer signal columns, then net names."""
-    contacts = [c for c in placement.columns if isinstance(c, Contact)]
-    ends = [contacts[0], contacts[-1]]
-    signal_ends = sum(net not in SUPPLIES for c in ends for net in (c.nmos, c.pmos))
-    signal = sum(net not in SUPPLIES for c in contacts for net in (c.nmos, c.pmos))
-    return signal_ends, signal, placement.key()
+        for unit, index, flip in chosen:
+            run = units[unit][index]
+            columns = search.join(columns, run.flipped() if flip else run)
+        placements.append(Placement(search.contacts(columns), score, counter.count))
+    return placements

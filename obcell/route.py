@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .errors import ObcellError
 from .netlist import SUPPLIES
-from .place import Contact, Gate, orders
+from .place import Break, Contact, Gate, orders
 
 
 class RouteError(ObcellError):
@@ -85,17 +85,9 @@ def ties(cell, template):
 
 # DEVICE COLUMNS
 
-def strip_length(template, placement):
-    rules = template.rules
-    length = 2 * rules.nm("Cnt_c")
-    for column in placement.columns:
-        length += rules.nm("Cnt_a") if isinstance(column, Contact) else template.length + 2 * rules.nm("Cnt_f")
-    return length
-
-
 def strip_starts(cell, template, placement, step=40):
     """Left edges for the diffusion strip: centred first, then stepping out to the side margins."""
-    strip = strip_length(template, placement)
+    strip = placement.length(template)
     low, high = template.margin, cell.width - template.margin - strip
     if high < low:
         raise RouteError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
@@ -112,9 +104,17 @@ def columns(cell, template, placement, start):
     t, rules = template, template.rules
     contact, gate_length, to_gate, enclosure = rules.nm("Cnt_a"), t.length, rules.nm("Cnt_f"), rules.nm("Cnt_c")
 
+    for column in placement.columns:
+        if (isinstance(column, Gate) and column.lone) or (isinstance(column, Contact) and not column.contacted):
+            raise RouteError(f"{cell.name}: the channel router draws no lone device and no uncontacted series pitch")
+
     x = start + enclosure
     positions = []
     for column in placement.columns:
+        if isinstance(column, Break):
+            positions.append((x, x))
+            x += 2 * enclosure + rules.nm("Act_b")
+            continue
         size = contact if isinstance(column, Contact) else gate_length
         if isinstance(column, Gate):
             x += to_gate
@@ -129,6 +129,8 @@ def columns(cell, template, placement, start):
 
     terminals = []
     for index, (column, (left, right)) in enumerate(zip(placement.columns, positions)):
+        if isinstance(column, Break):
+            continue
         if isinstance(column, Gate):
             n_low, n_high = t.nmos_bottom, t.nmos_bottom + column.nmos.width
             p_low, p_high = t.pmos_top - column.pmos.width, t.pmos_top
@@ -141,12 +143,14 @@ def columns(cell, template, placement, start):
             else:
                 cell.add("GatPoly", column.nmos.gate, (left, bottom, right, top))
             continue
-        around = [(i, placement.columns[i]) for i in (index - 1, index + 1) if 0 <= i < len(placement.columns)]
+        around = [(i, placement.columns[i]) for i in (index - 1, index + 1)
+                  if 0 <= i < len(placement.columns) and isinstance(placement.columns[i], Gate)]
         for side, net in (("n", column.nmos), ("p", column.pmos)):
             widths = [(getattr(gate, "nmos" if side == "n" else "pmos").width, i) for i, gate in around]
             narrow, wide = min(widths), max(widths)
-            outer_left = left - enclosure if index == 0 else positions[index - 1][1]
-            outer_right = right + enclosure if index == len(positions) - 1 else positions[index + 1][0]
+            gate_left, gate_right = (any(i == index + step for i, _ in around) for step in (-1, 1))
+            outer_left = positions[index - 1][1] if gate_left else left - enclosure
+            outer_right = positions[index + 1][0] if gate_right else right + enclosure
             low, high = _span(t, side, narrow[0])
             cell.add("Activ", None, (outer_left, low, outer_right, high))
             if wide[0] > narrow[0]:

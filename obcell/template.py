@@ -52,6 +52,8 @@ class Template:
     nwell_side: int = 0
     row_low: int = 0
     row_high: int = 0
+    split_max: int = 0
+    inner_pitch: int = 0
     rules: object = field(default=None, repr=False)
 
     @classmethod
@@ -128,6 +130,12 @@ class Template:
         half_contact = r.nm("Cnt_a") // 2
         self.row_low = self.nmos_top + r.nm("Cnt_e") + half_contact
         self.row_high = self.pmos_bottom - r.nm("Cnt_e") - half_contact
+        # A split column's two gate contacts stand one above the other in the channel, each kept Cnt.e and
+        # Gat.d from its diffusion, so the channel must hold two pads and Gat.b between them.
+        pad = r.nm("Cnt_a") + 2 * r.nm("Cnt_d")
+        clear = max(r.nm("Cnt_e") + half_contact, r.nm("Gat_d") + pad // 2)
+        self.split_max = self.pmos_top - self.nmos_bottom - 2 * clear - pad - r.nm("Gat_b")
+        self.inner_pitch = r.nm("M1_a") + r.nm("M1_b")
         if self.row_high - self.row_low < r.nm("Cnt_a") + r.nm("M1_b"):
             raise TemplateError("the channel between NMOS and PMOS holds fewer than two Metal1 rows")
         if self.nmos_bottom + self.nmos_max > self.nmos_top or self.nmos_max < 2 * self.tie_half:
@@ -143,7 +151,8 @@ class Template:
                 ("PMOS diffusion top", self.pmos_top), ("pSD bottom", self.psd_bottom), ("pSD top", self.psd_top),
                 ("pSD side overhang", self.psd_side), ("NWell bottom", self.nwell_bottom),
                 ("NWell top", self.nwell_top), ("NWell side overhang", self.nwell_side),
-                ("lower channel row", self.row_low), ("upper channel row", self.row_high)]
+                ("lower channel row", self.row_low), ("upper channel row", self.row_high),
+                ("split column NMOS plus PMOS width", self.split_max), ("in-cell Metal1 pitch", self.inner_pitch)]
 
     def _between(self, what, low, high):
         if low > high:

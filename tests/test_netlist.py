@@ -89,10 +89,10 @@ def test_tie_is_cross_coupled_with_no_gate_on_a_rail(cells):
     assert not {d.gate for d in netlist.transistors} & {"VDD", "VSS"}
 
 
-def test_clock_buffer_shares_diffusion_throughout(cells):
+def test_clock_buffer_shares_diffusion_throughout(template, cells):
     netlist = read_cdl(ROOT / "cells" / "obc_clkbuf_x4.cdl", "obc_clkbuf_x4", cells["obc_clkbuf_x4"].ports)
-    best = orders(netlist)[0]
-    assert len(best.gates()) == 6 and len(best.columns) == 13
+    best = orders(netlist, template)[0]
+    assert len(best.gates()) == 6 and len(best.columns) == 13 and best.breaks() == 0
 
 
 def test_builds_in_two_processes_give_byte_equal_gds(project_copy):

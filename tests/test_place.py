@@ -1,0 +1,120 @@
+import dataclasses
+
+import pytest
+
+from conftest import ROOT
+from obcell.draw import to_layout, write_gds
+from obcell.netlist import Netlist, Transistor, read_cdl
+from obcell.place import Break, Contact, Gate, PlaceError, free_rows, orders
+from obcell.route import make_cell
+
+CASES = ROOT / "tests" / "cases"
+SEQUENTIAL = ["D", "CLK", "Q", "VDD", "VSS"]
+
+
+def mos(name, kind, drain, gate, source, width):
+    body = "VSS" if kind == "n" else "VDD"
+    return Transistor(name, kind, drain, gate, source, body, width, 130)
+
+
+def inverter(number, source, out, n=420, p=620):
+    return [mos(f"MN{number}", "n", out, source, "VSS", n), mos(f"MP{number}", "p", out, source, "VDD", p)]
+
+
+def fan():
+    """Three inverters on one input: each stage has one supply end, so any order needs exactly one break."""
+    return Netlist("obc_fan", ["A", "Y1", "Y2", "Y3", "VDD", "VSS"],
+                   inverter(1, "A", "Y1") + inverter(2, "A", "Y2") + inverter(3, "A", "Y3"))
+
+
+# SPLIT COLUMN LIMIT
+
+def test_split_column_limit_by_hand(template):
+    # PMOS top 2.88, NMOS bottom 0.48, Cnt.e + Cnt.a / 2 = 0.22 each side, pad 0.30 and Gat.b 0.18
+    assert template.split_max == 2880 - 480 - 2 * 220 - 300 - 180 == 1480
+
+
+@pytest.mark.parametrize("over", [0, 5])
+def test_split_column_at_and_just_over_the_limit(template, over):
+    nmos = template.split_max - 1000 + over
+    netlist = Netlist("obc_tie", ["HI", "LO", "VDD", "VSS"],
+                      [mos("MN0", "n", "LO", "HI", "VSS", nmos), mos("MP0", "p", "HI", "LO", "VDD", 1000)])
+    if over:
+        with pytest.raises(PlaceError, match=rf"MN0 and MP0 holds {nmos + 1000} nm .* split column limit of 1480 nm"):
+            orders(netlist, template)
+    else:
+        assert len(orders(netlist, template)[0].gates()) == 1
+
+
+def test_tie_stays_one_split_column(template, cells):
+    netlist = read_cdl(ROOT / "cells" / "obc_tie.cdl", "obc_tie", cells["obc_tie"].ports)
+    best = orders(netlist, template)[0]
+    assert len(best.gates()) == 1 and best.gates()[0].split and best.breaks() == 0
+
+
+# STAGES AND BREAKS
+
+def test_a_stage_with_no_euler_path_is_broken(template):
+    # Y meets three NMOS and three PMOS, so each diffusion graph has four odd nets
+    devices = [mos("MN1", "n", "Y", "A", "W", 420), mos("MN2", "n", "Y", "B", "Z", 420), mos("MN3", "n", "Y", "C", "VSS", 420),
+               mos("MP1", "p", "Y", "A", "W", 620), mos("MP2", "p", "Y", "B", "Z", 620), mos("MP3", "p", "Y", "C", "VDD", 620)]
+    best = orders(Netlist("obc_star", ["A", "B", "C", "W", "Z", "Y", "VDD", "VSS"], devices), template)[0]
+    assert best.breaks() == 1 and len(best.gates()) == 3
+
+
+def test_three_stages_whose_best_order_needs_one_break_get_exactly_one(template):
+    best = orders(fan(), template)[0]
+    assert best.breaks() == 1 and best.score[0] == 0
+    assert sum(isinstance(c, Contact) for c in best.columns) == 5
+
+
+def test_instances_in_reverse_order_give_byte_equal_gds(rules, template, cells, tmp_path):
+    template = dataclasses.replace(template, planned={"obc_fan": 6})
+    info = dataclasses.replace(cells["obc_inv_x1"], name="obc_fan", pins={"A": "input", "Y1": "output", "Y2": "output",
+                                                                           "Y3": "output"})
+    paths = []
+    for name, netlist in (("forward", fan()), ("reverse", dataclasses.replace(fan(), transistors=fan().transistors[::-1]))):
+        cell = make_cell(netlist, info, template)
+        paths.append(tmp_path / f"{name}.gds")
+        write_gds(to_layout(cell, rules), paths[-1])
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+def test_series_stack_between_internal_nets_has_no_contact(template):
+    netlist = read_cdl(CASES / "latch_buffered.cdl", "obc_dlat_x1", SEQUENTIAL)
+    best = orders(netlist, template)[0]
+    bare = [c for c in best.columns if isinstance(c, Contact) and not c.contacted]
+    assert [(c.nmos, c.pmos) for c in bare] == [("N4", "P4")]
+
+
+# CANDIDATE LIMIT
+
+def test_a_limit_one_short_of_the_search_names_the_limit(template):
+    needed = orders(fan(), template)[0].candidates
+    assert orders(fan(), template, limit=needed)[0].candidates == needed
+    with pytest.raises(PlaceError, match=rf"obc_fan: the placement search used all {needed - 1} candidates"):
+        orders(fan(), template, limit=needed - 1)
+
+
+# METAL1 ROWS
+
+def test_free_rows_beside_full_supply_and_signal_columns_by_hand(template):
+    full = Gate(mos("MN", "n", "Y", "A", "VSS", 620), mos("MP", "p", "Y", "A", "VDD", 1000))
+    # VSS strip to 0.76 and VDD strip from 1.92 leave 0.80 um less two M1.b, room for two rows at 0.34
+    assert free_rows(template, Contact("VSS", "VDD"), (full,)) == 2
+    # Y's NMOS strip 0.82 to 1.08 and PMOS strip from 1.90 leave one row under the NMOS strip and one in the channel
+    assert free_rows(template, Contact("Y", "Y"), (full,)) == 2
+    narrow = Gate(mos("MN", "n", "Y", "A", "VSS", 300), mos("MP", "p", "Y", "A", "VDD", 420))
+    assert free_rows(template, Contact("VSS", "VDD"), (narrow, full)) == 4
+    assert free_rows(template, Contact("VSS", "VDD"), (full, narrow)) == 4
+
+
+# SEQUENTIAL CELLS OF THE REVIEW
+
+@pytest.mark.parametrize("case, name, sites", [("latch_buffered", "obc_dlat_x1", 12), ("flipflop", "obc_dff_x1", 20)])
+def test_sequential_cells_place_within_their_sites_without_overflow(template, case, name, sites):
+    netlist = read_cdl(CASES / f"{case}.cdl", name, SEQUENTIAL)
+    best = orders(netlist, template)[0]
+    assert best.sites(template) <= sites and best.score[0] == 0
+    assert all(not g.split or g.nmos.width + g.pmos.width <= template.split_max for g in best.gates())
+    assert any(isinstance(c, Break) for c in best.columns)

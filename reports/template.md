@@ -39,3 +39,5 @@ Derived from the rule table by obcell/template.py; y is measured from the VSS ra
 | NWell side overhang | 0.240 |
 | lower channel row | 1.320 |
 | upper channel row | 1.660 |
+| split column NMOS plus PMOS width | 1.480 |
+| in-cell Metal1 pitch | 0.340 |

@@ -148,3 +148,14 @@ def unateness(function, pin, inputs):
     if falling:
         return "negative_unate"
     return None
+
+
+def sensitising(function, pin, inputs):
+    """Levels of the other inputs, the first in counting order, at which the output follows the pin."""
+    tree = parse(function)
+    others = [name for name in inputs if name != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, bits))
+        if _value(tree, {**values, pin: 0}, function) != _value(tree, {**values, pin: 1}, function):
+            return values
+    return None

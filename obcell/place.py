@@ -51,6 +51,8 @@ class Placement:
     columns: list
     score: tuple = field(default=(), compare=False)
     candidates: int = field(default=0, compare=False)
+    # Nets that join two devices in one row and nothing else; their diffusion takes no contact
+    internal: frozenset = field(default=frozenset(), compare=False)
 
     def gates(self):
         return [column for column in self.columns if isinstance(column, Gate)]
@@ -317,7 +319,7 @@ def pair_runs(n, p):
 
 # METAL1 ROWS
 
-def free_rows(template, column, around):
+def free_rows(template, column, around, internal=frozenset()):
     """Metal1 rows at the in-cell pitch that fit beside a contact column's strips, between the rails."""
     r = template.rules
     space, width, cap = r.nm("M1_b"), r.nm("M1_a"), r.nm("M1_c1")
@@ -327,7 +329,7 @@ def free_rows(template, column, around):
     for side, net in (("n", column.nmos), ("p", column.pmos)):
         devices = [getattr(g, "nmos" if side == "n" else "pmos") for g in around if isinstance(g, Gate)]
         widths = [d.width for d in devices if d is not None]
-        if net is None or not widths or not column.contacted:
+        if net is None or net in internal or not widths or not column.contacted:
             continue
         narrow = min(widths)
         count = max(1, (narrow - 2 * enclosure + contact_space) // (contact + contact_space))
@@ -372,7 +374,10 @@ class Orders:
     def walk(self, columns, chosen, remaining):
         if not remaining:
             score = self.score(columns, ())
-            entry = (score, Placement(list(columns)).key(), tuple(chosen))
+            key = Placement(list(columns)).key()
+            if any(key == found[1] for found in self.best):
+                return
+            entry = (score, key, tuple(chosen))
             self.best.append(entry)
             self.best.sort()
             del self.best[self.keep:]
@@ -433,7 +438,7 @@ class Orders:
     def free(self, column, around):
         key = (column, around)
         if key not in self.rows:
-            self.rows[key] = free_rows(self.t, column, around)
+            self.rows[key] = free_rows(self.t, column, around, self.internal)
         return self.rows[key]
 
     def contacts(self, columns):
@@ -476,5 +481,5 @@ def orders(netlist, template, limit=200000, keep=8):
         for unit, index, flip in chosen:
             run = units[unit][index]
             columns = search.join(columns, run.flipped() if flip else run)
-        placements.append(Placement(search.contacts(columns), score, counter.count))
+        placements.append(Placement(search.contacts(columns), score, counter.count, frozenset(search.internal)))
     return placements

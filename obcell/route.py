@@ -158,6 +158,8 @@ def columns(cell, template, placement, start):
                 step_left = outer_left + rules.nm("Gat_d") if narrow[1] < index else outer_left
                 step_right = outer_right - rules.nm("Gat_d") if narrow[1] > index else outer_right
                 cell.add("Activ", None, (step_left, *_span(t, side, wide[0])[:1], step_right, _span(t, side, wide[0])[1]))
+            if net in placement.internal:
+                continue
             supply = net in SUPPLIES
             toward_top = (side == "n") != supply
             stack = contact_stack(rules, low, high, left, toward_top)

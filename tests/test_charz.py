@@ -138,3 +138,29 @@ def test_the_typical_corner_is_the_tt_one_in_either_order(corners):
 def test_no_or_two_typical_corners_fail(corners):
     with pytest.raises(CornerError, match="corners of the process tt"):
         typical(corners)
+
+
+# MULTI-INPUT ARCS
+
+@pytest.mark.parametrize("function, held", [("!(A&B)", 1), ("!(A|B)", 0), ("!(B&A)", 1), ("!(B|A)", 0)])
+@pytest.mark.parametrize("inputs", [["A", "B"], ["B", "A"]])
+def test_each_arc_holds_the_other_input_at_its_non_controlling_level(cells, tmp_path, function, held, inputs):
+    from dataclasses import replace
+
+    from obcell.charz import jobs_for
+    from obcell.libread import read_liberty
+    netlist = tmp_path / "obc_gate.spice"
+    netlist.write_text(".subckt obc_gate A B Y VDD VSS\n.ends\n")
+    info = replace(cells["obc_inv_x1"], name="obc_gate", pins={**{pin: "input" for pin in inputs}, "Y": "output"},
+                   functions={"Y": function})
+    decks = {name: deck for name, deck, _ in jobs_for(info, TYPICAL, netlist, read_liberty(ROOT / "tests" / "cases" / "liberty_kit.lib"))}
+    assert sorted(decks) == ["A_Y", "B_Y", "leakage"]
+    assert f"VSIDE_B B 0 {held * 1.2:g}\n" in decks["A_Y"] and "VSIDE_A" not in decks["A_Y"]
+    assert f"VSIDE_A A 0 {held * 1.2:g}\n" in decks["B_Y"] and "VSIDE_B" not in decks["B_Y"]
+    assert decks["leakage"].count("\nop\n") == 4
+
+
+def test_an_input_that_no_output_follows_has_no_sensitising_levels():
+    from obcell.function import sensitising
+    assert sensitising("A", "B", ["A", "B"]) is None
+    assert sensitising("A&B&C", "C", ["A", "B", "C"]) == {"A": 1, "B": 1}

@@ -87,6 +87,20 @@ def test_series_stack_between_internal_nets_has_no_contact(template):
     assert [(c.nmos, c.pmos) for c in bare] == [("N4", "P4")]
 
 
+def test_an_internal_net_beside_a_contacted_row_takes_no_contact(template):
+    from obcell.route import Cell, columns, frame
+    # a NAND stack: N0 joins the two NMOS and nothing else, while the PMOS row holds Y between the gates
+    devices = [mos("MN0", "n", "Y", "A", "N0", 620), mos("MN1", "n", "N0", "B", "VSS", 620),
+               mos("MP0", "p", "Y", "A", "VDD", 960), mos("MP1", "p", "Y", "B", "VDD", 960)]
+    best = orders(Netlist("obc_stack", ["A", "B", "Y", "VDD", "VSS"], devices), template)[0]
+    assert best.internal == {"N0"} and ("N0", "Y") in best.key()
+    cell = Cell("obc_stack", 4 * template.site)
+    frame(cell, template)
+    _, terminals = columns(cell, template, best, template.margin)
+    assert not list(cell.boxes("Cont", "N0")) and list(cell.boxes("Cont", "Y"))
+    assert "N0" not in {net for net, _, _ in terminals}
+
+
 # CANDIDATE LIMIT
 
 def test_a_limit_one_short_of_the_search_names_the_limit(template):

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice, tables
-from ..function import pins_of, unateness
+from ..function import pins_of, sensitising, unateness
 from ..kit import stdcell_liberty
 from ..libread import read_liberty
 from .corners import read_corners, select, typical
@@ -31,27 +31,28 @@ def jobs_for(info, corner, netlist, kit_library):
     deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
     jobs = [("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)})]
     for output, function in info.functions.items():
-        related = [pin for pin in pins_of(function) if pin in inputs]
-        if not related:
-            continue
-        if len(related) > 1:
-            raise CharacterisationError(f"{info.name}.{output}: arcs of several inputs are not characterised yet")
-        pin = related[0]
-        sense = unateness(function, pin, inputs)
-        if sense not in ("positive_unate", "negative_unate"):
-            raise CharacterisationError(f"{info.name}.{output} = {function} is {sense} in {pin}, "
-                                        "which the characteriser does not handle yet")
-        index_1, index_2 = tables.kit_indices(kit_library, info.kit)
-        drive = max(info.drive, 1)
-        deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, {}, index_1, index_2, drive)
-
-        def finish(figures, pin=pin, output=output, sense=sense, index_1=index_1, index_2=index_2, drive=drive):
-            arc_tables, capacitance = tables.arc_tables(figures, corner, sense, index_1, index_2, drive)
-            return {"arcs": [{"related": pin, "output": output, "sense": sense, "index_1": index_1, "index_2": index_2,
-                              "tables": arc_tables}],
-                    "capacitance": {pin: capacitance}}
-        jobs.append((f"{pin}_{output}", deck, finish))
+        for pin in [pin for pin in pins_of(function) if pin in inputs]:
+            jobs.append(arc_job(info, corner, netlist, kit_library, ports, inputs, pin, output, function))
     return jobs
+
+
+def arc_job(info, corner, netlist, kit_library, ports, inputs, pin, output, function):
+    """One arc from pin to output, the other inputs held at the first levels that let the output follow the pin."""
+    sense = unateness(function, pin, inputs)
+    if sense not in ("positive_unate", "negative_unate"):
+        raise CharacterisationError(f"{info.name}.{output} = {function} is {sense} in {pin}, "
+                                    "which the characteriser does not handle yet")
+    others = sensitising(function, pin, inputs)
+    index_1, index_2 = tables.kit_indices(kit_library, info.kit)
+    drive = max(info.drive, 1)
+    deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, others, index_1, index_2, drive)
+
+    def finish(figures):
+        arc_tables, capacitance = tables.arc_tables(figures, corner, sense, index_1, index_2, drive)
+        return {"arcs": [{"related": pin, "output": output, "sense": sense, "index_1": index_1, "index_2": index_2,
+                          "tables": arc_tables}],
+                "capacitance": {pin: capacitance}}
+    return f"{pin}_{output}", deck, finish
 
 
 def characterise(cells, corner_names=None, netlists="build/extracted", out="build/charz", workers=None):

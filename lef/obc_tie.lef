@@ -14,8 +14,9 @@ MACRO obc_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.175 1.305 1.465 ;
-        RECT 0.935 1.24 1.095 2.86 ;
+        RECT 1.095 1.11 1.305 1.24 ;
+        RECT 0.895 1.24 1.305 1.4 ;
+        RECT 0.895 1.4 1.055 2.86 ;
     END
   END HI
   PIN LO
@@ -23,9 +24,8 @@ MACRO obc_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.425 0.5 0.585 1.58 ;
-        RECT 0.095 1.58 0.585 1.74 ;
-        RECT 0.095 1.74 0.385 1.79 ;
+        RECT 0.385 0.5 0.545 1.74 ;
+        RECT 0.095 1.555 0.385 1.765 ;
     END
   END LO
   PIN VDD
@@ -48,8 +48,8 @@ MACRO obc_tie
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.935 0.14 1.095 0.76 ;
-      RECT 0.425 2.6 0.585 3.22 ;
+      RECT 0.895 0.14 1.055 0.76 ;
+      RECT 0.385 2.6 0.545 3.22 ;
   END
 END obc_tie
 

@@ -81,7 +81,9 @@ def write_area(cells, template, gds_folder, kit_liberty, out, ours=None, kit=Non
 
     table = rows(cells, template, gds_folder, kit_liberty, ours, kit)
     _, kit_site, kit_height = stdcell_site()
-    smaller = sum(row["ratio"] < 1 for row in table)
+    counted = [row for row in table if not cells[row["cell"]].block_gate]
+    gates = [row["cell"] for row in table if cells[row["cell"]].block_gate]
+    smaller = sum(row["ratio"] < 1 for row in counted)
     over = [row["cell"] for row in table if row["sites"] > row["planned"]]
 
     def ps(value):
@@ -101,10 +103,12 @@ def write_area(cells, template, gds_folder, kit_liberty, out, ours=None, kit=Non
     for row in table:
         lines.append(f"| {row['cell']} | {row['sites']} | {row['planned']} | {row['area']:.4f} | {row['kit']} | "
                      f"{row['kit_area']:.4f} | {row['ratio']:.3f} | {point(row)} | {ps(row['delay'])} | {ps(row['kit_delay'])} |")
-    lines += ["", f"{smaller} of the {len(table)} cells built are smaller than their kit cell, and "
+    lines += ["", f"{smaller} of the {len(counted)} cells of release one built are smaller than their kit cell, and "
               f"{len(over)} {'is' if len(over) == 1 else 'are'} wider than planned{': ' + ', '.join(over) if over else ''}. "
               "The kit has no tap cell and no clock buffer, so obc_tap is compared with sg13g2_fill_1 and the clock "
               "buffers with sg13g2_buf_4 and sg13g2_buf_8."]
+    if gates:
+        lines += ["", f"The block gates {', '.join(gates)} stand in the table beside their kit cells and outside that count."]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

@@ -182,6 +182,7 @@ class CellInfo:
     pins: dict
     functions: dict
     clock: bool = False
+    block_gate: bool = False
 
     @property
     def ports(self):
@@ -204,14 +205,15 @@ def read_cells(path):
     for name, entry in table.items():
         try:
             pins, functions = dict(entry["pins"]), dict(entry["functions"])
-            kind, clock = entry["kind"], entry.get("clock", False)
-            cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock)
+            kind, clock, block_gate = entry["kind"], entry.get("clock", False), entry.get("block_gate", False)
+            cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock, block_gate)
         except (KeyError, TypeError) as problem:
             raise NetlistError(f"{path}: cell {name} lacks {problem}") from problem
         if kind not in KINDS:
             raise NetlistError(f"{path}: cell {name} has the kind {kind!r}; use one of {', '.join(KINDS)}")
-        if not isinstance(clock, bool):
-            raise NetlistError(f"{path}: cell {name} gives clock = {clock!r}; it must be true or false")
+        for flag, value in (("clock", clock), ("block_gate", block_gate)):
+            if not isinstance(value, bool):
+                raise NetlistError(f"{path}: cell {name} gives {flag} = {value!r}; it must be true or false")
         if (kind in ("tap", "filler")) != (not pins):
             raise NetlistError(f"{path}: cell {name} of kind {kind} {'has' if pins else 'lacks'} signal pins")
         for pin, direction in pins.items():

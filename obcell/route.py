@@ -190,8 +190,9 @@ def _span(template, side, width):
 class Router:
     """Channel router: each signal net takes one channel row, on Metal1 or a Metal2 bridge, by negotiation."""
 
-    def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000):
+    def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000, landings=None):
         self.cell, self.t, self.rules = cell, template, template.rules
+        self.landings_per_contact = landings
         self.placement, self.positions, self.terminals, self.pins = placement, positions, terminals, pins
         self.limit, self.tried = limit, 0
         r = self.rules
@@ -342,10 +343,14 @@ class Router:
                 yield from self.search(net, y, groups[1:], shapes)
             return
         if net in self.pins:
+            found = 0
             for shapes in self.landings(net, y, placed):
                 whole = self.with_bar(net, y, shapes)
                 if self.legal(net, whole, final=True):
                     yield whole
+                    found += 1
+                    if found == self.landings_per_contact:
+                        return
             return
         whole = self.with_bar(net, y, placed)
         if self.legal(net, whole, final=True):
@@ -530,6 +535,10 @@ def negotiate(nets, sizes, clash, passes):
 
 # CELL
 
+# A retry keeps this many pin landings a gate contact place, so that its candidates also move the contacts.
+# NAND2 and NOR2 need that: the gate between the output's two contact columns takes its contact off centre.
+LANDINGS = 4
+
 # A cell that routes in none of its planned sites is drawn up to this many sites wider; sign-off's goals
 # then show it as an area miss with its width.
 EXTRA_SITES = 4
@@ -570,13 +579,14 @@ def _routed(netlist, template, placements, width, pins):
     # Every placement at its centred strip first, then each one moved a step further out
     trials = sorted((rank, index) for index, options in enumerate(starts) for rank in range(len(options)))
     for rank, index in trials:
-        cell = Cell(netlist.name, width)
-        frame(cell, template)
-        ties(cell, template)
-        try:
-            positions, terminals = columns(cell, template, placements[index], starts[index][rank])
-            Router(cell, template, placements[index], positions, terminals, pins).route()
-            return cell
-        except RouteError as problem:
-            problems.append(str(problem))
+        for landings in (None, LANDINGS):
+            cell = Cell(netlist.name, width)
+            frame(cell, template)
+            ties(cell, template)
+            try:
+                positions, terminals = columns(cell, template, placements[index], starts[index][rank])
+                Router(cell, template, placements[index], positions, terminals, pins, landings=landings).route()
+                return cell
+            except RouteError as problem:
+                problems.append(str(problem))
     raise RouteError("; ".join(problems[:2]) or "no placement")

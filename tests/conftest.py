@@ -16,7 +16,7 @@ from obcell.route import make_cell  # noqa: E402
 from obcell.rules import RuleTable  # noqa: E402
 from obcell.template import Template  # noqa: E402
 
-CENTRAL = ["obc_inv_x1", "obc_buf_x2", "obc_clkbuf_x4", "obc_tie", "obc_tap", "obc_fill_x1"]
+CENTRAL = ["obc_inv_x1", "obc_buf_x2", "obc_clkbuf_x4", "obc_tie", "obc_tap", "obc_fill_x1", "obc_nand2_x1", "obc_nor2_x1"]
 
 
 @pytest.fixture(scope="session")

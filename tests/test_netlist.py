@@ -52,6 +52,7 @@ def test_every_cell_has_its_kind_from_the_cell_list(cells):
     kinds = {name: info.kind for name, info in cells.items()}
     assert kinds["obc_tap"] == "tap" and kinds["obc_fill_x1"] == "filler" and kinds["obc_tie"] == "tie"
     assert kinds["obc_inv_x1"] == "combinational" and cells["obc_clkbuf_x4"].clock and not cells["obc_buf_x2"].clock
+    assert cells["obc_nand2_x1"].block_gate and cells["obc_nor2_x1"].block_gate and not cells["obc_inv_x1"].block_gate
 
 
 def test_a_tap_is_known_by_its_kind_not_its_name(tmp_path):
@@ -67,6 +68,7 @@ def test_a_tap_is_known_by_its_kind_not_its_name(tmp_path):
     ("", r"cell obc_x lacks 'kind'"),
     ('kind = "filler"\n', r"cell obc_x of kind filler has signal pins"),
     ('kind = "combinational"\nclock = "yes"\n', r"cell obc_x gives clock = 'yes'"),
+    ('kind = "combinational"\nblock_gate = 1\n', r"cell obc_x gives block_gate = 1"),
 ])
 def test_a_missing_or_wrong_kind_is_named(tmp_path, entry, message):
     path = tmp_path / "cells.toml"

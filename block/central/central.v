@@ -1,4 +1,4 @@
-// Central block: inverter chains between ports, a buffered fanout net, tied outputs and one well tap.
+// Central block: inverter chains between ports, a buffered fanout net, two block gates, tied outputs and one well tap.
 module obc_central (
   input  wire [3:0] chain_in,
   output wire [3:0] chain_out,
@@ -8,6 +8,9 @@ module obc_central (
   output wire       drive_out,
   input  wire       clock_in,
   output wire [3:0] clock_out,
+  input  wire [1:0] gate_in,
+  output wire       gate_nand,
+  output wire       gate_nor,
   output wire       tie_high,
   output wire       tie_low
 );
@@ -76,6 +79,10 @@ module obc_central (
   obc_inv_x1 clock_1 (.A(clock), .Y(clock_out[1]));
   obc_inv_x1 clock_2 (.A(clock), .Y(clock_out[2]));
   obc_inv_x1 clock_3 (.A(clock), .Y(clock_out[3]));
+
+  // BLOCK GATES
+  obc_nand2_x1 nand_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nand));
+  obc_nor2_x1 nor_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nor));
 
   // CONSTANTS
   obc_tie constants (.HI(tie_high), .LO(tie_low));

@@ -15,6 +15,8 @@ A cell wider than its planned sites still fits the template, and sign-off's area
 | obc_tie | 3 | 3 | 1.44 | 2 | 6 | fits |  |
 | obc_tap | 1 | 1 | 0.48 | 2 | 2 | fits |  |
 | obc_fill_x1 | 1 | 1 | 0.48 | 0 | 0 | fits |  |
+| obc_nand2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits |  |
+| obc_nor2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits |  |
 
 ## Derived lines
 

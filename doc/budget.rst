@@ -88,4 +88,6 @@ Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their c
 
 The kit comparison (doc/characterisation.rst) adds the extraction of the nine kit cells and ``obcell charz --kit``, 32 ngspice jobs in all. The two steps together, run alone as ``make build/charz/kit/stamp``, took 7.8 s under ``taskset -c 0-2`` and 9.7 s under ``taskset -c 0,1``.
 
+Commit ``a10b9b4`` places cells by stages. We measured its build stage as ``make`` under ``taskset -c 0,1`` in a work tree whose virtual environment already existed, not through ``.ci/run`` on a clean clone: the build took 168 s, pytest 62 s and ``signoff run`` 30 s. That run used two cores only, because this machine was shared and the work kept to three, so the figure for 8 cores is still to be measured. The placer's own share is small: the ten cells take well under a second, and the test netlists of the latch and the flip-flop take about 0.4 s and 9 s, the flip-flop after 120,534 candidates.
+
 The sign-off run stays short because five of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

@@ -126,23 +126,32 @@ def measured(results, cell, points, area):
         if arcs:
             raise AreaError(f"{where} has arcs, but the cell it is compared with has none")
         return figures
-    if len(arcs) != 1:
-        raise AreaError(f"{where} has {len(arcs)} arcs; the comparison reads cells of one arc")
+    if not arcs:
+        raise AreaError(f"{where} has no arc, but the cell it is compared with has")
     slew, light, heavy = points
+    each = []
     try:
-        arc = arcs[0]
-        i = _position(arc["index_1"], slew, "slew", where)
-        columns = {"light": _position(arc["index_2"], light, "load", where),
-                   "heavy": _position(arc["index_2"], heavy, "load", where)}
-        for load, j in columns.items():
-            for edge in ("rise", "fall"):
-                figures[f"{edge}_{load}"] = arc["tables"][f"cell_{edge}"][i][j] * 1000
-        capacitance = entry["capacitance"][arc["related"]]
-        figures["capacitance"] = (capacitance["rise"] + capacitance["fall"]) / 2 * 1000
+        for arc in arcs:
+            figures_of_arc = {}
+            i = _position(arc["index_1"], slew, "slew", where)
+            columns = {"light": _position(arc["index_2"], light, "load", where),
+                       "heavy": _position(arc["index_2"], heavy, "load", where)}
+            for load, j in columns.items():
+                for edge in ("rise", "fall"):
+                    figures_of_arc[f"{edge}_{load}"] = arc["tables"][f"cell_{edge}"][i][j] * 1000
+            capacitance = entry["capacitance"][arc["related"]]
+            figures_of_arc["capacitance"] = (capacitance["rise"] + capacitance["fall"]) / 2 * 1000
+            figures_of_arc["resistance"] = resistance(figures_of_arc, light, heavy)
+            each.append(figures_of_arc)
     except (KeyError, IndexError, TypeError) as problem:
         raise AreaError(f"{where} is garbled: no {problem}") from problem
-    figures["resistance"] = resistance(figures, light, heavy)
+    figures.update(worst(each))
     return figures
+
+
+def worst(each):
+    """Of a cell with several arcs, the largest of each figure: its slowest input, and its largest pin."""
+    return {name: max(figures[name] for figures in each) for name in each[0]}
 
 
 def listed(library, cell_name, points, area):
@@ -160,21 +169,26 @@ def listed(library, cell_name, points, area):
         if points is None:
             return figures
         timings = [timing for pin in cell.pins.values() for timing in pin.timings]
-        if len(timings) != 1:
-            raise AreaError(f"{cell.where}: {cell_name} has {len(timings)} arcs; the comparison reads cells of one arc")
+        if not timings:
+            raise AreaError(f"{cell.where}: {cell_name} has no arc")
         slew, light, heavy = points
-        for load, value in (("light", light), ("heavy", heavy)):
-            for edge in ("rise", "fall"):
-                figures[f"{edge}_{load}"] = table_ps(library, timings[0].tables[f"cell_{edge}"], slew, value)
-        related = cell.pins.get(timings[0].related_pin)
-        if related is None or related.capacitance is None:
-            raise AreaError(f"{cell.where}: {cell_name} has no capacitance on its arc's input")
-        figures["capacitance"] = related.capacitance * library.capacitance_scale * 1e15
+        each = []
+        for timing in timings:
+            figures_of_arc = {}
+            for load, value in (("light", light), ("heavy", heavy)):
+                for edge in ("rise", "fall"):
+                    figures_of_arc[f"{edge}_{load}"] = table_ps(library, timing.tables[f"cell_{edge}"], slew, value)
+            related = cell.pins.get(timing.related_pin)
+            if related is None or related.capacitance is None:
+                raise AreaError(f"{cell.where}: {cell_name} has no capacitance on its arc's input")
+            figures_of_arc["capacitance"] = related.capacitance * library.capacitance_scale * 1e15
+            figures_of_arc["resistance"] = resistance(figures_of_arc, light, heavy)
+            each.append(figures_of_arc)
+        figures.update(worst(each))
     except KeyError as problem:
         raise AreaError(f"{cell.where}: {cell_name} has no table {problem}") from problem
     except (DatasheetError, LibertyError) as problem:
         raise AreaError(str(problem)) from problem
-    figures["resistance"] = resistance(figures, light, heavy)
     return figures
 
 
@@ -272,7 +286,9 @@ def write_area(cells, template, gds_folder, kit_liberty, corners, out):
         raise AreaError(str(problem)) from problem
     compared = comparison(cells, table, kit_library, corners)
     _, kit_site, kit_height = stdcell_site()
-    smaller = sum(row["ratio"] < 1 for row in table)
+    counted = [row for row in table if not cells[row["cell"]].block_gate]
+    gates = [row["cell"] for row in table if cells[row["cell"]].block_gate]
+    smaller = sum(row["ratio"] < 1 for row in counted)
     over = [row["cell"] for row in table if row["sites"] > row["planned"]]
     folders = sorted({str(results.path.parent) for pair in corners for results in pair})
 
@@ -288,16 +304,19 @@ def write_area(cells, template, gds_folder, kit_liberty, corners, out):
     for row in table:
         lines.append(f"| {row['cell']} | {row['sites']} | {row['planned']} | {row['area']:.4f} | {row['kit']} | "
                      f"{row['kit_area']:.4f} | {row['ratio']:.3f} |")
-    lines += ["", f"{smaller} of the {len(table)} cells built are smaller than their kit cell, and "
+    lines += ["", f"{smaller} of the {len(counted)} cells of release one built are smaller than their kit cell, and "
               f"{len(over)} {'is' if len(over) == 1 else 'are'} wider than planned{': ' + ', '.join(over) if over else ''}. "
               "The kit has no tap cell and no clock buffer, so obc_tap is compared with sg13g2_fill_1 and the clock "
-              "buffers with sg13g2_buf_4 and sg13g2_buf_8.", "",
+              "buffers with sg13g2_buf_4 and sg13g2_buf_8."
+              + (f" The block gates {', '.join(gates)} stand in the table beside their kit cells and outside that count."
+                 if gates else ""), "",
               "## Ours and the kit cells by one method", "",
               "We extract each kit cell with `signoff extract signoff/obcell.toml` as we extract ours, take its pins, "
               "directions and functions from the kit's Liberty, and characterise it with our own decks "
               "(`obcell charz --kit`). Ours are characterised over the whole grid and the kit cells at the compared "
               "points only. The slew and the light load are the stated point of obcell/liberty.py and the heavy load "
-              "is the largest of the kit cell's table, all of them grid points of both tables.", "",
+              "is the largest of the kit cell's table, all of them grid points of both tables. A cell of several "
+              "arcs shows the largest figure of its arcs, for ours and the kit's alike.", "",
               "Input capacitance is the mean of rise and fall, and leakage the mean over the input states. Fall "
               "resistance is the slope of fall delay between the two loads. The last column is our area times fall "
               "resistance over the kit cell's, so a cell that is smaller but weaker than its kit cell reads above 1."]

@@ -5,7 +5,7 @@ import klayout.db as db
 from .errors import ObcellError
 from .netlist import SUPPLIES
 from .pins import windows
-from .place import Contact, Gate, orders
+from .place import Break, Contact, Gate, orders
 from .template import region
 
 
@@ -80,17 +80,9 @@ def ties(cell, template):
 
 # DEVICE COLUMNS
 
-def strip_length(template, placement):
-    rules = template.rules
-    length = 2 * rules.nm("Cnt_c")
-    for column in placement.columns:
-        length += rules.nm("Cnt_a") if isinstance(column, Contact) else template.length + 2 * rules.nm("Cnt_f")
-    return length
-
-
 def strip_starts(cell, template, placement, step=40):
     """Left edges for the diffusion strip: centred first, then stepping out to the side margins."""
-    strip = strip_length(template, placement)
+    strip = placement.length(template)
     low, high = template.margin, cell.width - template.margin - strip
     if high < low:
         raise RouteError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
@@ -107,9 +99,17 @@ def columns(cell, template, placement, start):
     t, rules = template, template.rules
     contact, gate_length, to_gate, enclosure = rules.nm("Cnt_a"), t.length, rules.nm("Cnt_f"), rules.nm("Cnt_c")
 
+    for column in placement.columns:
+        if (isinstance(column, Gate) and column.lone) or (isinstance(column, Contact) and not column.contacted):
+            raise RouteError(f"{cell.name}: the channel router draws no lone device and no uncontacted series pitch")
+
     x = start + enclosure
     positions = []
     for column in placement.columns:
+        if isinstance(column, Break):
+            positions.append((x, x))
+            x += 2 * enclosure + rules.nm("Act_b")
+            continue
         size = contact if isinstance(column, Contact) else gate_length
         if isinstance(column, Gate):
             x += to_gate
@@ -124,6 +124,8 @@ def columns(cell, template, placement, start):
 
     terminals = []
     for index, (column, (left, right)) in enumerate(zip(placement.columns, positions)):
+        if isinstance(column, Break):
+            continue
         if isinstance(column, Gate):
             n_low, n_high = t.nmos_bottom, t.nmos_bottom + column.nmos.width
             p_low, p_high = t.pmos_top - column.pmos.width, t.pmos_top
@@ -136,12 +138,14 @@ def columns(cell, template, placement, start):
             else:
                 cell.add("GatPoly", column.nmos.gate, (left, bottom, right, top))
             continue
-        around = [(i, placement.columns[i]) for i in (index - 1, index + 1) if 0 <= i < len(placement.columns)]
+        around = [(i, placement.columns[i]) for i in (index - 1, index + 1)
+                  if 0 <= i < len(placement.columns) and isinstance(placement.columns[i], Gate)]
         for side, net in (("n", column.nmos), ("p", column.pmos)):
             widths = [(getattr(gate, "nmos" if side == "n" else "pmos").width, i) for i, gate in around]
             narrow, wide = min(widths), max(widths)
-            outer_left = left - enclosure if index == 0 else positions[index - 1][1]
-            outer_right = right + enclosure if index == len(positions) - 1 else positions[index + 1][0]
+            gate_left, gate_right = (any(i == index + step for i, _ in around) for step in (-1, 1))
+            outer_left = positions[index - 1][1] if gate_left else left - enclosure
+            outer_right = positions[index + 1][0] if gate_right else right + enclosure
             low, high = _span(t, side, narrow[0])
             cell.add("Activ", None, (outer_left, low, outer_right, high))
             if wide[0] > narrow[0]:
@@ -149,6 +153,8 @@ def columns(cell, template, placement, start):
                 step_left = outer_left + rules.nm("Gat_d") if narrow[1] < index else outer_left
                 step_right = outer_right - rules.nm("Gat_d") if narrow[1] > index else outer_right
                 cell.add("Activ", None, (step_left, *_span(t, side, wide[0])[:1], step_right, _span(t, side, wide[0])[1]))
+            if net in placement.internal:
+                continue
             supply = net in SUPPLIES
             toward_top = (side == "n") != supply
             stack = contact_stack(rules, low, high, left, toward_top)
@@ -179,8 +185,9 @@ def _span(template, side, width):
 class Router:
     """Channel router: each signal net takes one channel row, on Metal1 or a Metal2 bridge, by negotiation."""
 
-    def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000):
+    def __init__(self, cell, template, placement, positions, terminals, pins, limit=40000, landings=None):
         self.cell, self.t, self.rules = cell, template, template.rules
+        self.landings_per_contact = landings
         self.placement, self.positions, self.terminals, self.pins = placement, positions, terminals, pins
         self.limit, self.tried = limit, 0
         r = self.rules
@@ -341,10 +348,14 @@ class Router:
                 yield from self.search(net, y, groups[1:], shapes)
             return
         if net in self.pins:
+            found = 0
             for shapes in self.landings(net, y, placed):
                 whole = self.with_bar(net, y, shapes)
                 if self.legal(net, whole, final=True):
                     yield whole
+                    found += 1
+                    if found == self.landings_per_contact:
+                        return
             return
         whole = self.with_bar(net, y, placed)
         if self.legal(net, whole, final=True):
@@ -535,6 +546,10 @@ def negotiate(nets, sizes, clash, passes):
 
 # CELL
 
+# A retry keeps this many pin landings a gate contact place, so that its candidates also move the contacts.
+# NAND2 and NOR2 need that: the gate between the output's two contact columns takes its contact off centre.
+LANDINGS = 4
+
 # A cell that routes in none of its planned sites is drawn up to this many sites wider; sign-off's goals
 # then show it as an area miss with its width.
 EXTRA_SITES = 4
@@ -575,30 +590,31 @@ def _routed(netlist, template, placements, width, pins):
     # Every placement at its centred strip first, then each one moved a step further out
     trials = sorted((rank, index) for index, options in enumerate(starts) for rank in range(len(options)))
     for rank, index in trials:
-        try:
-            cell, doubled = _attempt(netlist, template, placements[index], starts[index][rank], width, pins)
-        except RouteError as problem:
-            problems.append(str(problem))
-            continue
-
-        # A strip moved to either side margin can leave room beside it for a landing across two tracks.
-        for start in (min(starts[index]), max(starts[index])):
-            if len(doubled) == len(pins) or start == starts[index][rank]:
-                continue
+        for landings in (None, LANDINGS):
             try:
-                moved, more = _attempt(netlist, template, placements[index], start, width, pins)
-            except RouteError:
+                cell, doubled = _attempt(netlist, template, placements[index], starts[index][rank], width, pins, landings)
+            except RouteError as problem:
+                problems.append(str(problem))
                 continue
-            if len(more) > len(doubled):
-                cell, doubled = moved, more
-        return cell
+
+            # A strip moved to either side margin can leave room beside it for a landing across two tracks.
+            for start in (min(starts[index]), max(starts[index])):
+                if len(doubled) == len(pins) or start == starts[index][rank]:
+                    continue
+                try:
+                    moved, more = _attempt(netlist, template, placements[index], start, width, pins, landings)
+                except RouteError:
+                    continue
+                if len(more) > len(doubled):
+                    cell, doubled = moved, more
+            return cell
     raise RouteError("; ".join(problems[:2]) or "no placement")
 
 
-def _attempt(netlist, template, placement, start, width, pins):
+def _attempt(netlist, template, placement, start, width, pins, landings=None):
     """One placement at one strip offset, routed; the cell and its pins on two tracks."""
     cell = Cell(netlist.name, width)
     frame(cell, template)
     ties(cell, template)
     positions, terminals = columns(cell, template, placement, start)
-    return cell, Router(cell, template, placement, positions, terminals, pins).route()
+    return cell, Router(cell, template, placement, positions, terminals, pins, landings=landings).route()

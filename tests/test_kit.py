@@ -142,7 +142,7 @@ def arc_results(index_2, arcs=1, leakage=(("A", 0.05),)):
 
 @pytest.mark.parametrize("results, points, message", [
     (arc_results([0.0234, 0.3]), (0.0966, 0.0234, 0.299), "the table has no load 0.299"),
-    (arc_results([0.0234, 0.3], arcs=2), POINTS, "has 2 arcs"),
+    (arc_results([0.0234, 0.3], arcs=0), POINTS, "has no arc, but the cell it is compared with has"),
     (arc_results([0.0234, 0.3]), None, "has arcs, but the cell it is compared with has none"),
     (arc_results([0.0234, 0.3], leakage=()), POINTS, "has no leakage"),
 ])
@@ -151,6 +151,23 @@ def test_figures_that_cannot_be_read_fail(results, points, message):
         measured(results, "sg13g2_inv_1", points, 5.4432)
     with pytest.raises(AreaError, match="has no cell sg13g2_inv_2"):
         measured(results, "sg13g2_inv_2", points, 5.4432)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_cell_of_two_arcs_shows_the_larger_of_each_figure(order):
+    results = arc_results([0.0234, 0.3], arcs=2)
+    arcs = results.cells["sg13g2_inv_1"]["arcs"]
+    slow = {"related": "B", "index_1": [0.0966], "index_2": [0.0234, 0.3],
+            "tables": {"cell_rise": [[0.05, 0.2]], "cell_fall": [[0.15, 0.9]]}}
+    arcs[:] = [[arcs[0], slow][i] for i in order]
+    results.cells["sg13g2_inv_1"]["capacitance"]["B"] = {"rise": 0.002, "fall": 0.002}
+    figures = measured(results, "sg13g2_inv_1", POINTS, 5.4432)
+    # A: 100 ps both edges at both loads and 3 fF; B: rise 50 and 200 ps, fall 150 and 900 ps, 2 fF
+    assert (figures["rise_light"], figures["rise_heavy"]) == (pytest.approx(100.0), pytest.approx(200.0))
+    assert (figures["fall_light"], figures["fall_heavy"]) == (pytest.approx(150.0), pytest.approx(900.0))
+    assert figures["capacitance"] == pytest.approx(3.0)
+    # B's fall rises 750 ps over 0.2766 pF, 2711.5 ohm; A's does not rise at all
+    assert figures["resistance"] == pytest.approx(2711.5, abs=0.1)
 
 
 # RESULTS FILES

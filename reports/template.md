@@ -15,6 +15,8 @@ A cell wider than its planned sites still fits the template, and sign-off's area
 | obc_tie | 3 | 3 | 1.44 | 2 | 6 | fits |  |
 | obc_tap | 1 | 1 | 0.48 | 2 | 2 | fits |  |
 | obc_fill_x1 | 1 | 1 | 0.48 | 0 | 0 | fits |  |
+| obc_nand2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits |  |
+| obc_nor2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits |  |
 
 ## Derived lines
 
@@ -39,3 +41,5 @@ Derived from the rule table by obcell/template.py; y is measured from the VSS ra
 | NWell side overhang | 0.240 |
 | lower channel row | 1.320 |
 | upper channel row | 1.660 |
+| split column NMOS plus PMOS width | 1.480 |
+| in-cell Metal1 pitch | 0.340 |

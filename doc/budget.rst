@@ -77,9 +77,15 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 209
      - 82
      - 312
+   * - ``665a00f``
+     - 2
+     - 16
+     - 242
+     - 179
+     - 437
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
-Commit ``a10b9b4`` places cells by stages. We measured its build stage as ``make`` under ``taskset -c 0,1`` in a work tree whose virtual environment already existed, not through ``.ci/run`` on a clean clone: the build took 168 s, pytest 62 s and ``signoff run`` 30 s. That run used two cores only, because this machine was shared and the work kept to three, so the figure for 8 cores is still to be measured. The placer's own share is small: the ten cells take well under a second, and the test netlists of the latch and the flip-flop take about 0.4 s and 9 s, the flip-flop after 120,534 candidates.
+Commit ``a10b9b4`` places cells by stages, and commit ``665a00f`` adds NAND2 and NOR2 with their arcs from each input and puts both in the central block. We ran ``.ci/run`` for ``665a00f`` under ``taskset -c 0,1`` only, because this machine was shared and the work kept to three cores, so its figure for 8 cores is still to be measured. Before that, ``make`` for ``a10b9b4`` under ``taskset -c 0,1`` in a work tree whose virtual environment already existed took 168 s. The placer's own share is small: the twelve drawn cells take well under a second, and the test netlists of the latch and the flip-flop take about 0.4 s and 9 s, the flip-flop after 120,534 candidates. The router takes most of the drawing time, about 80 s on one core for the twelve cells, of which NAND2 and NOR2 take about 28 s because each first fails its plain search and then routes on the retry.
 
 The sign-off run stays short because five of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) and the repairs of the library review that compared our cells with the kit's (K1 to K5). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), and the placer revision (R15 to R19, P1). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -315,3 +315,48 @@ The review compared the ten drawn cells with the kit's own, read their LEF as a 
      - low
      - The core starts and ends on whole rows from the die's origin (3.36 to 20.16 um), and the block report reads the row count from the ODB.
      - ``tests/test_block.py`` (the rows in 6_final.odb are the ones the config's core gives, five); reports/central_block.md.
+
+Placer revision
+---------------
+
+The findings of the obcell design review's second revision (R15 to R19) and the first two-input gates. The router's rework, which R15 and R18 also depend on, comes with the next issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R15
+     - Ranking orders by breaks first picks flip-flop orders with four to seven nets across a supply column.
+     - high
+     - Orders are ranked by cut overflow against the free Metal1 rows at each contact column, then breaks, density, span and names. Each rotation of an Euler circuit is its own choice. Under our row model (rows at the in-cell pitch in each free band) the flip-flop test netlist places in 15 sites with one break and no overflow, where the review expected three breaks; the router of the next issue will show whether the model holds.
+     - ``tests/test_place.py`` (latch within 12 sites and flip-flop within 20 with no overflow, three stages whose best order needs one break get exactly one, free rows against a hand calculation).
+   * - R16
+     - A split column of X1 fingers cannot be contacted.
+     - high
+     - The template derives the largest NMOS plus PMOS width of a split column (1480 nm), a pair over it is a named error, and the latch and flip-flop test netlists size their transmission gates to it.
+     - ``tests/test_place.py`` (the limit against a hand calculation, a split column at the limit and 5 nm over).
+   * - R17
+     - The TIE becomes two one-device stages and two columns.
+     - medium
+     - One-device stages with no partner pair across stages, same gate first.
+     - ``tests/test_place.py`` (the TIE stays one split column); obc_tie in 3 sites in sign-off.
+   * - R18
+     - Router rows on the block's grid break contact rules.
+     - medium
+     - Placer part built: free rows use the in-cell pitch M1.a + M1.b. The router still draws two fixed channel rows and refuses a lone device or an uncontacted series pitch by name; its rows come with the next issue.
+     - ``tests/test_place.py`` (free rows by hand); router part open.
+   * - R19
+     - NAND2 and NOR2 draw no series pitch.
+     - low
+     - None needed: the series pitch is drawn only where both rows are internal, so NAND2 and NOR2 keep 0.51 um, and their internal stack net takes no contact. The latch's tristate is the first series stack.
+     - ``tests/test_place.py`` (a series stack between internal nets has no contact, an internal net beside a contacted row takes none).
+   * - P1
+     - NAND2 and NOR2 found no route in 4 sites: the gate between Y's two contact columns needs its contact off centre, and the router's candidates never moved it.
+     - medium
+     - Internal stack nets take no contact, and a failed trial is retried keeping at most four pin landings a gate-contact place, so that the candidates also move the contact. Arcs of a multi-input cell hold the other inputs at their non-controlling levels, and leakage is given per input state. The area report shows the larger figure of a cell's arcs for ours and the kit's alike.
+     - Every sign-off item of obc_nand2_x1 and obc_nor2_x1, ``routed`` using both; ``tests/test_charz.py`` (non-controlling levels), ``tests/test_kit.py`` (the larger of each figure of two arcs in both orders).

@@ -12,6 +12,8 @@ MACRO obc_nand2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.57 1.53 1.73 1.79 ;
@@ -22,15 +24,17 @@ MACRO obc_nand2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.11 0.825 1.4 ;
-        RECT 0.415 1.24 0.615 1.4 ;
+        RECT 0.135 1.11 0.825 1.4 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8908 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.23 0.82 1.39 2.84 ;

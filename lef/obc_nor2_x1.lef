@@ -12,6 +12,8 @@ MACRO obc_nor2_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.135 1.11 0.345 1.4 ;
@@ -21,6 +23,8 @@ MACRO obc_nor2_x1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.575 1.175 1.785 1.465 ;
@@ -32,12 +36,13 @@ MACRO obc_nor2_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.84 0.82 1 1.58 ;
-        RECT 0.095 1.58 0.33 1.79 ;
-        RECT 0.33 1.58 0.49 2.84 ;
-        RECT 0.49 1.58 1 1.74 ;
+        RECT 0.095 1.58 1 1.74 ;
+        RECT 0.095 1.74 0.865 1.79 ;
+        RECT 0.33 1.79 0.49 2.84 ;
     END
   END Y
   PIN VDD

@@ -45,8 +45,8 @@ def kit_cells(cells, kit_library):
                 if not pin.function:
                     raise CharacterisationError(f"{info.kit}.{pin.name} in {kit_library.path} has no function")
                 functions[pin.name] = pin.function
-        drive = max(info.drive, found[info.kit].drive) if info.kit in found else info.drive
-        found[info.kit] = CellInfo(info.kit, info.kit, drive, pins, functions)
+        first = found.get(info.kit, info)
+        found[info.kit] = CellInfo(info.kit, first.kind, info.kit, max(info.drive, first.drive), pins, functions)
     return found
 
 

@@ -20,9 +20,15 @@ The block's router reaches a pin with a Via1 on a vertical Metal2 track at x = 0
 | obc_clkbuf_x4 | X | output | 3 | 2 | 2.640: 1.320 to 1.320; 3.120: 1.320 to 1.320 |
 | obc_clkbuf_x8 | A | input | 1 | 1 | 0.240: 1.320 to 1.320 |
 | obc_clkbuf_x8 | X | output | 6 | 2 | 4.560: 1.320 to 1.320; 5.040: 1.320 to 1.320 |
-| obc_tie | HI | output | 1 | 1 | 1.200: 1.320 to 1.320 |
-| obc_tie | LO | output | 1 | 1 | 0.240: 1.685 to 1.685 |
+| obc_tie | HI | output | 1 | 1 | 1.200: 1.255 to 1.255 |
+| obc_tie | LO | output | 1 | 1 | 0.240: 1.660 to 1.660 |
+| obc_nand2_x1 | A | input | 1 | 1 | 1.680: 1.725 to 1.845 |
+| obc_nand2_x1 | B | input | 2 | 2 | 0.240: 1.255 to 1.255; 0.720: 1.255 to 1.255 |
+| obc_nand2_x1 | Y | output | 3 | 1 | 1.200: 1.660 to 1.660 |
+| obc_nor2_x1 | A | input | 1 | 1 | 0.240: 1.255 to 1.255 |
+| obc_nor2_x1 | B | input | 1 | 1 | 1.680: 1.320 to 1.320 |
+| obc_nor2_x1 | Y | output | 2 | 2 | 0.240: 1.685 to 1.685; 0.720: 1.685 to 1.685 |
 
 ## Pins with one landing
 
-These pins offer a legal Via1 on one track only: obc_inv_x1 Y; obc_inv_x8 A; obc_buf_x2 A, X; obc_clkbuf_x4 A; obc_clkbuf_x8 A; obc_tie HI, LO.
+These pins offer a legal Via1 on one track only: obc_inv_x1 Y; obc_inv_x8 A; obc_buf_x2 A, X; obc_clkbuf_x4 A; obc_clkbuf_x8 A; obc_tie HI, LO; obc_nand2_x1 A, Y; obc_nor2_x1 A, B.

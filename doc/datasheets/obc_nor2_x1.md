@@ -44,7 +44,7 @@ Delays and transitions at an input slew of 96.6 ps and a load of 23.4 fF, interp
 |---|---|---|---|---|---|
 | A to Y | cell_rise | 207.6 | 204.0 | 309.0 | 301.2 |
 | A to Y | cell_fall | 116.2 | 123.2 | 166.4 | 170.0 |
-| A to Y | rise_transition | 228.2 | 208.4 | 354.6 | 321.1 |
+| A to Y | rise_transition | 228.3 | 208.4 | 354.7 | 321.1 |
 | A to Y | fall_transition | 92.2 | 93.2 | 152.5 | 138.7 |
 | B to Y | cell_rise | 208.0 | 203.2 | 313.2 | 294.5 |
 | B to Y | cell_fall | 118.3 | 119.8 | 169.9 | 165.0 |

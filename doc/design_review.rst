@@ -349,7 +349,7 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
      - Router rows on the block's grid break contact rules.
      - medium
      - Placer part built: free rows use the in-cell pitch M1.a + M1.b. The router still draws two fixed channel rows and refuses a lone device or an uncontacted series pitch by name; its rows come with the next issue.
-     - ``tests/test_place.py`` (free rows by hand); router part open.
+     - ``tests/test_place.py`` (free rows against a hand calculation); router part open.
    * - R19
      - NAND2 and NOR2 draw no series pitch.
      - low

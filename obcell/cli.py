@@ -62,7 +62,7 @@ def command_cells(arguments):
     from .draw import to_layout, write_gds
     from .netlist import read_cdl
     from .place import orders
-    from .route import make_cell
+    from .build import make_cell
     from .template import check_cell, drawn_ties, write_report
 
     rules = load_rules(arguments.rules)

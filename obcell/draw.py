@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .netlist import SUPPLIES
-from .route import region
+from .template import region
 
 
 def to_layout(cell, rules):

@@ -63,6 +63,7 @@ class Template:
     row_high: int = 0
     split_max: int = 0
     inner_pitch: int = 0
+    rows: tuple = ()
     rules: object = field(default=None, repr=False)
 
     @classmethod
@@ -145,6 +146,14 @@ class Template:
         clear = max(r.nm("Cnt_e") + half_contact, r.nm("Gat_d") + pad // 2)
         self.split_max = self.pmos_top - self.nmos_bottom - 2 * clear - pad - r.nm("Gat_b")
         self.inner_pitch = r.nm("M1_a") + r.nm("M1_b")
+
+        # In-cell Metal1 rows run from the two channel rows toward the rails at the in-cell pitch; only pins
+        # meet the block's 0.42 um grid.
+        lowest = self.rail_width // 2 + r.nm("M1_b") + r.nm("M1_a") // 2
+        highest = self.height - lowest
+        below = range(self.row_low, lowest - 1, -self.inner_pitch)
+        above = range(self.row_high, highest + 1, self.inner_pitch)
+        self.rows = tuple(sorted(set(below) | set(above)))
         if self.row_high - self.row_low < r.nm("Cnt_a") + r.nm("M1_b"):
             raise TemplateError("the channel between NMOS and PMOS holds fewer than two Metal1 rows")
         if self.nmos_bottom + self.nmos_max > self.nmos_top or self.nmos_max < 2 * self.tie_half:
@@ -161,7 +170,8 @@ class Template:
                 ("pSD side overhang", self.psd_side), ("NWell bottom", self.nwell_bottom),
                 ("NWell top", self.nwell_top), ("NWell side overhang", self.nwell_side),
                 ("lower channel row", self.row_low), ("upper channel row", self.row_high),
-                ("split column NMOS plus PMOS width", self.split_max), ("in-cell Metal1 pitch", self.inner_pitch)]
+                ("split column NMOS plus PMOS width", self.split_max), ("in-cell Metal1 pitch", self.inner_pitch)] + \
+            [(f"in-cell Metal1 row {index + 1}", y) for index, y in enumerate(self.rows)]
 
     def _between(self, what, low, high):
         if low > high:

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from obcell.draw import to_layout, write_gds  # noqa: E402
 from obcell.netlist import read_cdl, read_cells  # noqa: E402
-from obcell.route import make_cell  # noqa: E402
+from obcell.build import make_cell  # noqa: E402
 from obcell.rules import RuleTable  # noqa: E402
 from obcell.template import Template  # noqa: E402
 

@@ -5,7 +5,7 @@ import pytest
 from conftest import CENTRAL, ROOT
 from obcell.netlist import NetlistError, read_cdl, read_cells
 from obcell.place import orders
-from obcell.route import make_cell
+from obcell.build import make_cell
 
 CASES = ROOT / "tests" / "cases"
 PORTS = ["A", "Y", "VDD", "VSS"]

@@ -5,8 +5,8 @@ import pytest
 from conftest import ROOT
 from obcell.draw import to_layout, write_gds
 from obcell.netlist import Netlist, Transistor, read_cdl
+from obcell.build import make_cell
 from obcell.place import Break, Contact, Gate, PlaceError, free_rows, orders
-from obcell.route import make_cell
 
 CASES = ROOT / "tests" / "cases"
 SEQUENTIAL = ["D", "CLK", "Q", "VDD", "VSS"]
@@ -88,7 +88,8 @@ def test_series_stack_between_internal_nets_has_no_contact(template):
 
 
 def test_an_internal_net_beside_a_contacted_row_takes_no_contact(template):
-    from obcell.route import Cell, columns, frame
+    from obcell.columns import frame, place_columns
+    from obcell.shapes import Cell
     # a NAND stack: N0 joins the two NMOS and nothing else, while the PMOS row holds Y between the gates
     devices = [mos("MN0", "n", "Y", "A", "N0", 620), mos("MN1", "n", "N0", "B", "VSS", 620),
                mos("MP0", "p", "Y", "A", "VDD", 960), mos("MP1", "p", "Y", "B", "VDD", 960)]
@@ -96,9 +97,9 @@ def test_an_internal_net_beside_a_contacted_row_takes_no_contact(template):
     assert best.internal == {"N0"} and ("N0", "Y") in best.key()
     cell = Cell("obc_stack", 4 * template.site)
     frame(cell, template)
-    _, terminals = columns(cell, template, best, template.margin)
+    devices = place_columns(cell, template, best, template.margin)
     assert not list(cell.boxes("Cont", "N0")) and list(cell.boxes("Cont", "Y"))
-    assert "N0" not in {net for net, _, _ in terminals}
+    assert "N0" not in {strip.net for strip in devices.strips}
 
 
 # CANDIDATE LIMIT

@@ -2,7 +2,6 @@ import pytest
 
 from obcell.netlist import Netlist, Transistor
 from obcell.place import PlaceError, fold, folded, orders
-from obcell.route import negotiate
 
 
 def device(name, kind, width, gate="A"):
@@ -38,73 +37,124 @@ def test_folded_inverter_shares_diffusion(template):
     assert len(best.gates()) == 8 and len(best.columns) == 17
 
 
-# NEGOTIATION
+# PATHFINDER ON A SMALL GRAPH
 
-def clashes(pairs):
-    table = {frozenset(pair) for pair in pairs}
-    return lambda net, index, other, other_index: frozenset({(net, index), (other, other_index)}) in table
+def two_rows(rules):
+    """Nets A and B, each from a terminal on the left to one on the right, over an upper and a lower Metal1 row.
+    B's lower row is barred to it, so only A can move."""
+    from obcell.router import Graph, conflicts
+    graph = Graph()
+    for net, left, right in (("A", 0, 2000), ("B", 0, 2000)):
+        graph.terminals[net] = [("strip", f"{net}0"), ("strip", f"{net}1")]
+    for row, y in (("upper", 1000), ("lower", 0)):
+        for net in ("A", "B"):
+            if net == "B" and row == "lower":
+                continue
+            index = graph.resource([("Metal1", (0, y - 80, 2000, y + 80))], 1.0 if row == "upper" else 2.0, net)
+            graph.join(("strip", f"{net}0"), ("strip", f"{net}1"), index, net)
+    graph.conflicts, graph.notches = conflicts(graph.resources, rules)
+    return graph
 
 
 @pytest.mark.parametrize("nets", [["A", "B"], ["B", "A"]])
-def test_negotiation_moves_the_net_with_a_free_alternative(nets):
-    # B has one route, which clashes with A's first; A must take its second, whichever net goes first.
-    chosen = negotiate(nets, {"A": 2, "B": 1}, clashes([(("A", 0), ("B", 0))]), passes=4)
-    assert chosen == {"A": 1, "B": 0}
+def test_pathfinder_moves_the_net_with_a_free_row_in_both_orders(rules, nets):
+    from obcell.router import route
+    graph = two_rows(rules)
+    routes = route(graph, nets, passes=4)
+    rows = {net: [graph.resources[i].shapes[0][1][1] for i in sorted(used)] for net, used in routes.used.items()}
+    assert rows == {"A": [-80], "B": [920]}
 
 
-def test_negotiation_that_cannot_settle_names_the_nets():
-    result = negotiate(["A", "B"], {"A": 1, "B": 1}, clashes([(("A", 0), ("B", 0))]), passes=3)
-    assert result == {"A", "B"}
+def test_pathfinder_that_cannot_settle_names_the_nets_and_the_count(rules):
+    from obcell.router import RouteError, route
+    graph = two_rows(rules)
+    # bar A's lower row as well (the third resource): both nets now want the one upper row
+    graph.resources[2].allowed = ""
+    with pytest.raises(RouteError, match=r"nets A, B still clash after 3 passes \(2 clashing resources\)"):
+        route(graph, ["A", "B"], passes=3)
 
 
-def test_negotiation_keeps_the_first_ranked_routes_when_nothing_clashes():
-    assert negotiate(["A", "B", "C"], {"A": 3, "B": 2, "C": 4}, clashes([]), passes=1) == {"A": 0, "B": 0, "C": 0}
+def test_pathfinder_offers_a_settled_pass_to_the_check_and_avoids_what_it_returns(rules):
+    from obcell.router import route
+    graph = two_rows(rules)
+    offered = []
+
+    def check(used):
+        offered.append({net: set(indices) for net, indices in used.items()})
+        # the first settled pass puts A on the lower row; refuse it once
+        return {2} if len(offered) == 1 else set()
+
+    route(graph, ["A", "B"], passes=8, check=check)
+    assert len(offered) >= 2
 
 
-# PIN ACCESS
+# CELLS
 
-def router_for(name, rules, template, cells):
+def metal_of(cell, net):
+    from obcell.template import region
+    return region(cell.boxes("Metal1", net))
+
+
+def test_a_net_with_terminals_in_three_columns_routes_as_one_tree(template, cells):
     from conftest import ROOT
+    from obcell.build import make_cell
     from obcell.netlist import read_cdl
-    from obcell.route import Cell, Router, columns, frame, strip_starts
-    info = cells[name]
-    netlist = read_cdl(ROOT / "cells" / f"{name}.cdl", name, info.ports)
+    info = cells["obc_inv_x8"]
+    cell = make_cell(read_cdl(ROOT / "cells" / "obc_inv_x8.cdl", "obc_inv_x8", info.ports), info, template)
+    contacts = [box for box in cell.boxes("Cont", "Y")]
+    assert len({box[0] for box in contacts}) >= 3
+    assert not list(cell.boxes("Metal2", "Y"))
+    assert metal_of(cell, "Y").count() == 1
+
+
+def reordered(netlist):
+    import dataclasses
+    return dataclasses.replace(netlist, transistors=list(reversed(netlist.transistors)))
+
+
+def test_two_nets_that_want_one_row_route_alike_in_both_orders_of_the_netlist(template, cells, rules, tmp_path):
+    from conftest import ROOT
+    from obcell.build import make_cell
+    from obcell.draw import to_layout, write_gds
+    from obcell.netlist import read_cdl
+    info = cells["obc_nand2_x1"]
+    netlist = read_cdl(ROOT / "cells" / "obc_nand2_x1.cdl", "obc_nand2_x1", info.ports)
+    paths = []
+    for number, version in enumerate((netlist, reordered(netlist))):
+        cell = make_cell(version, info, template)
+        paths.append(tmp_path / f"{number}.gds")
+        write_gds(to_layout(cell, rules), paths[-1])
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+def test_a_cell_that_cannot_settle_in_the_pass_count_names_the_nets_and_the_count(template, cells):
+    from conftest import ROOT
+    from obcell.build import attempt
+    from obcell.columns import strip_starts
+    from obcell.netlist import read_cdl
+    from obcell.router import RouteError
+    from obcell.shapes import Cell
+    info = cells["obc_xor2_x1"]
+    netlist = read_cdl(ROOT / "cells" / "obc_xor2_x1.cdl", "obc_xor2_x1", info.ports)
     placement = orders(netlist, template)[0]
-    cell = Cell(name, template.planned_width(name))
-    frame(cell, template)
-    positions, terminals = columns(cell, template, placement, strip_starts(cell, template, placement)[0])
-    return Router(cell, template, placement, positions, terminals, list(info.pins))
+    width = template.planned_width("obc_xor2_x1")
+    start = strip_starts(Cell("obc_xor2_x1", width), template, placement)[0]
+    with pytest.raises(RouteError, match=r"obc_xor2_x1: nets (\w+, )+\w+ still clash after 1 passes \(\d+ clashing resources\)"):
+        attempt("obc_xor2_x1", template, placement, start, width, list(info.pins), passes=1)
 
 
-@pytest.mark.parametrize("gap, reachable", [(210, True), (205, False)])
-def test_pin_access_pad_at_and_just_inside_the_metal2_space(rules, template, cells, gap, reachable):
-    router = router_for("obc_inv_x1", rules, template, cells)
-    landing = (615, 1175, 825, 1465)
-    mine = [("Metal1", "A", landing)]
-    # the Via1 pad on the landing reaches 145 nm above its centre; another net's Metal2 starts gap above that
-    wire = ("Metal2", "B", (0, 1320 + 145 + gap, 1440, 1320 + 145 + gap + 200))
-    assert router.reachable((720, 1320), mine, [wire]) is reachable
-    below = ("Metal2", "B", (0, 1320 - 145 - gap - 200, 1440, 1320 - 145 - gap))
-    assert router.reachable((720, 1320), mine, [below]) is reachable
+LATCH_PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
 
 
-@pytest.mark.parametrize("gap, reachable", [(210, True), (205, False)])
-def test_a_landing_on_two_tracks_needs_both_clear(rules, template, cells, gap, reachable):
-    router = router_for("obc_inv_x1", rules, template, cells)
-    # tracks 720 and 1200 under one landing, labelled at its centre; the wire passes over 1200 only
-    mine = [("Metal1", "A", (615, 1175, 1305, 1465))]
-    wire = ("Metal2", "B", (1100, 1320 + 145 + gap, 1440, 1320 + 145 + gap + 200))
-    assert router.reachable((960, 1320), mine, [wire]) is reachable
-    # the same wire beside the track at 720 does not touch its pad, so a landing on 720 alone stays reachable
-    assert router.reachable((720, 1320), [("Metal1", "A", (615, 1175, 825, 1465))], [wire]) is True
-
-
-# METAL2 BRIDGE
-
-@pytest.mark.parametrize("second_left, vias", [(300, 2), (305, 3)])
-def test_metal1_pieces_that_touch_take_one_via(rules, template, cells, second_left, vias):
-    router = router_for("obc_inv_x1", rules, template, cells)
-    y = template.row_low
-    points = [(100, y - 80, 300, y + 80), (second_left, y - 80, 500, y + 80), (900, y - 80, 1100, y + 80)]
-    shapes = router.bridge_shapes("A", y, points, points)
-    assert sum(layer == "Via1" for layer, _, _ in shapes) == vias
+def test_the_latch_routes_in_its_planned_sites(template, rules):
+    from conftest import ROOT
+    from obcell.build import make_cell
+    from obcell.draw import to_layout, write_gds
+    from obcell.netlist import CellInfo, read_cdl
+    netlist = read_cdl(ROOT / "tests" / "cases" / "latch_buffered.cdl", "obc_dlat_x1", LATCH_PORTS)
+    info = CellInfo("obc_dlat_x1", "latch", "sg13g2_dlhq_1", 1, {"D": "input", "CLK": "input", "Q": "output"},
+                    {"Q": "IQ"}, False, False)
+    cell = make_cell(netlist, info, template, extra_sites=0)
+    assert cell.width == template.planned_width("obc_dlat_x1")
+    # kept for the next issue, which draws the latch through every check
+    write_gds(to_layout(cell, rules), ROOT / "build" / "gds" / "latch" / "obc_dlat_x1.gds")

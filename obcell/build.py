@@ -1,0 +1,180 @@
+import klayout.db as db
+
+from .columns import ColumnError, frame, place_columns, strip_starts, ties
+from .errors import ObcellError
+from .place import orders
+from .router import GraphBuilder, RouteError, route
+from .shapes import Cell, distance
+from .template import region
+
+# A cell that routes in none of its planned sites is drawn up to this many sites wider; sign-off's goals
+# then show it as an area miss with its width.
+EXTRA_SITES = 4
+
+PASSES = 16
+
+
+def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES, passes=PASSES):
+    """Shapes of one cell at the narrowest width from its planned sites up that routes."""
+    netlist.check_length(template.length)
+    planned = template.planned_width(netlist.name)
+    if info.is_tap or not netlist.transistors:
+        cell = Cell(netlist.name, planned)
+        frame(cell, template)
+        if info.is_tap:
+            ties(cell, template)
+        return cell
+    if placements is None:
+        placements = orders(netlist, template)
+    problems = []
+    for width in range(planned, planned + (extra_sites + 1) * template.site, template.site):
+        try:
+            return routed(netlist, template, placements, width, list(info.pins), passes)
+        except RouteError as problem:
+            problems.append(f"{width // template.site} sites: {problem}")
+    raise RouteError(f"{netlist.name}: no placement routes; " + "; ".join(problems[:4]))
+
+
+def routed(netlist, template, placements, width, pins, passes=PASSES):
+    """The first placement that routes in this width, at the strip offset whose pins land on the most tracks."""
+    problems = []
+    for placement in placements:
+        try:
+            starts = strip_starts(Cell(netlist.name, width), template, placement)
+        except ColumnError as problem:
+            problems.append(str(problem))
+            continue
+        found = []
+        for start in starts:
+            try:
+                found.append(attempt(netlist.name, template, placement, start, width, pins, passes))
+            except (RouteError, ColumnError) as problem:
+                problems.append(str(problem))
+            if found and found[-1][1] == len(pins):
+                break
+        if found:
+            return max(found, key=lambda item: item[1])[0]
+    raise RouteError("; ".join(problems[:2]) or "no placement")
+
+
+class FinishError(RouteError):
+    """A notch fill or a grown polygon that would break a rule; box is where."""
+
+    def __init__(self, message, layer, box):
+        super().__init__(message)
+        self.layer, self.box = layer, box
+
+
+def attempt(name, template, placement, start, width, pins, passes=PASSES):
+    """One placement at one strip offset, routed; the cell and how many pins land on two tracks."""
+    base = Cell(name, width)
+    frame(base, template)
+    ties(base, template)
+    devices = place_columns(base, template, placement, start)
+    graph = GraphBuilder(devices, template, pins).build()
+    nets = sorted(graph.terminals)
+    result = {}
+
+    def check(used):
+        cell = Cell(name, width, list(base.shapes), dict(base.labels))
+        doubled = 0
+        for net in nets:
+            for index in sorted(used[net]):
+                resource = graph.resources[index]
+                for layer, box in resource.shapes:
+                    if layer != "keep":
+                        cell.add(layer, net, box)
+                if resource.label is not None and net in pins:
+                    cell.labels[net] = resource.label
+                    doubled += sum(layer == "keep" for layer, _ in resource.shapes) > 1
+        try:
+            finish(cell, template, nets)
+        except FinishError as problem:
+            # The resources around the failed fill take history, and negotiation goes on.
+            space = template.rules.nm("Gat_b" if problem.layer == "GatPoly" else "M1_b")
+            return {index for indices in used.values() for index in indices
+                    if any(layer == problem.layer and distance(box, problem.box) < space
+                           for layer, box in graph.resources[index].shapes)}
+        result["cell"], result["doubled"] = cell, doubled
+        return set()
+
+    route(graph, nets, passes, name, check)
+    return result["cell"], result["doubled"]
+
+
+# FINISHING
+
+def finish(cell, template, nets):
+    """Close each net's own notches and grow its short polygons to the minimum areas."""
+    r = template.rules
+    grid = template.grid
+    for layer, space, area in (("GatPoly", r.nm("Gat_b"), 0), ("Metal1", r.nm("M1_b"), r["M1_d"] * 1e6),
+                               ("Metal2", r.nm("Mn_b"), r["Mn_d"] * 1e6)):
+        for net in nets:
+            mine = region(cell.boxes(layer, net))
+            if mine.is_empty():
+                continue
+            # A notch fill can open another, so the fills repeat a few rounds.
+            for _ in range(4):
+                pairs = list(mine.space_check(space).each())
+                if not pairs:
+                    break
+                for pair in pairs:
+                    box = pair.bbox()
+                    fill = (box.left - box.left % grid, box.bottom - box.bottom % grid,
+                            box.right + -box.right % grid, box.top + -box.top % grid)
+                    clear(cell, layer, net, fill, space)
+                    if layer == "GatPoly" and any(distance(fill, other) < r.nm("Gat_d") for other in cell.boxes("Activ")):
+                        raise FinishError(f"{cell.name}: a poly notch of {net} lies within Gat.d of diffusion", layer, fill)
+                    cell.add(layer, net, fill)
+                mine = region(cell.boxes(layer, net))
+            for _ in range(8):
+                short = [polygon for polygon in region(cell.boxes(layer, net)).each() if polygon.area() < area]
+                if not short:
+                    break
+                grow(cell, template, layer, net, short[0], area, space)
+            else:
+                bounds = short[0].bbox()
+                raise FinishError(f"{cell.name}: {net} keeps a {layer} polygon under the minimum area", layer,
+                                  (bounds.left, bounds.bottom, bounds.right, bounds.top))
+
+
+def clear(cell, layer, net, box, space):
+    for other in cell.boxes(layer, net, other=True):
+        if distance(box, other) < space:
+            raise FinishError(f"{cell.name}: {net} on {layer} would come within {space} nm of another net", layer, box)
+    if box[0] < space // 2 or box[2] > cell.width - space // 2:
+        raise FinishError(f"{cell.name}: {net} on {layer} would reach the side edge", layer, box)
+    if layer == "Metal2" and (box[1] < space // 2 or box[3] > cell_height(cell) - space // 2):
+        raise FinishError(f"{cell.name}: {net} on {layer} would reach the top or bottom edge", layer, box)
+
+
+def cell_height(cell):
+    return next(box[3] for box in cell.boxes("prBoundary"))
+
+
+def grow(cell, template, layer, net, polygon, area, space):
+    """Lengthen the polygon's widest horizontal or vertical piece, a grid step at each end, until it has the
+    minimum area; Metal2 runs vertically, Metal1 along its rows."""
+    grid = template.grid
+    pieces = [box for box in cell.boxes(layer, net) if polygon.bbox().contains(db.Box(*box).center())]
+    vertical = layer == "Metal2"
+    piece = max(pieces, key=lambda b: ((b[3] - b[1]) if vertical else (b[2] - b[0]), b))
+    missing = area - polygon.area()
+    across = (piece[2] - piece[0]) if vertical else (piece[3] - piece[1])
+    for ends in ((1, 1), (0, 1), (1, 0)):
+        extra = -(-int(missing) // (across * sum(ends)))
+        extra += -extra % grid
+        if vertical:
+            box = (piece[0], piece[1] - ends[0] * extra, piece[2], piece[3] + ends[1] * extra)
+        else:
+            box = (piece[0] - ends[0] * extra, piece[1], piece[2] + ends[1] * extra, piece[3])
+        try:
+            clear(cell, layer, net, box, space)
+        except FinishError:
+            continue
+        cell.add(layer, net, box)
+        return
+    bounds = polygon.bbox()
+    raise FinishError(f"{cell.name}: a {layer} polygon of {net} has {polygon.area()} nm2, under the minimum area, and "
+                      f"cannot grow", layer, (bounds.left, bounds.bottom, bounds.right, bounds.top))

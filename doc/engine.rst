@@ -76,3 +76,17 @@ The architecture note (obcell architecture, section "Rule adapter") states that 
 - A run of ``ihp-sg13g2.drc`` alone cannot report Cnt.f, Gat.c, pSD.i or M1.c1, because only the extra rule set checks them.
 
 The decision does not rest on the DFF failing to build. Neither cell that flexcell draws on our row passes the kit's DRC, so we keep ``klayout.db`` as the layout engine.
+
+Our own rule check
+------------------
+
+``obcell cells`` holds every drawn cell to the kit's width, space, enclosure and area rules before it writes any GDS, so that a fault of the placer or router is named by obcell and not first found at sign-off. ``obcell/rulecheck.py`` reads the cell's drawn layers merged, subcells included, and takes the values from the rule table. ``COVERED`` in that module names the rules by their rule table keys, and ``UNVALUED`` the two contact rules that the kit gives no value. The kit's DRC at sign-off stays the judge of the layout.
+
+We measure each rule the way the kit's decks do.
+
+- Widths, spaces, separations and enclosures are Euclidean, so two shapes that meet only corner to corner are held to the space rule.
+- The endcap rules M1.c1, V1.c1 and Mn.c1 and the diffusion extension Act.c are measured by projection.
+- A contact or via may fall short of its endcap on one side or on two opposite sides, and each side counts whole. The gate contact of ``obc_tie`` sits in the inside corner of a Metal1 turn, so its top and bottom are each covered only in part. Checked on the covered parts alone it would be reported, and the deck does not report it.
+- A gate whose poly ends inside Activ is reported under Gat.c, which the deck's enclosure test does not see.
+
+We leave out the well, implant and latch-up rules, whose lines the template check holds. Shapes beyond the cell boundary are checked as drawn, and spaces to a neighbouring cell in the row belong to the template.

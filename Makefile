@@ -28,7 +28,7 @@ build/rules/sg13g2_rules.json: $(VENV)/installed obcell/rules.py
 
 rules: build/rules/sg13g2_rules.json
 
-# obcell cells checks every cell against the row template before it writes any GDS.
+# obcell cells checks every cell against the row template and the kit's layout rules before it writes any GDS.
 build/gds/stamp: build/rules/sg13g2_rules.json $(SOURCES)
 	rm -f $@
 	$(OBCELL) cells

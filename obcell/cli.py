@@ -63,6 +63,7 @@ def command_cells(arguments):
     from .netlist import read_cdl
     from .place import orders
     from .route import make_cell
+    from .rulecheck import check_rules
     from .template import check_cell, drawn_ties, write_report
 
     rules = load_rules(arguments.rules)
@@ -83,12 +84,17 @@ def command_cells(arguments):
                   f"sites of diffusion, {placements[0].breaks()} breaks")
         layout = to_layout(make_cell(netlist, info, template, placements), rules)
         findings = check_cell(layout, layout.cell(name), template, info.is_tap)
-        rows.append((name, _width(layout, name, rules), drawn_ties(layout, layout.cell(name), rules), findings))
+        broken = check_rules(layout, name, rules)
+        rows.append((name, _width(layout, name, rules), drawn_ties(layout, layout.cell(name), rules), findings, broken))
         layouts[name] = layout
-    failed = [name for name, _, _, findings in rows if findings]
     print(write_report(rows, template, BUILD / "reports" / "template.md"), end="")
-    if failed:
-        raise ObcellError(f"{', '.join(failed)} do not fit the row template; no GDS written")
+    misfits = [row[0] for row in rows if row[3]]
+    breaking = [row[0] for row in rows if row[4]]
+    failures = [f"{', '.join(names)} {verbs[len(names) > 1]}" for names, verbs in (
+        (misfits, ("does not fit the row template", "do not fit the row template")),
+        (breaking, ("breaks kit layout rules", "break kit layout rules"))) if names]
+    if failures:
+        raise ObcellError(f"{' and '.join(failures)}; no GDS written")
     for name, layout in layouts.items():
         path = BUILD / "gds" / f"{name}.gds"
         write_gds(layout, path)
@@ -266,7 +272,8 @@ def parser():
     sub.set_defaults(function=command_rules)
     sub.add_argument("--kit-table", help="the kit's DRC rule table (default: the one under $PDK_ROOT)")
     sub.add_argument("--out", default=RULES, help=f"where to write it (default {RULES})")
-    add("cells", command_cells, "draw each cell, check it against the row template and write its GDS")
+    add("cells", command_cells, "draw each cell, check it against the row template and the kit's layout rules "
+        "and write its GDS")
     add("lef", command_lef, "write each cell's LEF and the site's from the built GDS")
     add("pins", command_pins, "report each pin's Metal2 tracks and legal Via1 landings from the built LEF")
     add("verilog", command_verilog, "write each cell's Verilog model with delays from the typical Liberty")

@@ -47,7 +47,24 @@ def test_a_failed_template_check_leaves_no_gds(project_copy, monkeypatch):
     assert cli.main(["cells", "obc_tie", "obc_tap"]) == 1
     assert not (root / "build" / "gds" / "obc_tie.gds").exists()
     assert not (root / "build" / "gds" / "obc_tap.gds").exists()
-    assert "| obc_tap | 1 | 1 | 0.48 | 2 | 2 | fails | a finding planted by the test |" in (root / "build" / "reports" / "template.md").read_text()
+    assert "| obc_tap | 1 | 1 | 0.48 | 2 | 2 | fails | clean | a finding planted by the test |" in (root / "build" / "reports" / "template.md").read_text()
+
+
+def test_a_failed_rule_check_leaves_no_gds(project_copy, monkeypatch, capsys):
+    root = project_copy.root
+    monkeypatch.chdir(root)
+    import obcell.rulecheck
+    planted = "M1.b: Metal1 space 0.175 um, under 0.180 um, at (0.240, 0.300) um"
+    monkeypatch.setattr(obcell.rulecheck, "check_rules", lambda layout, cell, rules: (
+        [planted] if cell == "obc_tap" else []))
+    assert cli.main(["cells", "obc_tie", "obc_tap"]) == 1
+    assert not (root / "build" / "gds" / "obc_tie.gds").exists()
+    assert not (root / "build" / "gds" / "obc_tap.gds").exists()
+    out, err = capsys.readouterr()
+    row = f"| obc_tap | 1 | 1 | 0.48 | 2 | 2 | fits | 1 finding | {planted} |"
+    assert row in out
+    assert row in (root / "build" / "reports" / "template.md").read_text()
+    assert err == "obcell: obc_tap breaks kit layout rules; no GDS written\n"
 
 
 def test_every_command_describes_itself():

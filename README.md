@@ -10,7 +10,7 @@ We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and De
 
 | target | does |
 |---|---|
-| `make` | builds the library under `build/`: rule table, GDS with the template check, LEF with antenna areas, the pin access report, extraction, characterisation, Liberty, Verilog, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
+| `make` | builds the library under `build/`: rule table, GDS with the template and rule checks, LEF with antenna areas, the pin access report, extraction, characterisation, Liberty, Verilog, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
@@ -21,7 +21,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | command | does | own options |
 |---|---|---|
 | `rules` | writes the rule table from c4m-pdk-ihpsg13g2 and the kit's DRC rule table | `--kit-table`, `--out` |
-| `cells` | draws each cell, checks it against the row template, writes `reports/template.md`, and writes the GDS only if every cell fits | |
+| `cells` | draws each cell, checks it against the row template and the kit's width, space, enclosure and area rules, writes `reports/template.md`, and writes the GDS only if every cell fits and is clean | |
 | `lef` | writes each cell's LEF and the site's LEF from the built GDS, with each signal pin's antenna gate or diffusion area | |
 | `pins` | writes `reports/pins.md`: each signal pin's Metal2 tracks and legal Via1 landings, read from the built LEF | |
 | `charz` | characterises the extracted netlists with ngspice into `build/charz/`, or with `--kit` the kit cells that ours are compared with, at the points of `reports/area.md` only, into `build/charz/kit/` | `--corner` (repeatable), `--workers`, `--kit` |
@@ -46,7 +46,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, kit, rules, template, netlist, place, route, draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
+| `obcell/` | errors, kit, rules, template, rulecheck, netlist, place, route, draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |

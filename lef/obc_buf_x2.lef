@@ -16,9 +16,8 @@ MACRO obc_buf_x2
       ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.6 1.53 0.76 1.79 ;
-        RECT 0.76 1.58 0.825 1.79 ;
-        RECT 0.615 1.79 0.825 1.99 ;
+        RECT 0.525 1.87 0.8 2.13 ;
+        RECT 0.8 1.895 0.89 2.105 ;
     END
   END A
   PIN X
@@ -27,8 +26,11 @@ MACRO obc_buf_x2
     ANTENNADIFFAREA 0.6156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.255 0.82 1.415 2.84 ;
-        RECT 1.095 1.58 1.255 1.95 ;
+        RECT 1.375 0.5 1.535 1.74 ;
+        RECT 1.535 1.555 2.305 1.765 ;
+        RECT 1.6 1.765 1.76 2.26 ;
+        RECT 1.375 2.26 1.76 2.42 ;
+        RECT 1.375 2.42 1.535 2.86 ;
     END
   END X
   PIN VDD
@@ -51,16 +53,16 @@ MACRO obc_buf_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.745 0.14 0.905 0.76 ;
-      RECT 1.765 0.14 1.925 0.76 ;
-      RECT 0.235 0.62 0.395 1.175 ;
-      RECT 0.21 1.175 0.42 1.465 ;
-      RECT 1.595 1.175 1.915 1.465 ;
-      RECT 0.235 1.465 0.395 2.86 ;
-      RECT 1.765 1.92 1.925 3.22 ;
-      RECT 0.745 2.26 0.905 3.22 ;
-    LAYER Metal2 ;
-      RECT 0.17 1.22 1.9 1.42 ;
+      RECT 0.865 0.14 1.025 0.76 ;
+      RECT 1.885 0.14 2.045 0.76 ;
+      RECT 0.355 0.5 0.515 1.24 ;
+      RECT 0.865 1.19 1.195 1.45 ;
+      RECT 0.16 1.24 0.865 1.4 ;
+      RECT 0.16 1.4 0.32 2.6 ;
+      RECT 0.16 2.6 0.355 2.76 ;
+      RECT 0.355 2.6 0.515 2.86 ;
+      RECT 0.865 2.6 1.025 3.22 ;
+      RECT 1.885 2.6 2.045 3.22 ;
   END
 END obc_buf_x2
 

@@ -16,8 +16,7 @@ MACRO obc_inv_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.175 0.825 1.465 ;
-        RECT 0.825 1.19 0.915 1.45 ;
+        RECT 0.095 1.555 0.865 1.765 ;
     END
   END A
   PIN Y
@@ -26,8 +25,12 @@ MACRO obc_inv_x1
     ANTENNADIFFAREA 0.5508 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 0.82 1.255 2.84 ;
-        RECT 1.255 1.175 1.305 1.465 ;
+        RECT 0.685 0.5 0.845 0.535 ;
+        RECT 0.575 0.535 1.345 0.745 ;
+        RECT 0.685 0.745 0.845 0.76 ;
+        RECT 1.12 0.745 1.28 2.26 ;
+        RECT 0.685 2.26 0.845 2.86 ;
+        RECT 0.845 2.26 1.28 2.42 ;
     END
   END Y
   PIN VDD
@@ -50,8 +53,8 @@ MACRO obc_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.585 0.14 0.745 0.76 ;
-      RECT 0.585 1.92 0.745 3.22 ;
+      RECT 0.175 0.14 0.335 0.76 ;
+      RECT 0.175 2.6 0.335 3.22 ;
   END
 END obc_inv_x1
 

@@ -16,8 +16,7 @@ MACRO obc_inv_x4
       ANTENNAGATEAREA 0.8424 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.055 1.175 2.745 1.465 ;
-        RECT 2.05 1.19 2.055 1.45 ;
+        RECT 2.355 1.215 2.785 1.425 ;
     END
   END A
   PIN Y
@@ -26,11 +25,16 @@ MACRO obc_inv_x4
     ANTENNADIFFAREA 1.2312 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 0.82 0.85 1.24 ;
-        RECT 1.71 0.82 1.87 2.84 ;
-        RECT 1.095 1.175 1.71 1.465 ;
-        RECT 0.69 1.24 1.095 1.4 ;
-        RECT 0.69 1.4 0.85 2.84 ;
+        RECT 0.85 0.5 1.01 0.9 ;
+        RECT 1.87 0.5 2.03 2.86 ;
+        RECT 0.64 0.9 1.01 1.06 ;
+        RECT 0.64 1.06 0.96 1.215 ;
+        RECT 0.095 1.215 0.865 1.425 ;
+        RECT 0.595 1.425 0.755 1.92 ;
+        RECT 0.595 1.92 0.85 2.08 ;
+        RECT 0.85 1.92 1.01 2.26 ;
+        RECT 0.85 2.26 1.87 2.42 ;
+        RECT 0.85 2.42 1.01 2.86 ;
     END
   END Y
   PIN VDD
@@ -53,12 +57,12 @@ MACRO obc_inv_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.14 0.34 0.76 ;
-      RECT 1.2 0.14 1.36 0.76 ;
-      RECT 2.22 0.14 2.38 0.76 ;
-      RECT 0.18 1.92 0.34 3.22 ;
-      RECT 1.2 1.92 1.36 3.22 ;
-      RECT 2.22 1.92 2.38 3.22 ;
+      RECT 0.34 0.14 0.5 0.76 ;
+      RECT 1.36 0.14 1.52 0.76 ;
+      RECT 2.38 0.14 2.54 0.76 ;
+      RECT 0.34 2.6 0.5 3.22 ;
+      RECT 1.36 2.6 1.52 3.22 ;
+      RECT 2.38 2.6 2.54 3.22 ;
   END
 END obc_inv_x4
 

@@ -16,9 +16,8 @@ MACRO obc_nand2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.57 1.53 1.73 1.79 ;
-        RECT 1.73 1.58 1.785 1.79 ;
-        RECT 1.575 1.79 1.785 1.99 ;
+        RECT 1.53 1.53 1.76 1.895 ;
+        RECT 1.535 1.895 1.825 2.105 ;
     END
   END A
   PIN B
@@ -28,19 +27,23 @@ MACRO obc_nand2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.11 0.825 1.4 ;
+        RECT 0.095 1.215 0.865 1.425 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.8908 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5908 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.23 0.82 1.39 2.84 ;
-        RECT 1.095 1.515 1.23 1.805 ;
-        RECT 0.21 1.58 1.095 1.74 ;
-        RECT 0.21 1.74 0.37 2.84 ;
+        RECT 1.39 0.5 1.55 0.9 ;
+        RECT 1.135 0.9 1.55 1.06 ;
+        RECT 1.135 1.06 1.295 1.895 ;
+        RECT 0.575 1.895 1.04 2.105 ;
+        RECT 1.04 1.895 1.345 2.105 ;
+        RECT 0.785 2.105 1.04 2.26 ;
+        RECT 1.04 2.105 1.28 2.42 ;
+        RECT 0.88 2.26 1.04 2.86 ;
     END
   END Y
   PIN VDD
@@ -63,8 +66,9 @@ MACRO obc_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.21 0.14 0.37 0.76 ;
-      RECT 0.72 1.92 0.88 3.22 ;
+      RECT 0.37 0.14 0.53 0.76 ;
+      RECT 0.37 2.6 0.53 3.22 ;
+      RECT 1.39 2.6 1.55 3.22 ;
   END
 END obc_nand2_x1
 

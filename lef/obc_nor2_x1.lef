@@ -16,8 +16,8 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.11 0.345 1.4 ;
-        RECT 0.345 1.24 0.645 1.4 ;
+        RECT 1.535 1.215 1.825 1.425 ;
+        RECT 1.35 1.24 1.535 1.4 ;
     END
   END A
   PIN B
@@ -27,10 +27,8 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.175 1.785 1.465 ;
-        RECT 1.2 1.19 1.36 1.24 ;
-        RECT 1.2 1.24 1.575 1.4 ;
-        RECT 1.2 1.4 1.36 1.45 ;
+        RECT 0.095 1.555 0.385 1.765 ;
+        RECT 0.385 1.58 0.57 1.74 ;
     END
   END B
   PIN Y
@@ -39,10 +37,15 @@ MACRO obc_nor2_x1
     ANTENNADIFFAREA 0.5756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.84 0.82 1 1.58 ;
-        RECT 0.095 1.58 1 1.74 ;
-        RECT 0.095 1.74 0.865 1.79 ;
-        RECT 0.33 1.79 0.49 2.84 ;
+        RECT 0.685 0.5 0.845 1.24 ;
+        RECT 0.575 0.535 0.685 0.745 ;
+        RECT 0.845 0.535 0.865 0.745 ;
+        RECT 0.685 1.24 1.1 1.4 ;
+        RECT 0.94 1.4 1.1 1.92 ;
+        RECT 0.94 1.92 1.28 2.08 ;
+        RECT 1.12 2.08 1.28 2.26 ;
+        RECT 1.12 2.26 1.355 2.42 ;
+        RECT 1.195 2.42 1.355 2.86 ;
     END
   END Y
   PIN VDD
@@ -65,9 +68,9 @@ MACRO obc_nor2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.33 0.14 0.49 0.76 ;
-      RECT 1.35 0.14 1.51 0.76 ;
-      RECT 1.35 1.92 1.51 3.22 ;
+      RECT 0.175 0.14 0.335 0.76 ;
+      RECT 1.195 0.14 1.355 0.76 ;
+      RECT 0.175 2.6 0.335 3.22 ;
   END
 END obc_nor2_x1
 

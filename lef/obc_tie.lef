@@ -17,9 +17,11 @@ MACRO obc_tie
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.11 1.305 1.24 ;
-        RECT 0.895 1.24 1.305 1.4 ;
-        RECT 0.895 1.4 1.055 2.86 ;
+        RECT 0.575 1.215 1.345 1.425 ;
+        RECT 0.55 1.24 0.575 1.4 ;
+        RECT 1.12 1.425 1.28 2.6 ;
+        RECT 0.685 2.6 0.845 2.86 ;
+        RECT 0.845 2.6 1.28 2.76 ;
     END
   END HI
   PIN LO
@@ -30,8 +32,10 @@ MACRO obc_tie
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.385 0.5 0.545 1.74 ;
-        RECT 0.095 1.555 0.385 1.765 ;
+        RECT 0.175 0.5 0.335 0.76 ;
+        RECT 0.16 0.56 0.175 1.895 ;
+        RECT 0.175 0.76 0.32 1.895 ;
+        RECT 0.095 1.895 0.865 2.105 ;
     END
   END LO
   PIN VDD
@@ -54,8 +58,8 @@ MACRO obc_tie
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.895 0.14 1.055 0.76 ;
-      RECT 0.385 2.6 0.545 3.22 ;
+      RECT 0.685 0.14 0.845 0.76 ;
+      RECT 0.175 2.6 0.335 3.22 ;
   END
 END obc_tie
 

@@ -76,6 +76,9 @@ def attempt(name, template, placement, start, width, pins, passes=PASSES):
     result = {}
 
     def check(used):
+        blocked = landings_under_metal2(graph, used, template.rules.nm("Mn_b"))
+        if blocked:
+            return blocked
         cell = Cell(name, width, list(base.shapes), dict(base.labels))
         doubled = 0
         for net in nets:
@@ -99,7 +102,35 @@ def attempt(name, template, placement, start, width, pins, passes=PASSES):
         return set()
 
     route(graph, nets, passes, name, check)
+    findings = rule_findings(result["cell"], template.rules)
+    if findings:
+        raise RouteError(f"{name}: the routed cell breaks {'; '.join(findings[:3])}")
     return result["cell"], result["doubled"]
+
+
+def landings_under_metal2(graph, used, space):
+    """A pin's landing and any Metal2 of the cell, its own net's too, that comes within Mn.b of the Via1 pad the
+    block's router puts there: the LEF declares all of the cell's Metal2 as OBS."""
+    chosen = {index for indices in used.values() for index in indices}
+    wires = [(index, box) for index in chosen for layer, box in graph.resources[index].shapes if layer == "Metal2"]
+    found = set()
+    for index in chosen:
+        resource = graph.resources[index]
+        if resource.label is None:
+            continue
+        for layer, box in resource.shapes:
+            if layer == "keep":
+                near = {other for other, wire in wires if distance(box, wire) < space}
+                if near:
+                    found |= near | {index}
+    return found
+
+
+def rule_findings(cell, rules):
+    from .draw import to_layout
+    from .rulecheck import check_rules
+    layout = to_layout(cell, rules)
+    return check_rules(layout, cell.name, rules)
 
 
 # FINISHING

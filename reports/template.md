@@ -44,3 +44,10 @@ Derived from the rule table by obcell/template.py; y is measured from the VSS ra
 | upper channel row | 1.660 |
 | split column NMOS plus PMOS width | 1.480 |
 | in-cell Metal1 pitch | 0.340 |
+| in-cell Metal1 row 1 | 0.640 |
+| in-cell Metal1 row 2 | 0.980 |
+| in-cell Metal1 row 3 | 1.320 |
+| in-cell Metal1 row 4 | 1.660 |
+| in-cell Metal1 row 5 | 2.000 |
+| in-cell Metal1 row 6 | 2.340 |
+| in-cell Metal1 row 7 | 2.680 |

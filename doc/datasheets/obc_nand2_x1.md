@@ -19,8 +19,8 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 2.87 | 2.77 |
-| B | input | 2.87 | 2.76 |
+| A | input | 2.85 | 2.75 |
+| B | input | 2.64 | 2.54 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -42,14 +42,14 @@ Delays and transitions at an input slew of 96.6 ps and a load of 23.4 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_nand2_1, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_nand2_1, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 126.7 | 129.5 | 177.1 | 175.3 |
-| A to Y | cell_fall | 174.6 | 165.6 | 267.6 | 240.9 |
-| A to Y | rise_transition | 116.5 | 111.8 | 180.1 | 162.2 |
-| A to Y | fall_transition | 171.6 | 146.4 | 285.2 | 232.1 |
-| B to Y | cell_rise | 129.7 | 133.5 | 181.6 | 180.7 |
-| B to Y | cell_fall | 177.5 | 165.1 | 275.1 | 246.0 |
-| B to Y | rise_transition | 119.3 | 115.4 | 184.4 | 167.5 |
-| B to Y | fall_transition | 171.6 | 143.8 | 285.2 | 231.5 |
+| A to Y | cell_rise | 125.0 | 129.5 | 174.2 | 175.3 |
+| A to Y | cell_fall | 171.7 | 165.6 | 262.2 | 240.9 |
+| A to Y | rise_transition | 114.0 | 111.8 | 175.9 | 162.2 |
+| A to Y | fall_transition | 167.8 | 146.4 | 278.5 | 232.1 |
+| B to Y | cell_rise | 127.4 | 133.5 | 177.8 | 180.7 |
+| B to Y | cell_fall | 173.6 | 165.1 | 268.1 | 246.0 |
+| B to Y | rise_transition | 116.9 | 115.4 | 180.1 | 167.5 |
+| B to Y | fall_transition | 167.9 | 143.8 | 278.5 | 231.5 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -94,3 +94,36 @@ class ProjectCopy:
 @pytest.fixture
 def project_copy(tmp_path):
     return ProjectCopy(tmp_path / "project")
+
+
+# LISTED MISSES
+
+MISSES = ROOT / "tests" / "misses"
+
+
+def listed_misses(path=MISSES):
+    """Test ids that fail today and stay in, each with its reason; a garbled line or an id without reason fails."""
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        test, _, reason = line.partition("  ")
+        if not test.startswith("tests/") or "::" not in test or not reason.strip():
+            raise pytest.UsageError(f"{path}:{number}: a listed miss is a test id, two spaces and its reason")
+        found[test.strip()] = reason.strip()
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    # A listed miss runs and must still fail; once it passes, strict marking fails it so that the list shrinks.
+    misses = listed_misses()
+    seen = set()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[item.nodeid]}", strict=True))
+            seen.add(item.nodeid)
+    selected = {item.nodeid.split("[")[0] for item in items}
+    stale = [test for test in misses if test not in seen and test.split("::")[0] in {s.split("::")[0] for s in selected}
+             and not config.getoption("keyword") and not config.getoption("markexpr")]
+    if stale:
+        raise pytest.UsageError(f"tests/misses lists tests that do not exist: {', '.join(stale)}")

@@ -85,19 +85,19 @@ def test_a_cell_over_its_planned_sites_is_drawn_wider_and_fits(rules, template, 
     assert check_cell(layout, cell, smaller) == []
 
 
-@pytest.mark.parametrize("pin, probe, finding", [
-    # Y of obc_inv_x1 lands on the track at 1.20 um only, so 5 nm off leaves it no landing.
-    ("Y", (1190, 1300, 1210, 1340), True),
-    # A's landing covers the tracks at 0.24 and 0.72 um, so 5 nm off still leaves the one at 0.72.
-    ("A", (230, 1300, 250, 1340), False)])
-def test_pin_off_every_track(built, template, rules, pin, probe, finding):
+@pytest.mark.parametrize("name, pin, probe, finding", [
+    # A of obc_nand2_x1 lands on the track at 1.68 um only, so 5 nm off leaves it no landing.
+    ("obc_nand2_x1", "A", (1670, 1990, 1690, 2010), True),
+    # A of obc_inv_x1 covers the tracks at 0.24 and 0.72 um, so 5 nm off still leaves the one at 0.72.
+    ("obc_inv_x1", "A", (230, 1650, 250, 1670), False)])
+def test_pin_off_every_track(built, template, rules, name, pin, probe, finding):
     def shift(layout, cell):
         pins = layer(layout, rules, "Metal1.pin")
         moved = db.Region(cell.shapes(pins))
         a_pin = moved.interacting(db.Region(db.Box(*probe)))
         cell.shapes(pins).clear()
         cell.shapes(pins).insert((moved - a_pin) + a_pin.moved(5, 0))
-    found = findings(built["obc_inv_x1"], "obc_inv_x1", template, shift)
+    found = findings(built[name], name, template, shift)
     assert (f"pin {pin} holds no Via1 landing on a pin track" in found) is finding, found
 
 

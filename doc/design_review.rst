@@ -348,8 +348,8 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
    * - R18
      - Router rows on the block's grid break contact rules.
      - medium
-     - Placer part built: free rows use the in-cell pitch M1.a + M1.b. The router still draws two fixed channel rows and refuses a lone device or an uncontacted series pitch by name; its rows come with the next issue.
-     - ``tests/test_place.py`` (free rows against a hand calculation); router part open.
+     - Placer part: free rows use the in-cell pitch M1.a + M1.b. The router part is in the router revision below.
+     - ``tests/test_place.py`` (free rows against a hand calculation).
    * - R19
      - NAND2 and NOR2 draw no series pitch.
      - low
@@ -360,3 +360,58 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
      - medium
      - Internal stack nets take no contact, and a failed trial is retried keeping at most four pin landings a gate-contact place, so that the candidates also move the contact. Arcs of a multi-input cell hold the other inputs at their non-controlling levels, and leakage is given per input state. The area report shows the larger figure of a cell's arcs for ours and the kit's alike.
      - Every sign-off item of obc_nand2_x1 and obc_nor2_x1, ``routed`` using both; ``tests/test_charz.py`` (non-controlling levels), ``tests/test_kit.py`` (the larger of each figure of two arcs in both orders).
+
+Router revision
+---------------
+
+The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G6 are findings of our own runs while we built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R15
+     - The placer's row model had not been tried by a router.
+     - high
+     - The router routes every drawn cell, XOR2 included, within its planned sites. The flip-flop is not drawn yet, and the latch test netlist does not route (G6), so the model is shown for the combinational cells only.
+     - Every sign-off item of the drawn cells; the latch and flip-flop stay open.
+   * - R18
+     - The router's two fixed channel rows, one row a net, could not carry a latch, and refused a net that gates both split halves.
+     - medium
+     - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, lone devices and uncontacted series pitches are drawn. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
+     - ``tests/test_place_route.py`` (PathFinder on a small graph in both net orders, a settled pass refused by the check, a cell that cannot settle names its nets and the count, a net in three columns as one tree, one GDS from both netlist orders).
+   * - G1
+     - A placer or router fault was first seen in sign-off's DRC, after every later view was built from the faulty GDS.
+     - medium
+     - ``obcell/rulecheck.py`` checks widths, spaces, enclosures and areas of the drawn layers against the rule table as the kit's decks measure them. The router rejects a routed cell with a finding, and ``obcell cells`` writes no GDS for a cell with one.
+     - ``tests/test_rulecheck.py`` (each rule at its limit and 5 nm past it, among them a Metal1 space under M1.b, a contact inside Cnt.e and a poly pad inside Gat.d; a missing rule, layer or cell fails); ``tests/test_cli.py``.
+   * - G2
+     - Pads of one net 0.04 um apart, a landing beside a column, and a contact shifted off its gate left notches under Gat.b and M1.b that the kit's DRC flagged.
+     - medium
+     - A pad shift either touches its line or keeps Gat.b from it. The build fills each net's own notches, repeating a few rounds, and when a fill or a grown polygon would break a rule the resources around it take history and negotiation goes on. Poly that would leave a notch costs more in the search.
+     - ``drc`` and ``abutment`` on every drawn cell.
+   * - G3
+     - A 1.00 um PMOS signal strip of three contacts blocks the upper channel row, and obc_xor2_x1 found no route in 8 sites.
+     - medium
+     - A contact stack holds the most contacts that still block no more rows than the fewest possible, signal stacks away from the channel. The extracted cell carries the shorter stacks into the Liberty; obc_inv_x1's fall delay at the stated point moved from 114.1 to 114.3 ps (``reports/area.md``).
+     - ``arcs`` and ``rebuilt`` at both corners.
+   * - G4
+     - A pin's landing could lie under the cell's own Metal2, which the LEF declares as OBS, so the pin report found no legal landing for obc_nor2_x1's Y.
+     - medium
+     - A settled pass whose pin landing comes within Mn.b of any Metal2 of the cell is refused and negotiation goes on.
+     - ``obcell pins`` in ``make``, which fails on a pin without a legal landing; ``reports/pins.md``.
+   * - G5
+     - The conflict search compared every pair of repeated shapes and took 4.5 s of a 5 s attempt for obc_xor2_x1.
+     - low
+     - Pairs are found once between distinct shapes, by a sweep in x, and resources that draw one shape conflict with each other.
+     - ``tests/test_place_route.py`` (the two rows of the small graph, which share no shape, and the equal GDS); cell stage time in doc/budget.rst.
+   * - G6
+     - The latch test netlist does not route in 12 sites: CLK and CLKB change channel rows between the transmission gate and the tristate, and the DB column beside them crosses every row.
+     - high
+     - None yet. It is the first part of the next issue, which draws the latch.
+     - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``.

@@ -11,6 +11,7 @@ module obc_central (
   input  wire [1:0] gate_in,
   output wire       gate_nand,
   output wire       gate_nor,
+  output wire       gate_xor,
   output wire       tie_high,
   output wire       tie_low
 );
@@ -83,6 +84,7 @@ module obc_central (
   // BLOCK GATES
   obc_nand2_x1 nand_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nand));
   obc_nor2_x1 nor_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nor));
+  obc_xor2_x1 xor_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_xor));
 
   // CONSTANTS
   obc_tie constants (.HI(tie_high), .LO(tie_low));

@@ -1,0 +1,47 @@
+Router
+======
+
+The router connects the device columns of one cell on a routing graph of the whole cell. It replaced a channel router that had two fixed Metal1 rows, one row a net, and could not carry CLK, CLK_B and the storage nodes of a latch at once. The code is in four modules.
+
+- ``obcell/shapes.py`` holds the shape model: a cell's boxes by layer and net, and its labels.
+- ``obcell/columns.py`` draws the frame (boundary, rails, wells, implants, tie lines) and the device columns (diffusion, contact stacks with their Metal1 strips, gate poly), and returns the strips and gate lines that the router connects.
+- ``obcell/router.py`` builds the routing graph and runs the negotiation.
+- ``obcell/build.py`` tries widths, placements and strip offsets, draws the chosen routes into the cell, closes each net's own notches, grows short polygons to the minimum areas and runs our rule check.
+
+``obcell/draw.py`` turns the same cell object into a klayout.db layout, so the router and the drawing step share their objects and no helper of the router is imported by the drawing.
+
+The graph
+---------
+
+Every resource of the graph is something a net can occupy, with the shapes it would draw.
+
+- Metal1 nodes and wires on seven in-cell rows and on every contact column, gate column and pin track. The rows run from the two channel rows toward the rails at the in-cell pitch M1.a + M1.b; ``reports/template.md`` lists them. Only pins meet the block's grid.
+- Gate contacts on each gate line or split half, on a row or at the end of the contact window nearest it, and shifted along the row so that a pad either touches its line or keeps Gat.b from it. The window is worked out at each shift from every diffusion box, so a split column beside a wider neighbour takes the heights that Cnt.e and Gat.d allow. A split half takes its contact on its own side of the channel.
+- Poly bars between neighbouring gate lines of one net, across the contact column between them.
+- Via1 and vertical Metal2 on the block's tracks, at a high cost.
+- Pin landings on a track, over one track or across two. A landing across two tracks costs less, so the router prefers pins that offer two or more.
+
+Each resource is screened against the shapes drawn before routing: a resource within a layer's space of another net's strip, rail or supply strip is barred to every net but that one. Pairs of resources whose shapes come within a layer's space of each other are found once, by a sweep over the distinct shapes.
+
+Contact stacks
+--------------
+
+A supply stack is packed toward its rail. A signal stack is placed where its Metal1 blocks the fewest rows for other nets, and then as far from the channel as it can go, which keeps the channel clear for gate contacts. Either holds the most contacts that still block no more rows than the fewest possible. A 1.00 um PMOS signal finger therefore takes two contacts where three would block the upper channel row. The characteriser simulates the extracted cell, so the Liberty carries the effect of a shorter stack.
+
+Negotiation
+-----------
+
+Each net is a tree grown from its first terminal by shortest paths to the nearest terminal not yet reached. A terminal is a signal strip, a gate line or the net's pin; a pin is only a sink, so two landings of one net are never joined through it. Nets are routed in a fixed order, the most terminals first and then by name, so the result does not depend on the order of the netlist. After each pass every resource that shares a node or comes too close to another net's takes one more unit of history cost, and the present cost of sharing grows by a factor of 1.6. A pass without clashes is drawn and offered to the finishing step, and when a notch fill, a grown polygon or a pin landing under the cell's own Metal2 cannot stand, the resources around it take history and negotiation goes on. After 16 passes the cell fails with the nets that still clash and the count of clashing resources, and the build tries the next strip offset, placement or width.
+
+Poly that would leave a notch of one net costs more but is not barred, since the finishing step fills such a notch in the channel where Gat.d allows.
+
+Checks before a cell is written
+-------------------------------
+
+A routed cell passes ``obcell/rulecheck.py`` (doc/engine.rst, section "Our own rule check") before the build accepts it, and ``obcell cells`` runs the same check and the template check again before it writes any GDS.
+
+Known limits
+------------
+
+- The latch of ``tests/cases/latch_buffered.cdl`` does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate. The DB column to their left joins its NMOS and PMOS strips with Metal1 that crosses every row, and a Via1 landing (0.21 um across the row) between that column and the X column comes within M1.b of their strips, so neither net can pass on Metal2. The test stays in ``tests/misses``.
+- Metal2 runs only vertically, on the block's tracks, as the plan asks.

@@ -14,6 +14,8 @@ We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and De
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
+A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
+
 ## Commands
 
 Every command runs from the project's root as `build/venv/bin/python -m obcell COMMAND`. Commands that take cells act on all cells of `cells/cells.toml` when none is named. Each accepts `--rules` (the rule table, default `build/rules/sg13g2_rules.json`) and `--template` (default `template/obcell.toml`). `--help` after any command gives its options.
@@ -46,7 +48,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, kit, rules, template, rulecheck, netlist, place, route, draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
+| `obcell/` | errors, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |
@@ -55,4 +57,4 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 | `signoff/` | sign-off configuration, locked limits, generated area goals, pending list |
 | `doc/` | design notes, design review table, budget |
 | `tools/` | study scripts: the clock buffer sizing (`clkbuf_sizing.py`) and the c4m-flexcell probe (`flexcell_probe.py`, see doc/engine.rst) |
-| `tests/` | pytest; `tests/cases/` holds our own inputs |
+| `tests/` | pytest; `tests/cases/` holds our own inputs, and `tests/misses` the listed misses |

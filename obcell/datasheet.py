@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from .errors import ObcellError
-from .function import evaluate
+from .function import FunctionError, evaluate, pins_of
 from .libread import LibertyError
 
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -152,10 +152,28 @@ def _kit_timing(kit_cell, mapping, output, timing):
     if pin is None or related is None:
         return None
     found = [arc for arc in pin.timings if arc.related_pin == related]
-    same = [arc for arc in found if arc.when == timing.when]
+    same = [arc for arc in found if _same_when(timing.when, arc.when, mapping)]
     if len(same) == 1:
         return same[0]
     return found[0] if len(found) == 1 else None
+
+
+def _same_when(ours, kit, mapping):
+    """Whether our when and the kit arc's hold in the same states, our pins read as the kit's through mapping."""
+    if not ours or not kit:
+        return ours == kit
+    try:
+        our_pins, kit_pins = pins_of(ours), pins_of(kit)
+        if any(pin not in mapping for pin in our_pins):
+            return False
+        names = sorted(set(kit_pins) | {mapping[pin] for pin in our_pins})
+        for bits in itertools.product((0, 1), repeat=len(names)):
+            values = dict(zip(names, bits))
+            if evaluate(ours, {pin: values[mapping[pin]] for pin in our_pins}) != evaluate(kit, values):
+                return False
+    except FunctionError as problem:
+        raise DatasheetError(f"cannot compare the when {ours!r} with the kit's {kit!r}: {problem}") from problem
+    return True
 
 
 def _delay_section(info, ours, kit, point):
@@ -182,6 +200,7 @@ def _delay_section(info, ours, kit, point):
     lines += ["| arc | table | " + " | ".join(header) + " |", "|---|---|" + "---|" * len(header)]
     for output, timing in arcs:
         when = f" when {timing.when}" if timing.when else ""
+        label = f"{timing.related_pin} to {output}{when}".replace("|", "\\|")
         for name in DELAYS:
             if name not in timing.tables:
                 continue
@@ -200,7 +219,7 @@ def _delay_section(info, ours, kit, point):
                     figures.append("-")
                 else:
                     figures.append(f"{table_ps(kit_library, kit_arc.tables[name], slew_ns, load_pf):.1f}")
-            lines.append(f"| {timing.related_pin} to {output}{when} | {name} | " + " | ".join(figures) + " |")
+            lines.append(f"| {label} | {name} | " + " | ".join(figures) + " |")
     lines.append("")
     if not kit_timed:
         lines += [f"{info.kit} has no timing in {kit_files}, so the kit columns hold no figure.", ""]

@@ -1,5 +1,6 @@
 import itertools
 import re
+from dataclasses import dataclass
 
 from .errors import ObcellError
 
@@ -130,32 +131,80 @@ def verilog(function, pins):
     return write(parse(function), 0)
 
 
-def unateness(function, pin, inputs):
-    """positive_unate, negative_unate or non_unate of one input; None where the output does not depend on it."""
+# ARCS
+
+def side_states(function, pin, inputs):
+    """Every level of the other inputs at which the output follows the pin, in counting order, each as
+    (positive_unate or negative_unate, levels)."""
     tree = parse(function)
     others = [name for name in inputs if name != pin]
-    rising = falling = False
+    found = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         values = dict(zip(others, bits))
         low = _value(tree, {**values, pin: 0}, function)
         high = _value(tree, {**values, pin: 1}, function)
-        rising |= high > low
-        falling |= high < low
-    if rising and falling:
-        return "non_unate"
-    if rising:
-        return "positive_unate"
-    if falling:
-        return "negative_unate"
-    return None
+        if low != high:
+            found.append(("positive_unate" if high else "negative_unate", values))
+    return found
 
 
-def sensitising(function, pin, inputs):
-    """Levels of the other inputs, the first in counting order, at which the output follows the pin."""
-    tree = parse(function)
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    sense: str
+    states: tuple
+    when: str = ""
+    sdf_cond: str = ""
+
+
+def arcs(function, pin, inputs):
+    """The arcs from one input, each over every side state of its sense. A unate input has one arc with no when, a
+    non-unate input a positive and a negative arc, each under the when that holds its states."""
+    found = side_states(function, pin, inputs)
+    if not found:
+        raise FunctionError(f"the function {function!r} never follows {pin}: no levels of "
+                            f"{', '.join(name for name in inputs if name != pin) or 'other inputs'} sensitise it")
+    senses = list(dict.fromkeys(sense for sense, _ in found))
+    if len(senses) == 1:
+        return [Arc(pin, senses[0], tuple(values for _, values in found))]
     others = [name for name in inputs if name != pin]
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        values = dict(zip(others, bits))
-        if _value(tree, {**values, pin: 0}, function) != _value(tree, {**values, pin: 1}, function):
-            return values
-    return None
+    made = []
+    for sense in ("positive_unate", "negative_unate"):
+        states = tuple(values for found_sense, values in found if found_sense == sense)
+        cubes = _cover(states, others)
+        when = "|".join("&".join(name if level else "!" + name for name, level in zip(others, cube) if level is not None)
+                        for cube in cubes)
+        sdf_cond = " || ".join("(" + " && ".join(f"{name} == 1'b{level}" for name, level in zip(others, cube)
+                                                 if level is not None) + ")" for cube in cubes)
+        made.append(Arc(pin, sense, states, when, sdf_cond))
+    return made
+
+
+def _order(cube):
+    return tuple(2 if level is None else level for level in cube)
+
+
+def _holds(cube, levels):
+    return all(wanted is None or wanted == level for wanted, level in zip(cube, levels))
+
+
+def _cover(states, names):
+    """Products of literals, None where a pin is left out, that together hold exactly the given states: the prime
+    products, then the fewest of them by taking the one that holds most of what is left each time."""
+    minterms = {tuple(state[name] for name in names) for state in states}
+    primes, cubes = set(), set(minterms)
+    while cubes:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(cubes, key=_order), 2):
+            apart = [k for k, (a, b) in enumerate(zip(first, second)) if a != b]
+            if len(apart) == 1 and None not in (first[apart[0]], second[apart[0]]):
+                merged.add(first[:apart[0]] + (None,) + first[apart[0] + 1:])
+                used.update((first, second))
+        primes |= cubes - used
+        cubes = merged
+    chosen, left = [], set(minterms)
+    while left:
+        best = max(sorted(primes, key=_order), key=lambda cube: sum(_holds(cube, levels) for levels in left))
+        chosen.append(best)
+        left = {levels for levels in left if not _holds(best, levels)}
+    return sorted(chosen, key=_order)

@@ -115,11 +115,21 @@ def write_liberty(results, cells, areas, out):
                     lines.append(f"      max_capacitance : {_number(max(arcs[0]['index_2']))};")
                 for arc in arcs:
                     template = templates[(tuple(arc["index_1"]), tuple(arc["index_2"]))]
-                    lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                              f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                    when = arc.get("when", "")
+                    lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+                    if when:
+                        if not arc.get("sdf_cond"):
+                            raise LibertyWriteError(f"{cell_name}: the arc from {arc['related']} to {pin} when {when} "
+                                                    f"has no sdf_cond at {corner['name']}")
+                        lines.append(f'        sdf_cond : "{arc["sdf_cond"]}";')
+                    lines += [f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                    if when:
+                        lines.append(f'        when : "{when}";')
                     for table in TABLES:
                         lines += _table(table, f"delay_{template}", arc["index_1"], arc["index_2"], arc["tables"][table], 8)
                     lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["related"]}";']
+                    if when:
+                        lines.append(f'        when : "{when}";')
                     for table in POWERS:
                         lines += _table(table, f"power_{template}", arc["index_1"], arc["index_2"], arc["tables"][table], 8)
                     lines.append("      }")

@@ -19,7 +19,14 @@ def specify(info, library, point, source):
             rise, fall = timing.tables["cell_rise"], timing.tables["cell_fall"]
             slew, load = rise.index_1[point[0]], rise.index_2[point[1]]
             lines.append(f"    // {source} at an input slew of {slew * 1000:g} ps and a load of {load * 1000:g} fF")
-            lines.append(f"    ({timing.related_pin} => {output}) = ({rise.values[point[0]][point[1]]:.4f}, "
+            condition = ""
+            if timing.when:
+                sdf_cond = timing.attributes.get("sdf_cond")
+                if not sdf_cond:
+                    raise VerilogError(f"{source}: the arc of {info.name} from {timing.related_pin} to {output} "
+                                       f"when {timing.when} has no sdf_cond")
+                condition = f"if ({sdf_cond}) "
+            lines.append(f"    {condition}({timing.related_pin} => {output}) = ({rise.values[point[0]][point[1]]:.4f}, "
                          f"{fall.values[point[0]][point[1]]:.4f});")
     return ["  specify", *lines, "  endspecify"] if lines else []
 

@@ -1,4 +1,6 @@
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from obcell.draw import to_layout, write_gds  # noqa: E402
-from obcell.netlist import read_cdl, read_cells  # noqa: E402
+from obcell.netlist import CellInfo, read_cdl, read_cells  # noqa: E402
 from obcell.route import make_cell  # noqa: E402
 from obcell.rules import RuleTable  # noqa: E402
 from obcell.template import Template  # noqa: E402
@@ -94,3 +96,32 @@ class ProjectCopy:
 @pytest.fixture
 def project_copy(tmp_path):
     return ProjectCopy(tmp_path / "project")
+
+
+# THE XOR ON ITS SCHEMATIC
+# obc_xor2_x1 has no layout yet and so no extracted netlist. These tests simulate its CDL.
+
+XOR = CellInfo("obc_xor2_x1", "combinational", "sg13g2_xor2_1", 1, {"A": "input", "B": "input", "Y": "output"},
+               {"Y": "A^B"}, block_gate=True)
+
+
+def schematic_netlist(cell, folder):
+    """A cell's CDL as ngspice reads it: the kit's transistors are subcircuits, so each M line becomes an X line."""
+    path = Path(folder) / f"{cell}.spice"
+    path.write_text(re.sub(r"^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text(), flags=re.MULTILINE))
+    return path
+
+
+@pytest.fixture(scope="session")
+def xor_schematic(tmp_path_factory):
+    """obc_xor2_x1 characterised on its schematic at the typical corner, over the first two slews and the first two
+    loads of sg13g2_xor2_1's tables, by three workers: (results, netlist)."""
+    from obcell.charz import run_cells
+    from obcell.charz.corners import read_corners, typical
+    from obcell.libread import read_liberty
+    folder = tmp_path_factory.mktemp("xor")
+    netlist = schematic_netlist(XOR.name, folder)
+    corner = typical(read_corners(ROOT / "signoff" / "obcell.limits.toml"))
+    run_cells({XOR.name: XOR}, [corner], read_liberty(typical_kit_liberty()), folder, folder / "charz", 3,
+              lambda index_1, index_2: (index_1[:2], index_2[:2]))
+    return json.loads((folder / "charz" / f"{corner.name}.json").read_text()), netlist

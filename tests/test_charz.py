@@ -160,7 +160,145 @@ def test_each_arc_holds_the_other_input_at_its_non_controlling_level(cells, tmp_
     assert decks["leakage"].count("\nop\n") == 4
 
 
-def test_an_input_that_no_output_follows_has_no_sensitising_levels():
-    from obcell.function import sensitising
-    assert sensitising("A", "B", ["A", "B"]) is None
-    assert sensitising("A&B&C", "C", ["A", "B", "C"]) == {"A": 1, "B": 1}
+def test_an_input_that_no_output_follows_has_no_side_state():
+    from obcell.function import side_states
+    assert side_states("A", "B", ["A", "B"]) == []
+    assert side_states("A&B&C", "C", ["A", "B", "C"]) == [("positive_unate", {"A": 1, "B": 1})]
+
+
+def gate(cells, tmp_path, function, inputs=("A", "B")):
+    from dataclasses import replace
+    netlist = tmp_path / "obc_gate.spice"
+    netlist.write_text(".subckt obc_gate A B Y VDD VSS\n.ends\n")
+    info = replace(cells["obc_inv_x1"], name="obc_gate", pins={**{pin: "input" for pin in inputs}, "Y": "output"},
+                   functions={"Y": function})
+    return info, netlist
+
+
+@pytest.mark.parametrize("inputs", [["A", "B"], ["B", "A"]])
+def test_each_side_state_of_an_xor_has_a_deck_of_its_own(cells, tmp_path, inputs):
+    from obcell.charz import jobs_for
+    from obcell.libread import read_liberty
+    info, netlist = gate(cells, tmp_path, "A^B", inputs)
+    decks = {name: deck for name, deck, _ in jobs_for(info, TYPICAL, netlist, read_liberty(ROOT / "tests" / "cases" / "liberty_kit.lib"))}
+    assert sorted(decks) == ["A_Y_B0", "A_Y_B1", "B_Y_A0", "B_Y_A1", "leakage"]
+    for name, deck in decks.items():
+        if name != "leakage":
+            side, level = name[4], int(name[5])
+            assert f"VSIDE_{side} {side} 0 {level * 1.2:g}\n" in deck and f"VSIDE_{name[0]}" not in deck
+
+
+def test_a_cell_whose_output_never_follows_an_input_fails_by_name(cells, tmp_path):
+    from obcell.charz import jobs_for
+    from obcell.function import FunctionError
+    from obcell.libread import read_liberty
+    info, netlist = gate(cells, tmp_path, "B|A&!A")
+    with pytest.raises(FunctionError, match=r"the function 'B\|A&!A' never follows A: no levels of B sensitise it"):
+        jobs_for(info, TYPICAL, netlist, read_liberty(ROOT / "tests" / "cases" / "liberty_kit.lib"))
+
+
+# SIDE STATES THAT SHARE A WHEN
+
+def state_arc(rise, fall, when="!B|!C"):
+    return {"related": "A", "output": "Y", "sense": "positive_unate", "when": when, "sdf_cond": "-",
+            "index_1": [0.1], "index_2": [0.01, 0.02], "tables": {"cell_rise": [rise], "cell_fall": [fall]}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_states_of_one_when_keep_the_slowest_entry_of_each_table(order):
+    # the first state is slower in rise at the light load and in fall at the heavy one, the second the other way
+    runs = [state_arc([0.30, 0.40], [0.20, 0.50]), state_arc([0.25, 0.45], [0.22, 0.35])]
+    other = state_arc([0.9, 0.9], [0.9, 0.9], when="B&C")
+    (merged, kept) = tables.slowest([runs[order[0]], other, runs[order[1]]])
+    assert merged["tables"] == {"cell_rise": [[0.30, 0.45]], "cell_fall": [[0.22, 0.50]]}
+    assert kept["when"] == "B&C" and kept["tables"]["cell_rise"] == [[0.9, 0.9]]
+    assert runs[0]["tables"]["cell_rise"] == [[0.30, 0.40]]
+
+
+def test_unate_arcs_of_different_inputs_or_outputs_stay_apart():
+    first = {**state_arc([0.1, 0.2], [0.1, 0.2]), "when": ""}
+    assert len(tables.slowest([first, {**first, "related": "B"}, {**first, "output": "Z"}])) == 3
+
+
+def test_pin_capacitance_is_the_mean_over_its_side_states():
+    # 4 and 2 fF rising, 3 and 5 fF falling
+    found = [{"rise": 0.004, "fall": 0.003}, {"rise": 0.002, "fall": 0.005}]
+    assert tables.mean_capacitance(found) == {"rise": pytest.approx(0.003), "fall": pytest.approx(0.004)}
+    assert tables.mean_capacitance(found[:1]) == found[0]
+
+
+# THE XOR ON ITS SCHEMATIC
+
+def test_xor_arcs_come_out_under_their_whens(xor_schematic):
+    results, _ = xor_schematic
+    entry = results["cells"]["obc_xor2_x1"]
+    assert [(arc["related"], arc["sense"], arc["when"], arc["sdf_cond"]) for arc in entry["arcs"]] == [
+        ("A", "positive_unate", "!B", "(B == 1'b0)"), ("A", "negative_unate", "B", "(B == 1'b1)"),
+        ("B", "positive_unate", "!A", "(A == 1'b0)"), ("B", "negative_unate", "A", "(A == 1'b1)")]
+    assert [when for when, _ in entry["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+def test_xor_against_a_hand_written_deck(xor_schematic, tmp_path):
+    results, netlist = xor_schematic
+    deck = (ROOT / "tests" / "cases" / "xor2_schematic.sp").read_text()
+    hand = ngspice.run(tmp_path / "hand", deck.replace("{models}", str(ngspice.model_library())).replace("{netlist}", str(netlist)))
+    # With A risen, Y is high with B low and low with B high.
+    assert hand["y0_high"] > 1.19 and hand["y1_high"] < 0.01
+    entry = results["cells"]["obc_xor2_x1"]
+    low, high = (next(arc for arc in entry["arcs"] if arc["related"] == "A" and arc["when"] == when) for when in ("!B", "B"))
+    i, j = 1, 1
+    assert (low["index_1"][i], low["index_2"][j]) == (0.0966, 0.0234)
+
+    def ps(arc, table):
+        return arc["tables"][table][i][j] * 1000
+
+    assert ps(low, "cell_rise") == pytest.approx(hand["rise_b0_ps"], rel=0.01)
+    assert ps(low, "cell_fall") == pytest.approx(hand["fall_b0_ps"], rel=0.01)
+    assert ps(high, "cell_fall") == pytest.approx(hand["fall_b1_ps"], rel=0.01)
+    assert ps(high, "cell_rise") == pytest.approx(hand["rise_b1_ps"], rel=0.01)
+    assert ps(low, "rise_transition") == pytest.approx(hand["slew_rise_b0_ps"], rel=0.01)
+    assert ps(high, "fall_transition") == pytest.approx(hand["slew_fall_b1_ps"], rel=0.01)
+    # The two side states differ by more than the tolerance in every delay, so swapped whens fail.
+    for table, hand_low, hand_high in (("cell_rise", "rise_b0_ps", "rise_b1_ps"), ("cell_fall", "fall_b0_ps", "fall_b1_ps")):
+        assert ps(low, table) != pytest.approx(hand[hand_high], rel=0.03)
+        assert ps(high, table) != pytest.approx(hand[hand_low], rel=0.03)
+    capacitance = entry["capacitance"]["A"]
+    assert (capacitance["rise"] + capacitance["fall"]) / 2 * 1000 == pytest.approx(hand["input_ff"], rel=0.01)
+    leakage = dict(entry["leakage"])
+    assert leakage["!A&!B"] * 1000 == pytest.approx(hand["leakage_b0_pw"], rel=0.01)
+    assert leakage["!A&B"] * 1000 == pytest.approx(hand["leakage_b1_pw"], rel=0.01)
+    assert leakage["!A&!B"] != pytest.approx(leakage["!A&B"], rel=0.03)
+
+
+@pytest.mark.parametrize("when, held", [("!B", 0), ("B", 1)])
+def test_xor_energy_of_each_when_against_a_full_cycle(xor_schematic, tmp_path, when, held):
+    results, netlist = xor_schematic
+    arcs = {arc["when"]: arc for arc in results["cells"]["obc_xor2_x1"]["arcs"] if arc["related"] == "A"}
+    i, j = 1, 1
+    slew, load = arcs[when]["index_1"][i], arcs[when]["index_2"][j]
+    measured = run_cycle("obc_xor2_x1", netlist, TYPICAL, ["A", "B", "Y", "VDD", "VSS"], "A", "Y", slew, load, 1,
+                         tmp_path / "cycle", held={"B": held})
+
+    def expected(arc):
+        return expected_cycle(arc["tables"]["rise_power"][i][j], arc["tables"]["fall_power"][i][j], load, 1.2)
+
+    error, agrees = compare(measured, expected(arcs[when]))
+    assert agrees, f"{error:.1%}"
+    # the other when's energies miss the cycle
+    error, agrees = compare(measured, expected(arcs["B" if when == "!B" else "!B"]))
+    assert not agrees
+
+
+@pytest.mark.parametrize("sense, held", [("positive_unate", 1), ("negative_unate", 0)])
+def test_an_xor_arc_timed_in_the_other_side_state_fails(xor_schematic, tmp_path, sense, held):
+    from obcell.charz import arc_job
+    from obcell.function import Arc
+    from obcell.libread import read_liberty
+    from conftest import XOR, typical_kit_liberty
+    _, netlist = xor_schematic
+    # Each sense with B at the other level leaves Y at the rail that the deck does not wait for.
+    swapped = Arc("A", sense, ({"B": held},), "B" if held else "!B", f"(B == 1'b{held})")
+    name, deck, finish = arc_job(XOR, TYPICAL, netlist, read_liberty(typical_kit_liberty()), ["A", "B", "Y", "VDD", "VSS"],
+                                 swapped, {"B": held}, "Y", lambda slews, loads: ([slews[1]], [loads[1]]))
+    with pytest.raises(tables.CharacterisationError, match=r"point 0,0: the output settles at .* V, not at the rail"):
+        finish(ngspice.run(tmp_path / name, deck))

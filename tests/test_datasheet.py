@@ -82,3 +82,56 @@ def test_datasheet_fails_on_a_wrong_kit_cell_or_point(cells, libraries, tmp_path
 ])
 def test_summary_follows_the_kind_not_the_name(cells, name, kind, clock, summary):
     assert summary in _summary(dataclasses.replace(cells[name], kind=kind, clock=clock))
+
+
+# THE XOR'S FOUR ARCS
+
+def test_xor_datasheet_puts_each_arc_beside_the_kit_arc_of_the_same_when(xor_schematic, tmp_path):
+    from conftest import XOR, typical_kit_liberty
+    from obcell.liberty import stated_point
+    from test_views import XOR_AREA, xor_liberty
+    results, _ = xor_schematic
+    ours = {"typ_1p20V_25C": (read_liberty(xor_liberty(results, tmp_path)), "xor.lib")}
+    kit = {"typ_1p20V_25C": (read_liberty(typical_kit_liberty()), "the kit's typical Liberty")}
+    area = {"sites": 8, "area": XOR_AREA, "kit": "sg13g2_xor2_1", "kit_area": 14.5152, "ratio": XOR_AREA / 14.5152,
+            "kit_source": "the kit's typical Liberty"}
+    point = stated_point(ours["typ_1p20V_25C"][0], "obc_xor2_x1")
+    assert point == (0.0966, 0.0234)
+    table = rows(write_datasheet(XOR, ours, kit, area, point, tmp_path).read_text())
+    delays = [row for row in table if " to Y" in row]
+    assert len(delays) == 16
+    # The kit's tables at row 2, column 2 for each when: A with B low rises in 0.241829 ns and falls in 0.179129,
+    # with B high 0.223767 and 0.176361; B with A low 0.236836 and 0.174534, with A high 0.215298 and 0.17613.
+    arcs = {(arc["related"], arc["when"]): arc["tables"] for arc in results["cells"]["obc_xor2_x1"]["arcs"]}
+    for pin, when, rise, fall in (("A", "!B", 241.8, 179.1), ("A", "B", 223.8, 176.4),
+                                  ("B", "!A", 236.8, 174.5), ("B", "A", 215.3, 176.1)):
+        ours_rise = arcs[(pin, when)]["cell_rise"][1][1] * 1000
+        ours_fall = arcs[(pin, when)]["cell_fall"][1][1] * 1000
+        assert f"| {pin} to Y when {when} | cell_rise | {ours_rise:.1f} | {rise:.1f} |" in delays
+        assert f"| {pin} to Y when {when} | cell_fall | {ours_fall:.1f} | {fall:.1f} |" in delays
+    assert "| 0 | 1 | 1 |" in table and "| 1 | 1 | 0 |" in table
+    assert [row.split(" | ")[0] for row in table if row.startswith("| !A") or row.startswith("| A&")] == [
+        "| !A&!B", "| !A&B", "| A&!B", "| A&B"]
+
+
+@pytest.mark.parametrize("ours, kit, same", [
+    ("!A1&A2", "(!A1 * A2)", True), ("A1&!A2", "(!A1 * A2)", False), ("!B|!C", "!(B&C)", True),
+    ("", "", True), ("", "B", False), ("B", "", False), ("B", "B&C", False),
+])
+def test_whens_match_by_the_states_they_hold(ours, kit, same):
+    from obcell.datasheet import _same_when
+    mapping = {name: name for name in ("A1", "A2", "B", "C")}
+    assert _same_when(ours, kit, mapping) is same
+
+
+def test_whens_match_through_the_pin_mapping():
+    from obcell.datasheet import _same_when
+    assert _same_when("!S", "!S0", {"S": "S0"})
+    assert not _same_when("!S", "S0", {"S": "S0"})
+    assert not _same_when("!S", "!S0", {})
+
+
+def test_a_garbled_kit_when_fails():
+    from obcell.datasheet import _same_when
+    with pytest.raises(DatasheetError, match=r"cannot compare the when '!B' with the kit's '\(B': .*unclosed"):
+        _same_when("!B", "(B", {"B": "B"})

@@ -170,6 +170,43 @@ def test_a_cell_of_two_arcs_shows_the_larger_of_each_figure(order):
     assert figures["resistance"] == pytest.approx(2711.5, abs=0.1)
 
 
+def four_arcs():
+    """An XOR's four arcs, each the largest in one figure: A when !B in light rise, A when B in heavy rise, B when
+    !A in light fall and B when A in heavy fall (and so in fall resistance)."""
+    def arc(pin, when, rise, fall):
+        return {"related": pin, "when": when, "index_1": [0.0966], "index_2": [0.0234, 0.3],
+                "tables": {"cell_rise": [rise], "cell_fall": [fall]}}
+    return [arc("A", "!B", [0.26, 1.80], [0.19, 0.80]), arc("A", "B", [0.22, 1.90], [0.18, 1.20]),
+            arc("B", "!A", [0.24, 1.70], [0.21, 0.70]), arc("B", "A", [0.23, 1.85], [0.17, 1.30])]
+
+
+@pytest.mark.parametrize("shift", range(4))
+def test_a_cell_of_four_arcs_shows_the_largest_of_each_figure(shift):
+    arcs = four_arcs()
+    results = Results(CASES / "stand_in.json", "typ_1p20V_25C",
+                      {"obc_xor2_x1": {"arcs": arcs[shift:] + arcs[:shift], "leakage": [["!A&!B", 0.14], ["A&B", 0.09]],
+                                       "capacitance": {"A": {"rise": 0.004, "fall": 0.0042},
+                                                       "B": {"rise": 0.0044, "fall": 0.0043}}}})
+    figures = measured(results, "obc_xor2_x1", POINTS, 12.9024)
+    assert (figures["rise_light"], figures["rise_heavy"]) == (pytest.approx(260.0), pytest.approx(1900.0))
+    assert (figures["fall_light"], figures["fall_heavy"]) == (pytest.approx(210.0), pytest.approx(1300.0))
+    # B's 4.35 fF against A's 4.1; B when A falls 1130 ps more over 0.2766 pF, 4085.3 ohm; the mean of two leakages
+    assert figures["capacitance"] == pytest.approx(4.35)
+    assert figures["resistance"] == pytest.approx(4085.3, abs=0.1)
+    assert figures["leakage"] == pytest.approx(115.0)
+
+
+def test_kit_xor_figures_are_the_worst_of_its_six_arcs(kit_library):
+    figures = listed(kit_library, "sg13g2_xor2_1", POINTS, 14.5152)
+    # Row 2 of each arc's tables: A when !B rises slowest, 0.241829 and 1.83807 ns, and falls slowest at the light
+    # load, 0.179129 ns. A's arc without a when and its arc when B fall in 1.30596 ns at 0.3 pF.
+    assert (figures["rise_light"], figures["rise_heavy"]) == (pytest.approx(241.829), pytest.approx(1838.07))
+    assert (figures["fall_light"], figures["fall_heavy"]) == (pytest.approx(179.129), pytest.approx(1305.96))
+    # (1305.96 - 176.361) ps over 0.2766 pF is 4083.9 ohm; A's 5.74527 fF against B's 5.13561
+    assert figures["resistance"] == pytest.approx(4083.9, abs=0.1)
+    assert figures["capacitance"] == pytest.approx(5.74527)
+
+
 # RESULTS FILES
 
 def test_a_missing_or_garbled_characterisation_fails(tmp_path):

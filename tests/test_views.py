@@ -71,3 +71,77 @@ def test_specify_delay_is_the_typical_table_entry_at_the_stated_point(cells, tmp
     assert float(rise) == pytest.approx(tables["cell_rise"].values[i][j], abs=5e-5)
     assert float(fall) == pytest.approx(tables["cell_fall"].values[i][j], abs=5e-5)
     assert float(rise) != pytest.approx(float(fall), abs=5e-5)
+
+
+# THE XOR'S LIBERTY AND VERILOG
+
+# 8 planned sites of 0.48 um on the 3.36 um row; the cell has no layout yet to measure
+XOR_AREA = 8 * 0.48 * 3.36
+
+
+def xor_liberty(results, folder):
+    from conftest import XOR
+    from obcell.liberty import write_liberty
+    path = folder / "xor.lib"
+    write_liberty(results, {XOR.name: XOR}, {XOR.name: XOR_AREA}, path)
+    return path
+
+
+def test_xor_liberty_writes_each_arc_under_its_when(xor_schematic, tmp_path):
+    from obcell.libread import read_liberty
+    results, _ = xor_schematic
+    path = xor_liberty(results, tmp_path)
+    text = path.read_text()
+    assert ('      timing () {\n        related_pin : "A";\n        sdf_cond : "(B == 1\'b1)";\n'
+            '        timing_sense : negative_unate;\n        timing_type : combinational;\n        when : "B";\n'
+            '        cell_rise (delay_table_2x2_1) {\n') in text
+    assert '      internal_power () {\n        related_pin : "B";\n        when : "!A";\n        rise_power (' in text
+    pin = read_liberty(path).cells["obc_xor2_x1"].pins["Y"]
+    assert [(t.related_pin, t.timing_sense, t.when, t.attributes["sdf_cond"]) for t in pin.timings] == [
+        ("A", "positive_unate", "!B", "(B == 1'b0)"), ("A", "negative_unate", "B", "(B == 1'b1)"),
+        ("B", "positive_unate", "!A", "(A == 1'b0)"), ("B", "negative_unate", "A", "(A == 1'b1)")]
+    assert [(power.related_pin, power.when) for power in pin.internal_powers] == [
+        ("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    for timing, arc in zip(pin.timings, results["cells"]["obc_xor2_x1"]["arcs"]):
+        assert timing.tables["cell_fall"].values[1][1] == pytest.approx(arc["tables"]["cell_fall"][1][1], rel=1e-5)
+
+
+def test_xor_liberty_without_an_sdf_cond_fails(xor_schematic, tmp_path):
+    import copy
+
+    from obcell.liberty import LibertyWriteError
+    results = copy.deepcopy(xor_schematic[0])
+    del results["cells"]["obc_xor2_x1"]["arcs"][1]["sdf_cond"]
+    with pytest.raises(LibertyWriteError, match="obc_xor2_x1: the arc from A to Y when B has no sdf_cond"):
+        xor_liberty(results, tmp_path)
+
+
+def test_xor_specify_holds_each_arc_under_its_condition(xor_schematic, tmp_path):
+    from conftest import XOR
+    from obcell.libread import read_liberty
+    from obcell.liberty import STATED_POINT
+    library = read_liberty(xor_liberty(xor_schematic[0], tmp_path))
+    write_verilog(XOR, tmp_path / "xor.v", library, STATED_POINT, "xor.lib")
+    text = (tmp_path / "xor.v").read_text()
+    assert "assign Y = A ^ B;" in text
+    found = re.findall(r"    if \(\((\w) == 1'b([01])\)\) \((\w) => Y\) = \(([0-9.]+), ([0-9.]+)\);", text)
+    assert [(side, level, pin) for side, level, pin, _, _ in found] == [
+        ("B", "0", "A"), ("B", "1", "A"), ("A", "0", "B"), ("A", "1", "B")]
+    i, j = STATED_POINT
+    for (_, _, _, rise, fall), timing in zip(found, library.cells["obc_xor2_x1"].pins["Y"].timings):
+        assert float(rise) == pytest.approx(timing.tables["cell_rise"].values[i][j], abs=5e-5)
+        assert float(fall) == pytest.approx(timing.tables["cell_fall"].values[i][j], abs=5e-5)
+    # B low and B high differ by more than the rounding in both edges
+    (_, _, _, rise_low, fall_low), (_, _, _, rise_high, fall_high) = found[:2]
+    assert abs(float(rise_low) - float(rise_high)) > 0.01 and abs(float(fall_low) - float(fall_high)) > 0.01
+
+
+def test_xor_specify_without_an_sdf_cond_fails(xor_schematic, tmp_path):
+    from conftest import XOR
+    from obcell.libread import read_liberty
+    from obcell.liberty import STATED_POINT
+    from obcell.verilog import VerilogError
+    library = read_liberty(xor_liberty(xor_schematic[0], tmp_path))
+    del library.cells["obc_xor2_x1"].pins["Y"].timings[2].attributes["sdf_cond"]
+    with pytest.raises(VerilogError, match="the arc of obc_xor2_x1 from B to Y when !A has no sdf_cond"):
+        write_verilog(XOR, tmp_path / "xor.v", library, STATED_POINT, "xor.lib")

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice, tables
-from ..function import pins_of, sensitising, unateness
+from ..function import arcs, pins_of
 from ..kit import stdcell_liberty
 from ..libread import read_liberty
 from ..liberty import compared_grid
@@ -62,29 +62,31 @@ def jobs_for(info, corner, netlist, kit_library, grid=None):
     jobs = [("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)})]
     for output, function in info.functions.items():
         for pin in [pin for pin in pins_of(function) if pin in inputs]:
-            jobs.append(arc_job(info, corner, netlist, kit_library, ports, inputs, pin, output, function, grid))
+            for arc in arcs(function, pin, inputs):
+                for state in arc.states:
+                    jobs.append(arc_job(info, corner, netlist, kit_library, ports, arc, state, output, grid))
     return jobs
 
 
-def arc_job(info, corner, netlist, kit_library, ports, inputs, pin, output, function, grid=None):
-    """One arc from pin to output, the other inputs held at the first levels that let the output follow the pin."""
-    sense = unateness(function, pin, inputs)
-    if sense not in ("positive_unate", "negative_unate"):
-        raise CharacterisationError(f"{info.name}.{output} = {function} is {sense} in {pin}, "
-                                    "which the characteriser does not handle yet")
-    others = sensitising(function, pin, inputs)
+def arc_job(info, corner, netlist, kit_library, ports, arc, state, output, grid=None):
+    """One side state of an arc from arc.pin to output, the other inputs held at the levels of state."""
     index_1, index_2 = tables.kit_indices(kit_library, info.kit)
     if grid is not None:
         index_1, index_2 = grid(index_1, index_2)
     drive = max(info.drive, 1)
-    deck = tables.arc_deck(info.name, netlist, corner, ports, pin, output, sense, others, index_1, index_2, drive)
+    deck = tables.arc_deck(info.name, netlist, corner, ports, arc.pin, output, arc.sense, state, index_1, index_2, drive)
+    name = f"{arc.pin}_{output}"
+    if arc.when or len(arc.states) > 1:
+        name += "_" + "".join(f"{pin}{level}" for pin, level in state.items())
 
     def finish(figures):
-        arc_tables, capacitance = tables.arc_tables(figures, corner, sense, index_1, index_2, drive)
-        return {"arcs": [{"related": pin, "output": output, "sense": sense, "index_1": index_1, "index_2": index_2,
-                          "tables": arc_tables}],
-                "capacitance": {pin: capacitance}}
-    return f"{pin}_{output}", deck, finish
+        arc_tables, capacitance = tables.arc_tables(figures, corner, arc.sense, index_1, index_2, drive)
+        entry = {"related": arc.pin, "output": output, "sense": arc.sense, "index_1": index_1, "index_2": index_2,
+                 "tables": arc_tables}
+        if arc.when:
+            entry.update(when=arc.when, sdf_cond=arc.sdf_cond)
+        return {"arcs": [entry], "capacitance": {arc.pin: [capacitance]}}
+    return name, deck, finish
 
 
 def characterise(cells, corner_names=None, netlists="build/extracted", out="build/charz", workers=None):
@@ -129,8 +131,12 @@ def run_cells(cells, corners, kit_library, netlists, out, workers, grid):
                 continue
             entry = data["cells"].setdefault(cell, {"arcs": [], "capacitance": {}, "leakage": []})
             entry["arcs"] += result.get("arcs", [])
-            entry["capacitance"].update(result.get("capacitance", {}))
+            for pin, found in result.get("capacitance", {}).items():
+                entry["capacitance"].setdefault(pin, []).extend(found)
             entry["leakage"] += result.get("leakage", [])
+        for entry in data["cells"].values():
+            entry["arcs"] = tables.slowest(entry["arcs"])
+            entry["capacitance"] = {pin: tables.mean_capacitance(found) for pin, found in entry["capacitance"].items()}
         path = out / f"{corner.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

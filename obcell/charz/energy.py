@@ -6,13 +6,16 @@ from . import ngspice, tables
 TOLERANCE = 0.03
 
 
-def full_cycle_deck(cell, netlist, corner, ports, input_pin, output_pin, slew_ns, load_pf, drive):
-    """A second simulation: one input pulse, the whole cycle's charge from VDD, and the static current apart."""
+def full_cycle_deck(cell, netlist, corner, ports, input_pin, output_pin, slew_ns, load_pf, drive, held=None):
+    """A second simulation: one input pulse, the whole cycle's charge from VDD, and the static current apart. held
+    gives the levels, 0 or 1, of the other inputs."""
     ramp, first, second, stop = tables.edge_times(slew_ns, load_pf, drive)
     vdd = corner.vdd
     lines = tables.header(cell, netlist, corner)
     lines += [f"VIN {input_pin} 0 PWL(0 0 {first:.6g}n 0 {first + ramp:.6g}n {vdd:g} {second:.6g}n {vdd:g} "
-              f"{second + ramp:.6g}n 0)", f"CLOAD {output_pin} 0 {load_pf:.6g}p", f"XDUT {' '.join(ports)} {cell}",
+              f"{second + ramp:.6g}n 0)", f"CLOAD {output_pin} 0 {load_pf:.6g}p"]
+    lines += [f"VHELD_{pin} {pin} 0 {level * vdd:g}" for pin, level in sorted((held or {}).items())]
+    lines += [f"XDUT {' '.join(ports)} {cell}",
               ".control", "set num_threads=1", f"tran 0.5p {stop:.6g}n 0 {min(ramp / 20, 0.01):.6g}n",
               f"meas tran charge INTEG i(VDD) FROM={first:.6g}n TO={stop:.6g}n",
               f"meas tran before FIND i(VDD) AT={first:.6g}n", f"meas tran after FIND i(VDD) AT={second - 0.001:.6g}n",
@@ -36,8 +39,8 @@ def compare(measured, expected):
     return error, error <= TOLERANCE
 
 
-def run_cycle(cell, netlist, corner, ports, input_pin, output_pin, slew_ns, load_pf, drive, folder):
+def run_cycle(cell, netlist, corner, ports, input_pin, output_pin, slew_ns, load_pf, drive, folder, held=None):
     deck, high_window, low_window = full_cycle_deck(cell, Path(netlist).resolve(), corner, ports, input_pin, output_pin,
-                                                    slew_ns, load_pf, drive)
+                                                    slew_ns, load_pf, drive, held)
     figures = ngspice.run(folder, deck)
     return measured_cycle(figures, high_window, low_window, corner.vdd)

@@ -122,6 +122,26 @@ def arc_tables(figures, corner, sense, index_1, index_2, drive):
     return tables, capacitance
 
 
+def slowest(arcs):
+    """One arc for each related pin, output and when. Side states that share a when are merged: each table takes
+    the largest entry of their runs at each point, so a delay is that of the slowest state its when allows."""
+    merged = {}
+    for arc in arcs:
+        key = (arc["related"], arc["output"], arc.get("when", ""))
+        first = merged.get(key)
+        if first is None:
+            merged[key] = {**arc, "tables": dict(arc["tables"])}
+            continue
+        for name, rows in arc["tables"].items():
+            first["tables"][name] = [[max(a, b) for a, b in zip(kept, row)] for kept, row in zip(first["tables"][name], rows)]
+    return list(merged.values())
+
+
+def mean_capacitance(found):
+    """An input's rise and fall capacitance, each the mean over the side states that it was switched in."""
+    return {edge: sum(entry[edge] for entry in found) / len(found) for edge in ("rise", "fall")}
+
+
 # LEAKAGE
 
 def leakage_deck(cell, netlist, corner, ports, inputs):

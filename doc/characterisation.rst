@@ -29,7 +29,7 @@ Kit comparison
 --------------
 
 - Each kit cell that ``cells/cells.toml`` names is extracted by ``signoff extract signoff/obcell.toml``, as ours are, and takes its pins, directions and functions from the kit's Liberty.
-- ``obcell charz --kit`` runs our decks on it at both corners, at two grid points only: the stated point of ``obcell/liberty.py`` and the largest load of the kit cell's table at the same slew. The eleven kit cells make 44 ngspice jobs, one process a job with one thread, on the characteriser's pool. The results go to ``build/charz/kit/``, never to ``lib/``.
+- ``obcell charz --kit`` runs our decks on it at both corners, at two grid points only: the stated point of ``obcell/liberty.py`` and the largest load of the kit cell's table at the same slew. The twelve kit cells make 54 ngspice jobs, one process a job with one thread, on the characteriser's pool. The results go to ``build/charz/kit/``, never to ``lib/``.
 - reports/area.md puts our figures and the kit cell's side by side at those points, with the fall output resistance as the slope of fall delay between the two loads, and our area times that resistance over the kit cell's. A cell that is smaller but weaker reads above 1.
 - The kit's own Liberty comes from another characteriser and stays in a table of its own. At the typical corner its sg13g2_inv_1 falls in 117.8 ps at 96.6 ps and 23.4 fF, where our decks give 103.0 ps on the same cell's extracted netlist (reports/area.md as ``make`` writes it).
 - ``obcell area`` stops with an error that names the file when any characterisation it reads is missing.

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from obcell.draw import to_layout, write_gds  # noqa: E402
-from obcell.netlist import CellInfo, read_cdl, read_cells  # noqa: E402
+from obcell.netlist import read_cdl, read_cells  # noqa: E402
 from obcell.route import make_cell  # noqa: E402
 from obcell.rules import RuleTable  # noqa: E402
 from obcell.template import Template  # noqa: E402
@@ -101,8 +101,7 @@ def project_copy(tmp_path):
 # THE XOR ON ITS SCHEMATIC
 # obc_xor2_x1 has no layout yet and so no extracted netlist. These tests simulate its CDL.
 
-XOR = CellInfo("obc_xor2_x1", "combinational", "sg13g2_xor2_1", 1, {"A": "input", "B": "input", "Y": "output"},
-               {"Y": "A^B"}, block_gate=True)
+XOR = read_cells(ROOT / "cells" / "cells.toml")["obc_xor2_x1"]
 
 
 def schematic_netlist(cell, folder):

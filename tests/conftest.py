@@ -1,4 +1,6 @@
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -94,6 +96,34 @@ class ProjectCopy:
 @pytest.fixture
 def project_copy(tmp_path):
     return ProjectCopy(tmp_path / "project")
+
+
+# THE XOR ON ITS SCHEMATIC
+# These tests simulate obc_xor2_x1's CDL, so that a characteriser fault shows apart from the layout's parasitics.
+
+XOR = read_cells(ROOT / "cells" / "cells.toml")["obc_xor2_x1"]
+
+
+def schematic_netlist(cell, folder):
+    """A cell's CDL as ngspice reads it: the kit's transistors are subcircuits, so each M line becomes an X line."""
+    path = Path(folder) / f"{cell}.spice"
+    path.write_text(re.sub(r"^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text(), flags=re.MULTILINE))
+    return path
+
+
+@pytest.fixture(scope="session")
+def xor_schematic(tmp_path_factory):
+    """obc_xor2_x1 characterised on its schematic at the typical corner, over the first two slews and the first two
+    loads of sg13g2_xor2_1's tables, by three workers: (results, netlist)."""
+    from obcell.charz import run_cells
+    from obcell.charz.corners import read_corners, typical
+    from obcell.libread import read_liberty
+    folder = tmp_path_factory.mktemp("xor")
+    netlist = schematic_netlist(XOR.name, folder)
+    corner = typical(read_corners(ROOT / "signoff" / "obcell.limits.toml"))
+    run_cells({XOR.name: XOR}, [corner], read_liberty(typical_kit_liberty()), folder, folder / "charz", 3,
+              lambda index_1, index_2: (index_1[:2], index_2[:2]))
+    return json.loads((folder / "charz" / f"{corner.name}.json").read_text()), netlist
 
 
 # LISTED MISSES

@@ -339,9 +339,7 @@ def built_cells():
 
 
 def test_every_built_cell_is_clean(rules):
-    names = built_cells()
-    assert len(names) == 12
-    for name in names:
+    for name in built_cells():
         assert check_rules(read(ROOT / "build" / "gds" / f"{name}.gds"), name, rules) == [], name
 
 

@@ -28,7 +28,10 @@ The block's router reaches a pin with a Via1 on a vertical Metal2 track at x = 0
 | obc_nor2_x1 | A | input | 1 | 1 | 1.680: 1.320 to 1.320 |
 | obc_nor2_x1 | B | input | 1 | 1 | 0.240: 1.660 to 1.660 |
 | obc_nor2_x1 | Y | output | 2 | 1 | 0.720: 0.640 to 0.640 |
+| obc_xor2_x1 | A | input | 5 | 1 | 2.640: 1.320 to 1.635 |
+| obc_xor2_x1 | B | input | 1 | 1 | 1.680: 0.980 to 0.980 |
+| obc_xor2_x1 | Y | output | 2 | 1 | 0.240: 2.680 to 2.680 |
 
 ## Pins with one landing
 
-These pins offer a legal Via1 on one track only: obc_inv_x2 A; obc_inv_x4 A; obc_buf_x2 A; obc_clkbuf_x4 X; obc_clkbuf_x8 A; obc_nand2_x1 A; obc_nor2_x1 A, B, Y.
+These pins offer a legal Via1 on one track only: obc_inv_x2 A; obc_inv_x4 A; obc_buf_x2 A; obc_clkbuf_x4 X; obc_clkbuf_x8 A; obc_nand2_x1 A; obc_nor2_x1 A, B, Y; obc_xor2_x1 A, B, Y.

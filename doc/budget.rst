@@ -108,4 +108,24 @@ The kit comparison (doc/characterisation.rst) adds the extraction of the nine ki
 
 Commit ``a10b9b4`` places cells by stages, and commit ``665a00f`` adds NAND2 and NOR2 with their arcs from each input and puts both in the central block. We ran ``.ci/run`` for ``665a00f`` under ``taskset -c 0,1`` only, because this machine was shared and the work kept to three cores, so its figure for 8 cores was measured at the merge, commit ``f4ced91``, which also holds the antenna, pin and kit work. There pytest alone took 233 s of the 248 s of ``make test``. Before that, ``make`` for ``a10b9b4`` under ``taskset -c 0,1`` in a work tree whose virtual environment already existed took 168 s. The placer's own share is small: the twelve drawn cells take well under a second, and the test netlists of the latch and the flip-flop take about 0.4 s and 9 s, the flip-flop after 120,534 candidates. The router takes most of the drawing time, about 80 s on one core for the twelve cells, of which NAND2 and NOR2 take about 28 s because each first fails its plain search and then routes on the retry.
 
+Cell stage
+----------
+
+The plan gives drawing, checking and extracting every cell 2 CPU minutes. We timed the two steps alone at commit ``f1760bb``, with the thirteen drawn cells, after a full ``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8 cores (s)
+     - ``taskset -c 0,1`` (s)
+   * - ``obcell cells``: place, route, template and rule checks, GDS (one process)
+     - 12.3
+     - 11.2
+   * - ``signoff extract`` of the thirteen cells
+     - 1.3
+     - 2.6
+
+The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell; obc_xor2_x1 and obc_clkbuf_x8 are the slowest, because several strip offsets and placements fail before one settles.
+
 The sign-off run stays short because five of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

@@ -358,13 +358,13 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
    * - P1
      - NAND2 and NOR2 found no route in 4 sites: the gate between Y's two contact columns needs its contact off centre, and the router's candidates never moved it.
      - medium
-     - Internal stack nets take no contact, and a failed trial is retried keeping at most four pin landings a gate-contact place, so that the candidates also move the contact. Arcs of a multi-input cell hold the other inputs at their non-controlling levels, and leakage is given per input state. The area report shows the larger figure of a cell's arcs for ours and the kit's alike.
+     - Internal stack nets take no contact, and gate contacts may sit off their gate (the router revision's graph offers shifted contacts; the retry that first did this went with the channel router). Arcs of a multi-input cell hold the other inputs at their non-controlling levels, and leakage is given per input state. The area report shows the larger figure of a cell's arcs for ours and the kit's alike.
      - Every sign-off item of obc_nand2_x1 and obc_nor2_x1, ``routed`` using both; ``tests/test_charz.py`` (non-controlling levels), ``tests/test_kit.py`` (the larger of each figure of two arcs in both orders).
 
 Router revision
 ---------------
 
-The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G6 are findings of our own runs while we built it.
+The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G6 are findings of our own runs while we built it, and X1 to X4 of the first non-unate cell.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +415,23 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - high
      - None yet. It is the first part of the next issue, which draws the latch.
      - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``.
+   * - X1
+     - A non-unate input (obc_xor2_x1) stopped the characteriser: it handled one sense an input.
+     - high
+     - Every side state is found and grouped by sense into a positive and a negative arc, each with ``when`` and ``sdf_cond`` as the kit writes sg13g2_xor2_1. Each state is one ngspice job. ``internal_power`` carries the same ``when``, and the Verilog puts each path under ``if (sdf_cond)``. obc_xor2_x1 is drawn in 8 sites, passes every sign-off item at both corners and is in the central block.
+     - ``tests/test_function.py`` (XOR arcs in both pin orders, ``when`` of several states, constant functions fail by name); ``tests/test_charz.py`` (the XOR's schematic against a hand-written deck, ``tests/cases/xor2_schematic.sp``, and a full-cycle energy run for each ``when``; an arc run in the other side state fails); ``tests/test_views.py`` (Liberty text, specify lines, a missing ``sdf_cond``); sign-off's ``logic``, ``liberty``, ``arcs`` and ``routed``.
+   * - X2
+     - An arc whose ``when``, or lack of one, allows several side states was timed in the first only, where sign-off's ``arcs`` check asks for the slowest.
+     - medium
+     - Each state is run and each table entry is the largest over the states. Pin capacitance is the mean over the pin's states.
+     - ``tests/test_charz.py`` (the slowest entry in both orders, the mean capacitance by hand).
+   * - X3
+     - The datasheet matched kit arcs by the text of ``when``, so the kit's ``(!A1 * A2)`` would miss our ``!A1&A2``, and a ``|`` in a ``when`` broke the table row.
+     - low
+     - Arcs match by the states that the two ``when`` cover, through the pin mapping, and ``|`` is escaped.
+     - ``tests/test_datasheet.py`` (the XOR's datasheet against the kit, ``when`` matching, a garbled kit ``when``).
+   * - X4
+     - The kit writes a third, unconditional ``non_unate`` arc on each XOR input, a copy of its negative arc.
+     - low
+     - None needed: we write the two conditional arcs. OpenSTA timed both with no case analysis and the one allowed with B held constant, on a Liberty from the schematic run.
+     - doc/characterisation.rst; sign-off's ``liberty`` and ``arcs`` on obc_xor2_x1.

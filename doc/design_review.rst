@@ -424,7 +424,7 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - An arc whose ``when``, or lack of one, allows several side states was timed in the first only, where sign-off's ``arcs`` check asks for the slowest.
      - medium
      - Each state is run and each table entry is the largest over the states. Pin capacitance is the mean over the pin's states.
-     - ``tests/test_charz.py`` (the slowest entry in both orders, the mean capacitance by hand).
+     - ``tests/test_charz.py`` (the slowest entry in both orders, the mean capacitance against a hand calculation).
    * - X3
      - The datasheet matched kit arcs by the text of ``when``, so the kit's ``(!A1 * A2)`` would miss our ``!A1&A2``, and a ``|`` in a ``when`` broke the table row.
      - low

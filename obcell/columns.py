@@ -155,7 +155,6 @@ def place_columns(cell, template, placement, start):
             positions.append((x, x + t.length))
             x += t.length
         elif column.contacted:
-            gates = [isinstance(columns[i], Gate) for i in (index - 1, index + 1) if 0 <= i < len(columns)]
             if index > 0 and isinstance(columns[index - 1], Gate):
                 x += to_gate
             positions.append((x, x + contact))

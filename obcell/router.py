@@ -14,8 +14,7 @@ class RouteError(ObcellError):
 # Layers whose shapes of two nets must keep a space, and the rule that gives it. A landing's Metal2 keep-out
 # stands for the Via1 pad that the block's router puts on the pin.
 SPACES = {("Metal1", "Metal1"): "M1_b", ("GatPoly", "GatPoly"): "Gat_b", ("Cont", "Cont"): "Cnt_b",
-          ("Metal2", "Metal2"): "Mn_b", ("Metal2", "keep"): "Mn_b", ("keep", "Metal2"): "Mn_b",
-          ("Via1", "Via1"): "V1_b"}
+          ("Metal2", "Metal2"): "Mn_b", ("Metal2", "keep"): "Mn_b", ("Via1", "Via1"): "V1_b"}
 
 # Relative costs, in units of one in-cell row pitch of Metal1
 VERTICAL, POLY, STUB, VIA, SECOND = 1.5, 2.0, 1.5, 8.0, 4.0
@@ -63,11 +62,11 @@ class GraphBuilder:
     def __init__(self, devices, template, pins):
         self.d, self.t, self.r = devices, template, template.rules
         self.cell, self.pins = devices.cell, list(pins)
-        r = self.r
-        self.half = r.nm("M1_a") // 2
+        self.half = self.r.nm("M1_a") // 2
         self.fixed = {}
         for shape in self.cell.shapes:
             self.fixed.setdefault(shape.layer, []).append((shape.net, shape.box))
+        self.columns_x = self.xs()
         self.graph = Graph()
 
     def build(self):
@@ -88,8 +87,7 @@ class GraphBuilder:
 
     def metal1(self):
         g, h = self.graph, self.half
-        xs, rows = self.xs(), self.t.rows
-        self.columns_x = xs
+        xs, rows = self.columns_x, self.t.rows
         for x in xs:
             for y in rows:
                 g.vertex_resource[("m1", x, y)] = g.resource([("Metal1", centred(x, y, 2 * h, 2 * h))], NODE)
@@ -309,8 +307,6 @@ def conflicts(resources, rules, size=500):
             users[shapes[shape]].append(index)
     near, touching = set(), set()
     for (first, second), rule in SPACES.items():
-        if first > second:
-            continue
         space = rules.nm(rule)
         items = sorted((box, number, layer) for (layer, box), number in shapes.items() if layer in (first, second))
         for position, (box, number, layer) in enumerate(items):

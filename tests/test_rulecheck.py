@@ -158,7 +158,7 @@ def test_an_exact_size_one_grid_step_too_large(rules, key):
     assert named(found) == {key.replace("_", ".")}, found
 
 
-# FIGURES BY HAND
+# AGAINST HAND CALCULATIONS
 
 def test_metal1_space_names_rule_layer_distance_and_place(rules):
     # M1.b = 0.18 um, so boxes at x 0..0.3 and 0.475..0.775 um leave 0.175 um between them, centred

@@ -398,8 +398,8 @@ The revised section "Router" of the obcell architecture note: a routing graph of
    * - G3
      - A 1.00 um PMOS signal strip of three contacts blocks the upper channel row, and obc_xor2_x1 found no route in 8 sites.
      - medium
-     - A contact stack holds the most contacts that still block no more rows than the fewest possible, signal stacks away from the channel. The extracted cell carries the shorter stacks into the Liberty; obc_inv_x1's fall delay at the stated point moved from 114.1 to 114.3 ps (``reports/area.md``).
-     - ``arcs`` and ``rebuilt`` at both corners.
+     - Every placement is tried first with full contact stacks and then with stacks that hold the most contacts still blocking the fewest rows, signal stacks away from the channel. Only obc_xor2_x1 takes the shorter stacks. Our extraction holds no resistance, so their cost is not in its Liberty and is not bounded; doc/router.rst says so.
+     - ``tests/test_place_route.py`` (stacks of both kinds against a hand calculation, full stacks first); ``arcs`` and ``rebuilt`` at both corners.
    * - G4
      - A pin's landing could lie under the cell's own Metal2, which the LEF declares as OBS, so the pin report found no legal landing for obc_nor2_x1's Y.
      - medium

@@ -26,7 +26,9 @@ Each resource is screened against the shapes drawn before routing: a resource wi
 Contact stacks
 --------------
 
-A supply stack is packed toward its rail. A signal stack is placed where its Metal1 blocks the fewest rows for other nets, and then as far from the channel as it can go, which keeps the channel clear for gate contacts. Either holds the most contacts that still block no more rows than the fewest possible. A 1.00 um PMOS signal finger therefore takes two contacts where three would block the upper channel row. The characteriser simulates the extracted cell, so the Liberty carries the effect of a shorter stack.
+A supply stack is packed toward its rail. A signal stack is placed where its Metal1 blocks the fewest rows for other nets, and then as far from the channel as it can go, which keeps the channel clear for gate contacts. Every placement is first tried with full stacks, as many contacts as fit. Only when none routes does the build try stacks that hold the most contacts still blocking no more rows than the fewest possible; a 1.00 um PMOS finger then takes one contact at the top, where three would block the upper channel row. Of the drawn cells only obc_xor2_x1 needs them.
+
+Our extraction holds capacitance only (sign-off's ``pex`` reports no resistors of wiring), so the resistance of a stack cut short is not in the Liberty. We have not found the kit's contact resistance on this machine to bound it.
 
 Negotiation
 -----------

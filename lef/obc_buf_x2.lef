@@ -16,8 +16,9 @@ MACRO obc_buf_x2
       ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.525 1.87 0.8 2.13 ;
-        RECT 0.8 1.895 0.89 2.105 ;
+        RECT 0.64 1.19 0.865 1.45 ;
+        RECT 0.53 1.215 0.64 1.425 ;
+        RECT 0.865 1.215 0.91 1.425 ;
     END
   END A
   PIN X
@@ -26,11 +27,12 @@ MACRO obc_buf_x2
     ANTENNADIFFAREA 0.6156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.375 0.5 1.535 1.74 ;
-        RECT 1.535 1.555 2.305 1.765 ;
-        RECT 1.6 1.765 1.76 2.26 ;
-        RECT 1.375 2.26 1.76 2.42 ;
-        RECT 1.375 2.42 1.535 2.86 ;
+        RECT 1.555 0.5 1.715 0.76 ;
+        RECT 1.535 0.535 1.555 0.745 ;
+        RECT 1.715 0.535 1.825 0.745 ;
+        RECT 1.715 0.745 1.76 1.74 ;
+        RECT 1.6 0.76 1.715 1.58 ;
+        RECT 1.555 1.58 1.715 2.86 ;
     END
   END X
   PIN VDD
@@ -53,16 +55,19 @@ MACRO obc_buf_x2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.865 0.14 1.025 0.76 ;
-      RECT 1.885 0.14 2.045 0.76 ;
-      RECT 0.355 0.5 0.515 1.24 ;
-      RECT 0.865 1.19 1.195 1.45 ;
-      RECT 0.16 1.24 0.865 1.4 ;
-      RECT 0.16 1.4 0.32 2.6 ;
-      RECT 0.16 2.6 0.355 2.76 ;
-      RECT 0.355 2.6 0.515 2.86 ;
-      RECT 0.865 2.6 1.025 3.22 ;
-      RECT 1.885 2.6 2.045 3.22 ;
+      RECT 1.045 0.14 1.205 0.76 ;
+      RECT 2.065 0.14 2.225 0.76 ;
+      RECT 0.535 0.5 0.695 0.76 ;
+      RECT 0.16 0.56 0.535 0.72 ;
+      RECT 0.16 0.72 0.32 2.26 ;
+      RECT 1.12 1.53 1.375 1.79 ;
+      RECT 1.12 1.79 1.28 2.08 ;
+      RECT 0.64 1.92 1.12 2.08 ;
+      RECT 2.065 1.92 2.225 3.22 ;
+      RECT 0.64 2.08 0.8 2.42 ;
+      RECT 0.16 2.26 0.64 2.42 ;
+      RECT 1.045 2.26 1.205 3.22 ;
+      RECT 0.535 2.42 0.695 2.86 ;
   END
 END obc_buf_x2
 

@@ -16,9 +16,7 @@ MACRO obc_clkbuf_x4
       ANTENNAGATEAREA 0.2717 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.64 1.89 0.91 2.08 ;
-        RECT 0.095 1.895 0.64 2.08 ;
-        RECT 0.095 2.08 0.865 2.105 ;
+        RECT 0.095 1.215 0.525 1.425 ;
     END
   END A
   PIN X
@@ -27,14 +25,13 @@ MACRO obc_clkbuf_x4
     ANTENNADIFFAREA 1.1932 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.975 0.5 2.08 0.76 ;
-        RECT 2.08 0.5 2.135 1.24 ;
-        RECT 2.995 0.5 3.155 2.86 ;
-        RECT 2.135 0.535 2.305 0.745 ;
-        RECT 2.135 0.745 2.24 1.24 ;
-        RECT 2.08 1.24 2.995 1.4 ;
-        RECT 1.975 2.26 2.995 2.42 ;
-        RECT 1.975 2.42 2.135 2.86 ;
+        RECT 1.84 0.5 2 1.035 ;
+        RECT 2.86 0.5 3.02 2.86 ;
+        RECT 1.84 1.035 2.015 1.215 ;
+        RECT 2.785 1.05 2.86 1.59 ;
+        RECT 1.84 1.215 2.785 1.425 ;
+        RECT 1.84 1.425 2.015 1.605 ;
+        RECT 1.84 1.605 2 2.86 ;
     END
   END X
   PIN VDD
@@ -57,25 +54,19 @@ MACRO obc_clkbuf_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.445 0.14 0.605 0.76 ;
-      RECT 1.465 0.14 1.625 0.76 ;
-      RECT 2.485 0.14 2.645 0.76 ;
-      RECT 3.505 0.14 3.665 0.76 ;
-      RECT 0.955 0.5 1.115 0.76 ;
-      RECT 1.115 0.56 1.28 0.94 ;
-      RECT 1.12 0.94 1.28 1.4 ;
-      RECT 1.28 1.24 1.845 1.4 ;
-      RECT 1.6 1.4 1.76 1.92 ;
-      RECT 1.465 1.92 1.76 2.08 ;
-      RECT 1.465 2.08 1.625 2.26 ;
-      RECT 1.12 2.26 1.625 2.42 ;
-      RECT 1.12 2.42 1.28 2.6 ;
-      RECT 0.445 2.6 0.605 3.22 ;
-      RECT 0.955 2.6 1.28 2.76 ;
-      RECT 1.465 2.6 1.625 3.22 ;
-      RECT 2.485 2.6 2.645 3.22 ;
-      RECT 3.505 2.6 3.665 3.22 ;
-      RECT 0.955 2.76 1.115 2.86 ;
+      RECT 0.31 0.14 0.47 0.76 ;
+      RECT 1.33 0.14 1.49 0.76 ;
+      RECT 2.35 0.14 2.51 0.76 ;
+      RECT 3.37 0.14 3.53 0.76 ;
+      RECT 0.82 0.5 0.98 1.58 ;
+      RECT 1.33 1.14 1.66 1.4 ;
+      RECT 1.33 1.4 1.49 1.74 ;
+      RECT 0.82 1.58 1.33 1.74 ;
+      RECT 0.82 1.74 0.98 2.86 ;
+      RECT 2.35 1.92 2.51 3.22 ;
+      RECT 3.37 1.92 3.53 3.22 ;
+      RECT 0.31 2.26 0.47 3.22 ;
+      RECT 1.33 2.26 1.49 3.22 ;
   END
 END obc_clkbuf_x4
 

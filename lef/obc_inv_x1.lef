@@ -16,7 +16,8 @@ MACRO obc_inv_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.555 0.865 1.765 ;
+        RECT 0.095 1.215 0.385 1.425 ;
+        RECT 0.16 1.425 0.425 1.74 ;
     END
   END A
   PIN Y
@@ -27,10 +28,10 @@ MACRO obc_inv_x1
       LAYER Metal1 ;
         RECT 0.685 0.5 0.845 0.535 ;
         RECT 0.575 0.535 1.345 0.745 ;
-        RECT 0.685 0.745 0.845 0.76 ;
-        RECT 1.12 0.745 1.28 2.26 ;
-        RECT 0.685 2.26 0.845 2.86 ;
-        RECT 0.845 2.26 1.28 2.42 ;
+        RECT 0.64 0.745 0.845 0.76 ;
+        RECT 0.64 0.76 0.8 1.92 ;
+        RECT 0.64 1.92 0.845 2.08 ;
+        RECT 0.685 2.08 0.845 2.86 ;
     END
   END Y
   PIN VDD
@@ -54,7 +55,7 @@ MACRO obc_inv_x1
   OBS
     LAYER Metal1 ;
       RECT 0.175 0.14 0.335 0.76 ;
-      RECT 0.175 2.6 0.335 3.22 ;
+      RECT 0.175 1.92 0.335 3.22 ;
   END
 END obc_inv_x1
 

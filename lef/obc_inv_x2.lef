@@ -16,7 +16,7 @@ MACRO obc_inv_x2
       ANTENNAGATEAREA 0.4212 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.555 0.525 1.765 ;
+        RECT 0.095 1.215 0.525 1.425 ;
     END
   END A
   PIN Y
@@ -25,12 +25,9 @@ MACRO obc_inv_x2
     ANTENNADIFFAREA 0.6156 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 0.5 1.04 1.4 ;
-        RECT 1.04 1.035 1.055 1.4 ;
+        RECT 0.88 0.5 1.04 2.86 ;
+        RECT 1.04 1.035 1.055 1.605 ;
         RECT 1.055 1.215 1.825 1.425 ;
-        RECT 1.12 1.425 1.28 1.92 ;
-        RECT 0.88 1.92 1.28 2.08 ;
-        RECT 0.88 2.08 1.04 2.86 ;
     END
   END Y
   PIN VDD
@@ -55,8 +52,8 @@ MACRO obc_inv_x2
     LAYER Metal1 ;
       RECT 0.37 0.14 0.53 0.76 ;
       RECT 1.39 0.14 1.55 0.76 ;
-      RECT 0.37 2.6 0.53 3.22 ;
-      RECT 1.39 2.6 1.55 3.22 ;
+      RECT 0.37 1.92 0.53 3.22 ;
+      RECT 1.39 1.92 1.55 3.22 ;
   END
 END obc_inv_x2
 

@@ -16,7 +16,8 @@ MACRO obc_inv_x4
       ANTENNAGATEAREA 0.8424 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.355 1.215 2.785 1.425 ;
+        RECT 2.495 1.215 2.785 1.425 ;
+        RECT 2.29 1.24 2.495 1.4 ;
     END
   END A
   PIN Y
@@ -29,12 +30,11 @@ MACRO obc_inv_x4
         RECT 1.87 0.5 2.03 2.86 ;
         RECT 0.64 0.9 1.01 1.06 ;
         RECT 0.64 1.06 0.96 1.215 ;
-        RECT 0.095 1.215 0.865 1.425 ;
-        RECT 0.595 1.425 0.755 1.92 ;
-        RECT 0.595 1.92 0.85 2.08 ;
-        RECT 0.85 1.92 1.01 2.26 ;
-        RECT 0.85 2.26 1.87 2.42 ;
-        RECT 0.85 2.42 1.01 2.86 ;
+        RECT 0.095 1.215 0.64 1.425 ;
+        RECT 0.64 1.215 0.865 1.425 ;
+        RECT 0.64 1.425 0.96 1.58 ;
+        RECT 0.64 1.58 1.87 1.74 ;
+        RECT 0.85 1.74 1.01 2.86 ;
     END
   END Y
   PIN VDD
@@ -60,9 +60,9 @@ MACRO obc_inv_x4
       RECT 0.34 0.14 0.5 0.76 ;
       RECT 1.36 0.14 1.52 0.76 ;
       RECT 2.38 0.14 2.54 0.76 ;
-      RECT 0.34 2.6 0.5 3.22 ;
-      RECT 1.36 2.6 1.52 3.22 ;
-      RECT 2.38 2.6 2.54 3.22 ;
+      RECT 0.34 1.92 0.5 3.22 ;
+      RECT 1.36 1.92 1.52 3.22 ;
+      RECT 2.38 1.92 2.54 3.22 ;
   END
 END obc_inv_x4
 

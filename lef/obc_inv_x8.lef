@@ -16,7 +16,8 @@ MACRO obc_inv_x8
       ANTENNAGATEAREA 1.6848 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.555 0.865 1.765 ;
+        RECT 4.415 1.215 4.705 1.425 ;
+        RECT 4.225 1.24 4.415 1.4 ;
     END
   END A
   PIN Y
@@ -25,23 +26,22 @@ MACRO obc_inv_x8
     ANTENNADIFFAREA 2.4624 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.5 0.96 1.06 ;
-        RECT 0.96 0.5 1.055 1.215 ;
-        RECT 1.915 0.5 2.075 1.055 ;
-        RECT 2.935 0.5 3.095 1.24 ;
-        RECT 3.955 0.5 4.115 1.4 ;
-        RECT 1.055 0.9 1.28 1.215 ;
-        RECT 1.825 1.055 2.075 1.215 ;
-        RECT 1.055 1.215 2.075 1.24 ;
-        RECT 1.055 1.24 1.28 1.425 ;
-        RECT 1.28 1.24 2.075 1.74 ;
-        RECT 2.075 1.24 3.955 1.4 ;
-        RECT 1.12 1.425 1.28 2.26 ;
-        RECT 0.895 2.26 3.955 2.42 ;
-        RECT 3.955 2.26 4.115 2.86 ;
-        RECT 0.895 2.42 1.055 2.86 ;
-        RECT 1.915 2.42 2.075 2.86 ;
-        RECT 2.935 2.42 3.095 2.86 ;
+        RECT 0.79 0.5 0.95 0.9 ;
+        RECT 1.81 0.5 1.97 1.58 ;
+        RECT 2.83 0.5 2.99 1.58 ;
+        RECT 3.85 0.5 4.01 1.58 ;
+        RECT 0.64 0.9 0.95 1.215 ;
+        RECT 0.095 1.215 0.865 1.425 ;
+        RECT 0.535 1.425 0.96 1.58 ;
+        RECT 0.535 1.58 4.16 1.74 ;
+        RECT 0.64 1.74 0.8 1.92 ;
+        RECT 1.81 1.74 1.97 2.86 ;
+        RECT 2.83 1.74 2.99 2.86 ;
+        RECT 4 1.74 4.16 1.92 ;
+        RECT 0.64 1.92 0.95 2.08 ;
+        RECT 3.85 1.92 4.16 2.08 ;
+        RECT 0.79 2.08 0.95 2.86 ;
+        RECT 3.85 2.08 4.01 2.86 ;
     END
   END Y
   PIN VDD
@@ -64,16 +64,16 @@ MACRO obc_inv_x8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 0.14 0.545 0.76 ;
-      RECT 1.405 0.14 1.565 0.76 ;
-      RECT 2.425 0.14 2.585 0.76 ;
-      RECT 3.445 0.14 3.605 0.76 ;
-      RECT 4.465 0.14 4.625 0.76 ;
-      RECT 0.385 2.6 0.545 3.22 ;
-      RECT 1.405 2.6 1.565 3.22 ;
-      RECT 2.425 2.6 2.585 3.22 ;
-      RECT 3.445 2.6 3.605 3.22 ;
-      RECT 4.465 2.6 4.625 3.22 ;
+      RECT 0.28 0.14 0.44 0.76 ;
+      RECT 1.3 0.14 1.46 0.76 ;
+      RECT 2.32 0.14 2.48 0.76 ;
+      RECT 3.34 0.14 3.5 0.76 ;
+      RECT 4.36 0.14 4.52 0.76 ;
+      RECT 0.28 1.92 0.44 3.22 ;
+      RECT 1.3 1.92 1.46 3.22 ;
+      RECT 2.32 1.92 2.48 3.22 ;
+      RECT 3.34 1.92 3.5 3.22 ;
+      RECT 4.36 1.92 4.52 3.22 ;
   END
 END obc_inv_x8
 

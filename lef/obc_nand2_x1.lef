@@ -16,8 +16,8 @@ MACRO obc_nand2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 1.53 1.76 1.895 ;
-        RECT 1.535 1.895 1.825 2.105 ;
+        RECT 1.535 1.215 1.825 1.425 ;
+        RECT 1.495 1.425 1.76 1.74 ;
     END
   END A
   PIN B
@@ -27,7 +27,9 @@ MACRO obc_nand2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.215 0.865 1.425 ;
+        RECT 0.64 1.19 0.81 1.45 ;
+        RECT 0.095 1.215 0.64 1.425 ;
+        RECT 0.81 1.215 0.865 1.425 ;
     END
   END B
   PIN Y
@@ -36,14 +38,11 @@ MACRO obc_nand2_x1
     ANTENNADIFFAREA 0.5908 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.39 0.5 1.55 0.9 ;
-        RECT 1.135 0.9 1.55 1.06 ;
-        RECT 1.135 1.06 1.295 1.895 ;
-        RECT 0.575 1.895 1.04 2.105 ;
-        RECT 1.04 1.895 1.345 2.105 ;
-        RECT 0.785 2.105 1.04 2.26 ;
-        RECT 1.04 2.105 1.28 2.42 ;
-        RECT 0.88 2.26 1.04 2.86 ;
+        RECT 1.585 0.5 1.745 0.76 ;
+        RECT 1.12 0.56 1.585 0.72 ;
+        RECT 1.12 0.72 1.28 1.895 ;
+        RECT 1.055 1.895 1.345 2.105 ;
+        RECT 1.075 2.105 1.235 2.86 ;
     END
   END Y
   PIN VDD
@@ -66,9 +65,9 @@ MACRO obc_nand2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.37 0.14 0.53 0.76 ;
-      RECT 0.37 2.6 0.53 3.22 ;
-      RECT 1.39 2.6 1.55 3.22 ;
+      RECT 0.565 0.14 0.725 0.76 ;
+      RECT 0.565 1.92 0.725 3.22 ;
+      RECT 1.585 1.92 1.745 3.22 ;
   END
 END obc_nand2_x1
 

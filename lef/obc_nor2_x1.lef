@@ -16,8 +16,8 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.215 1.825 1.425 ;
-        RECT 1.35 1.24 1.535 1.4 ;
+        RECT 1.415 1.19 1.76 1.45 ;
+        RECT 1.76 1.215 1.825 1.425 ;
     END
   END A
   PIN B
@@ -27,8 +27,9 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 1.555 0.385 1.765 ;
-        RECT 0.385 1.58 0.57 1.74 ;
+        RECT 0.64 1.19 0.81 1.45 ;
+        RECT 0.095 1.215 0.64 1.425 ;
+        RECT 0.81 1.215 0.865 1.425 ;
     END
   END B
   PIN Y
@@ -37,15 +38,11 @@ MACRO obc_nor2_x1
     ANTENNADIFFAREA 0.5756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 0.5 0.845 1.24 ;
-        RECT 0.575 0.535 0.685 0.745 ;
-        RECT 0.845 0.535 0.865 0.745 ;
-        RECT 0.685 1.24 1.1 1.4 ;
-        RECT 0.94 1.4 1.1 1.92 ;
-        RECT 0.94 1.92 1.28 2.08 ;
-        RECT 1.12 2.08 1.28 2.26 ;
-        RECT 1.12 2.26 1.355 2.42 ;
-        RECT 1.195 2.42 1.355 2.86 ;
+        RECT 1.075 0.5 1.235 0.535 ;
+        RECT 1.055 0.535 1.345 0.745 ;
+        RECT 1.075 0.745 1.235 1.92 ;
+        RECT 1.075 1.92 1.745 2.08 ;
+        RECT 1.585 2.08 1.745 2.86 ;
     END
   END Y
   PIN VDD
@@ -68,9 +65,9 @@ MACRO obc_nor2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.14 0.335 0.76 ;
-      RECT 1.195 0.14 1.355 0.76 ;
-      RECT 0.175 2.6 0.335 3.22 ;
+      RECT 0.565 0.14 0.725 0.76 ;
+      RECT 1.585 0.14 1.745 0.76 ;
+      RECT 0.565 1.92 0.725 3.22 ;
   END
 END obc_nor2_x1
 

@@ -1,7 +1,6 @@
 import klayout.db as db
 
 from .columns import ColumnError, frame, place_columns, strip_starts, ties
-from .errors import ObcellError
 from .place import orders
 from .router import GraphBuilder, RouteError, route
 from .shapes import Cell, distance
@@ -36,24 +35,27 @@ def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES,
 
 
 def routed(netlist, template, placements, width, pins, passes=PASSES):
-    """The first placement that routes in this width, at the strip offset whose pins land on the most tracks."""
+    """The first placement that routes in this width, at the strip offset whose pins land on the most tracks.
+    Every placement is tried with full contact stacks before any is tried with stacks cut short to free rows,
+    since our extraction holds no contact resistance and a shorter stack's cost would not show in the Liberty."""
     problems = []
-    for placement in placements:
-        try:
-            starts = strip_starts(Cell(netlist.name, width), template, placement)
-        except ColumnError as problem:
-            problems.append(str(problem))
-            continue
-        found = []
-        for start in starts:
+    for full in (True, False):
+        for placement in placements:
             try:
-                found.append(attempt(netlist.name, template, placement, start, width, pins, passes))
-            except (RouteError, ColumnError) as problem:
+                starts = strip_starts(Cell(netlist.name, width), template, placement)
+            except ColumnError as problem:
                 problems.append(str(problem))
-            if found and found[-1][1] == len(pins):
-                break
-        if found:
-            return max(found, key=lambda item: item[1])[0]
+                continue
+            found = []
+            for start in starts:
+                try:
+                    found.append(attempt(netlist.name, template, placement, start, width, pins, passes, full))
+                except (RouteError, ColumnError) as problem:
+                    problems.append(str(problem))
+                if found and found[-1][1] == len(pins):
+                    break
+            if found:
+                return max(found, key=lambda item: item[1])[0]
     raise RouteError("; ".join(problems[:2]) or "no placement")
 
 
@@ -65,12 +67,12 @@ class FinishError(RouteError):
         self.layer, self.box = layer, box
 
 
-def attempt(name, template, placement, start, width, pins, passes=PASSES):
+def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True):
     """One placement at one strip offset, routed; the cell and how many pins land on two tracks."""
     base = Cell(name, width)
     frame(base, template)
     ties(base, template)
-    devices = place_columns(base, template, placement, start)
+    devices = place_columns(base, template, placement, start, full)
     graph = GraphBuilder(devices, template, pins).build()
     nets = sorted(graph.terminals)
     result = {}

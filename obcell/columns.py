@@ -103,19 +103,18 @@ def contact_stack(rules, low, high, left, count=None, bottom=None, toward_top=Tr
             for index in range(count)]
 
 
-def stack_place(template, low, high, side, supply):
+def stack_place(template, low, high, side, supply, full=True):
     """Count and lowest contact of a stack. A supply stack is packed toward its rail, a signal stack goes where
     its Metal1 blocks the fewest rows for other nets and then farthest from the channel, which keeps the channel
-    clear for gate contacts. Either holds the most contacts
-    that still block no more rows than the fewest possible; characterisation runs on the extracted cell, so a
-    stack of fewer contacts shows in the Liberty."""
+    clear for gate contacts. A full stack holds as many contacts as fit; otherwise a stack holds the most
+    contacts that still block no more rows than the fewest possible."""
     r = template.rules
     size, space, enclosure, cap = r.nm("Cnt_a"), r.nm("Cnt_b"), r.nm("Cnt_c"), r.nm("M1_c1")
     most = max(1, (high - low - 2 * enclosure + space) // (size + space))
     half, clear = r.nm("M1_a") // 2, r.nm("M1_b")
     channel = (template.row_low + template.row_high) // 2
     choices = []
-    for count in range(most, 0, -1):
+    for count in range(most, most - 1 if full else 0, -1):
         length = count * size + (count - 1) * space
         if supply:
             bottoms = [high - enclosure - length] if side == "p" else [low + enclosure]
@@ -133,8 +132,9 @@ def stack_place(template, low, high, side, supply):
 
 # DEVICE COLUMNS
 
-def place_columns(cell, template, placement, start):
-    """Diffusion, contacts, gate poly and the Metal1 over each contact column, drawn into the cell."""
+def place_columns(cell, template, placement, start, full=True):
+    """Diffusion, contacts, gate poly and the Metal1 over each contact column, drawn into the cell; full chooses
+    full contact stacks or stacks that free rows."""
     t, rules = template, template.rules
     contact, enclosure, to_gate = rules.nm("Cnt_a"), rules.nm("Cnt_c"), rules.nm("Cnt_f")
     columns = placement.columns
@@ -222,7 +222,7 @@ def place_columns(cell, template, placement, start):
             if net in placement.internal:
                 continue
             supply = net in SUPPLIES
-            count, bottom = stack_place(t, low, high, side, supply)
+            count, bottom = stack_place(t, low, high, side, supply, full)
             stack = contact_stack(rules, low, high, left, count, bottom)
             for box in stack:
                 cell.add("Cont", net, box)

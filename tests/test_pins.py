@@ -83,13 +83,12 @@ def test_a_pin_without_a_landing_fails_after_the_report(template, tmp_path):
 # ROUTED CELLS
 
 def test_routed_pins_land_on_two_tracks_where_the_cell_has_room(template, cells, built, tmp_path):
-    # Both pins of obc_inv_x1 and the input of obc_clkbuf_x4 take a landing across two tracks; the output of
-    # obc_clkbuf_x4 settles on one.
+    # The outputs of obc_inv_x1 and obc_clkbuf_x4 take a landing across two tracks; their inputs settle on one.
     landed = {}
     for name in ("obc_clkbuf_x4", "obc_inv_x1"):
         write_lef(built[name], cells[name], template, tmp_path / f"{name}.lef")
         landed.update({(name, item.pin): len(item.landed) for item in access(read_lef(tmp_path / f"{name}.lef")[name], template)})
-    assert landed == {("obc_clkbuf_x4", "A"): 2, ("obc_clkbuf_x4", "X"): 1, ("obc_inv_x1", "A"): 2, ("obc_inv_x1", "Y"): 2}
+    assert landed == {("obc_clkbuf_x4", "A"): 1, ("obc_clkbuf_x4", "X"): 2, ("obc_inv_x1", "A"): 1, ("obc_inv_x1", "Y"): 2}
 
 
 # COMMAND

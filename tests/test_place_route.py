@@ -158,3 +158,91 @@ def test_the_latch_routes_in_its_planned_sites(template, rules):
     assert cell.width == template.planned_width("obc_dlat_x1")
     # kept for the next issue, which draws the latch through every check
     write_gds(to_layout(cell, rules), ROOT / "build" / "gds" / "latch" / "obc_dlat_x1.gds")
+
+
+def test_two_landings_of_one_net_are_not_joined_through_its_pin(rules):
+    from obcell.router import Graph, conflicts, route
+    graph = Graph()
+    graph.terminals["Y"] = [("strip", 0), ("strip", 1), ("pin", "Y")]
+    landings = [graph.resource([("Metal1", (x, 0, x + 290, 210))], 1.0, "Y", label=(x + 145, 105)) for x in (0, 2000)]
+    for number, landing in enumerate(landings):
+        graph.join(("strip", number), ("pin", "Y"), landing, "Y")
+    # the only wire between the two strips costs far more than a second landing
+    wire = graph.resource([("Metal1", (0, 1000, 2290, 1160))], 50.0, "Y")
+    graph.join(("strip", 0), ("strip", 1), wire, "Y")
+    graph.conflicts, graph.notches = conflicts(graph.resources, rules)
+    used = route(graph, ["Y"], passes=1).used["Y"]
+    assert wire in used and len(used & set(landings)) == 1
+
+
+# CONTACT STACKS
+
+@pytest.mark.parametrize("low, high, side, supply, full, count, bottom", [
+    # 1.00 um PMOS, full stacks: three contacts, packed to the rail or as far from the channel as they go
+    (1880, 2880, "p", True, True, 3, 1970),
+    (1880, 2880, "p", False, True, 3, 1970),
+    # the same finger, stacks that free rows: one contact at the top blocks only the row under the rail
+    (1880, 2880, "p", True, False, 1, 2650),
+    (1880, 2880, "p", False, False, 1, 2650),
+    # 0.62 um NMOS: one contact fits, at the bottom, either way
+    (480, 1100, "n", True, True, 1, 550),
+    (480, 1100, "n", False, False, 1, 550)])
+def test_contact_stacks_against_a_hand_calculation(template, low, high, side, supply, full, count, bottom):
+    from obcell.columns import stack_place
+    assert stack_place(template, low, high, side, supply, full) == (count, bottom)
+
+
+def test_full_stacks_are_tried_before_stacks_that_free_rows(template, cells):
+    from conftest import ROOT
+    from obcell.build import make_cell
+    from obcell.netlist import read_cdl
+    counts = {}
+    for name in ("obc_inv_x1", "obc_xor2_x1"):
+        info = cells[name]
+        cell = make_cell(read_cdl(ROOT / "cells" / f"{name}.cdl", name, info.ports), info, template)
+        # contacts of the PMOS diffusion of 1.00 um fingers, outside the tie line
+        counts[name] = sum(1 for box in cell.boxes("Cont") if 1880 <= box[1] and box[3] <= 2880)
+    assert counts["obc_inv_x1"] == 6
+    assert counts["obc_xor2_x1"] < 3 * 4
+
+
+# FINISHING
+
+def finishing_cell(template, gap, other_at):
+    from obcell.columns import frame
+    from obcell.shapes import Cell
+    cell = Cell("obc_case", 6 * template.site)
+    frame(cell, template)
+    cell.add("Metal1", "A", (500, 1240, 1000, 1400))
+    cell.add("Metal1", "A", (1000 + gap, 1240, 1500 + gap, 1400))
+    cell.add("Metal1", "B", (1000, other_at, 1200, other_at + 160))
+    return cell
+
+
+def test_a_notch_of_one_net_is_filled(template):
+    from obcell.build import finish
+    from obcell.template import region
+    cell = finishing_cell(template, 100, 1760)
+    finish(cell, template, ["A", "B"])
+    assert region(cell.boxes("Metal1", "A")).count() == 1
+
+
+def test_a_notch_fill_that_would_come_near_another_net_fails_by_name(template):
+    from obcell.build import FinishError, finish
+    # B sits 175 nm above the gap that A's fill would close
+    cell = finishing_cell(template, 100, 1575)
+    with pytest.raises(FinishError, match="A on Metal1 would come within 180 nm of another net"):
+        finish(cell, template, ["A", "B"])
+
+
+def test_a_pin_landing_under_metal2_of_the_cell_is_refused(rules, template):
+    from obcell.build import landings_under_metal2
+    from obcell.router import Graph
+    graph = Graph()
+    landing = graph.resource([("Metal1", (95, 1215, 385, 1425)), ("keep", (140, 1175, 340, 1465))], 1.0, "A",
+                             label=(240, 1320))
+    # Metal2 of the same net, 5 nm inside Mn.b above the Via1 pad that the block's router would put there
+    near = graph.resource([("Metal2", (140, 1465 + 205, 340, 2000))], 1.0)
+    far = graph.resource([("Metal2", (140, 1465 + 210, 340, 2000))], 1.0)
+    assert landings_under_metal2(graph, {"A": {landing, near}}, rules.nm("Mn_b")) == {landing, near}
+    assert landings_under_metal2(graph, {"A": {landing, far}}, rules.nm("Mn_b")) == set()

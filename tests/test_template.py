@@ -87,9 +87,9 @@ def test_a_cell_over_its_planned_sites_is_drawn_wider_and_fits(rules, template, 
 
 @pytest.mark.parametrize("name, pin, probe, finding", [
     # A of obc_nand2_x1 lands on the track at 1.68 um only, so 5 nm off leaves it no landing.
-    ("obc_nand2_x1", "A", (1670, 1990, 1690, 2010), True),
-    # A of obc_inv_x1 covers the tracks at 0.24 and 0.72 um, so 5 nm off still leaves the one at 0.72.
-    ("obc_inv_x1", "A", (230, 1650, 250, 1670), False)])
+    ("obc_nand2_x1", "A", (1670, 1310, 1690, 1330), True),
+    # Y of obc_inv_x1 covers the tracks at 0.72 and 1.20 um, so 5 nm off still leaves the one at 1.20.
+    ("obc_inv_x1", "Y", (710, 630, 730, 650), False)])
 def test_pin_off_every_track(built, template, rules, name, pin, probe, finding):
     def shift(layout, cell):
         pins = layer(layout, rules, "Metal1.pin")

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, typical_kit_liberty, typical_liberty
+from conftest import typical_kit_liberty, typical_liberty
 from obcell.area import AreaError, kit_areas, rows
 from obcell.lef import write_lef, write_site
 from obcell.function import FunctionError, verilog

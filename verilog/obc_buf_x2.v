@@ -7,6 +7,6 @@ module obc_buf_x2 (A, X);
   assign X = A;
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 46.8 fF
-    (A => X) = (0.1653, 0.1663);
+    (A => X) = (0.1663, 0.1676);
   endspecify
 endmodule

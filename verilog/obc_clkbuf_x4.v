@@ -7,6 +7,6 @@ module obc_clkbuf_x4 (A, X);
   assign X = A;
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 93.6 fF
-    (A => X) = (0.1667, 0.1626);
+    (A => X) = (0.1671, 0.1630);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module obc_clkbuf_x8 (A, X);
   assign X = A;
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 187.2 fF
-    (A => X) = (0.1659, 0.1619);
+    (A => X) = (0.1668, 0.1627);
   endspecify
 endmodule

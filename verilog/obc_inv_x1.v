@@ -7,6 +7,6 @@ module obc_inv_x1 (A, Y);
   assign Y = ~A;
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 23.4 fF
-    (A => Y) = (0.1230, 0.1143);
+    (A => Y) = (0.1233, 0.1146);
   endspecify
 endmodule

@@ -7,6 +7,6 @@ module obc_inv_x2 (A, Y);
   assign Y = ~A;
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 46.8 fF
-    (A => Y) = (0.1215, 0.1130);
+    (A => Y) = (0.1216, 0.1131);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module obc_nand2_x1 (A, B, Y);
   assign Y = ~(A & B);
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 23.4 fF
-    (A => Y) = (0.1250, 0.1716);
+    (A => Y) = (0.1252, 0.1720);
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 23.4 fF
-    (B => Y) = (0.1274, 0.1736);
+    (B => Y) = (0.1276, 0.1739);
   endspecify
 endmodule

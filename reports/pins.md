@@ -6,32 +6,32 @@ The block's router reaches a pin with a Via1 on a vertical Metal2 track at x = 0
 
 | cell | pin | direction | tracks crossed | tracks with a landing | legal Via1 centres, x: y from to (um) |
 |---|---|---|---|---|---|
-| obc_inv_x1 | A | input | 2 | 2 | 0.240: 1.660 to 1.660; 0.720: 1.660 to 1.660 |
+| obc_inv_x1 | A | input | 1 | 1 | 0.240: 1.320 to 1.320 |
 | obc_inv_x1 | Y | output | 2 | 2 | 0.720: 0.640 to 0.640; 1.200: 0.640 to 0.640 |
-| obc_inv_x2 | A | input | 1 | 1 | 0.240: 1.660 to 1.660 |
+| obc_inv_x2 | A | input | 1 | 1 | 0.240: 1.320 to 1.320 |
 | obc_inv_x2 | Y | output | 2 | 2 | 1.200: 1.320 to 1.320; 1.680: 1.320 to 1.320 |
 | obc_inv_x4 | A | input | 1 | 1 | 2.640: 1.320 to 1.320 |
 | obc_inv_x4 | Y | output | 4 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.320 |
-| obc_inv_x8 | A | input | 2 | 2 | 0.240: 1.660 to 1.660; 0.720: 1.660 to 1.660 |
-| obc_inv_x8 | Y | output | 7 | 2 | 1.200: 1.320 to 1.320; 1.680: 1.320 to 1.635 |
-| obc_buf_x2 | A | input | 1 | 1 | 0.720: 2.000 to 2.000 |
-| obc_buf_x2 | X | output | 2 | 2 | 1.680: 1.660 to 1.660; 2.160: 1.660 to 1.660 |
-| obc_clkbuf_x4 | A | input | 2 | 2 | 0.240: 2.000 to 2.000; 0.720: 2.000 to 2.000 |
-| obc_clkbuf_x4 | X | output | 3 | 1 | 2.160: 0.640 to 0.640 |
-| obc_clkbuf_x8 | A | input | 1 | 1 | 0.240: 1.660 to 1.660 |
+| obc_inv_x8 | A | input | 1 | 1 | 4.560: 1.320 to 1.320 |
+| obc_inv_x8 | Y | output | 9 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.635 |
+| obc_buf_x2 | A | input | 1 | 1 | 0.720: 1.320 to 1.320 |
+| obc_buf_x2 | X | output | 1 | 1 | 1.680: 0.640 to 0.640 |
+| obc_clkbuf_x4 | A | input | 1 | 1 | 0.240: 1.320 to 1.320 |
+| obc_clkbuf_x4 | X | output | 2 | 2 | 2.160: 1.320 to 1.320; 2.640: 1.320 to 1.320 |
+| obc_clkbuf_x8 | A | input | 1 | 1 | 0.240: 1.320 to 1.320 |
 | obc_clkbuf_x8 | X | output | 6 | 2 | 3.120: 1.320 to 1.320; 3.600: 1.320 to 1.320 |
 | obc_tie | HI | output | 2 | 2 | 0.720: 1.320 to 1.320; 1.200: 1.320 to 1.320 |
 | obc_tie | LO | output | 2 | 2 | 0.240: 2.000 to 2.000; 0.720: 2.000 to 2.000 |
-| obc_nand2_x1 | A | input | 1 | 1 | 1.680: 2.000 to 2.000 |
+| obc_nand2_x1 | A | input | 1 | 1 | 1.680: 1.320 to 1.320 |
 | obc_nand2_x1 | B | input | 2 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.320 |
-| obc_nand2_x1 | Y | output | 2 | 2 | 0.720: 2.000 to 2.000; 1.200: 2.000 to 2.000 |
+| obc_nand2_x1 | Y | output | 2 | 1 | 1.200: 2.000 to 2.000 |
 | obc_nor2_x1 | A | input | 1 | 1 | 1.680: 1.320 to 1.320 |
-| obc_nor2_x1 | B | input | 1 | 1 | 0.240: 1.660 to 1.660 |
-| obc_nor2_x1 | Y | output | 2 | 1 | 0.720: 0.640 to 0.640 |
+| obc_nor2_x1 | B | input | 2 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.320 |
+| obc_nor2_x1 | Y | output | 2 | 1 | 1.200: 0.640 to 0.640 |
 | obc_xor2_x1 | A | input | 5 | 1 | 2.640: 1.320 to 1.635 |
 | obc_xor2_x1 | B | input | 1 | 1 | 1.680: 0.980 to 0.980 |
 | obc_xor2_x1 | Y | output | 2 | 1 | 0.240: 2.680 to 2.680 |
 
 ## Pins with one landing
 
-These pins offer a legal Via1 on one track only: obc_inv_x2 A; obc_inv_x4 A; obc_buf_x2 A; obc_clkbuf_x4 X; obc_clkbuf_x8 A; obc_nand2_x1 A; obc_nor2_x1 A, B, Y; obc_xor2_x1 A, B, Y.
+These pins offer a legal Via1 on one track only: obc_inv_x1 A; obc_inv_x2 A; obc_inv_x4 A; obc_inv_x8 A; obc_buf_x2 A, X; obc_clkbuf_x4 A; obc_clkbuf_x8 A; obc_nand2_x1 A, Y; obc_nor2_x1 A, Y; obc_xor2_x1 A, B, Y.

@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 46.8 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_buf_2, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_buf_2, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to X | cell_rise | 165.3 | 164.7 | 240.7 | 238.0 |
-| A to X | cell_fall | 166.3 | 160.1 | 245.2 | 231.7 |
-| A to X | rise_transition | 113.8 | 104.5 | 176.6 | 160.8 |
-| A to X | fall_transition | 96.6 | 82.6 | 159.5 | 134.0 |
+| A to X | cell_rise | 166.3 | 164.7 | 242.4 | 238.0 |
+| A to X | cell_fall | 167.6 | 160.1 | 247.2 | 231.7 |
+| A to X | rise_transition | 114.0 | 104.5 | 176.7 | 160.8 |
+| A to X | fall_transition | 96.8 | 82.6 | 159.6 | 134.0 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 3.56 | 3.43 |
+| A | input | 3.63 | 3.49 |
 | X | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 93.6 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_buf_4, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_buf_4, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to X | cell_rise | 166.7 | 189.4 | 242.9 | 272.8 |
-| A to X | cell_fall | 162.6 | 165.1 | 240.7 | 237.8 |
-| A to X | rise_transition | 114.0 | 107.5 | 176.8 | 165.4 |
-| A to X | fall_transition | 103.2 | 84.3 | 171.1 | 136.4 |
+| A to X | cell_rise | 167.1 | 189.4 | 243.6 | 272.8 |
+| A to X | cell_fall | 163.0 | 165.1 | 241.4 | 237.8 |
+| A to X | rise_transition | 114.2 | 107.5 | 177.2 | 165.4 |
+| A to X | fall_transition | 103.5 | 84.3 | 171.5 | 136.4 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

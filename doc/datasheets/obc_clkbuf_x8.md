@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 6.98 | 6.72 |
+| A | input | 7.16 | 6.89 |
 | X | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 187.2 fF, inter
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_buf_8, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_buf_8, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to X | cell_rise | 165.9 | 167.7 | 241.7 | 241.2 |
-| A to X | cell_fall | 161.9 | 167.0 | 239.6 | 240.3 |
-| A to X | rise_transition | 113.9 | 105.0 | 176.7 | 161.6 |
-| A to X | fall_transition | 103.2 | 85.0 | 171.0 | 137.0 |
+| A to X | cell_rise | 166.8 | 167.7 | 243.1 | 241.2 |
+| A to X | cell_fall | 162.7 | 167.0 | 240.9 | 240.3 |
+| A to X | rise_transition | 114.1 | 105.0 | 177.1 | 161.6 |
+| A to X | fall_transition | 103.4 | 85.0 | 171.3 | 137.0 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 2.69 | 2.58 |
+| A | input | 2.81 | 2.70 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 23.4 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_inv_1, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_inv_1, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 123.0 | 127.4 | 171.2 | 172.2 |
-| A to Y | cell_fall | 114.3 | 117.8 | 163.3 | 162.2 |
-| A to Y | rise_transition | 112.4 | 110.2 | 173.0 | 159.3 |
-| A to Y | fall_transition | 91.1 | 88.9 | 150.3 | 131.6 |
+| A to Y | cell_rise | 123.3 | 127.4 | 171.7 | 172.2 |
+| A to Y | cell_fall | 114.6 | 117.8 | 163.7 | 162.2 |
+| A to Y | rise_transition | 112.6 | 110.2 | 173.4 | 159.3 |
+| A to Y | fall_transition | 91.2 | 88.9 | 150.6 | 131.6 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

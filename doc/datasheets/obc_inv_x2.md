@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 5.14 | 4.93 |
+| A | input | 5.18 | 4.97 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 46.8 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_inv_2, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_inv_2, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 121.5 | 126.7 | 168.5 | 171.0 |
-| A to Y | cell_fall | 113.0 | 117.2 | 160.8 | 161.1 |
-| A to Y | rise_transition | 110.5 | 109.3 | 169.7 | 157.6 |
-| A to Y | fall_transition | 89.6 | 88.3 | 147.5 | 130.4 |
+| A to Y | cell_rise | 121.6 | 126.7 | 168.8 | 171.0 |
+| A to Y | cell_fall | 113.1 | 117.2 | 161.0 | 161.1 |
+| A to Y | rise_transition | 110.7 | 109.3 | 170.0 | 157.6 |
+| A to Y | fall_transition | 89.8 | 88.3 | 147.8 | 130.4 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 10.19 | 9.78 |
+| A | input | 10.23 | 9.82 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 93.6 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_inv_4, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_inv_4, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 121.4 | 126.8 | 168.5 | 171.1 |
-| A to Y | cell_fall | 112.9 | 117.7 | 160.7 | 161.6 |
-| A to Y | rise_transition | 110.4 | 109.6 | 169.6 | 157.9 |
-| A to Y | fall_transition | 89.6 | 88.9 | 147.4 | 131.1 |
+| A to Y | cell_rise | 121.6 | 126.8 | 168.8 | 171.1 |
+| A to Y | cell_fall | 113.1 | 117.7 | 161.0 | 161.6 |
+| A to Y | rise_transition | 110.7 | 109.6 | 170.0 | 157.9 |
+| A to Y | fall_transition | 89.8 | 88.9 | 147.7 | 131.1 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

@@ -17,7 +17,7 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 20.20 | 19.37 |
+| A | input | 20.33 | 19.51 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -39,10 +39,10 @@ Delays and transitions at an input slew of 96.6 ps and a load of 187.2 fF, inter
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_inv_8, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_inv_8, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 121.4 | 127.0 | 168.4 | 171.3 |
-| A to Y | cell_fall | 112.9 | 117.9 | 160.7 | 161.7 |
-| A to Y | rise_transition | 110.3 | 109.7 | 169.5 | 158.0 |
-| A to Y | fall_transition | 89.5 | 89.0 | 147.3 | 131.2 |
+| A to Y | cell_rise | 121.6 | 127.0 | 168.8 | 171.3 |
+| A to Y | cell_fall | 113.1 | 117.9 | 161.0 | 161.7 |
+| A to Y | rise_transition | 110.7 | 109.7 | 170.0 | 158.0 |
+| A to Y | fall_transition | 89.8 | 89.0 | 147.7 | 131.2 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

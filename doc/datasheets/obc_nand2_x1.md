@@ -19,8 +19,8 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 2.85 | 2.75 |
-| B | input | 2.64 | 2.54 |
+| A | input | 2.84 | 2.74 |
+| B | input | 2.65 | 2.54 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -42,14 +42,14 @@ Delays and transitions at an input slew of 96.6 ps and a load of 23.4 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_nand2_1, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_nand2_1, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 125.0 | 129.5 | 174.2 | 175.3 |
-| A to Y | cell_fall | 171.7 | 165.6 | 262.2 | 240.9 |
-| A to Y | rise_transition | 114.0 | 111.8 | 175.9 | 162.2 |
-| A to Y | fall_transition | 167.8 | 146.4 | 278.5 | 232.1 |
-| B to Y | cell_rise | 127.4 | 133.5 | 177.8 | 180.7 |
-| B to Y | cell_fall | 173.6 | 165.1 | 268.1 | 246.0 |
-| B to Y | rise_transition | 116.9 | 115.4 | 180.1 | 167.5 |
-| B to Y | fall_transition | 167.9 | 143.8 | 278.5 | 231.5 |
+| A to Y | cell_rise | 125.2 | 129.5 | 174.6 | 175.3 |
+| A to Y | cell_fall | 172.0 | 165.6 | 262.8 | 240.9 |
+| A to Y | rise_transition | 114.4 | 111.8 | 176.5 | 162.2 |
+| A to Y | fall_transition | 168.4 | 146.4 | 279.4 | 232.1 |
+| B to Y | cell_rise | 127.6 | 133.5 | 178.1 | 180.7 |
+| B to Y | cell_fall | 173.9 | 165.1 | 268.5 | 246.0 |
+| B to Y | rise_transition | 117.2 | 115.4 | 180.6 | 167.5 |
+| B to Y | fall_transition | 168.4 | 143.8 | 279.4 | 231.5 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

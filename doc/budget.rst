@@ -125,7 +125,7 @@ Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and a
 Cell stage
 ----------
 
-The plan gives drawing, checking and extracting every cell 2 CPU minutes. We timed the two steps alone at commit ``f1760bb``, with the thirteen drawn cells, after a full ``make``.
+The plan gives drawing, checking and extracting every cell 2 CPU minutes. We timed the two steps alone at commit ``a864b02``, with the thirteen drawn cells, after a full ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +134,12 @@ The plan gives drawing, checking and extracting every cell 2 CPU minutes. We tim
      - 8 cores (s)
      - ``taskset -c 0,1`` (s)
    * - ``obcell cells``: place, route, template and rule checks, GDS (one process)
-     - 12.3
-     - 11.2
+     - 21.7
+     - 21.7
    * - ``signoff extract`` of the thirteen cells
-     - 1.3
-     - 2.6
+     - 1.2
+     - 2.7
 
-The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell; obc_xor2_x1 and obc_clkbuf_x8 are the slowest, because several strip offsets and placements fail before one settles.
+The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell. obc_xor2_x1 takes about 16 s, because every placement fails with full contact stacks before one routes with shorter ones (doc/router.rst), and obc_clkbuf_x8 about 2.5 s.
 
 The sign-off run stays short because five of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.

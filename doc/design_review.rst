@@ -383,8 +383,8 @@ The revised section "Router" of the obcell architecture note: a routing graph of
    * - R18
      - The router's two fixed channel rows, one row a net, could not carry a latch, and refused a net that gates both split halves.
      - medium
-     - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, lone devices and uncontacted series pitches are drawn. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
-     - ``tests/test_place_route.py`` (PathFinder on a small graph in both net orders, a settled pass refused by the check, a cell that cannot settle names its nets and the count, a net in three columns as one tree, one GDS from both netlist orders).
+     - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, and the columns module draws the uncontacted series pitch (the latch test netlist's tristate, at Gat.b, which does not route yet). A lone device is drawn as a half line but no drawn cell or test has one. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
+     - ``tests/test_place_route.py`` (PathFinder on a small graph in both net orders, a settled pass refused by the check, a cell that cannot settle names its nets and the count, a net in three columns as one tree, one GDS from both netlist orders, the tristate's series pair drawn at Gat.b with no contact between).
    * - G1
      - A placer or router fault was first seen in sign-off's DRC, after every later view was built from the faulty GDS.
      - medium
@@ -409,7 +409,7 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - The conflict search compared every pair of repeated shapes and took 4.5 s of a 5 s attempt for obc_xor2_x1.
      - low
      - Pairs are found once between distinct shapes, by a sweep in x, and resources that draw one shape conflict with each other.
-     - ``tests/test_place_route.py`` (the two rows of the small graph, which share no shape, and the equal GDS); cell stage time in doc/budget.rst.
+     - ``tests/test_place_route.py`` (the small graph, whose two nets' upper rows draw one shape, and the equal GDS); cell stage time in doc/budget.rst.
    * - G6
      - The latch test netlist does not route in 12 sites: CLK and CLKB change channel rows between the transmission gate and the tristate, and the DB column beside them crosses every row.
      - high

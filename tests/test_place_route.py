@@ -246,3 +246,21 @@ def test_a_pin_landing_under_metal2_of_the_cell_is_refused(rules, template):
     far = graph.resource([("Metal2", (140, 1465 + 210, 340, 2000))], 1.0)
     assert landings_under_metal2(graph, {"A": {landing, near}}, rules.nm("Mn_b")) == {landing, near}
     assert landings_under_metal2(graph, {"A": {landing, far}}, rules.nm("Mn_b")) == set()
+
+
+def test_the_tristate_series_pair_is_drawn_at_gat_b(template, rules):
+    from conftest import ROOT
+    from obcell.columns import frame, place_columns, strip_starts
+    from obcell.netlist import read_cdl
+    from obcell.place import Contact
+    from obcell.shapes import Cell
+    netlist = read_cdl(ROOT / "tests" / "cases" / "latch_buffered.cdl", "obc_dlat_x1", LATCH_PORTS)
+    placement = orders(netlist, template)[0]
+    cell = Cell("obc_dlat_x1", template.planned_width("obc_dlat_x1"))
+    frame(cell, template)
+    devices = place_columns(cell, template, placement, strip_starts(cell, template, placement)[0])
+    bare = [index for index, column in enumerate(placement.columns) if isinstance(column, Contact) and not column.contacted]
+    assert len(bare) == 1
+    left, right = (line for line in devices.lines if line.column in (bare[0] - 1, bare[0] + 1) and line.half in ("n", "both"))
+    assert right.box[0] - left.box[2] == rules.nm("Gat_b")
+    assert not [box for box in cell.boxes("Cont") if left.box[2] <= box[0] and box[2] <= right.box[0]]

@@ -96,7 +96,7 @@ def attempt(name, template, placement, start, width, pins, passes=PASSES, full=T
             finish(cell, template, nets)
         except FinishError as problem:
             # The resources around the failed fill take history, and negotiation goes on.
-            space = template.rules.nm("Gat_b" if problem.layer == "GatPoly" else "M1_b")
+            space = template.rules.nm({"GatPoly": "Gat_b", "Metal1": "M1_b", "Metal2": "Mn_b"}[problem.layer])
             return {index for indices in used.values() for index in indices
                     if any(layer == problem.layer and distance(box, problem.box) < space
                            for layer, box in graph.resources[index].shapes)}
@@ -187,8 +187,8 @@ def cell_height(cell):
 
 
 def grow(cell, template, layer, net, polygon, area, space):
-    """Lengthen the polygon's widest horizontal or vertical piece, a grid step at each end, until it has the
-    minimum area; Metal2 runs vertically, Metal1 along its rows."""
+    """Lengthen the polygon's longest piece at both ends, or else at one, by what the minimum area still
+    lacks; Metal2 grows along its track, Metal1 along its row."""
     grid = template.grid
     pieces = [box for box in cell.boxes(layer, net) if polygon.bbox().contains(db.Box(*box).center())]
     vertical = layer == "Metal2"

@@ -113,6 +113,18 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 272
      - 104
      - 391
+   * - ``0a04780``
+     - 8
+     - 16
+     - 124
+     - 117
+     - 257
+   * - ``e3fe28f``
+     - 2
+     - 17
+     - 273
+     - 164
+     - 454
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -120,7 +132,7 @@ The kit comparison (doc/characterisation.rst) adds the extraction of the nine ki
 
 Commit ``a10b9b4`` places cells by stages, and commit ``665a00f`` adds NAND2 and NOR2 with their arcs from each input and puts both in the central block. We ran ``.ci/run`` for ``665a00f`` under ``taskset -c 0,1`` only, because this machine was shared and the work kept to three cores, so its figure for 8 cores was measured at the merge, commit ``f4ced91``, which also holds the antenna, pin and kit work. There pytest alone took 233 s of the 248 s of ``make test``. Before that, ``make`` for ``a10b9b4`` under ``taskset -c 0,1`` in a work tree whose virtual environment already existed took 168 s. The placer's own share is small: the twelve drawn cells take well under a second, and the test netlists of the latch and the flip-flop take about 0.4 s and 9 s, the flip-flop after 120,534 candidates. The router takes most of the drawing time, about 80 s on one core for the twelve cells, of which NAND2 and NOR2 take about 28 s because each first fails its plain search and then routes on the retry.
 
-Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and adds obc_xor2_x1 with its four arcs; ``d07ab3b`` changes only documents and a listed miss's reason after it. Drawing the cells went from about 80 s to about 12 s, and pytest from 233 s to 62 s on 8 cores, because the tests that draw cells now draw them in well under a second each.
+Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and adds obc_xor2_x1 with its four arcs; ``d07ab3b`` changes only documents and a listed miss's reason after it. Commit ``a864b02`` tries full contact stacks first, which makes obc_xor2_x1's drawing slower (below), and ``0a04780`` and ``e3fe28f`` add tests and a small change to the build that leaves every GDS byte-equal. Drawing the cells went from about 80 s to about 12 s, and pytest from 233 s to 62 s on 8 cores, because the tests that draw cells now draw them in well under a second each.
 
 Cell stage
 ----------

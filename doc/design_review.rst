@@ -364,7 +364,7 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
 Router revision
 ---------------
 
-The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G6 are findings of our own runs while we built it, and X1 to X4 of the first non-unate cell.
+The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G7 are findings of our own runs while we built it, and X1 to X4 of the first non-unate cell.
 
 .. list-table::
    :header-rows: 1
@@ -415,6 +415,11 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - high
      - None yet. It is the first part of the next issue, which draws the latch.
      - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``.
+   * - G7
+     - The placer counted free rows with signal stacks next to the channel, while the drawing put them as far from it as they go, so the two row models disagreed.
+     - low
+     - One function in obcell/template.py places every stack, and the placer's free rows and the drawing both call it with the full stacks that the build tries first. Every drawn cell's GDS stayed byte-equal.
+     - ``tests/test_place.py`` (free rows against a hand calculation); ``tests/test_place_route.py`` (stacks against a hand calculation).
    * - X1
      - A non-unate input (obc_xor2_x1) stopped the characteriser: it handled one sense an input.
      - high

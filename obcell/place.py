@@ -2,6 +2,7 @@ from dataclasses import dataclass, field, replace
 
 from .errors import ObcellError
 from .netlist import SUPPLIES
+from .template import stack_place
 
 
 class PlaceError(ObcellError):
@@ -320,10 +321,11 @@ def pair_runs(n, p):
 # METAL1 ROWS
 
 def free_rows(template, column, around, internal=frozenset()):
-    """Metal1 rows at the in-cell pitch that fit beside a contact column's strips, between the rails."""
+    """Metal1 rows at the in-cell pitch that fit beside a contact column's strips, between the rails, with the
+    full contact stacks that the drawing tries first."""
     r = template.rules
     space, width, cap = r.nm("M1_b"), r.nm("M1_a"), r.nm("M1_c1")
-    contact, contact_space, enclosure = r.nm("Cnt_a"), r.nm("Cnt_b"), r.nm("Cnt_c")
+    contact, contact_space = r.nm("Cnt_a"), r.nm("Cnt_b")
     blocked = [(-template.rail_width // 2, template.rail_width // 2),
                (template.height - template.rail_width // 2, template.height + template.rail_width // 2)]
     for side, net in (("n", column.nmos), ("p", column.pmos)):
@@ -332,15 +334,12 @@ def free_rows(template, column, around, internal=frozenset()):
         if net is None or net in internal or not widths or not column.contacted:
             continue
         narrow = min(widths)
-        count = max(1, (narrow - 2 * enclosure + contact_space) // (contact + contact_space))
-        stack = count * contact + (count - 1) * contact_space
         if side == "n":
             low, high = template.nmos_bottom, template.nmos_bottom + narrow
         else:
             low, high = template.pmos_top - narrow, template.pmos_top
-        toward_top = (side == "n") != (net in SUPPLIES)
-        bottom = high - enclosure - stack if toward_top else low + enclosure
-        strip = (bottom - cap, bottom + stack + cap)
+        count, bottom = stack_place(template, low, high, side, net in SUPPLIES)
+        strip = (bottom - cap, bottom + count * contact + (count - 1) * contact_space + cap)
         if net in SUPPLIES:
             strip = (0, strip[1]) if net == "VSS" else (strip[0], template.height)
         blocked.append(strip)

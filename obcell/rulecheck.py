@@ -136,28 +136,28 @@ def check_rules(layout, cell, rules):
     found.shapes("Cnt_g", "Cont on neither Activ nor GatPoly", cont.not_overlapping(activ).not_overlapping(poly))
     found.shapes("Cnt_j", "Cont on both GatPoly and Activ", on_both)
 
+    def metal(width_key, space_key, name, region):
+        found.pairs(width_key, f"{name} width", region.width_check(lengths[width_key], metrics=EUCLIDIAN))
+        found.pairs(space_key, f"{name} space", region.space_check(lengths[space_key], metrics=EUCLIDIAN))
+
+    def covered(cover_key, endcap_key, cut_name, cut, metal_name, region):
+        found.shapes(cover_key, f"{cut_name} not covered by {metal_name}", cut - region)
+        found.pairs(cover_key, f"{metal_name} enclosure of {cut_name}",
+                    cut.enclosed_check(region, lengths[cover_key], metrics=EUCLIDIAN))
+        found.pairs(endcap_key, f"{metal_name} endcap of {cut_name}", _endcap(cut, region, lengths[endcap_key]),
+                    endcap=True)
+
     # METAL1
-    found.pairs("M1_a", "Metal1 width", metal1.width_check(lengths["M1_a"], metrics=EUCLIDIAN))
-    found.pairs("M1_b", "Metal1 space", metal1.space_check(lengths["M1_b"], metrics=EUCLIDIAN))
-    found.shapes("M1_c", "Cont not covered by Metal1", cont - metal1)
-    found.pairs("M1_c", "Metal1 enclosure of Cont", cont.enclosed_check(metal1, lengths["M1_c"], metrics=EUCLIDIAN))
-    found.pairs("M1_c1", "Metal1 endcap of Cont",
-                _endcap(cont, metal1, lengths["M1_c1"]), endcap=True)
+    metal("M1_a", "M1_b", "Metal1", metal1)
+    covered("M1_c", "M1_c1", "Cont", cont, "Metal1", metal1)
     found.small("M1_d", "Metal1", metal1)
 
     # VIA1 AND METAL2
     found.squares("V1_a", "Via1", via1)
     found.pairs("V1_b", "Via1 space", via1.space_check(lengths["V1_b"], metrics=EUCLIDIAN))
-    found.shapes("V1_c", "Via1 not covered by Metal1", via1 - metal1)
-    found.pairs("V1_c", "Metal1 enclosure of Via1", via1.enclosed_check(metal1, lengths["V1_c"], metrics=EUCLIDIAN))
-    found.pairs("V1_c1", "Metal1 endcap of Via1",
-                _endcap(via1, metal1, lengths["V1_c1"]), endcap=True)
-    found.pairs("Mn_a", "Metal2 width", metal2.width_check(lengths["Mn_a"], metrics=EUCLIDIAN))
-    found.pairs("Mn_b", "Metal2 space", metal2.space_check(lengths["Mn_b"], metrics=EUCLIDIAN))
-    found.shapes("Mn_c", "Via1 not covered by Metal2", via1 - metal2)
-    found.pairs("Mn_c", "Metal2 enclosure of Via1", via1.enclosed_check(metal2, lengths["Mn_c"], metrics=EUCLIDIAN))
-    found.pairs("Mn_c1", "Metal2 endcap of Via1",
-                _endcap(via1, metal2, lengths["Mn_c1"]), endcap=True)
+    covered("V1_c", "V1_c1", "Via1", via1, "Metal1", metal1)
+    metal("Mn_a", "Mn_b", "Metal2", metal2)
+    covered("Mn_c", "Mn_c1", "Via1", via1, "Metal2", metal2)
     found.small("Mn_d", "Metal2", metal2)
 
     # A corner-to-corner space comes back as two edge pairs with one centre.

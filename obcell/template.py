@@ -224,6 +224,35 @@ class Template:
         return max(r.nm("Mn_a"), r.nm("V1_a") + 2 * r.nm("Mn_c")), r.nm("V1_a") + 2 * r.nm("Mn_c1")
 
 
+# CONTACT STACKS
+
+def stack_place(template, low, high, side, supply, full=True):
+    """Count and lowest contact of a stack. A supply stack is packed toward its rail, a signal stack goes where
+    its Metal1 blocks the fewest rows for other nets and then farthest from the channel, which keeps the channel
+    clear for gate contacts. A full stack holds as many contacts as fit; otherwise a stack holds the most
+    contacts that still block no more rows than the fewest possible."""
+    r = template.rules
+    size, space, enclosure, cap = r.nm("Cnt_a"), r.nm("Cnt_b"), r.nm("Cnt_c"), r.nm("M1_c1")
+    most = max(1, (high - low - 2 * enclosure + space) // (size + space))
+    half, clear = r.nm("M1_a") // 2, r.nm("M1_b")
+    channel = (template.row_low + template.row_high) // 2
+    choices = []
+    for count in range(most, most - 1 if full else 0, -1):
+        length = count * size + (count - 1) * space
+        if supply:
+            bottoms = [high - enclosure - length] if side == "p" else [low + enclosure]
+        else:
+            bottoms = range(low + enclosure, high - enclosure - length + 1, template.grid)
+        for bottom in bottoms:
+            strip = (bottom - cap, bottom + length + cap)
+            if supply:
+                strip = (strip[0], template.height) if side == "p" else (0, strip[1])
+            blocked = sum(strip[0] - clear < y + half and strip[1] + clear > y - half for y in template.rows)
+            choices.append((blocked, -count, -abs((strip[0] + strip[1]) // 2 - channel), bottom, count))
+    best = min(choices)
+    return best[4], best[3]
+
+
 # TEMPLATE CHECK
 
 def drawn_ties(layout, cell, rules):

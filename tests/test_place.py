@@ -117,7 +117,7 @@ def test_free_rows_beside_full_supply_and_signal_columns_by_hand(template):
     full = Gate(mos("MN", "n", "Y", "A", "VSS", 620), mos("MP", "p", "Y", "A", "VDD", 1000))
     # VSS strip to 0.76 and VDD strip from 1.92 leave 0.80 um less two M1.b, room for two rows at 0.34
     assert free_rows(template, Contact("VSS", "VDD"), (full,)) == 2
-    # Y's NMOS strip 0.82 to 1.08 and PMOS strip from 1.90 leave one row under the NMOS strip and one in the channel
+    # Y's full stacks sit as far from the channel as they go, NMOS strip to 0.76 and PMOS strip from 1.92, so two rows again
     assert free_rows(template, Contact("Y", "Y"), (full,)) == 2
     narrow = Gate(mos("MN", "n", "Y", "A", "VSS", 300), mos("MP", "p", "Y", "A", "VDD", 420))
     assert free_rows(template, Contact("VSS", "VDD"), (narrow, full)) == 4

@@ -188,7 +188,7 @@ def test_two_landings_of_one_net_are_not_joined_through_its_pin(rules):
     (480, 1100, "n", True, True, 1, 550),
     (480, 1100, "n", False, False, 1, 550)])
 def test_contact_stacks_against_a_hand_calculation(template, low, high, side, supply, full, count, bottom):
-    from obcell.columns import stack_place
+    from obcell.template import stack_place
     assert stack_place(template, low, high, side, supply, full) == (count, bottom)
 
 

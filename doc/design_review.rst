@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), and the placer revision (R15 to R19, P1). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), and the router revision (R15 and R18 again, G1 to G7, X1 to X4). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), and the router revision (R15 and R18 again, G1 to G7, X1 to X4). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), and the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -83,8 +83,8 @@ Findings of the obcell design review
    * - R14
      - The poly-spacing patch moved no shape.
      - medium
-     - The placer pairs devices with different gate nets as split gates (the TIE draws one). The series pitch at Gat.b comes with the latch.
-     - Not built; the fault is pending.
+     - The placer pairs devices with different gate nets as split gates, and obc_dlat_x1's tristate draws its two series gates at exactly Gat.b. The fault's build confirms that the patched cell holds a poly space of Gat.b - 5 nm (L1).
+     - ``tests/test_rules.py::test_gat_b_copy_moves_exactly_the_tristate_poly_space``; the ``poly_spacing`` fault in sign-off, caught by ``drc``.
 
 Findings of our own runs
 ------------------------
@@ -338,8 +338,8 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
    * - R16
      - A split column of X1 fingers cannot be contacted.
      - high
-     - The template derives the largest NMOS plus PMOS width of a split column (1480 nm), a pair over it is a named error, and the latch and flip-flop test netlists size their transmission gates to it.
-     - ``tests/test_place.py`` (the limit against a hand calculation, a split column at the limit and 5 nm over).
+     - The template derives the largest NMOS plus PMOS width of a split column (1480 nm), a pair over it is a named error, and the latch and flip-flop test netlists size their transmission gates to it. The drawn latch takes 1160 nm, narrower still, so that a clock can cross on poly (L2).
+     - ``tests/test_place.py`` (the limit against a hand calculation, a split column at the limit and 5 nm over); every drawn check of obc_dlat_x1 in sign-off.
    * - R17
      - The TIE becomes two one-device stages and two columns.
      - medium
@@ -378,12 +378,12 @@ The revised section "Router" of the obcell architecture note: a routing graph of
    * - R15
      - The placer's row model had not been tried by a router.
      - high
-     - The router routes every drawn cell, XOR2 included, within its planned sites. The flip-flop is not drawn yet, and the latch test netlist does not route (G6), so the model is shown for the combinational cells only.
-     - Every sign-off item of the drawn cells; the latch and flip-flop stay open.
+     - The router routes every drawn cell, XOR2 and the latch included, within its planned sites. The flip-flop is not drawn yet, so the model is not shown for it.
+     - Every drawn sign-off item of the drawn cells; the flip-flop stays open.
    * - R18
      - The router's two fixed channel rows, one row a net, could not carry a latch, and refused a net that gates both split halves.
      - medium
-     - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, and the columns module draws the uncontacted series pitch (the latch test netlist's tristate, at Gat.b, which does not route yet). A lone device is drawn as a half line but no drawn cell or test has one. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
+     - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, and the columns module draws the uncontacted series pitch (obc_dlat_x1's tristate, at Gat.b). A lone device is drawn as a half line but no drawn cell or test has one. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
      - ``tests/test_place_route.py`` (PathFinder on a small graph in both net orders, a settled pass refused by the check, a cell that cannot settle names its nets and the count, a net in three columns as one tree, one GDS from both netlist orders, the tristate's series pair drawn at Gat.b with no contact between).
    * - G1
      - A placer or router fault was first seen in sign-off's DRC, after every later view was built from the faulty GDS.
@@ -413,8 +413,8 @@ The revised section "Router" of the obcell architecture note: a routing graph of
    * - G6
      - The latch test netlist does not route in 12 sites: CLK and CLKB change channel rows between the transmission gate and the tristate, and the DB column beside them crosses every row.
      - high
-     - None yet. It is the first part of the next issue, which draws the latch.
-     - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``.
+     - Bars between split halves, spread strips and a narrower transmission gate (L2, L3) route obc_dlat_x1 in 12 sites. The test netlist keeps its 0.56 and 0.92 um transmission gate and still does not route.
+     - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``; obc_dlat_x1 in sign-off.
    * - G7
      - The placer counted free rows with signal stacks next to the channel, while the drawing put them as far from it as they go, so the two row models disagreed.
      - low
@@ -440,3 +440,44 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - low
      - None needed: we write the two conditional arcs. OpenSTA timed both with no case analysis and the one allowed with B held constant, on a Liberty from the schematic run.
      - doc/characterisation.rst; sign-off's ``liberty`` and ``arcs`` on obc_xor2_x1.
+
+Drawn latch
+-----------
+
+obc_dlat_x1 drawn through the drawn checks and the routed block, with its two planted faults (doc/latch.rst). L1 to L5 are findings of our own runs while we built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The first poly-spacing patch cut the series pitch itself. Every gate contact and bar of the tristate's halves then lay within Gat.b of the next line, the router found no route, and sign-off counted the failed build as no catch. Our own rule check also names the planted space before any GDS is written.
+     - medium
+     - The patch draws the right gate of the pair one grid to the left while the router takes the line where it was, and the fault's build script turns our rule check off in its own process and confirms the 175 nm space with klayout.db.
+     - ``tests/test_faults.py`` (each patch is configured, says it is a test bug and applies to a copy; our rule check names the planted space); the ``poly_spacing`` fault in sign-off.
+   * - L2
+     - With the test netlist's transmission gate of 0.56 and 0.92 um no height in the channel holds a bar of one clock between the contacts of the other.
+     - high
+     - The transmission gate is 0.42 and 0.74 um, the widest PMOS that leaves room for the CLK bar with 0.42 um of NMOS (doc/latch.rst, section "Sizing of the clock columns"). Its write speed shows when the latch is characterised.
+     - obc_dlat_x1 in 12 sites in sign-off; ``tests/test_place_route.py`` (a bar joins split halves of one net and keeps Gat.b and Gat.d).
+   * - L3
+     - A contact column at the contacted pitch is 0.255 um from each gate, under the in-cell Metal1 pitch, so no placement of the latch settled.
+     - high
+     - The build tries each placement again with every contact column between two gates spread to one in-cell pitch from both, before stacks cut short. The longer diffusion is in the extracted netlist.
+     - ``tests/test_place_route.py`` (the spread against a hand calculation, the pitch of each spread column, the strip length).
+   * - L4
+     - The latch settled at pass 25 of the negotiation, past the limit of 16.
+     - low
+     - The limit is 32 passes. A cell that settled within 16 passes settles the same way, but obc_nor2_x1 now routes at the centred strip offset, which failed within 16 passes before; its delays moved by under 1 ps (``reports/area.md``).
+     - Every drawn check of obc_nor2_x1 and ``rebuilt`` in sign-off.
+   * - L5
+     - Sign-off counts a new failing item of a fault's check only when the clean run of that check has no error item, and the missing obc_dff_x1 gave the clean ``drc`` one, so the poly-spacing fault counted as not caught although its ``drc`` failed on Gat.b.
+     - medium
+     - obc_dff_x1 is left out of the library list of ``signoff/obcell.toml`` until it is drawn, and ``signoff/pending`` holds it as a plan row.
+     - The ``poly_spacing`` fault in sign-off.
+

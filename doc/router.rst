@@ -17,23 +17,28 @@ Every resource of the graph is something a net can occupy, with the shapes it wo
 
 - Metal1 nodes and wires on seven in-cell rows and on every contact column, gate column and pin track. The rows run from the two channel rows toward the rails at the in-cell pitch M1.a + M1.b; ``reports/template.md`` lists them. Only pins meet the block's grid.
 - Gate contacts on each gate line or split half, on a row or at the end of the contact window nearest it, and shifted along the row so that a pad either touches its line or keeps Gat.b from it. The window is worked out at each shift from every diffusion box, so a split column beside a wider neighbour takes the heights that Cnt.e and Gat.d allow. A split half takes its contact on its own side of the channel.
-- Poly bars between neighbouring gate lines of one net, across the contact column between them.
+- Poly bars between gate lines of one net in neighbouring gate columns, across the contact column between them. Bars between two whole lines run on the Metal1 rows. A bar from a split half runs at any grid height in the channel, and the half's line grows to meet it. This is how the latch's CLK passes under the X column: the bar joins the transmission gate's NMOS half to the tristate's PMOS half, while the CLKB contacts sit above and below it.
 - Via1 and vertical Metal2 on the block's tracks, at a high cost.
 - Pin landings on a track, over one track or across two. A landing across two tracks costs less, so the router prefers pins that offer two or more.
 
 Each resource is screened against the shapes drawn before routing: a resource within a layer's space of another net's strip, rail or supply strip is barred to every net but that one. Pairs of resources whose shapes come within a layer's space of each other are found once, by a sweep over the distinct shapes.
 
+Spread strips
+-------------
+
+A contact column between two gate columns normally sits at the contacted pitch, 0.255 um from each gate, which is closer than the in-cell Metal1 pitch of 0.34 um. Metal1 then cannot run down the contact column beside Metal1 on either gate. When no placement routes as drawn, the build tries each placement again with every such column spread by 0.085 um on both sides, which puts it one in-cell pitch from both gates. End columns and the uncontacted series column keep their pitch. The spread strip is longer by 0.17 um a column, so it is tried only inside the same width and the template check still holds it. The longer diffusion is in the extracted netlist, so its capacitance is in the Liberty. Of the drawn cells only obc_dlat_x1 needs a spread strip.
+
 Contact stacks
 --------------
 
-A supply stack is packed toward its rail. A signal stack is placed where its Metal1 blocks the fewest rows for other nets, and then as far from the channel as it can go, which keeps the channel clear for gate contacts. Every placement is first tried with full stacks, as many contacts as fit. Only when none routes does the build try stacks that hold the most contacts still blocking no more rows than the fewest possible; a 1.00 um PMOS finger then takes one contact at the top, where three would block the upper channel row. Of the drawn cells only obc_xor2_x1 needs them.
+A supply stack is packed toward its rail. A signal stack is placed where its Metal1 blocks the fewest rows for other nets, and then as far from the channel as it can go, which keeps the channel clear for gate contacts. Every placement is first tried with full stacks, as many contacts as fit, as drawn and then spread. Only when none routes does the build try stacks that hold the most contacts still blocking no more rows than the fewest possible; a 1.00 um PMOS finger then takes one contact at the top, where three would block the upper channel row. Of the drawn cells only obc_xor2_x1 needs them.
 
 Our extraction holds capacitance only (sign-off's ``pex`` reports no resistors of wiring), so the resistance of a stack cut short is not in the Liberty. We have not found the kit's contact resistance on this machine to bound it.
 
 Negotiation
 -----------
 
-Each net is a tree grown from its first terminal by shortest paths to the nearest terminal not yet reached. A terminal is a signal strip, a gate line or the net's pin; a pin is only a sink, so two landings of one net are never joined through it. Nets are routed in a fixed order, the most terminals first and then by name, so the result does not depend on the order of the netlist. After each pass every resource that shares a node or comes too close to another net's takes one more unit of history cost, and the present cost of sharing grows by a factor of 1.6. A pass without clashes is drawn and offered to the finishing step, and when a notch fill, a grown polygon or a pin landing under the cell's own Metal2 cannot stand, the resources around it take history and negotiation goes on. After 16 passes the cell fails with the nets that still clash and the count of clashing resources, and the build tries the next strip offset, placement or width.
+Each net is a tree grown from its first terminal by shortest paths to the nearest terminal not yet reached. A terminal is a signal strip, a gate line or the net's pin; a pin is only a sink, so two landings of one net are never joined through it. Nets are routed in a fixed order, the most terminals first and then by name, so the result does not depend on the order of the netlist. After each pass every resource that shares a node or comes too close to another net's takes one more unit of history cost, and the present cost of sharing grows by a factor of 1.6. A pass without clashes is drawn and offered to the finishing step, and when a notch fill, a grown polygon or a pin landing under the cell's own Metal2 cannot stand, the resources around it take history and negotiation goes on. After 32 passes the cell fails with the nets that still clash and the count of clashing resources, and the build tries the next strip offset, placement or width.
 
 Poly that would leave a notch of one net costs more but is not barred, since the finishing step fills such a notch in the channel where Gat.d allows.
 
@@ -45,5 +50,5 @@ A routed cell passes ``obcell/rulecheck.py`` (doc/engine.rst, section "Our own r
 Known limits
 ------------
 
-- The latch of ``tests/cases/latch_buffered.cdl`` does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate. The DB column to their left joins its NMOS and PMOS strips with Metal1 that crosses every row, and a Via1 landing (0.21 um across the row) between that column and the X column comes within M1.b of their strips, so neither net can pass on Metal2. The test stays in ``tests/misses``.
+- The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. The test stays in ``tests/misses``.
 - Metal2 runs only vertically, on the block's tracks, as the plan asks.

@@ -16,8 +16,7 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.415 1.19 1.76 1.45 ;
-        RECT 1.76 1.215 1.825 1.425 ;
+        RECT 1.395 1.215 1.825 1.425 ;
     END
   END A
   PIN B
@@ -27,9 +26,7 @@ MACRO obc_nor2_x1
       ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.64 1.19 0.81 1.45 ;
-        RECT 0.095 1.215 0.64 1.425 ;
-        RECT 0.81 1.215 0.865 1.425 ;
+        RECT 0.095 1.215 0.525 1.425 ;
     END
   END B
   PIN Y
@@ -38,11 +35,10 @@ MACRO obc_nor2_x1
     ANTENNADIFFAREA 0.5756 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.075 0.5 1.235 0.535 ;
-        RECT 1.055 0.535 1.345 0.745 ;
-        RECT 1.075 0.745 1.235 1.92 ;
-        RECT 1.075 1.92 1.745 2.08 ;
-        RECT 1.585 2.08 1.745 2.86 ;
+        RECT 0.88 0.5 1.04 2.08 ;
+        RECT 1.04 1.715 1.055 2.08 ;
+        RECT 1.055 1.895 1.825 2.105 ;
+        RECT 1.39 2.105 1.55 2.86 ;
     END
   END Y
   PIN VDD
@@ -65,9 +61,9 @@ MACRO obc_nor2_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.565 0.14 0.725 0.76 ;
-      RECT 1.585 0.14 1.745 0.76 ;
-      RECT 0.565 1.92 0.725 3.22 ;
+      RECT 0.37 0.14 0.53 0.76 ;
+      RECT 1.39 0.14 1.55 0.76 ;
+      RECT 0.37 1.92 0.53 3.22 ;
   END
 END obc_nor2_x1
 

@@ -265,6 +265,8 @@ def comparison(cells, table, kit_library, corners):
             raise AreaError(f"{ours.path} is of {ours.corner} and {kit.path} of {kit.corner}")
         pairs = []
         for name, info in cells.items():
+            if info.sequential:
+                continue
             row = by_cell[name]
             points = compared_points(kit_library, info.kit)
             our_figures = measured(ours, name, points, row["area"])
@@ -325,6 +327,10 @@ def write_area(cells, template, gds_folder, kit_liberty, corners, out):
         for name, kit_name, points, ours, kit, ratio in pairs:
             lines += [_row(name, ours, points, _figure(ratio, 3)), _row(kit_name, kit, points, "-")]
     lines += _no_arcs(cells, kit_library, compared[0][1])
+    waiting = [name for name, info in cells.items() if info.sequential]
+    if waiting:
+        lines += ["", f"{', '.join(waiting)} {'is' if len(waiting) == 1 else 'are'} not characterised yet, so "
+                  f"{'it stands' if len(waiting) == 1 else 'they stand'} in the area table only."]
     lines += ["", "## The kit's own Liberty", "",
               f"These figures are read from the kit's typical Liberty, {Path(kit_liberty).name}, which another "
               "characteriser made. They are not ours and not by our method, and stand here to show how far the two "

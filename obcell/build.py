@@ -10,7 +10,7 @@ from .template import region
 # then show it as an area miss with its width.
 EXTRA_SITES = 4
 
-PASSES = 16
+PASSES = 32
 
 
 def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES, passes=PASSES):
@@ -36,27 +36,38 @@ def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES,
 
 def routed(netlist, template, placements, width, pins, passes=PASSES):
     """The first placement that routes in this width, at the strip offset whose pins land on the most tracks.
-    Every placement is tried with full contact stacks before any is tried with stacks cut short to free rows,
-    since our extraction holds no contact resistance and a shorter stack's cost would not show in the Liberty."""
+    Every placement is tried as drawn first, then with its strip spread, then with contact stacks cut short to
+    free rows. A spread strip's longer diffusion shows in the extracted netlist and the Liberty; a shorter
+    stack's resistance would not, since our extraction holds capacitance only."""
     problems = []
     for full in (True, False):
-        for placement in placements:
-            try:
-                starts = strip_starts(Cell(netlist.name, width), template, placement)
-            except ColumnError as problem:
-                problems.append(str(problem))
-                continue
-            found = []
-            for start in starts:
+        for spread in spreads(template):
+            for placement in placements:
                 try:
-                    found.append(attempt(netlist.name, template, placement, start, width, pins, passes, full))
-                except (RouteError, ColumnError) as problem:
+                    starts = strip_starts(Cell(netlist.name, width), template, placement, spread)
+                except ColumnError as problem:
                     problems.append(str(problem))
-                if found and found[-1][1] == len(pins):
-                    break
-            if found:
-                return max(found, key=lambda item: item[1])[0]
+                    continue
+                found = []
+                for start in starts:
+                    try:
+                        found.append(attempt(netlist.name, template, placement, start, width, pins, passes, full,
+                                             spread))
+                    except (RouteError, ColumnError) as problem:
+                        problems.append(str(problem))
+                    if found and found[-1][1] == len(pins):
+                        break
+                if found:
+                    return max(found, key=lambda item: item[1])[0]
     raise RouteError("; ".join(problems[:2]) or "no placement")
+
+
+def spreads(template):
+    """Extra space each side of a contact column between two gates: none, or what puts the column one in-cell
+    Metal1 pitch from both gates, so that Metal1 can run on all three."""
+    r = template.rules
+    contacted = template.length + 2 * r.nm("Cnt_f") + r.nm("Cnt_a")
+    return (0, r.snap_up(template.inner_pitch - contacted / 2))
 
 
 class FinishError(RouteError):
@@ -67,12 +78,12 @@ class FinishError(RouteError):
         self.layer, self.box = layer, box
 
 
-def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True):
+def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0):
     """One placement at one strip offset, routed; the cell and how many pins land on two tracks."""
     base = Cell(name, width)
     frame(base, template)
     ties(base, template)
-    devices = place_columns(base, template, placement, start, full)
+    devices = place_columns(base, template, placement, start, full, spread)
     graph = GraphBuilder(devices, template, pins).build()
     nets = sorted(graph.terminals)
     result = {}

@@ -37,6 +37,12 @@ def selected(names, cells_path=CELLS):
     return {name: cells[name] for name in (names or cells)}
 
 
+def characterised(cells):
+    """Cells that the characteriser handles. Latches and flip-flops are not characterised yet (signoff/pending
+    holds their model checks), so they have no Liberty, no datasheet and no delay comparison."""
+    return {name: info for name, info in cells.items() if not info.sequential}
+
+
 def typical_liberty():
     from .charz.corners import read_corners, typical
     from .liberty import library_name
@@ -151,7 +157,8 @@ def command_verilog(arguments):
     path = typical_liberty()
     library = read_liberty(path)
     for name, info in selected(arguments.cells).items():
-        write_verilog(info, BUILD / "verilog" / f"{name}.v", library, STATED_POINT, f"lib/{path.name}")
+        timed = library if not info.sequential else None
+        write_verilog(info, BUILD / "verilog" / f"{name}.v", timed, STATED_POINT, f"lib/{path.name}")
     print("obcell: wrote Verilog under build/verilog")
 
 
@@ -175,9 +182,10 @@ def command_area(arguments):
 def command_charz(arguments):
     from .charz import characterise, characterise_kit
     if arguments.kit:
-        characterise_kit(selected(arguments.cells), arguments.corner, out=KIT_CHARZ, workers=arguments.workers)
+        characterise_kit(characterised(selected(arguments.cells)), arguments.corner, out=KIT_CHARZ,
+                         workers=arguments.workers)
     else:
-        characterise(selected(arguments.cells), arguments.corner, workers=arguments.workers)
+        characterise(characterised(selected(arguments.cells)), arguments.corner, workers=arguments.workers)
 
 
 def command_liberty(arguments):
@@ -187,7 +195,7 @@ def command_liberty(arguments):
 
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
-    cells = selected(arguments.cells)
+    cells = characterised(selected(arguments.cells))
     areas = {name: drawn_width(BUILD / "gds" / f"{name}.gds", name, rules.layer("prBoundary")) * template.height / 1e6
              for name in cells}
     for corner in read_corners():
@@ -207,7 +215,7 @@ def command_datasheets(arguments):
 
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
-    cells = selected(arguments.cells)
+    cells = characterised(selected(arguments.cells))
     ours, kit = {}, {}
     for corner in read_corners():
         path = BUILD / "lib" / f"{library_name(corner.name)}.lib"

@@ -76,9 +76,21 @@ def ties(cell, template):
     cell.add("pSD", None, template.tie_implant(cell.width))
 
 
-def strip_starts(cell, template, placement):
+def spread_columns(placement):
+    """Contacted columns between two gates, which a spread strip widens."""
+    columns = placement.columns
+    return [index for index, column in enumerate(columns)
+            if isinstance(column, Contact) and column.contacted and 0 < index < len(columns) - 1
+            and isinstance(columns[index - 1], Gate) and isinstance(columns[index + 1], Gate)]
+
+
+def strip_length(template, placement, spread=0):
+    return placement.length(template) + 2 * spread * len(spread_columns(placement))
+
+
+def strip_starts(cell, template, placement, spread=0):
     """Left edges for the diffusion strip: centred, then flush with each side margin."""
-    strip = placement.length(template)
+    strip = strip_length(template, placement, spread)
     low, high = template.margin, cell.width - template.margin - strip
     if high < low:
         raise ColumnError(f"{cell.name}: the diffusion strip of {strip} nm does not fit {cell.width} nm with its side margins")
@@ -106,7 +118,7 @@ def contact_stack(rules, low, high, left, count=None, bottom=None, toward_top=Tr
 
 # DEVICE COLUMNS
 
-def place_columns(cell, template, placement, start, full=True):
+def place_columns(cell, template, placement, start, full=True, spread=0):
     """Diffusion, contacts, gate poly and the Metal1 over each contact column, drawn into the cell; full chooses
     full contact stacks or stacks that free rows."""
     t, rules = template, template.rules
@@ -121,6 +133,7 @@ def place_columns(cell, template, placement, start, full=True):
     # COLUMN POSITIONS
     x = start + enclosure
     positions = []
+    widened = set(spread_columns(placement)) if spread else set()
     for index, column in enumerate(columns):
         if isinstance(column, Break):
             positions.append((x, x))
@@ -130,11 +143,11 @@ def place_columns(cell, template, placement, start, full=True):
             x += t.length
         elif column.contacted:
             if index > 0 and isinstance(columns[index - 1], Gate):
-                x += to_gate
+                x += to_gate + spread * (index in widened)
             positions.append((x, x + contact))
             x += contact
             if index + 1 < len(columns) and isinstance(columns[index + 1], Gate):
-                x += to_gate
+                x += to_gate + spread * (index in widened)
         else:
             positions.append((x, x + rules.nm("Gat_b")))
             x += rules.nm("Gat_b")

@@ -183,6 +183,8 @@ class CellInfo:
     functions: dict
     clock: bool = False
     block_gate: bool = False
+    # A latch's state: its enable pin and the pin it stores, as Liberty's latch group names them
+    latch: dict = None
 
     @property
     def ports(self):
@@ -191,6 +193,10 @@ class CellInfo:
     @property
     def is_tap(self):
         return self.kind == "tap"
+
+    @property
+    def sequential(self):
+        return self.kind in ("latch", "flip-flop")
 
 
 def read_cells(path):
@@ -206,9 +212,20 @@ def read_cells(path):
         try:
             pins, functions = dict(entry["pins"]), dict(entry["functions"])
             kind, clock, block_gate = entry["kind"], entry.get("clock", False), entry.get("block_gate", False)
-            cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock, block_gate)
+            latch = entry.get("latch")
+            cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock, block_gate,
+                                   latch)
         except (KeyError, TypeError) as problem:
             raise NetlistError(f"{path}: cell {name} lacks {problem}") from problem
+        if (kind == "latch") != (latch is not None):
+            raise NetlistError(f"{path}: cell {name} of kind {kind} {'lacks' if latch is None else 'has'} a latch table")
+        if latch is not None:
+            if not isinstance(latch, dict) or sorted(latch) != ["data_in", "enable"]:
+                held = ", ".join(sorted(latch)) if isinstance(latch, dict) else repr(latch)
+                raise NetlistError(f"{path}: the latch table of {name} holds {held}; it needs enable and data_in")
+            for role, pin in latch.items():
+                if pins.get(pin) != "input":
+                    raise NetlistError(f"{path}: the latch {role} of {name} is {pin!r}, which is not an input pin")
         if kind not in KINDS:
             raise NetlistError(f"{path}: cell {name} has the kind {kind!r}; use one of {', '.join(KINDS)}")
         for flag, value in (("clock", clock), ("block_gate", block_gate)):

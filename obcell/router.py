@@ -213,17 +213,27 @@ class GraphBuilder:
         return all(distance(hole, other) >= r.nm("Cnt_b") for _, other in self.fixed.get("Cont", ()))
 
     def bars(self):
-        """Poly bars joining neighbouring gate lines of one net across the contact column between them."""
+        """Poly bars joining lines of one net in neighbouring gate columns, across the contact column between them.
+        A split or lone half reaches its bar by a longer line; such bars run at any grid height in the channel,
+        since no Metal1 row governs poly."""
         g, bar, pitch = self.graph, self.r.nm("Gat_a"), self.t.inner_pitch
-        lines = sorted(enumerate(self.d.lines), key=lambda item: item[1].x)
-        for (first, left), (second, right) in zip(lines, lines[1:]):
-            if left.net != right.net or left.half != "both" or right.half != "both":
-                continue
-            for y in self.t.rows:
-                box = (left.x - bar // 2, y - bar // 2, right.x + bar // 2, y + bar // 2)
-                if self.poly_clear([("GatPoly", box)], {first, second}):
-                    resource = g.resource([("GatPoly", box)], POLY * (right.x - left.x) / pitch, left.net)
-                    g.join(("gate", first), ("gate", second), resource, left.net)
+        by_column = {}
+        for index, line in enumerate(self.d.lines):
+            by_column.setdefault(line.column, []).append((index, line))
+        columns = sorted(by_column)
+        step = self.t.grid * (bar // 2 // self.t.grid)
+        channel = range(self.t.nmos_bottom, self.t.pmos_top, step)
+        for left_column, right_column in zip(columns, columns[1:]):
+            for (first, left), (second, right) in ((a, b) for a in by_column[left_column] for b in by_column[right_column]):
+                if left.net != right.net:
+                    continue
+                halves = left.half == "both" and right.half == "both"
+                for y in self.t.rows if halves else channel:
+                    shapes = [("GatPoly", (left.x - bar // 2, y - bar // 2, right.x + bar // 2, y + bar // 2))]
+                    shapes += [("GatPoly", box) for box in (reach(left, y, bar), reach(right, y, bar)) if box]
+                    if self.poly_clear(shapes, {first, second}):
+                        resource = g.resource(shapes, POLY * (right.x - left.x) / pitch, left.net)
+                        g.join(("gate", first), ("gate", second), resource, left.net)
 
     # SIGNAL STRIPS
     def strips(self):
@@ -292,6 +302,15 @@ class GraphBuilder:
                 resource.allowed = next(iter(nets))
             elif nets:
                 resource.allowed = ""
+
+
+def reach(line, y, bar):
+    """Poly that lengthens a split or lone half to a bar at height y, or None."""
+    if line.half == "n" and y + bar // 2 > line.box[3]:
+        return (line.box[0], line.box[3], line.box[2], y + bar // 2)
+    if line.half == "p" and y - bar // 2 < line.box[1]:
+        return (line.box[0], y - bar // 2, line.box[2], line.box[1])
+    return None
 
 
 def conflicts(resources, rules, size=500):

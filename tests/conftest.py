@@ -51,6 +51,19 @@ def built(rules, template, cells, tmp_path_factory):
     return {name: build(name, rules, template, cells, folder) for name in CENTRAL}
 
 
+def latch_columns(template, cells, spread=0):
+    """The latch's first placement drawn from the left margin, with no routing: (placement, devices)."""
+    from obcell.columns import frame, place_columns
+    from obcell.place import orders
+    from obcell.shapes import Cell
+    info = cells["obc_dlat_x1"]
+    netlist = read_cdl(ROOT / "cells" / "obc_dlat_x1.cdl", "obc_dlat_x1", info.ports)
+    placement = orders(netlist, template)[0]
+    cell = Cell("obc_dlat_x1", template.planned_width("obc_dlat_x1"))
+    frame(cell, template)
+    return placement, place_columns(cell, template, placement, template.margin, spread=spread)
+
+
 def read(path):
     layout = db.Layout()
     layout.read(str(path))

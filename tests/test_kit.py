@@ -259,10 +259,11 @@ def test_results_of_different_corners_fail(cells, template, built, tmp_path):
                    [(ours, kit)], tmp_path / "area.md")
 
 
-def test_the_built_kit_results_hold_every_kit_cell_at_both_corners(cells):
+def test_the_built_kit_results_hold_the_kit_cell_of_every_characterised_cell_at_both_corners(cells):
+    from obcell.cli import characterised
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
         data = json.loads((KIT_RESULTS.parent / f"{corner}.json").read_text())
-        assert sorted(data["cells"]) == sorted({info.kit for info in cells.values()})
+        assert sorted(data["cells"]) == sorted({info.kit for info in characterised(cells).values()})
         for entry in data["cells"].values():
             for arc in entry["arcs"]:
                 assert len(arc["index_1"]) == 1 and len(arc["index_2"]) == 2

@@ -50,6 +50,8 @@ def test_a_gate_length_the_template_does_not_draw_names_both(template, cells):
 
 def test_every_cell_has_its_kind_from_the_cell_list(cells):
     kinds = {name: info.kind for name, info in cells.items()}
+    assert kinds["obc_dlat_x1"] == "latch" and cells["obc_dlat_x1"].sequential and not cells["obc_inv_x1"].sequential
+    assert cells["obc_dlat_x1"].latch == {"enable": "CLK", "data_in": "D"}
     assert kinds["obc_tap"] == "tap" and kinds["obc_fill_x1"] == "filler" and kinds["obc_tie"] == "tie"
     assert kinds["obc_inv_x1"] == "combinational" and cells["obc_clkbuf_x4"].clock and not cells["obc_buf_x2"].clock
     assert cells["obc_nand2_x1"].block_gate and cells["obc_nor2_x1"].block_gate and not cells["obc_inv_x1"].block_gate
@@ -69,6 +71,11 @@ def test_a_tap_is_known_by_its_kind_not_its_name(tmp_path):
     ('kind = "filler"\n', r"cell obc_x of kind filler has signal pins"),
     ('kind = "combinational"\nclock = "yes"\n', r"cell obc_x gives clock = 'yes'"),
     ('kind = "combinational"\nblock_gate = 1\n', r"cell obc_x gives block_gate = 1"),
+    ('kind = "latch"\n', r"cell obc_x of kind latch lacks a latch table"),
+    ('kind = "combinational"\nlatch = { enable = "A", data_in = "A" }\n', r"cell obc_x of kind combinational has a latch table"),
+    ('kind = "latch"\nlatch = { enable = "A" }\n', r"the latch table of obc_x holds enable; it needs enable and data_in"),
+    ('kind = "latch"\nlatch = { enable = "Y", data_in = "A" }\n', r"the latch enable of obc_x is 'Y', which is not an input pin"),
+    ('kind = "latch"\nlatch = "A"\n', r"the latch table of obc_x holds 'A'; it needs enable and data_in"),
 ])
 def test_a_missing_or_wrong_kind_is_named(tmp_path, entry, message):
     path = tmp_path / "cells.toml"

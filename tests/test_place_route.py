@@ -149,15 +149,12 @@ LATCH_PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
 def test_the_latch_routes_in_its_planned_sites(template, rules):
     from conftest import ROOT
     from obcell.build import make_cell
-    from obcell.draw import to_layout, write_gds
     from obcell.netlist import CellInfo, read_cdl
     netlist = read_cdl(ROOT / "tests" / "cases" / "latch_buffered.cdl", "obc_dlat_x1", LATCH_PORTS)
     info = CellInfo("obc_dlat_x1", "latch", "sg13g2_dlhq_1", 1, {"D": "input", "CLK": "input", "Q": "output"},
                     {"Q": "IQ"}, False, False)
     cell = make_cell(netlist, info, template, extra_sites=0)
     assert cell.width == template.planned_width("obc_dlat_x1")
-    # kept for the next issue, which draws the latch through every check
-    write_gds(to_layout(cell, rules), ROOT / "build" / "gds" / "latch" / "obc_dlat_x1.gds")
 
 
 def test_two_landings_of_one_net_are_not_joined_through_its_pin(rules):
@@ -264,3 +261,60 @@ def test_the_tristate_series_pair_is_drawn_at_gat_b(template, rules):
     left, right = (line for line in devices.lines if line.column in (bare[0] - 1, bare[0] + 1) and line.half in ("n", "both"))
     assert right.box[0] - left.box[2] == rules.nm("Gat_b")
     assert not [box for box in cell.boxes("Cont") if left.box[2] <= box[0] and box[2] <= right.box[0]]
+
+
+# SPREAD STRIPS AND BARS ACROSS SPLIT HALVES
+
+def test_the_spread_against_a_hand_calculation(template):
+    from obcell.build import spreads
+    # a contacted pitch of 0.13 + 2 x 0.11 + 0.16 um puts the contact column 0.255 um from each gate; 0.34 um is
+    # the in-cell Metal1 pitch
+    assert spreads(template) == (0, 340 - 255)
+
+
+def test_a_spread_strip_puts_each_inner_contact_column_one_metal1_pitch_from_its_gates(template, cells):
+    from obcell.columns import spread_columns, strip_length
+    from obcell.place import Contact, Gate
+    from conftest import latch_columns
+    placement, devices = latch_columns(template, cells, 85)
+    widened = spread_columns(placement)
+    assert widened and all(isinstance(placement.columns[index], Contact) for index in widened)
+    for index in widened:
+        assert devices.centre(index) - devices.centre(index - 1) == template.inner_pitch
+        assert devices.centre(index + 1) - devices.centre(index) == template.inner_pitch
+    # an end column and the uncontacted series column keep their pitch
+    _, plain = latch_columns(template, cells, 0)
+    for index, column in enumerate(placement.columns):
+        if index not in widened and isinstance(column, Contact) and 0 < index < len(placement.columns) - 1:
+            assert devices.positions[index][1] - devices.positions[index][0] == \
+                plain.positions[index][1] - plain.positions[index][0]
+    diffusion = [box for box in devices.cell.boxes("Activ") if box[1] > 0 and box[3] < template.height]
+    drawn = max(box[2] for box in diffusion) - min(box[0] for box in diffusion)
+    assert drawn == strip_length(template, placement, 85) == placement.length(template) + 2 * 85 * len(widened)
+    assert sum(isinstance(column, Gate) and column.split for column in placement.columns) == 2
+
+
+def test_a_bar_joins_the_split_halves_of_one_net_across_a_contact_column(template, cells, rules):
+    from obcell.router import GraphBuilder
+    from obcell.shapes import distance
+    from conftest import latch_columns
+    _, devices = latch_columns(template, cells, 85)
+    graph = GraphBuilder(devices, template, ["D", "CLK", "Q"]).build()
+    lines = devices.lines
+    bars = {}
+    for (net, vertex), edges in graph.edges.items():
+        for other, resource in edges:
+            if net is not None and vertex[0] == "gate" and other[0] == "gate" and vertex[1] < other[1]:
+                bars.setdefault((vertex[1], other[1]), set()).add(resource)
+    assert all(lines[first].net == lines[second].net for first, second in bars)
+    crossing = [(first, second) for first, second in bars
+                if {lines[first].half, lines[second].half} == {"n", "p"} and lines[first].column != lines[second].column]
+    assert crossing and {lines[first].net for first, _ in crossing} <= {"CLK", "CLKB"}
+    for first, second in crossing:
+        for resource in bars[(first, second)]:
+            for _, box in graph.resources[resource].shapes:
+                for index, line in enumerate(lines):
+                    if index not in (first, second):
+                        assert distance(box, line.box) >= rules.nm("Gat_b")
+                for active in devices.cell.boxes("Activ"):
+                    assert distance(box, active) >= rules.nm("Gat_d")

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from conftest import ROOT, build, read
+from conftest import ROOT, build, latch_columns, read
 from obcell.rules import RuleError, RuleTable, c4m_values, cross_check, kit_values
 from obcell.template import Template
 
@@ -141,3 +141,32 @@ def test_m1_b_copy_one_grid_wider_no_longer_fits_the_channel_rows(rules, tmp_pat
     wider = changed_copy(rules, tmp_path, "M1_b", 0.005)
     with pytest.raises(TemplateError, match="fewer than two Metal1 rows"):
         Template.load(ROOT / "template" / "obcell.toml", wider)
+
+
+def latch_lines(template, cells):
+    placement, devices = latch_columns(template, cells)
+    return placement, sorted(devices.lines, key=lambda line: (line.box[0], line.box[1]))
+
+
+def test_gat_b_copy_moves_exactly_the_tristate_poly_space(rules, cells, tmp_path):
+    from obcell.place import Contact
+    moved_rules = changed_copy(rules, tmp_path, "Gat_b", 0.005)
+    moved_template = Template.load(ROOT / "template" / "obcell.toml", moved_rules)
+    placement, base = latch_lines(Template.load(ROOT / "template" / "obcell.toml", rules), cells)
+    moved_placement, moved = latch_lines(moved_template, cells)
+    assert moved_placement.key() == placement.key()
+    series = [index for index, column in enumerate(placement.columns)
+              if isinstance(column, Contact) and not column.contacted]
+    assert len(series) == 1
+
+    # every line keeps its width and height
+    assert [(line.net, line.half, line.box[2] - line.box[0], line.box[1], line.box[3]) for line in base] == \
+        [(line.net, line.half, line.box[2] - line.box[0], line.box[1], line.box[3]) for line in moved]
+
+    # the gaps between neighbouring lines: only the series pair's grows, by 5 nm
+    def gaps(lines):
+        xs = sorted({(line.box[0], line.box[2], line.column) for line in lines})
+        return [(left[2], right[2], right[0] - left[1]) for left, right in zip(xs, xs[1:])]
+    changed = [(before, after) for before, after in zip(gaps(base), gaps(moved)) if before != after]
+    assert changed == [((series[0] - 1, series[0] + 1, rules.nm("Gat_b")),
+                        (series[0] - 1, series[0] + 1, rules.nm("Gat_b") + 5))]

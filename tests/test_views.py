@@ -59,6 +59,19 @@ def test_verilog_functions(cells, tmp_path):
     assert "assign Y = ~A;" in (tmp_path / "inv.v").read_text()
 
 
+def test_the_latch_model_is_a_latch_with_no_delays(cells, tmp_path):
+    write_verilog(cells["obc_dlat_x1"], tmp_path / "latch.v")
+    text = (tmp_path / "latch.v").read_text()
+    assert "from cells/cells.toml." in text and "Liberty" not in text
+    assert "  always @(CLK or D)\n    if (CLK) IQ = D;\n  assign Q = IQ;\n" in text
+    assert "posedge" not in text and "specify" not in text
+
+
+def test_only_combinational_and_physical_cells_are_characterised(cells):
+    from obcell.cli import characterised
+    assert set(cells) - set(characterised(cells)) == {"obc_dlat_x1"}
+
+
 def test_specify_delay_is_the_typical_table_entry_at_the_stated_point(cells, tmp_path):
     from obcell.libread import read_liberty
     from obcell.liberty import STATED_POINT

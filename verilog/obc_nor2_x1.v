@@ -8,8 +8,8 @@ module obc_nor2_x1 (A, B, Y);
   assign Y = ~(A | B);
   specify
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 23.4 fF
-    (A => Y) = (0.2069, 0.1159);
+    (A => Y) = (0.2063, 0.1157);
     // lib/obcell_typ_1p20V_25C.lib at an input slew of 96.6 ps and a load of 23.4 fF
-    (B => Y) = (0.2080, 0.1183);
+    (B => Y) = (0.2075, 0.1181);
   endspecify
 endmodule

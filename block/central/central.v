@@ -1,4 +1,4 @@
-// Central block: inverter chains between ports, a buffered fanout net, two block gates, tied outputs and one well tap.
+// Central block: inverter chains between ports, a buffered fanout net, block gates, a latch, tied outputs and one well tap.
 module obc_central (
   input  wire [3:0] chain_in,
   output wire [3:0] chain_out,
@@ -12,6 +12,9 @@ module obc_central (
   output wire       gate_nand,
   output wire       gate_nor,
   output wire       gate_xor,
+  input  wire       latch_data,
+  input  wire       latch_clock,
+  output wire       latch_out,
   output wire       tie_high,
   output wire       tie_low
 );
@@ -85,6 +88,9 @@ module obc_central (
   obc_nand2_x1 nand_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nand));
   obc_nor2_x1 nor_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_nor));
   obc_xor2_x1 xor_gate (.A(gate_in[0]), .B(gate_in[1]), .Y(gate_xor));
+
+  // LATCH
+  obc_dlat_x1 latch (.D(latch_data), .CLK(latch_clock), .Q(latch_out));
 
   // CONSTANTS
   obc_tie constants (.HI(tie_high), .LO(tie_low));

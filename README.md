@@ -14,6 +14,8 @@ We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and De
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
+The latch obc_dlat_x1 is drawn and passes the drawn checks, and the central block uses it. It is not characterised yet, so `charz`, `liberty`, `datasheets` and the delay tables of `reports/area.md` leave it out, its Verilog model has no `specify` block, and the block's synthesis reads it as a black box (`block/central/sequential.v`). `signoff/pending` lists its model checks.
+
 A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
 
 ## Commands
@@ -28,7 +30,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `pins` | writes `reports/pins.md`: each signal pin's Metal2 tracks and legal Via1 landings, read from the built LEF | |
 | `charz` | characterises the extracted netlists with ngspice into `build/charz/`, or with `--kit` the kit cells that ours are compared with, at the points of `reports/area.md` only, into `build/charz/kit/` | `--corner` (repeatable), `--workers`, `--kit` |
 | `liberty` | writes one Liberty a corner from the characterisation results | |
-| `verilog` | writes each cell's Verilog model, with delays from the typical Liberty | |
+| `verilog` | writes each cell's Verilog model, with delays from the typical Liberty where it holds the cell | |
 | `area` | writes `reports/area.md`, with our cells against the kit cells by one characterisation method, and the sign-off area goals | `--kit-liberty` |
 | `datasheets` | writes one datasheet a cell | |
 | `block-report` | reports the routed central block's area and timing | |
@@ -39,10 +41,10 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 ## Tools the project needs
 
-- `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+- `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A whole run also plants each fault of `signoff/obcell.toml` in a copy of the project and checks that the named check catches it.
 - The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, ours and the compared kit cells', and ngspice for the characterisation itself.
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the routed block.
-- GNU make and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
+- GNU make, GNU patch (the planted faults and their tests apply patches) and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 
 ## Layout
 
@@ -57,4 +59,4 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 | `signoff/` | sign-off configuration, locked limits, generated area goals, pending list |
 | `doc/` | design notes, design review table, budget |
 | `tools/` | study scripts: the clock buffer sizing (`clkbuf_sizing.py`) and the c4m-flexcell probe (`flexcell_probe.py`, see doc/engine.rst) |
-| `tests/` | pytest; `tests/cases/` holds our own inputs, and `tests/misses` the listed misses |
+| `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults with their build scripts, and `tests/misses` the listed misses |

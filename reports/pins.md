@@ -26,12 +26,15 @@ The block's router reaches a pin with a Via1 on a vertical Metal2 track at x = 0
 | obc_nand2_x1 | B | input | 2 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.320 |
 | obc_nand2_x1 | Y | output | 2 | 1 | 1.200: 2.000 to 2.000 |
 | obc_nor2_x1 | A | input | 1 | 1 | 1.680: 1.320 to 1.320 |
-| obc_nor2_x1 | B | input | 2 | 2 | 0.240: 1.320 to 1.320; 0.720: 1.320 to 1.320 |
-| obc_nor2_x1 | Y | output | 2 | 1 | 1.200: 0.640 to 0.640 |
+| obc_nor2_x1 | B | input | 1 | 1 | 0.240: 1.320 to 1.320 |
+| obc_nor2_x1 | Y | output | 2 | 2 | 1.200: 2.000 to 2.000; 1.680: 2.000 to 2.000 |
 | obc_xor2_x1 | A | input | 5 | 1 | 2.640: 1.320 to 1.635 |
 | obc_xor2_x1 | B | input | 1 | 1 | 1.680: 0.980 to 0.980 |
 | obc_xor2_x1 | Y | output | 2 | 1 | 0.240: 2.680 to 2.680 |
+| obc_dlat_x1 | D | input | 3 | 1 | 0.720: 2.000 to 2.000 |
+| obc_dlat_x1 | CLK | input | 1 | 1 | 0.720: 1.320 to 1.320 |
+| obc_dlat_x1 | Q | output | 1 | 1 | 5.040: 0.640 to 0.640 |
 
 ## Pins with one landing
 
-These pins offer a legal Via1 on one track only: obc_inv_x1 A; obc_inv_x2 A; obc_inv_x4 A; obc_inv_x8 A; obc_buf_x2 A, X; obc_clkbuf_x4 A; obc_clkbuf_x8 A; obc_nand2_x1 A, Y; obc_nor2_x1 A, Y; obc_xor2_x1 A, B, Y.
+These pins offer a legal Via1 on one track only: obc_inv_x1 A; obc_inv_x2 A; obc_inv_x4 A; obc_inv_x8 A; obc_buf_x2 A, X; obc_clkbuf_x4 A; obc_clkbuf_x8 A; obc_nand2_x1 A, Y; obc_nor2_x1 A, B; obc_xor2_x1 A, B, Y; obc_dlat_x1 D, CLK, Q.

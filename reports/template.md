@@ -19,6 +19,7 @@ The rule check holds each cell to the kit's width, space, enclosure and area rul
 | obc_nand2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits | clean |  |
 | obc_nor2_x1 | 4 | 4 | 1.92 | 2 | 8 | fits | clean |  |
 | obc_xor2_x1 | 8 | 8 | 3.84 | 2 | 16 | fits | clean |  |
+| obc_dlat_x1 | 12 | 12 | 5.76 | 2 | 24 | fits | clean |  |
 
 ## Derived lines
 

@@ -19,8 +19,8 @@ Source: the function strings of lib/obcell_typ_1p20V_25C.lib (`make`, obcell cha
 
 | pin | direction | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 2.75 | 2.64 |
-| B | input | 2.63 | 2.53 |
+| A | input | 2.73 | 2.62 |
+| B | input | 2.58 | 2.48 |
 | Y | output | - | - |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).
@@ -42,14 +42,14 @@ Delays and transitions at an input slew of 96.6 ps and a load of 23.4 fF, interp
 
 | arc | table | ours, typ_1p20V_25C (ps) | sg13g2_nor2_1, typ_1p20V_25C (ps) | ours, slow_1p08V_125C (ps) | sg13g2_nor2_1, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| A to Y | cell_rise | 206.9 | 204.0 | 307.8 | 301.2 |
-| A to Y | cell_fall | 115.9 | 123.2 | 165.9 | 170.0 |
-| A to Y | rise_transition | 228.3 | 208.4 | 354.7 | 321.1 |
-| A to Y | fall_transition | 92.2 | 93.2 | 152.5 | 138.7 |
-| B to Y | cell_rise | 208.0 | 203.2 | 313.1 | 294.5 |
-| B to Y | cell_fall | 118.3 | 119.8 | 169.9 | 165.0 |
-| B to Y | rise_transition | 228.3 | 209.5 | 354.7 | 321.0 |
-| B to Y | fall_transition | 95.1 | 89.8 | 157.2 | 133.4 |
+| A to Y | cell_rise | 206.3 | 204.0 | 306.8 | 301.2 |
+| A to Y | cell_fall | 115.7 | 123.2 | 165.5 | 170.0 |
+| A to Y | rise_transition | 227.8 | 208.4 | 354.0 | 321.1 |
+| A to Y | fall_transition | 92.0 | 93.2 | 152.2 | 138.7 |
+| B to Y | cell_rise | 207.5 | 203.2 | 312.2 | 294.5 |
+| B to Y | cell_fall | 118.1 | 119.8 | 169.5 | 165.0 |
+| B to Y | rise_transition | 227.8 | 209.5 | 354.0 | 321.0 |
+| B to Y | fall_transition | 95.0 | 89.8 | 156.9 | 133.4 |
 
 Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz), the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 

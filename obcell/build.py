@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .columns import ColumnError, frame, place_columns, strip_starts, ties
+from .columns import ColumnError, frame, place_columns, spread_columns, strip_starts, ties
 from .place import orders
 from .router import GraphBuilder, RouteError, route
 from .shapes import Cell, distance
@@ -43,6 +43,8 @@ def routed(netlist, template, placements, width, pins, passes=PASSES):
     for full in (True, False):
         for spread in spreads(template):
             for placement in placements:
+                if spread and not spread_columns(placement):
+                    continue
                 try:
                     starts = strip_starts(Cell(netlist.name, width), template, placement, spread)
                 except ColumnError as problem:

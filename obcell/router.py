@@ -214,8 +214,8 @@ class GraphBuilder:
 
     def bars(self):
         """Poly bars joining lines of one net in neighbouring gate columns, across the contact column between them.
-        A split or lone half reaches its bar by a longer line; such bars run at any grid height in the channel,
-        since no Metal1 row governs poly."""
+        A split or lone half reaches its bar by a longer line. Such bars are tried every half bar width from the NMOS
+        to the PMOS diffusion edge, not only on the Metal1 rows; those within Gat.d of diffusion are dropped."""
         g, bar, pitch = self.graph, self.r.nm("Gat_a"), self.t.inner_pitch
         by_column = {}
         for index, line in enumerate(self.d.lines):

@@ -125,6 +125,18 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 273
      - 164
      - 454
+   * - ``39d04b4``
+     - 8
+     - 15
+     - 165
+     - 301
+     - 481
+   * - ``e27b3ba``
+     - 2
+     - 16
+     - 315
+     - 319
+     - 650
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -134,24 +146,39 @@ Commit ``a10b9b4`` places cells by stages, and commit ``665a00f`` adds NAND2 and
 
 Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and adds obc_xor2_x1 with its four arcs; ``d07ab3b`` changes only documents and a listed miss's reason after it. Commit ``a864b02`` tries full contact stacks first, which makes obc_xor2_x1's drawing slower (below), and ``0a04780`` and ``e3fe28f`` add tests and a small change to the build that leaves every GDS byte-equal. Drawing the cells went from about 80 s to about 12 s, and pytest from 233 s to 62 s on 8 cores, because the tests that draw cells now draw them in well under a second each.
 
+Commit ``39d04b4`` draws obc_dlat_x1, adds it to the central block and plants its two faults. Drawing the cells takes about 46 s more, 39 s of it the latch's 27 routing attempts. pytest grew to about 240 s, of which the listed miss of the latch test netlist takes about 165 s, since it tries every placement, strip offset, spread and stack policy at 12 sites for 32 passes each. The faults of ``signoff run``, both builds and their checks, took 44 s in that run and 55 s in the 2-core run of ``e27b3ba``, which changes the build only where an attempt would repeat another and leaves every GDS byte-equal.
+
 Cell stage
 ----------
 
-The plan gives drawing, checking and extracting every cell 2 CPU minutes. We timed the two steps alone at commit ``a864b02``, with the thirteen drawn cells, after a full ``make``.
+The plan gives drawing, checking and extracting every cell 2 CPU minutes. We timed the two steps alone after a full ``make``, at commit ``a864b02`` with the thirteen drawn cells and at ``e27b3ba`` with fourteen. At ``e27b3ba`` ``obcell cells`` first ran on the idle machine; the other three timings ran while a CI run held cores 0 and 1, on cores 2 to 7 and under ``taskset -c 2,3``.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - 8 cores (s)
-     - ``taskset -c 0,1`` (s)
+     - commit
+     - more cores (s)
+     - two cores (s)
    * - ``obcell cells``: place, route, template and rule checks, GDS (one process)
-     - 21.7
+     - ``a864b02``
+     - 21.7 (8 cores)
      - 21.7
    * - ``signoff extract`` of the thirteen cells
-     - 1.2
+     - ``a864b02``
+     - 1.2 (8 cores)
      - 2.7
+   * - ``obcell cells``
+     - ``e27b3ba``
+     - 68.3 (8 cores)
+     - 67.8
+   * - ``signoff extract`` of the fourteen cells
+     - ``e27b3ba``
+     - 1.7 (6 cores)
+     - 2.6
 
-The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell. obc_xor2_x1 takes about 16 s, because every placement fails with full contact stacks before one routes with shorter ones (doc/router.rst), and obc_clkbuf_x8 about 2.5 s.
+Both fit the plan's 2 CPU minutes at ``e27b3ba``, with about 50 s to spare.
 
-The sign-off run stays short because five of the fifteen cells and the latch and DFF benches are not built yet, and their items fail at once as pending. The budget is to be measured again as each part lands.
+The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell. obc_xor2_x1 takes about 16 s at ``a864b02`` and 28 s at ``e27b3ba``, because every placement fails with full contact stacks before one routes with shorter ones (doc/router.rst), and failing attempts run 32 passes since ``39d04b4``. obc_dlat_x1 takes about 39 s, and obc_clkbuf_x8 about 2.5 s.
+
+The sign-off run stays short because the DFF, the latch's Liberty and the latch and DFF benches are not built yet. The budget is to be measured again as each part lands.

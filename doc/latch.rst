@@ -78,7 +78,7 @@ The cell is 12 sites, 5.76 by 3.36 um, as planned. ``reports/area.md`` gives 19.
 
 The placer puts the stages in one strip with one break, from left to right: clock inverter, input inverter, transmission gate, tristate, feedback inverter, break, output inverter. The tristate's two series gates have no contact between them in either row, so they stand at the series pitch and their poly space is exactly Gat.b.
 
-The router needs the spread strip (doc/router.rst, section "Spread strips"): with the contact columns at their contacted pitch no placement settles. The build tries 26 attempts before the first placement routes, with full contact stacks and the strip flush with the right margin. In the drawn cell CLK crosses under the X column on its poly bar, and DB joins its NMOS and PMOS strips on Metal2 at the track x = 2.16 um. D, CLK and Q each offer one Via1 landing (``reports/pins.md``).
+The router needs the spread strip (doc/router.rst, section "Spread strips"). With the contact columns at their contacted pitch no placement settles. The 27th attempt routes, after 26 have failed. It takes the placer's first placement with full contact stacks and a spread strip flush with the right margin. In the drawn cell CLK crosses under the X column on its poly bar, and DB joins its NMOS and PMOS strips on Metal2 at the track x = 2.16 um. D, CLK and Q each offer one Via1 landing (``reports/pins.md``).
 
 Views
 -----

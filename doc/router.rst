@@ -17,7 +17,7 @@ Every resource of the graph is something a net can occupy, with the shapes it wo
 
 - Metal1 nodes and wires on seven in-cell rows and on every contact column, gate column and pin track. The rows run from the two channel rows toward the rails at the in-cell pitch M1.a + M1.b; ``reports/template.md`` lists them. Only pins meet the block's grid.
 - Gate contacts on each gate line or split half, on a row or at the end of the contact window nearest it, and shifted along the row so that a pad either touches its line or keeps Gat.b from it. The window is worked out at each shift from every diffusion box, so a split column beside a wider neighbour takes the heights that Cnt.e and Gat.d allow. A split half takes its contact on its own side of the channel.
-- Poly bars between gate lines of one net in neighbouring gate columns, across the contact column between them. Bars between two whole lines run on the Metal1 rows. A bar from a split half is tried every half bar width between the diffusions, and the half's line grows to meet it. This is how the latch's CLK passes under the X column: the bar joins the transmission gate's NMOS half to the tristate's PMOS half, while the CLKB contacts sit above and below it.
+- Poly bars between gate lines of one net in neighbouring gate columns, across the contact column between them. Bars between two whole lines run on the Metal1 rows. A bar from a split half is tried every half bar width between the diffusions, and the half's line grows to meet it. The latch's CLK passes under the X column this way. Its bar joins the transmission gate's NMOS half to the tristate's PMOS half, and the CLKB contacts sit above and below it.
 - Via1 and vertical Metal2 on the block's tracks, at a high cost.
 - Pin landings on a track, over one track or across two. A landing across two tracks costs less, so the router prefers pins that offer two or more.
 

@@ -89,11 +89,12 @@ def kit_table_copy(tmp_path):
 
 
 class ProjectCopy:
-    """The sources that obcell reads, copied to a folder of their own, with obcell run there as a user would."""
+    """The sources that obcell reads, copied to a folder of their own, with obcell run there as a user would. With
+    sources, obcell itself is copied too, so that a patch applied to the copy is what runs there."""
 
-    def __init__(self, root):
+    def __init__(self, root, sources=False):
         self.root = root
-        for folder in ("cells", "template"):
+        for folder in ("cells", "template") + (("obcell",) if sources else ()):
             shutil.copytree(ROOT / folder, root / folder)
         (root / "signoff").mkdir()
         shutil.copyfile(ROOT / "signoff" / "obcell.limits.toml", root / "signoff" / "obcell.limits.toml")

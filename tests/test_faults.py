@@ -1,11 +1,10 @@
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ProjectCopy
 
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
@@ -32,21 +31,14 @@ print("\\n".join(check_rules(to_layout(cell, rules), "obc_dlat_x1", rules)))
 """
 
 
-def project(folder):
-    for name in ("obcell", "cells", "template"):
-        shutil.copytree(ROOT / name, folder / name)
-    (folder / "build" / "rules").mkdir(parents=True)
-    shutil.copyfile(ROOT / "rules" / "sg13g2_rules.json", folder / "build" / "rules" / "sg13g2_rules.json")
-    return folder
-
-
-def plant(folder, patch):
-    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+def plant(copy, patch):
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy.root, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def column_findings(folder):
-    result = subprocess.run([sys.executable, "-c", COLUMNS], cwd=folder, capture_output=True, text=True, timeout=300)
+def column_findings(copy):
+    result = subprocess.run([sys.executable, "-c", COLUMNS], cwd=copy.root, capture_output=True, text=True,
+                            timeout=300)
     assert result.returncode == 0, result.stderr
     return result.stdout.splitlines()
 
@@ -62,15 +54,15 @@ def test_each_patch_is_configured_and_says_it_is_a_test_bug():
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
 def test_each_patch_applies_to_a_copy(patch, tmp_path):
-    plant(project(tmp_path / "copy"), patch)
+    plant(ProjectCopy(tmp_path / "copy", sources=True), patch)
 
 
 # POLY SPACING
 
 def test_our_rule_check_names_the_planted_poly_space(tmp_path):
-    clean = column_findings(project(tmp_path / "clean"))
+    clean = column_findings(ProjectCopy(tmp_path / "clean", sources=True))
     assert not [line for line in clean if line.startswith("Gat.b")]
-    planted = project(tmp_path / "planted")
+    planted = ProjectCopy(tmp_path / "planted", sources=True)
     plant(planted, ROOT / "tests" / "faults" / "poly_spacing.patch")
     found = [line for line in column_findings(planted) if line.startswith("Gat.b")]
     assert found and all("GatPoly space 0.175 um, under 0.180 um" in line for line in found)

@@ -1,10 +1,24 @@
-PYTHON ?= python3
+# Debian's own Python builds the environment, here and in .ci/run alike.
+PYTHON ?= /usr/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 VENV := build/venv
 OBCELL := $(VENV)/bin/python -m obcell
 SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
-CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/cells.toml", "rb"))))')
-KIT_CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(sorted({c["kit"] for c in tomllib.load(open("cells/cells.toml", "rb")).values()})))')
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
+FLOW_STAGES := synth floorplan place cts route finish
+
+# CELL LIST
+# Read by obcell itself, which needs only the standard library here, so that a garbled cells.toml stops make
+# with obcell's one-line error before the environment exists.
+CELLS := $(shell $(PYTHON) -m obcell names 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(CELLS))
+endif
+KIT_CELLS := $(shell $(PYTHON) -m obcell names --kit 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(KIT_CELLS))
+endif
 
 .PHONY: all venv rules cells lef pins liberty verilog area datasheets block block-report views \
 	test pytest signoff clean
@@ -91,8 +105,11 @@ $(BLOCK)/6_final.gds: build/lef/stamp build/lib/stamp $(wildcard block/central/*
 	rm -rf build/block/central
 	mkdir -p build/block/central
 	liberty=$$($(OBCELL) typical-liberty) && cd build/block/central && \
-		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk LIB_FILES=$(CURDIR)/$$liberty \
-		> flow.log 2>&1 || (tail -40 flow.log; exit 1)
+	for stage in $(FLOW_STAGES); do \
+		echo "flow: $$stage, $$(date +%T)"; \
+		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+			LIB_FILES=$(CURDIR)/$$liberty $$stage >> flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
+	done
 
 block: $(BLOCK)/6_final.gds
 

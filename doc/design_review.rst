@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), and the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -481,3 +481,47 @@ obc_dlat_x1 drawn through the drawn checks and the routed block, with its two pl
      - obc_dff_x1 is left out of the library list of ``signoff/obcell.toml`` until it is drawn, and ``signoff/pending`` holds it as a plan row.
      - The ``poly_spacing`` fault in sign-off.
 
+Second review of the landed library
+-----------------------------------
+
+The second review tried the library at ``eb2c542`` as a new user would, from a fresh clone with an empty HOME, and fed the commands bad inputs, each on a copy. V3 to V5 group its table of inputs, and V6 holds three boundaries that a random draw of six mutants found no test for. Severity is ours. The tests named are in ``tests/test_bad_inputs.py`` unless another file is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - group
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - The README named no set-up commands, no ``PDK_ROOT`` or ``FLOW_HOME`` and not ``.ci/run``. ``make`` took ``python3`` from PATH and ``.ci/run`` took ``/usr/bin/python3``, so the two built different environments.
+     - medium
+     - The README's section "Set-up" lists the tools, the three variables with the Makefile's defaults, the two commands with what each prints at its end and their times in a named run of doc/budget.rst, and ``.ci/run``. The Makefile alone sets ``PYTHON``, ``PDK_ROOT`` and ``FLOW_HOME``, and ``.ci/run`` unsets ``PYTHON`` so that the Makefile's default holds.
+     - ``tests/test_cli.py::test_readme_set_up_gives_the_makefiles_defaults``; ``.ci/run`` on a clean clone with an empty HOME.
+   * - V2
+     - Characterisation printed nothing for about five minutes and the block flow was silent, while ``make`` printed the whole template and pin reports.
+     - low
+     - Characterisation prints "N of M runs" with its corner at each tenth of that corner's runs. The Makefile runs the flow's stages one by one and prints each as it starts. ``obcell cells`` prints each cell with its sites, placement candidates and drawing time. ``cells``, ``pins`` and ``block-report`` name their reports instead of printing them.
+     - ``test_progress_counts_each_corner_by_tenths`` (two corners, 20 and 3 runs), ``test_progress_stops_at_a_failed_run``, ``test_one_worker_characterises_and_counts_its_runs``; ``tests/test_cli.py::test_cells_says_each_cell_with_its_time_and_names_the_report``; the flow stages are read off the log of ``make``, which no test checks.
+   * - V3
+     - Template and device limits: ``tracks = 9`` drew 3.78 um cells; ``w=0.10u`` and a ``pmos_finger_max`` of 0.96 um ended in ValueError tracebacks; ``nmos_finger_max = 5.0`` named no chosen number.
+     - high
+     - A row holds at most 8 tracks. A finger limit under one contact (Cnt.a and Cnt.c each side, 0.30 um) is refused. A device under Act.a is named against Act.a, and one under 0.30 um against the contact, since obcell draws diffusion as a straight strip. Folding names the limit that set the finger count, the device folded with it and the finger width. A template whose device heights do not fit names tracks, pitch and both finger limits. Each netlist is checked before any cell is drawn, and ``cells`` writes nothing on these errors.
+     - ``test_nine_tracks_are_refused_before_any_drawing``, ``test_eight_tracks_make_the_planned_row``, ``test_finger_limits_that_leave_no_room_name_the_chosen_numbers``, ``test_a_finger_limit_under_one_contact_is_refused`` (0.295 and 0.30 um), ``test_a_device_under_act_a_is_named_before_any_drawing``, ``test_a_device_just_under_each_width_limit_is_named`` (0.145 and 0.295 um), ``test_a_device_of_exactly_one_contact_is_drawn``, ``test_a_finger_limit_that_folds_a_partner_under_one_contact_is_named``, ``test_the_limit_that_set_the_finger_count_is_named_in_both_orders``. ``test_a_device_of_exactly_act_a_is_drawn`` is a listed miss: a 0.15 um device would need diffusion widened under its contacts, which the column drawing does not draw.
+   * - V4
+     - Cell list and kinds: kind "flip-flop" on an inverter, or a latch table on a combinational netlist, drew a GDS; a cell with no CDL was named only after about 140 s of drawing; ``version = 1`` in cells.toml gave "'int' object is not subscriptable"; a garbled cells.toml gave the Makefile two tomllib tracebacks.
+     - medium
+     - A latch or flip-flop must hold a storage loop of stages in its netlist and a combinational cell none; inputs and supplies join no stage, so a pass-gate mux is no loop. Kind flip-flop needs an ``ff`` table (``clocked_on``, ``next_state``), as kind latch needs its ``latch`` table. Every CDL is read and checked before any drawing. A key that is not a table is named. The Makefile reads both cell lists through ``obcell names`` with the standard library only, and stops with obcell's one line.
+     - ``test_a_sequential_kind_on_an_inverter_is_refused_before_any_drawing`` (latch and flip-flop), ``test_the_latch_netlist_as_combinational_is_refused``, ``test_storage_loops_of_the_library_and_a_pass_gate_mux``, ``test_a_flip_flop_needs_its_ff_table``, ``test_a_cell_without_a_netlist_is_named_before_any_drawing``, ``test_a_key_that_is_not_a_table_is_named``, ``test_make_names_a_garbled_cell_list_in_one_line``, ``test_make_reads_the_cell_list``; ``tests/test_netlist.py`` (a latch table on kind combinational).
+   * - V5
+     - Command inputs: ``charz --workers -1`` ended in a traceback; ``views`` replaced ``lib/*.lib`` and ``reports/template.md`` before it failed on a missing file; ``area --kit-liberty`` with the kit's slow Liberty called it the typical one; ``block-report`` with no routed block gave no reason; ``lef`` with a template of another row height wrote a 3.78 um site beside 3.36 um macros.
+     - medium
+     - ``--workers`` under 1 is refused. ``views`` lists every view of every cell and corner and copies none until all are built. ``area`` compares the Liberty's ``nom_voltage`` and ``nom_temperature`` with the typical corner. ``block-report`` names the missing ``6_final.odb``, and a failed report script gives OpenROAD's own error line. ``lef`` checks the height of every GDS against the template before it writes the site or any macro.
+     - ``test_fewer_than_one_worker_is_refused`` (-1 and 0), ``test_one_worker_characterises_and_counts_its_runs``, ``test_views_copy_nothing_while_one_view_is_missing``, ``test_area_refuses_the_kits_slow_liberty``, ``test_the_kits_typical_liberty_is_at_the_typical_corner``, ``test_block_report_without_a_routed_block_names_it``, ``test_a_failed_report_script_gives_openroads_reason``, ``test_lef_refuses_a_template_of_another_row_height``, ``test_lef_of_the_template_the_cells_were_drawn_with``.
+   * - V6
+     - Three boundaries of the generator that no test reached: a poly bar whose edge meets a half line's end, a Metal1 row whose wire edge meets a strip's end, and a contact stack exactly M1.b from a row's wire.
+     - low
+     - A test at each boundary. The stack case is built from the template's numbers, since no drawn cell meets that equality.
+     - ``tests/test_boundaries.py``: ``test_a_bar_flush_with_a_half_line_needs_no_extension``, ``test_rows_flush_with_a_strip_end_take_stubs``, ``test_a_stack_at_exactly_the_metal1_space_leaves_the_row_free``. Each comparison was moved by one in a copy of obcell/ and its test failed.

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .columns import ColumnError, frame, place_columns, spread_columns, strip_starts, ties
-from .place import orders
+from .place import folded, orders
 from .router import GraphBuilder, RouteError, route
 from .shapes import Cell, distance
 from .template import region
@@ -13,9 +13,18 @@ EXTRA_SITES = 4
 PASSES = 32
 
 
+def check_netlist(netlist, info, template):
+    """What a cell's netlist must meet before it is placed: the template's gate length, widths that hold a
+    contact before and after folding, and a storage loop exactly where its kind says."""
+    netlist.check_length(template.length)
+    netlist.check_widths(template.rules.nm("Act_a"), template.finger_min)
+    netlist.check_kind(info)
+    folded(netlist, template.nmos_max, template.pmos_max, template.grid, template.finger_min)
+
+
 def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES, passes=PASSES):
     """Shapes of one cell at the narrowest width from its planned sites up that routes."""
-    netlist.check_length(template.length)
+    check_netlist(netlist, info, template)
     planned = template.planned_width(netlist.name)
     if info.is_tap or not netlist.transistors:
         cell = Cell(netlist.name, planned)

@@ -1,6 +1,7 @@
 import argparse
 import shutil
 import sys
+import time
 from pathlib import Path
 
 from .errors import ObcellError
@@ -10,13 +11,6 @@ RULES = BUILD / "rules" / "sg13g2_rules.json"
 TEMPLATE = Path("template/obcell.toml")
 CELLS = Path("cells/cells.toml")
 KIT_CHARZ = BUILD / "charz" / "kit"
-
-# Committed view, and the build copy that `make views` takes it from
-VIEWS = [("rules", "rules/sg13g2_rules.json"), ("lef", "lef/*.lef"), ("verilog", "verilog/*.v"), ("lib", "lib/*.lib"),
-         ("reports", "reports/template.md"), ("reports", "reports/pins.md"), ("reports", "reports/area.md"),
-         ("reports", "reports/central_block.md"), ("datasheets", "doc/datasheets/*.md"),
-         ("goals", "signoff/area_goals.toml")]
-
 
 def load_rules(path=RULES):
     from .rules import RuleTable
@@ -65,10 +59,10 @@ def command_rules(arguments):
 
 
 def command_cells(arguments):
+    from .build import check_netlist, make_cell
     from .draw import to_layout, write_gds
     from .netlist import read_cdl
     from .place import orders
-    from .build import make_cell
     from .rulecheck import check_rules
     from .template import check_cell, drawn_ties, write_report
 
@@ -80,27 +74,39 @@ def command_cells(arguments):
     for name in cells:
         (BUILD / "gds" / f"{name}.gds").unlink(missing_ok=True)
 
+    # Every netlist is read and checked before any cell is drawn, since drawing takes minutes.
+    netlists = {}
+    for name, info in cells.items():
+        netlists[name] = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
+        check_netlist(netlists[name], info, template)
+        template.planned_width(name)
+
     layouts, rows = {}, []
     for name, info in cells.items():
-        netlist = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
+        began = time.monotonic()
+        netlist = netlists[name]
         placements = None
         if netlist.transistors:
             placements = orders(netlist, template)
-            print(f"obcell: placed {name} after {placements[0].candidates} candidates, {placements[0].sites(template)} "
-                  f"sites of diffusion, {placements[0].breaks()} breaks")
         layout = to_layout(make_cell(netlist, info, template, placements), rules)
         findings = check_cell(layout, layout.cell(name), template, info.is_tap)
         broken = check_rules(layout, name, rules)
-        rows.append((name, _width(layout, name, rules), drawn_ties(layout, layout.cell(name), rules), findings, broken))
+        width = _width(layout, name, rules)
+        rows.append((name, width, drawn_ties(layout, layout.cell(name), rules), findings, broken))
         layouts[name] = layout
-    print(write_report(rows, template, BUILD / "reports" / "template.md"), end="")
+        searched = f", placed after {placements[0].candidates} candidates" if placements else ""
+        print(f"obcell: drew {name} in {width // template.site} sites{searched}, {time.monotonic() - began:.1f} s",
+              flush=True)
+    report = BUILD / "reports" / "template.md"
+    write_report(rows, template, report)
+    print(f"obcell: wrote {report}")
     misfits = [row[0] for row in rows if row[3]]
     breaking = [row[0] for row in rows if row[4]]
     failures = [f"{', '.join(names)} {verbs[len(names) > 1]}" for names, verbs in (
         (misfits, ("does not fit the row template", "do not fit the row template")),
         (breaking, ("breaks kit layout rules", "break kit layout rules"))) if names]
     if failures:
-        raise ObcellError(f"{' and '.join(failures)}; no GDS written")
+        raise ObcellError(f"{' and '.join(failures)}; no GDS written, findings in {report}")
     for name, layout in layouts.items():
         path = BUILD / "gds" / f"{name}.gds"
         write_gds(layout, path)
@@ -112,11 +118,14 @@ def _width(layout, name, rules):
 
 
 def command_lef(arguments):
-    from .lef import LefError, lacking_antenna, write_lef, write_site
+    from .lef import LefError, lacking_antenna, read_gds, write_lef, write_site
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
+    cells = selected(arguments.cells)
+    for name in cells:
+        read_gds(BUILD / "gds" / f"{name}.gds", name, template)
     write_site(template, BUILD / "lef" / "obcell_site.lef")
-    for name, info in selected(arguments.cells).items():
+    for name, info in cells.items():
         path = BUILD / "lef" / f"{name}.lef"
         write_lef(BUILD / "gds" / f"{name}.gds", info, template, path)
 
@@ -146,7 +155,8 @@ def command_pins(arguments):
     command = "build/venv/bin/python -m obcell pins"
     if arguments.cells:
         command += " " + " ".join(arguments.cells)
-    print(write_report(found, template, out, command), end="")
+    write_report(found, template, out, command)
+    print(f"obcell: wrote {out}")
 
 
 def command_verilog(arguments):
@@ -169,9 +179,10 @@ def command_area(arguments):
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
     cells = selected(arguments.cells)
-    kit_liberty = arguments.kit_liberty or typical_kit_liberty()
     every = read_corners()
     first = typical(every)
+    kit_liberty = arguments.kit_liberty or typical_kit_liberty()
+    check_corner(kit_liberty, first)
     corners = [first] + [corner for corner in every if corner is not first]
     results = [(read_results(BUILD / "charz" / f"{corner.name}.json", "`obcell charz`"),
                 read_results(KIT_CHARZ / f"{corner.name}.json", "`obcell charz --kit`")) for corner in corners]
@@ -179,8 +190,22 @@ def command_area(arguments):
     write_goals(cells, template, kit_liberty, BUILD / "goals" / "area_goals.toml")
 
 
+def check_corner(liberty, corner):
+    """A Liberty's nominal voltage and temperature must be the corner's."""
+    from .libread import read_liberty
+    attributes = read_liberty(liberty).attributes
+    voltage, temperature = attributes.get("nom_voltage"), attributes.get("nom_temperature")
+    if not isinstance(voltage, float) or not isinstance(temperature, float):
+        raise ObcellError(f"{liberty} gives no nom_voltage or no nom_temperature, so its corner is unknown")
+    if abs(voltage - corner.vdd) > 1e-9 or abs(temperature - corner.temp) > 1e-9:
+        raise ObcellError(f"{liberty} is at {voltage:g} V and {temperature:g} C, but the area report compares at the "
+                          f"typical corner {corner.name} ({corner.vdd:g} V, {corner.temp:g} C)")
+
+
 def command_charz(arguments):
     from .charz import characterise, characterise_kit
+    if arguments.workers is not None and arguments.workers < 1:
+        raise ObcellError(f"--workers {arguments.workers}: at least one ngspice process must run")
     if arguments.kit:
         characterise_kit(characterised(selected(arguments.cells)), arguments.corner, out=KIT_CHARZ,
                          workers=arguments.workers)
@@ -234,29 +259,57 @@ def command_block_report(arguments):
     from .block import run_report, write_report
 
     results = BUILD / "block" / "central" / "results" / "ihp-sg13g2" / "central" / "base"
+    routed = results / "6_final.odb"
+    if not routed.is_file():
+        raise ObcellError(f"no routed block {routed}; `make block` routes it")
     figures = run_report(results, typical_liberty(), Path("block/central/central.sdc"))
     run = ("the OpenROAD flow run of block/central/config.mk by `make` (OR_SEED and NUM_CORES in "
            "block/platform/config.mk)")
-    write_report(figures, BUILD / "reports" / "central_block.md", run, netlist_taps=["tap"])
-    print((BUILD / "reports" / "central_block.md").read_text(), end="")
+    out = BUILD / "reports" / "central_block.md"
+    write_report(figures, out, run, netlist_taps=["tap"])
+    print(f"obcell: wrote {out}")
 
 
 def command_typical_liberty(arguments):
     print(typical_liberty())
 
 
+def views(cells, corners):
+    """(built, committed) for every view that `make views` copies."""
+    from .liberty import library_name
+    pairs = [(RULES, Path("rules/sg13g2_rules.json")), (BUILD / "lef" / "obcell_site.lef", Path("lef/obcell_site.lef"))]
+    for name in cells:
+        pairs += [(BUILD / "lef" / f"{name}.lef", Path("lef") / f"{name}.lef"),
+                  (BUILD / "verilog" / f"{name}.v", Path("verilog") / f"{name}.v")]
+    for corner in corners:
+        library = f"{library_name(corner.name)}.lib"
+        pairs.append((BUILD / "lib" / library, Path("lib") / library))
+    for report in ("template.md", "pins.md", "area.md", "central_block.md"):
+        pairs.append((BUILD / "reports" / report, Path("reports") / report))
+    for name in characterised(cells):
+        pairs.append((BUILD / "datasheets" / f"{name}.md", Path("doc/datasheets") / f"{name}.md"))
+    pairs.append((BUILD / "goals" / "area_goals.toml", Path("signoff/area_goals.toml")))
+    return pairs
+
+
 def command_views(arguments):
-    copied = 0
-    for folder, pattern in VIEWS:
-        committed = Path(pattern)
-        built = sorted((BUILD / folder).glob(committed.name)) if folder != "rules" else [RULES]
-        if not built:
-            raise ObcellError(f"nothing built for {pattern}; run make first")
+    from .charz.corners import read_corners
+    pairs = views(selected([]), read_corners())
+
+    # Every view must be built before any committed one is replaced.
+    missing = [str(built) for built, _ in pairs if not built.is_file()]
+    if missing:
+        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
+        raise ObcellError(f"not built: {', '.join(missing[:3])}{more}; run make first, nothing was copied")
+    for built, committed in pairs:
         committed.parent.mkdir(parents=True, exist_ok=True)
-        for path in built:
-            shutil.copyfile(path, committed.parent / path.name)
-            copied += 1
-    print(f"obcell: copied {copied} views to their committed paths")
+        shutil.copyfile(built, committed)
+    print(f"obcell: copied {len(pairs)} views to their committed paths")
+
+
+def command_names(arguments):
+    cells = selected([])
+    print(" ".join(sorted({info.kit for info in cells.values()}) if arguments.kit else cells))
 
 
 # ARGUMENTS
@@ -296,7 +349,11 @@ def parser():
     add("datasheets", command_datasheets, "write one datasheet a cell")
     add("block-report", command_block_report, "report the routed central block's area and timing", cells=False)
     add("typical-liberty", command_typical_liberty, "print the path of the typical Liberty under build/", cells=False)
-    add("views", command_views, "copy the built views to their committed paths", cells=False)
+    add("views", command_views, "check that every view is built, then copy them to their committed paths", cells=False)
+    sub = commands.add_parser("names", help=f"print the cells of {CELLS} on one line, for the Makefile",
+                              description=f"Print the cells of {CELLS} on one line, for the Makefile.")
+    sub.set_defaults(function=command_names)
+    sub.add_argument("--kit", action="store_true", help="print the kit cells that they are compared with instead")
     return top
 
 

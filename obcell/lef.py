@@ -5,6 +5,7 @@ import klayout.db as db
 
 from .errors import ObcellError
 from .netlist import SUPPLIES
+from .units import microns
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
@@ -17,18 +18,13 @@ class LefError(ObcellError):
 NEEDED = {"INPUT": "ANTENNAGATEAREA", "OUTPUT": "ANTENNADIFFAREA"}
 
 
-def _um(value):
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
-    return text if text != "-0" else "0"
-
-
 def _rects(region):
     boxes = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     for polygon in sorted(boxes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
         if not polygon.is_box():
             raise LefError(f"a metal shape at {polygon.bbox()} is not rectilinear")
         box = polygon.bbox()
-        yield f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
+        yield f"RECT {microns(box.left)} {microns(box.bottom)} {microns(box.right)} {microns(box.top)} ;"
 
 
 def _um2(area):
@@ -84,20 +80,30 @@ def write_site(template, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(HEADER + f"SITE {template.site_name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
-                    f"  SIZE {_um(template.site)} BY {_um(template.height)} ;\nEND {template.site_name}\n\n"
+                    f"  SIZE {microns(template.site)} BY {microns(template.height)} ;\nEND {template.site_name}\n\n"
                     "END LIBRARY\n")
 
 
-def write_lef(gds, info, template, path):
-    rules = template.rules
+def read_gds(gds, name, template):
+    """The built layout and its cell, which must be one row of the template high."""
     layout = db.Layout()
     try:
         layout.read(str(gds))
     except RuntimeError as problem:
         raise LefError(f"cannot read {gds}: {problem}") from problem
-    cell = layout.cell(info.name)
+    cell = layout.cell(name)
     if cell is None:
-        raise LefError(f"{gds} holds no cell {info.name}")
+        raise LefError(f"{gds} holds no cell {name}")
+    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*template.rules.layer("prBoundary")))).bbox()
+    if boundary.height() != template.height:
+        raise LefError(f"{gds} is {microns(boundary.height())} um high, but the template's row is "
+                       f"{microns(template.height)} um; draw the cells again with this template")
+    return layout, cell
+
+
+def write_lef(gds, info, template, path):
+    rules = template.rules
+    layout, cell = read_gds(gds, info.name, template)
 
     def region(name):
         return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
@@ -110,7 +116,7 @@ def write_lef(gds, info, template, path):
 
     kind = "CORE WELLTAP" if info.is_tap else "CORE SPACER" if not info.pins else "CORE"
     lines = [f"MACRO {info.name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {info.name} 0 0 ;",
-             f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;", "  SYMMETRY X Y ;",
+             f"  SIZE {microns(boundary.width())} BY {microns(boundary.height())} ;", "  SYMMETRY X Y ;",
              f"  SITE {template.site_name} ;"]
     areas = antenna_areas(layout, cell, rules, {name: labels[name] for name in info.pins if name in labels})
     drawn = db.Region()

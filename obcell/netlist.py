@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import ObcellError
+from .units import microns
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
@@ -32,12 +33,84 @@ class Netlist:
     name: str
     ports: list
     transistors: list
+    path: str = ""
 
     def nets(self):
         found = set(self.ports)
         for device in self.transistors:
             found.update((device.drain, device.gate, device.source))
         return found
+
+    def check_widths(self, least, narrowest):
+        """Every device at least Act.a wide, and wide enough for the contact that obcell draws in a straight
+        strip of diffusion."""
+        for device in self.transistors:
+            if device.width < least:
+                raise NetlistError(f"{device.where}: {device.name} has w = {microns(device.width)} um, under the kit's "
+                                   f"Act.a of {microns(least)} um")
+            if device.width < narrowest:
+                raise NetlistError(f"{device.where}: {device.name} has w = {microns(device.width)} um; obcell draws "
+                                   f"diffusion straight, so a device needs {microns(narrowest)} um for one contact")
+
+    def check_kind(self, info):
+        """A latch or flip-flop holds a storage loop and a combinational cell holds none."""
+        loop = self.storage_loop([pin for pin, direction in info.pins.items() if direction == "input"])
+        if info.sequential and not loop:
+            raise NetlistError(f"{self.path or self.name}: {self.name} is of kind {info.kind} in cells.toml, but no "
+                               "stage of its netlist feeds back to its own input, so it stores nothing")
+        if info.kind == "combinational" and loop:
+            raise NetlistError(f"{self.path or self.name}: {self.name} is of kind combinational in cells.toml, but its "
+                               f"netlist holds a storage loop through {', '.join(loop)}")
+
+    def storage_loop(self, inputs):
+        """Nets of one loop of stages, or an empty list. A stage is the nets that channels join, supplies and
+        inputs apart, and each gate drives the stages of its devices."""
+        fixed = set(SUPPLIES) | set(inputs)
+        parent = {}
+
+        def root(net):
+            parent.setdefault(net, net)
+            while parent[net] != net:
+                net = parent[net]
+            return net
+
+        for device in self.transistors:
+            ends = [net for net in (device.drain, device.source) if net not in fixed]
+            for net in ends:
+                root(net)
+            if len(ends) == 2:
+                parent[root(ends[1])] = root(ends[0])
+        drives = {}
+        for device in self.transistors:
+            if device.gate in fixed:
+                continue
+            for net in (device.drain, device.source):
+                if net not in fixed:
+                    drives.setdefault(root(device.gate), set()).add(root(net))
+
+        # Depth-first search for a back edge
+        state, path = {}, []
+
+        def visit(stage):
+            state[stage] = "open"
+            path.append(stage)
+            for after in sorted(drives.get(stage, ())):
+                if state.get(after) == "open":
+                    return path[path.index(after):]
+                if after not in state:
+                    found = visit(after)
+                    if found:
+                        return found
+            state[stage] = "done"
+            path.pop()
+            return []
+
+        for stage in sorted(drives):
+            if stage not in state:
+                found = visit(stage)
+                if found:
+                    return sorted(found)
+        return []
 
     def check_length(self, length):
         """Every device at the one channel length that the template draws."""
@@ -110,7 +183,7 @@ def read_cdl(path, cell=None, ports=None):
             raise NetlistError(f"{path}: port {', '.join(missing)} of cells.toml is missing from .SUBCKT {name}")
         if extra:
             raise NetlistError(f"{path}: port {', '.join(extra)} of .SUBCKT {name} is not in cells.toml")
-    netlist = Netlist(name, header_ports, devices)
+    netlist = Netlist(name, header_ports, devices, str(path))
     for device in devices:
         body = "VSS" if device.kind == "n" else "VDD"
         if device.body != body:
@@ -183,8 +256,9 @@ class CellInfo:
     functions: dict
     clock: bool = False
     block_gate: bool = False
-    # A latch's state: its enable pin and the pin it stores, as Liberty's latch group names them
+    # A latch's or flip-flop's state, as Liberty's latch and ff groups name its pins
     latch: dict = None
+    ff: dict = None
 
     @property
     def ports(self):
@@ -199,6 +273,11 @@ class CellInfo:
         return self.kind in ("latch", "flip-flop")
 
 
+# Kind of a sequential cell, the key of its state table in cells.toml and that table's keys
+STATES = {"latch": ("latch", "a latch table", ["enable", "data_in"]),
+          "flip-flop": ("ff", "an ff table", ["clocked_on", "next_state"])}
+
+
 def read_cells(path):
     path = Path(path)
     try:
@@ -209,25 +288,32 @@ def read_cells(path):
         raise NetlistError(f"{path} is garbled: {problem}") from problem
     cells = {}
     for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise NetlistError(f"{path}: {name} = {entry!r} is not a cell; each cell is a table [{name}]")
         try:
             pins, functions = dict(entry["pins"]), dict(entry["functions"])
             kind, clock, block_gate = entry["kind"], entry.get("clock", False), entry.get("block_gate", False)
-            latch = entry.get("latch")
             cells[name] = CellInfo(name, kind, entry["kit"], entry.get("drive", 0), pins, functions, clock, block_gate,
-                                   latch)
-        except (KeyError, TypeError) as problem:
+                                   entry.get("latch"), entry.get("ff"))
+        except KeyError as problem:
             raise NetlistError(f"{path}: cell {name} lacks {problem}") from problem
-        if (kind == "latch") != (latch is not None):
-            raise NetlistError(f"{path}: cell {name} of kind {kind} {'lacks' if latch is None else 'has'} a latch table")
-        if latch is not None:
-            if not isinstance(latch, dict) or sorted(latch) != ["data_in", "enable"]:
-                held = ", ".join(sorted(latch)) if isinstance(latch, dict) else repr(latch)
-                raise NetlistError(f"{path}: the latch table of {name} holds {held}; it needs enable and data_in")
-            for role, pin in latch.items():
-                if pins.get(pin) != "input":
-                    raise NetlistError(f"{path}: the latch {role} of {name} is {pin!r}, which is not an input pin")
+        except (TypeError, ValueError):
+            raise NetlistError(f"{path}: the pins and functions of {name} must be tables") from None
         if kind not in KINDS:
             raise NetlistError(f"{path}: cell {name} has the kind {kind!r}; use one of {', '.join(KINDS)}")
+        for state_kind, (key, phrase, roles) in STATES.items():
+            state = entry.get(key)
+            if (kind == state_kind) != (state is not None):
+                raise NetlistError(f"{path}: cell {name} of kind {kind} {'lacks' if state is None else 'has'} "
+                                   f"{phrase}")
+            if state is None:
+                continue
+            if not isinstance(state, dict) or sorted(state) != sorted(roles):
+                held = ", ".join(sorted(state)) if isinstance(state, dict) else repr(state)
+                raise NetlistError(f"{path}: the {key} table of {name} holds {held}; it needs {' and '.join(roles)}")
+            for role, pin in state.items():
+                if pins.get(pin) != "input":
+                    raise NetlistError(f"{path}: the {key} {role} of {name} is {pin!r}, which is not an input pin")
         for flag, value in (("clock", clock), ("block_gate", block_gate)):
             if not isinstance(value, bool):
                 raise NetlistError(f"{path}: cell {name} gives {flag} = {value!r}; it must be true or false")

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 from .errors import ObcellError
 from .netlist import SUPPLIES
 from .template import stack_place
+from .units import microns
 
 
 class PlaceError(ObcellError):
@@ -113,21 +114,35 @@ def fold(device, fingers, grid):
             for index, width in enumerate(widths)]
 
 
-def folded(netlist, nmos_max, pmos_max, grid):
-    """Every device no wider than its finger limit; an NMOS and a PMOS on one gate fold alike."""
+def folded(netlist, nmos_max, pmos_max, grid, narrowest):
+    """Every device no wider than its finger limit; an NMOS and a PMOS on one gate fold alike. A finger
+    narrower than narrowest, the least that holds a contact, is an error that names the limit which set the
+    finger count."""
     nmos = sorted((d for d in netlist.transistors if d.kind == "n"), key=lambda d: d.name)
     pmos = sorted((d for d in netlist.transistors if d.kind == "p"), key=lambda d: d.name)
-    result = []
+    limits = {"n": ("nmos_finger_max", nmos_max), "p": ("pmos_finger_max", pmos_max)}
+    groups = []
     for device in pmos:
         partner = next((n for n in nmos if n.gate == device.gate), None)
-        count = -(-device.width // pmos_max)
         if partner is not None:
             nmos.remove(partner)
-            count = max(count, -(-partner.width // nmos_max))
-            result += fold(partner, count, grid)
-        result += fold(device, count, grid)
-    for device in nmos:
-        result += fold(device, -(-device.width // nmos_max), grid)
+        groups.append([d for d in (partner, device) if d is not None])
+    groups += [[device] for device in nmos]
+
+    result = []
+    for group in groups:
+        counts = [(-(-d.width // limits[d.kind][1]), d) for d in group]
+        count, widest = max(counts, key=lambda item: (item[0], item[1].kind))
+        for device in group:
+            fingers = fold(device, count, grid)
+            finger = min(d.width for d in fingers)
+            if finger < narrowest:
+                key, limit = limits[widest.kind]
+                raise PlaceError(f"{netlist.name}: devices.{key} = {microns(limit)} um folds {widest.name} of "
+                                 f"{microns(widest.width)} um into {count} fingers, and {device.name} of "
+                                 f"{microns(device.width)} um folds alike into fingers of {microns(finger)} um, "
+                                 f"under the {microns(narrowest)} um that holds a contact")
+            result += fingers
     return sorted(result, key=lambda d: d.name)
 
 
@@ -463,7 +478,7 @@ def internal_nets(netlist, devices):
 
 def orders(netlist, template, limit=200000, keep=8):
     """The best few placements of a cell, best first; each carries its score and the candidates searched."""
-    devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid)
+    devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid, template.finger_min)
     if not devices:
         return [Placement([])]
     counter = Counter(netlist.name, limit)

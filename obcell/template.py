@@ -3,6 +3,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import ObcellError
+from .units import microns
+
+
+# The plan's row template allows at most 8 tracks of the kit's Metal1 pitch.
+MOST_TRACKS = 8
 
 
 class TemplateError(ObcellError):
@@ -63,6 +68,7 @@ class Template:
     row_high: int = 0
     split_max: int = 0
     inner_pitch: int = 0
+    finger_min: int = 0
     rows: tuple = ()
     rules: object = field(default=None, repr=False)
 
@@ -79,6 +85,8 @@ class Template:
         tracks = table.get("row", {}).get("tracks")
         if not isinstance(tracks, int) or isinstance(tracks, bool) or tracks < 2:
             raise TemplateError(f"{where}: row.tracks must be a whole number of at least 2")
+        if tracks > MOST_TRACKS:
+            raise TemplateError(f"{where}: row.tracks = {tracks}, but the row may hold at most {MOST_TRACKS} tracks")
         site_name = table.get("row", {}).get("site")
         if not isinstance(site_name, str) or not site_name:
             raise TemplateError(f"{where} has no row.site name")
@@ -130,6 +138,12 @@ class Template:
         self.psd_top = self.height - self.tie_half - r.nm("pSD_d1")
         self.pmos_top = self.psd_top - max(r.nm("pSD_i"), r.nm("pSD_c"))
         self.pmos_bottom = self.pmos_top - self.pmos_max
+        self.finger_min = r.nm("Cnt_a") + 2 * r.nm("Cnt_c")
+        for name, key in (("nmos_max", "nmos_finger_max"), ("pmos_max", "pmos_finger_max")):
+            if getattr(self, name) < self.finger_min:
+                raise TemplateError(f"devices.{key} = {microns(getattr(self, name))} um is under "
+                                    f"{microns(self.finger_min)} um, the narrowest finger that holds a contact "
+                                    "(Cnt.a and Cnt.c each side)")
         self.nwell_bottom = self._between("NWell bottom", self.nmos_top + r.nm("NW_d"), self.pmos_bottom - r.nm("NW_c"))
         self.psd_bottom = self._between("pSD bottom", self.nmos_top + max(r.nm("pSD_j"), r.nm("pSD_d")),
                                         self.pmos_bottom - max(r.nm("pSD_i"), r.nm("pSD_c")))
@@ -155,11 +169,13 @@ class Template:
         above = range(self.row_high, highest + 1, self.inner_pitch)
         self.rows = tuple(sorted(set(below) | set(above)))
         if self.row_high - self.row_low < r.nm("Cnt_a") + r.nm("M1_b"):
-            raise TemplateError("the channel between NMOS and PMOS holds fewer than two Metal1 rows")
-        if self.nmos_bottom + self.nmos_max > self.nmos_top or self.nmos_max < 2 * self.tie_half:
-            raise TemplateError("the NMOS finger cannot hold a contact")
-        if self.pmos_max < 2 * self.tie_half:
-            raise TemplateError("the PMOS finger cannot hold a contact")
+            raise TemplateError(f"{self.chosen()} leave a channel between NMOS and PMOS of fewer than two Metal1 rows")
+
+    def chosen(self):
+        """The template's numbers that set the device heights, as the template file gives them."""
+        return (f"row.tracks = {self.height // self.track_pitch} of {microns(self.track_pitch)} um, "
+                f"devices.nmos_finger_max = {microns(self.nmos_max)} um and devices.pmos_finger_max = "
+                f"{microns(self.pmos_max)} um")
 
     def lines(self):
         return [("row height", self.height), ("diffusion side margin", self.margin),
@@ -175,7 +191,8 @@ class Template:
 
     def _between(self, what, low, high):
         if low > high:
-            raise TemplateError(f"no room for the {what}: it must lie between {low} and {high} nm")
+            raise TemplateError(f"{self.chosen()} do not fit: the {what} would have to lie above {microns(low)} um "
+                                f"and below {microns(high)} um")
         middle = (low + high) // 2
         return middle - middle % self.grid
 

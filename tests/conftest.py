@@ -107,6 +107,13 @@ class ProjectCopy:
                               capture_output=True, text=True, timeout=600)
 
 
+def one_line_error(done, message):
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "Traceback" not in done.stderr
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("obcell: ") and message in lines[0], done.stderr
+
+
 @pytest.fixture
 def project_copy(tmp_path):
     return ProjectCopy(tmp_path / "project")

@@ -1,19 +1,13 @@
 import importlib
 import pkgutil
+import re
 
 import pytest
 
 import obcell
-from conftest import ROOT
+from conftest import ROOT, one_line_error
 from obcell import cli
 from obcell.errors import ObcellError
-
-
-def one_line_error(done, message):
-    assert done.returncode == 1, done.stdout + done.stderr
-    assert "Traceback" not in done.stderr
-    lines = done.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("obcell: ") and message in lines[0], done.stderr
 
 
 def test_an_unknown_corner_lists_the_known_ones(project_copy):
@@ -62,9 +56,10 @@ def test_a_failed_rule_check_leaves_no_gds(project_copy, monkeypatch, capsys):
     assert not (root / "build" / "gds" / "obc_tap.gds").exists()
     out, err = capsys.readouterr()
     row = f"| obc_tap | 1 | 1 | 0.48 | 2 | 2 | fits | 1 finding | {planted} |"
-    assert row in out
+    assert row not in out and "obcell: wrote build/reports/template.md" in out
     assert row in (root / "build" / "reports" / "template.md").read_text()
-    assert err == "obcell: obc_tap breaks kit layout rules; no GDS written\n"
+    assert err == ("obcell: obc_tap breaks kit layout rules; no GDS written, findings in "
+                   "build/reports/template.md\n")
 
 
 def test_every_command_describes_itself():
@@ -96,3 +91,25 @@ def test_readme_lists_every_command_and_option():
             for option in action.option_strings:
                 if option.startswith("--") and option != "--help":
                     assert option in readme, f"{name} {option}"
+
+
+def test_readme_set_up_gives_the_makefiles_defaults():
+    readme = (ROOT / "README.md").read_text()
+    set_up = readme[readme.index("## Set-up"):readme.index("## Make targets")]
+    defaults = dict(re.findall(r"^(?:export )?(\w+) \?= (\S+)$", (ROOT / "Makefile").read_text(), re.MULTILINE))
+    assert set(defaults) == {"PYTHON", "PDK_ROOT", "FLOW_HOME"}
+    for name, value in defaults.items():
+        assert f"| `{name}` | `{value}` |" in set_up, name
+    assert "```sh\nmake\nmake test\n```" in set_up and "`.ci/run`" in set_up
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert "unset PYTHON" in ci and not re.search(r"(PYTHON|PDK_ROOT|FLOW_HOME)=", ci)
+
+
+def test_cells_says_each_cell_with_its_time_and_names_the_report(project_copy):
+    done = project_copy.run("cells", "obc_tap", "obc_tie")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert re.fullmatch(r"obcell: drew obc_tap in 1 sites, [0-9.]+ s", lines[0])
+    assert re.fullmatch(r"obcell: drew obc_tie in 3 sites, placed after \d+ candidates, [0-9.]+ s", lines[1])
+    assert lines[2] == "obcell: wrote build/reports/template.md"
+    assert "| cell |" not in done.stdout

@@ -5,14 +5,13 @@ import shutil
 
 import pytest
 
-from conftest import ROOT, typical_kit_liberty
+from conftest import ROOT, one_line_error, typical_kit_liberty
 from obcell.area import AreaError, Results, listed, measured, read_results, resistance, strength_ratio, write_area
 from obcell.charz import jobs_for, kit_cells, ngspice
 from obcell.charz.corners import Corner
 from obcell.charz.tables import CharacterisationError
 from obcell.liberty import LibertyWriteError, compared_grid
 from obcell.libread import read_liberty
-from test_cli import one_line_error
 
 CASES = ROOT / "tests" / "cases"
 KIT_RESULTS = ROOT / "build" / "charz" / "kit" / "typ_1p20V_25C.json"

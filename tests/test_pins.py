@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, one_line_error
 from obcell.lef import Macro, Pin, read_lef, write_lef
 from obcell.pins import PinsError, access, pad_clear, write_report
 from obcell.template import region
@@ -94,12 +94,10 @@ def test_routed_pins_land_on_two_tracks_where_the_cell_has_room(template, cells,
 # COMMAND
 
 def test_pins_without_a_built_lef_is_one_line(project_copy):
-    from test_cli import one_line_error
     one_line_error(project_copy.run("pins", "obc_inv_x1"), "cannot read build/lef/obc_inv_x1.lef")
 
 
 def test_pins_on_a_garbled_lef_names_the_line(project_copy):
-    from test_cli import one_line_error
     folder = project_copy.root / "build" / "lef"
     folder.mkdir(parents=True)
     text = (CASES / "pins_buf_x2.lef").read_text().replace("obc_buf_x2", "obc_inv_x1")
@@ -108,7 +106,6 @@ def test_pins_on_a_garbled_lef_names_the_line(project_copy):
 
 
 def test_a_lef_without_the_cell_fails(project_copy):
-    from test_cli import one_line_error
     folder = project_copy.root / "build" / "lef"
     folder.mkdir(parents=True)
     (folder / "obc_inv_x1.lef").write_text((CASES / "pins_buf_x2.lef").read_text())

@@ -12,7 +12,7 @@ def device(name, kind, width, gate="A"):
 
 @pytest.mark.parametrize("width, fingers", [(620, [620]), (625, [315, 310]), (1240, [620, 620]), (1245, [415, 415, 415])])
 def test_fold_at_and_just_past_the_finger_limit(width, fingers):
-    parts = folded(Netlist("x", ["A", "Y"], [device("MN", "n", width), device("MP", "p", 600)]), 620, 1000, 5)
+    parts = folded(Netlist("x", ["A", "Y"], [device("MN", "n", width), device("MP", "p", 900)]), 620, 1000, 5, 300)
     nmos = [d.width for d in parts if d.kind == "n"]
     assert sorted(nmos, reverse=True) == sorted(fingers, reverse=True)
     assert sum(nmos) == width
@@ -20,8 +20,8 @@ def test_fold_at_and_just_past_the_finger_limit(width, fingers):
 
 
 def test_nmos_and_pmos_of_one_gate_fold_alike_in_both_orders():
-    wide_p = folded(Netlist("x", ["A", "Y"], [device("MN", "n", 600), device("MP", "p", 2000)]), 620, 1000, 5)
-    wide_n = folded(Netlist("x", ["A", "Y"], [device("MN", "n", 1240), device("MP", "p", 600)]), 620, 1000, 5)
+    wide_p = folded(Netlist("x", ["A", "Y"], [device("MN", "n", 600), device("MP", "p", 2000)]), 620, 1000, 5, 300)
+    wide_n = folded(Netlist("x", ["A", "Y"], [device("MN", "n", 1240), device("MP", "p", 600)]), 620, 1000, 5, 300)
     assert sorted(d.width for d in wide_p if d.kind == "n") == [300, 300]
     assert sorted(d.width for d in wide_n if d.kind == "p") == [300, 300]
 

@@ -1,7 +1,7 @@
 import json
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import ngspice, tables
@@ -104,6 +104,22 @@ def characterise_kit(cells, corner_names=None, netlists="build/extracted", out="
     run_cells(kit_cells(cells, kit_library), corners, kit_library, netlists, out, workers, compared_grid)
 
 
+def progress(futures, corners):
+    """Waits for the runs and prints "N of M runs" for a corner at each tenth of its runs, the last of them
+    included."""
+    totals, done = {}, {}
+    for corner in corners:
+        totals[corner] = totals.get(corner, 0) + 1
+    corner_of = dict(zip(futures, corners))
+    for future in as_completed(futures):
+        future.result()
+        corner = corner_of[future]
+        done[corner] = done.get(corner, 0) + 1
+        count, total = done[corner], totals[corner]
+        if count * 10 // total > (count - 1) * 10 // total:
+            print(f"obcell: {corner}, {count} of {total} runs", flush=True)
+
+
 def run_cells(cells, corners, kit_library, netlists, out, workers, grid):
     out = Path(out)
     work = []
@@ -121,7 +137,13 @@ def run_cells(cells, corners, kit_library, netlists, out, workers, grid):
         return corner.name, info.name, finish(figures)
 
     with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
-        results = list(pool.map(one, work))
+        futures = [pool.submit(one, item) for item in work]
+        try:
+            progress(futures, [item[0].name for item in work])
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+        results = [future.result() for future in futures]
 
     for corner in corners:
         data = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},

@@ -2,9 +2,27 @@
 
 obcell draws IHP SG13G2 standard cells from transistor netlists on our own 8-track row of 3.36 um, and builds the views that a digital block needs. The first library is a small register-and-clock set that must be smaller than the matching sg13g2_stdcell cells.
 
-## Getting started
+## Set-up
 
-We need Python 3.11 or newer (obcell reads TOML with `tomllib`), GNU make and Debian's `python3-venv`. The first `make` creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. That step fetches the pinned packages from PyPI over the network, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources.
+We build on Debian. These tools must be on PATH: `signoff` (the machine's sign-off command), `magic`, `netgen`, `klayout`, `ngspice`, `openroad` and `yosys`, with GNU make, GNU patch and Debian's `python3-venv`. Three variables tell the build where the rest lies, and the Makefile gives their defaults.
+
+| variable | default | holds |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the IHP SG13G2 kit, as `$PDK_ROOT/ihp-sg13g2` |
+| `FLOW_HOME` | `/opt/orfs/flow` | OpenROAD-flow-scripts, whose Makefile routes the central block |
+| `PYTHON` | `/usr/bin/python3` | the interpreter that builds `build/venv`, Python 3.11 or newer (obcell reads TOML with `tomllib`) |
+
+From a fresh clone, two commands build and check everything.
+
+```sh
+make
+make test
+```
+
+- `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts, and ends with `obcell: wrote build/reports/central_block.md`.
+- `make test` runs pytest and then the whole sign-off, `signoff run signoff/obcell.toml`. It ends with sign-off's verdict, which is `SIGNOFF OPEN` while `signoff/pending` holds rows.
+
+`.ci/run` is what CI runs on a clean machine. It installs make, patch and python3-venv where they are missing, checks the tools, runs the same two commands under time-outs, prints each stage's time and then prints `signoff/pending` and `tests/misses`.
 
 ## Make targets
 
@@ -35,7 +53,8 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `datasheets` | writes one datasheet a cell | |
 | `block-report` | reports the routed central block's area and timing | |
 | `typical-liberty` | prints the path of the typical Liberty under `build/`, which the block flow reads | |
-| `views` | copies the built views to their committed paths | |
+| `views` | checks that every view of every cell is built, and only then copies them to their committed paths | |
+| `names` | prints the cells of `cells/cells.toml` on one line, or with `--kit` the kit cells that they are compared with; the Makefile reads its cell lists this way | `--kit` |
 
 A user error ends in one line that starts with `obcell:` and a non-zero exit. A Python traceback is a bug.
 
@@ -50,7 +69,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
+| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |

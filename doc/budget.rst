@@ -137,6 +137,18 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 315
      - 319
      - 650
+   * - ``213cb34``
+     - 8
+     - 16
+     - 168
+     - 307
+     - 491
+   * - ``213cb34``
+     - 2
+     - 15
+     - 304
+     - 331
+     - 650
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -147,6 +159,8 @@ Commit ``a10b9b4`` places cells by stages, and commit ``665a00f`` adds NAND2 and
 Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and adds obc_xor2_x1 with its four arcs; ``d07ab3b`` changes only documents and a listed miss's reason after it. Commit ``a864b02`` tries full contact stacks first, which makes obc_xor2_x1's drawing slower (below), and ``0a04780`` and ``e3fe28f`` add tests and a small change to the build that leaves every GDS byte-equal. Drawing the cells went from about 80 s to about 12 s, and pytest from 233 s to 62 s on 8 cores, because the tests that draw cells now draw them in well under a second each.
 
 Commit ``39d04b4`` draws obc_dlat_x1, adds it to the central block and plants its two faults. Drawing the cells takes about 46 s more, 39 s of it the latch's 27 routing attempts. pytest grew to about 240 s, of which the listed miss of the latch test netlist takes about 165 s, since it tries every placement, strip offset, spread and stack policy at 12 sites for 32 passes each. The faults of ``signoff run``, both builds and their checks, took 44 s in that run and 55 s in the 2-core run of ``e27b3ba``, which changes the build only where an attempt would repeat another and leaves every GDS byte-equal.
+
+Commit ``213cb34`` checks every netlist before any cell is drawn and prints progress, and changes no GDS. The README's two commands, ``make`` and then ``make test``, ran as written on a fresh clone of ``213cb34`` with an empty HOME under ``taskset -c 2-7`` while the 2-core run above held cores 0 and 1. ``make`` took 186 s, the first 16 s of them the virtual environment, and ``make test`` 298 s.
 
 Cell stage
 ----------

@@ -22,6 +22,8 @@ make test
 - `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts, and ends with `obcell: wrote build/reports/central_block.md`.
 - `make test` runs pytest and then the whole sign-off, `signoff run signoff/obcell.toml`. It ends with sign-off's verdict, which is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 
+On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 s and `make test` 298 s (doc/budget.rst, the run of the README's two commands).
+
 `.ci/run` is what CI runs on a clean machine. It installs make, patch and python3-venv where they are missing, checks the tools, runs the same two commands under time-outs, prints each stage's time and then prints `signoff/pending` and `tests/misses`.
 
 ## Make targets

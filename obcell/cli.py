@@ -32,9 +32,9 @@ def selected(names, cells_path=CELLS):
 
 
 def characterised(cells):
-    """Cells that the characteriser handles. Latches and flip-flops are not characterised yet (signoff/pending
-    holds their model checks), so they have no Liberty, no datasheet and no delay comparison."""
-    return {name: info for name, info in cells.items() if not info.sequential}
+    """Cells that the characteriser handles. Flip-flops are not characterised yet (signoff/pending holds their
+    model checks), so they have no Liberty, no datasheet and no delay comparison."""
+    return {name: info for name, info in cells.items() if info.kind != "flip-flop"}
 
 
 def typical_liberty():
@@ -161,14 +161,16 @@ def command_pins(arguments):
 
 def command_verilog(arguments):
     from .libread import read_liberty
-    from .liberty import STATED_POINT
+    from .liberty import CONSTRAINT_POINT, STATED_POINT
     from .verilog import write_verilog
 
     path = typical_liberty()
     library = read_liberty(path)
-    for name, info in selected(arguments.cells).items():
-        timed = library if not info.sequential else None
-        write_verilog(info, BUILD / "verilog" / f"{name}.v", timed, STATED_POINT, f"lib/{path.name}")
+    cells = selected(arguments.cells)
+    timed = characterised(cells)
+    for name, info in cells.items():
+        write_verilog(info, BUILD / "verilog" / f"{name}.v", library if name in timed else None, STATED_POINT,
+                      f"lib/{path.name}", CONSTRAINT_POINT)
     print("obcell: wrote Verilog under build/verilog")
 
 

@@ -324,6 +324,9 @@ class Cell:
     leakage: list
     pins: dict
     where: str
+    # The attributes of a latch or ff group, such as enable and data_in, with its state names under "names"
+    latch: dict = None
+    ff: dict = None
 
     @property
     def area(self):
@@ -442,8 +445,12 @@ def _pin(group, name, templates, path):
 
 def _cell(group, templates, path):
     name = _name(group, path)
-    leakage, pins = [], {}
+    leakage, pins, states = [], {}, {}
     for sub in group.groups:
+        if sub.name in ("latch", "ff"):
+            if sub.name in states:
+                raise LibertyError(f"{path}:{sub.line}: cell {name} has a second {sub.name} group")
+            states[sub.name] = {**_attributes(sub, path), "names": [token.text for token in sub.args]}
         if sub.name == "leakage_power":
             attributes = _attributes(sub, path)
             if "value" not in attributes:
@@ -454,7 +461,8 @@ def _cell(group, templates, path):
                 if token.text in pins:
                     raise LibertyError(f"{path}:{sub.line}: pin {token.text} of {name} is given twice")
                 pins[token.text] = _pin(sub, token.text, templates, path)
-    return Cell(name, _attributes(group, path), leakage, pins, f"{path}:{group.line}")
+    return Cell(name, _attributes(group, path), leakage, pins, f"{path}:{group.line}", states.get("latch"),
+                states.get("ff"))
 
 
 def read_liberty(path):

@@ -4,7 +4,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import ngspice, tables
+from . import latch, ngspice, tables
 from ..function import arcs, pins_of
 from ..kit import stdcell_liberty
 from ..libread import read_liberty
@@ -46,7 +46,14 @@ def kit_cells(cells, kit_library):
                     raise CharacterisationError(f"{info.kit}.{pin.name} in {kit_library.path} has no function")
                 functions[pin.name] = pin.function
         first = found.get(info.kit, info)
-        found[info.kit] = CellInfo(info.kit, first.kind, info.kit, max(info.drive, first.drive), pins, functions)
+        state = None
+        if info.kind == "latch":
+            if not cell.latch or not {"enable", "data_in"} <= set(cell.latch):
+                raise CharacterisationError(f"{info.kit} in {kit_library.path} has no latch group with enable and "
+                                            f"data_in, which {info.name} is compared with")
+            state = {role: cell.latch[role] for role in ("enable", "data_in")}
+        found[info.kit] = CellInfo(info.kit, first.kind, info.kit, max(info.drive, first.drive), pins, functions,
+                                   latch=state)
     return found
 
 
@@ -57,6 +64,14 @@ def jobs_for(info, corner, netlist, kit_library, grid=None):
     missing = [pin for pin in info.pins if pin not in ports]
     if missing:
         raise CharacterisationError(f"{netlist} has no port {', '.join(missing)} of {info.name}")
+    if info.kind == "latch":
+        index_1, index_2 = tables.kit_indices(kit_library, info.kit)
+        slews = latch.CONSTRAINT_SLEWS_NS
+        if grid is not None:
+            (index_1, index_2), slews = grid(index_1, index_2), slews[:1]
+        return latch.jobs(info, corner, netlist, ports, index_1, index_2, slews)
+    if info.sequential:
+        raise CharacterisationError(f"{info.name} is of kind {info.kind}, which the characteriser does not handle yet")
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
     deck, states = tables.leakage_deck(info.name, netlist, corner, ports, inputs)
     jobs = [("leakage", deck, lambda figures: {"leakage": tables.leakage_values(figures, corner, inputs, states)})]
@@ -152,13 +167,17 @@ def run_cells(cells, corners, kit_library, netlists, out, workers, grid):
             if corner_name != corner.name:
                 continue
             entry = data["cells"].setdefault(cell, {"arcs": [], "capacitance": {}, "leakage": []})
-            entry["arcs"] += result.get("arcs", [])
-            for pin, found in result.get("capacitance", {}).items():
-                entry["capacitance"].setdefault(pin, []).extend(found)
-            entry["leakage"] += result.get("leakage", [])
-        for entry in data["cells"].values():
+            for key, found in result.items():
+                if key == "capacitance":
+                    for pin, values in found.items():
+                        entry["capacitance"].setdefault(pin, []).extend(values)
+                else:
+                    entry.setdefault(key, []).extend(found)
+        for name, entry in data["cells"].items():
             entry["arcs"] = tables.slowest(entry["arcs"])
             entry["capacitance"] = {pin: tables.mean_capacitance(found) for pin, found in entry["capacitance"].items()}
+            if cells[name].kind == "latch":
+                latch.finish_cell(entry, cells[name])
         path = out / f"{corner.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

@@ -123,11 +123,12 @@ def arc_tables(figures, corner, sense, index_1, index_2, drive):
 
 
 def slowest(arcs):
-    """One arc for each related pin, output and when. Side states that share a when are merged: each table takes
-    the largest entry of their runs at each point, so a delay is that of the slowest state its when allows."""
+    """One arc for each related pin, output, timing type and when. Side states that share a when are merged: each
+    table takes the largest entry of their runs at each point, so a delay is that of the slowest state its when
+    allows."""
     merged = {}
     for arc in arcs:
-        key = (arc["related"], arc["output"], arc.get("when", ""))
+        key = (arc["related"], arc["output"], arc.get("type", "combinational"), arc.get("when", ""))
         first = merged.get(key)
         if first is None:
             merged[key] = {**arc, "tables": dict(arc["tables"])}

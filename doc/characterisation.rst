@@ -1,7 +1,7 @@
 Characterisation rules
 ======================
 
-``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it. The energy, constraint and pin-energy rules each answer a case of the second review (doc/design_review.rst, S1 to S3), and the kit comparison puts our cells beside the kit's by one method.
+``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it. The energy, constraint and pin-energy rules each answer a case of the second review (doc/design_review.rst, C1 to C3), and the kit comparison puts our cells beside the kit's by one method.
 
 The arc and internal-energy rules are built, for the combinational cells. The constraint and pin-energy rules are written for the latch and the DFF. The latch is drawn (doc/latch.rst) but not characterised, and the DFF is not drawn yet. The setup and hold benches, their Liberty tables and ``obcell check-constraints`` do not exist yet, and the two cases stand as rows of signoff/pending.
 

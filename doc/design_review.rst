@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each case of the second review (S1 to S3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each finding of the review's sequential section (S1 to S5) and three earlier cases of the characterisation rules (C1 to C3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -154,10 +154,50 @@ Findings of our own runs
      - None yet: this change only reports it. The NMOS of each cell is held at 0.62 um by the template's finger limit (O1), so a stronger fall needs the sizing work that the placer revision makes room for.
      - reports/area.md, last column of the same-method tables.
 
-Cases of the second review
---------------------------
+Sequential characterisation and the counter block
+-------------------------------------------------
 
-Each case holds for the plan as written, by reading it. The rules that answer them are in doc/characterisation.rst. S2 is fixed in the characteriser of the combinational cells and shown by a simulation; S1 and S3 concern the latch and the DFF, which are not built yet, and stay rows of signoff/pending.
+Findings S1 to S5 of the obcell design review's section "Sequential characterisation and the counter block". S1 to S3 concern the constraints of the latch and the DFF, S4 and S5 the counter block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - A check of our own for the setup edge judged what sign-off's arcs and liberty checks already judge, and its fault's build rewrote ``build/lib`` where sign-off reads ``lib/``.
+     - medium
+     - We write no edge check. The latch's ``setup_falling`` and ``hold_falling`` are judged by sign-off's arcs check, which stores and disturbs the cell at each, and its liberty check compares each ``$setuphold`` with the Liberty. The flip-flop's setup-edge fault comes with the flip-flop (``plan:fault:dff_setup_edge`` in ``signoff/pending``).
+     - Sign-off's liberty and arcs items of obc_dlat_x1 at both corners.
+   * - S2
+     - A reference clock-to-Q taken from the 12 grid runs can miss the band where it pushes out, so a characteriser that took the largest would write the same setup and its fault would change nothing.
+     - high
+     - The characteriser bisects the edge where the store is lost first, takes the reference over every run that stores, the first bisection's included, and keeps each data edge's reference with its constraint in ``build/charz/CORNER.json``. ``obcell check-constraints``, which compares that reference with the bench's, comes with ``benches/dlat_seq.sp`` in the next step.
+     - ``tests/test_latch.py`` (a sweep's passing end and reference, a bracket just past the bisection count, sweeps that never cross; the reference within 1 ps of a plain scan's flat D-to-Q). check-constraints is not built yet.
+   * - S3
+     - ``dlat_hold`` is a lone maximum, so a negative hold gets no value and the row fails by its sign.
+     - high
+     - The characteriser and the Liberty keep the sign (-87.5 ps for D rising at the typical corner), and so does the Verilog ``$setuphold``. The bench's ``as_printed`` and ``may_fail`` come with ``benches/dlat_seq.sp`` in the next step, and the four latch rows stay in ``signoff/pending`` until then.
+     - ``tests/test_views.py`` (the latch's checks in Verilog are the typical Liberty's at the 50 ps point, the hold negative). The bench is not built yet.
+   * - S4
+     - The kit comparison of the counter block would carry the tour on one side only.
+     - medium
+     - Not built yet; it comes with the counter block.
+     - None yet.
+   * - S5
+     - The sequential bounds of the counter block were worked out on a path from an input port.
+     - medium
+     - Not built yet; it comes with the counter block.
+     - None yet.
+
+Earlier cases of the characterisation rules
+-------------------------------------------
+
+This table named three earlier cases S1 to S3, and the review's sequential section now gives those numbers to the findings above, so the earlier cases are C1 to C3 here. The rules that answer them are in doc/characterisation.rst.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +206,15 @@ Each case holds for the plan as written, by reading it. The rules that answer th
    * - case
      - what fails
      - status
-   * - S1
+   * - C1
      - One worst-edge setup and hold figure cannot tell a rise and fall constraint filed in the wrong table.
-     - Not built yet. The benches will print each data edge's figures, each compared with its own Liberty entry.
-   * - S2
+     - Built for the latch. Each data edge has its own sweep and its own table, ``rise_constraint`` for D rising and ``fall_constraint`` for D falling (``tests/test_latch.py``, both edges in both orders). The benches' per-edge figures come in the next step.
+   * - C2
      - Subtracting the load's C V^2 on every arc removes the load's energy from the falling arc too, so a power tool's total loses one C V^2 a cycle.
      - Fixed. The load's C V^2 comes off rising-output arcs only. For obc_inv_x1 at the typical corner, 96.6 ps slew and 23.4 fF, a full-cycle simulation gave 36.73 fJ beyond leakage against 36.69 fJ from the Liberty's rise and fall energy plus C V^2; with C V^2 taken off both arcs the Liberty would account for 3.0 fJ. ``tests/test_charz.py`` (full cycle within 3%, and the wrong subtraction caught).
-   * - S3
+   * - C3
      - A register whose Q holds still draws clock energy that no arc carries.
-     - Not built yet. CLK and D edges that leave Q unchanged will be written as pin-level internal power.
+     - Built for the latch. CLK edges that leave Q unchanged, and D edges while CLK is low, are written as pin-level internal power (``tests/test_latch.py``, the CLK closing energy against the supply charge integrated outside ngspice; sign-off's arcs check compares each pin's energy). The flip-flop's comes with it.
 
 First review of the landed library
 ----------------------------------

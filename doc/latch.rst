@@ -1,7 +1,7 @@
 Latch
 =====
 
-obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout and its views. Its characterisation, constraints and independent sweep come in the second half of step 5 of the order of work, so it has no Liberty yet.
+obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout, its characterisation and its views. The independent sweep of its constraints, ``benches/dlat_seq.sp``, comes in the next step of the order of work.
 
 Circuit
 -------
@@ -80,18 +80,91 @@ The placer puts the stages in one strip with one break, from left to right: cloc
 
 The router needs the spread strip (doc/router.rst, section "Spread strips"). With the contact columns at their contacted pitch no placement settles. The 27th attempt routes, after 26 have failed. It takes the placer's first placement with full contact stacks and a spread strip flush with the right margin. In the drawn cell CLK crosses under the X column on its poly bar, and DB joins its NMOS and PMOS strips on Metal2 at the track x = 2.16 um. D, CLK and Q each offer one Via1 landing (``reports/pins.md``).
 
+Characterisation
+----------------
+
+``obcell charz`` treats a cell of kind latch by its latch table in ``cells/cells.toml``, never by its name. Every sweep is one ngspice process in its own folder, with one thread, and ``alter`` loops or a ``.control`` search inside it. ``obcell/charz/latch.py`` holds the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deck
+     - grid
+   * - D to Q while CLK is high (``combinational``, positive unate)
+     - the arc deck of the combinational cells with CLK held high
+     - 7 x 7 input slew and load of sg13g2_dlhq_1
+   * - CLK rising to Q (``rising_edge``)
+     - one transient a point: CLK closes, D moves, CLK opens and Q rises, then the same for Q falling, then a closing and an opening that leave Q unchanged
+     - 7 x 7 CLK slew and load
+   * - setup and hold, each data edge
+     - one sweep a point, below
+     - 2 x 2 D and CLK slew, 50 and 200 ps, Q loaded with 5 fF
+   * - minimum CLK high pulse
+     - one sweep a point and stored level, the wider of the two, widened by 10%
+     - 50 and 200 ps CLK slew
+   * - pin energy of CLK, and of D while CLK is low
+     - the windows of the CLK deck where Q does not move, at the lightest load
+     - 7 CLK slews
+   * - leakage per state
+     - two DC sweeps, below
+     - 6 states of D, CLK and Q
+
+The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. A sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a wider one fails the run. Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
+
+Leakage is read from DC sweeps, not from a transient. Each sweep starts transparent with D at one level, closes CLK and then moves D, and every point starts from the last one's solution, so the stored level holds where a fresh operating point could take either. A transient's supply current settles too slowly for this. With Gear's method it was still more than 10% above the DC value 300 ns after CLK closed, and under the trapezoidal rule it rang at about 100 nA. The CLK deck uses Gear's method for the same reason, since the energy of an edge that leaves Q unchanged is a few fJ.
+
+The table gives the constraints at the benches' point, 50 ps slews of D and CLK, from the characterisation of ``make`` at the commit that adds this section. A negative hold lets D change before CLK falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - setup, D rising
+     - 115.6
+     - 167.2
+   * - setup, D falling
+     - 103.2
+     - 161.8
+   * - hold, D rising
+     - -87.5
+     - -125.7
+   * - hold, D falling
+     - -73.2
+     - -107.9
+   * - reference D-to-Q, D rising
+     - 123.8
+     - 193.1
+   * - reference D-to-Q, D falling
+     - 143.2
+     - 219.5
+   * - store lost, D rising
+     - 109.8
+     - 160.6
+   * - store lost, D falling
+     - 88.4
+     - 135.3
+   * - minimum CLK high pulse
+     - 107.8
+     - 155.5
+
+Two second simulations stand beside the characteriser in ``tests/test_latch.py``. ``tests/cases/dlat_setup_scan.sp`` scans the offset of D rising in 5 ps and then 0.25 ps steps, with no bisection and with the flat D-to-Q at 600 ps as its reference, and must give the Liberty's setup within 1 ps (115.5 ps against 115.6 ps). ``tests/cases/dlat_clock_energy.sp`` writes the supply current over two closing edges of CLK, and the test integrates the charge by the trapezoid rule and compares it with the Liberty's CLK fall energy at 18.6 ps within 5% (5.29 fJ against 5.29 fJ). An opening edge of CLK draws almost nothing from VDD, since CLKB then falls, so a swapped edge would miss by far more.
+
 Views
 -----
 
 - ``lef/obc_dlat_x1.lef`` is written from the GDS like every other cell's.
-- ``verilog/obc_dlat_x1.v`` models the latch with a level-sensitive ``always`` block on CLK and D and has no ``specify`` block, since there is no Liberty to read delays from.
-- The characteriser, the Liberty writer, the datasheets and the delay tables of ``reports/area.md`` leave the latch out until it is characterised.
-- The central block instantiates it as ``latch``, with D on the port ``latch_data``, CLK on ``latch_clock`` and Q on ``latch_out``. Synthesis reads it as a black box from ``block/central/sequential.v``. OpenROAD places and routes it from its LEF, and with no Liberty its timing arcs are not analysed.
+- ``lib/obcell_CORNER.lib`` holds a ``latch (IQ, IQN)`` group with enable CLK and data_in D, Q's function IQ, the two arcs to Q, ``setup_falling`` and ``hold_falling`` on D with a ``rise_constraint`` for D rising and a ``fall_constraint`` for D falling, ``min_pulse_width`` on CLK, and pin-level ``internal_power`` on CLK and on D when CLK is low.
+- ``verilog/obc_dlat_x1.v`` models the latch with a level-sensitive ``always`` block and has a ``specify`` block with both delays, a ``$setuphold`` for each data edge against the falling CLK edge and a ``$width`` of the CLK high pulse, read from the typical Liberty. The hold is negative there as in the Liberty.
+- ``doc/datasheets/obc_dlat_x1.md`` and ``reports/area.md`` give its figures beside sg13g2_dlhq_1, which ``obcell charz --kit`` sweeps by the same decks on its enable pin GATE.
+- The central block instantiates it as ``latch``, with D on the port ``latch_data``, CLK on ``latch_clock`` and Q on ``latch_out``. Its SDC makes ``latch_clock`` a clock of the ports' period that opens the latch at half of it, so D settles before the latch opens, OpenSTA checks it against the closing edge and times the paths through Q. The block's worst setup and hold paths then run through the latch (``reports/central_block.md``).
 
 Sign-off
 --------
 
-In ``signoff run signoff/obcell.toml`` at the commit that adds this note, obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, and logic at both corners, where 48 steps of the extracted transistors agree with the Verilog model. Its liberty and arcs items fail because the Liberty lacks the cell, and stand in ``signoff/pending`` with the four specification rows of the latch.
+In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows stand in ``signoff/pending`` until ``benches/dlat_seq.sp`` is built.
 
 Planted faults
 --------------

@@ -114,14 +114,11 @@ def measured(results, cell, points, area):
     if entry is None:
         raise AreaError(f"{results.path} has no cell {cell}")
     try:
-        leakage = [float(value) for _, value in entry["leakage"]]
         arcs = entry["arcs"]
-    except (KeyError, TypeError, ValueError) as problem:
+    except (KeyError, TypeError) as problem:
         raise AreaError(f"{where} is garbled: {problem}") from problem
-    if not leakage:
-        raise AreaError(f"{where} has no leakage")
     figures = dict.fromkeys(FIGURES)
-    figures.update(area=area, leakage=sum(leakage) / len(leakage) * 1000)
+    figures.update(area=area, leakage=mean_leakage(entry, where))
     if points is None:
         if arcs:
             raise AreaError(f"{where} has arcs, but the cell it is compared with has none")
@@ -139,14 +136,30 @@ def measured(results, cell, points, area):
             for load, j in columns.items():
                 for edge in ("rise", "fall"):
                     figures_of_arc[f"{edge}_{load}"] = arc["tables"][f"cell_{edge}"][i][j] * 1000
-            capacitance = entry["capacitance"][arc["related"]]
-            figures_of_arc["capacitance"] = (capacitance["rise"] + capacitance["fall"]) / 2 * 1000
+            figures_of_arc["capacitance"] = mean_capacitance(entry, arc["related"])
             figures_of_arc["resistance"] = resistance(figures_of_arc, light, heavy)
             each.append(figures_of_arc)
     except (KeyError, IndexError, TypeError) as problem:
         raise AreaError(f"{where} is garbled: no {problem}") from problem
     figures.update(worst(each))
     return figures
+
+
+def mean_leakage(entry, where):
+    """Mean leakage over the input states, in pW."""
+    try:
+        leakage = [float(value) for _, value in entry["leakage"]]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise AreaError(f"{where} is garbled: {problem}") from problem
+    if not leakage:
+        raise AreaError(f"{where} has no leakage")
+    return sum(leakage) / len(leakage) * 1000
+
+
+def mean_capacitance(entry, pin):
+    """Mean of a pin's rise and fall capacitance, in fF."""
+    capacitance = entry["capacitance"][pin]
+    return (capacitance["rise"] + capacitance["fall"]) / 2 * 1000
 
 
 def worst(each):
@@ -234,6 +247,87 @@ def _no_arcs(cells, kit_library, pairs):
             "their rows hold area and leakage only."]
 
 
+# LATCHES
+
+LATCH_FIGURES = ("area", "data_capacitance", "enable_capacitance", "tpdq_rise", "tpdq_fall", "tpcq_rise", "tpcq_fall",
+                 "setup_rise", "setup_fall", "hold_rise", "hold_fall", "leakage")
+
+
+def latch_roles(kit_library, kit_cell):
+    """(enable, data) of a kit latch, from the latch group of the kit's Liberty."""
+    cell = kit_library.cells.get(kit_cell)
+    if cell is None:
+        raise AreaError(f"{kit_library.path} has no cell {kit_cell}")
+    if not cell.latch or not {"enable", "data_in"} <= set(cell.latch):
+        raise AreaError(f"{cell.where}: {kit_cell} has no latch group with enable and data_in")
+    return cell.latch["enable"], cell.latch["data_in"]
+
+
+def latch_measured(results, cell, roles, points, area):
+    """Figures of one latch of a characterisation, in um2, fF, ps and pW: delays at the compared slew and light
+    load, setup and hold at the first constraint slew on both pins."""
+    from .charz.latch import CONSTRAINT_SLEWS_NS
+    enable, data = roles
+    where = f"{results.path}: {cell}"
+    entry = results.cells.get(cell)
+    if entry is None:
+        raise AreaError(f"{results.path} has no cell {cell}")
+    if "constraints" not in entry:
+        raise AreaError(f"{where} has no constraints, so its setup and hold are unknown")
+    slew, light, _ = points
+    figures = dict.fromkeys(LATCH_FIGURES)
+    figures.update(area=area, leakage=mean_leakage(entry, where))
+    try:
+        for name, kind, pin in (("tpdq", "combinational", data), ("tpcq", "rising_edge", enable)):
+            arcs = [arc for arc in entry["arcs"] if arc["related"] == pin and arc["type"] == kind]
+            if not arcs:
+                raise AreaError(f"{where} has no {kind} arc from {pin}")
+            each = []
+            for arc in arcs:
+                i = _position(arc["index_1"], slew, "slew", where)
+                j = _position(arc["index_2"], light, "load", where)
+                each.append({f"{name}_{edge}": arc["tables"][f"cell_{edge}"][i][j] * 1000 for edge in ("rise", "fall")})
+            figures.update(worst(each))
+
+        groups = {group["type"]: group for group in entry["constraints"]
+                  if group["pin"] == data and group["related"] == enable}
+        for check in ("setup", "hold"):
+            group = groups.get(f"{check}_falling")
+            if group is None:
+                raise AreaError(f"{where} has no {check}_falling constraint of {data} against {enable}")
+            # The kit cells are swept at the first constraint slew only, 50 ps, so both cells compare there.
+            i = _position(group["index_1"], CONSTRAINT_SLEWS_NS[0], f"{data} slew", where)
+            j = _position(group["index_2"], CONSTRAINT_SLEWS_NS[0], f"{enable} slew", where)
+            for edge in ("rise", "fall"):
+                figures[f"{check}_{edge}"] = group[f"{edge}_constraint"][i][j] * 1000
+
+        figures.update(data_capacitance=mean_capacitance(entry, data), enable_capacitance=mean_capacitance(entry, enable))
+    except (KeyError, IndexError, TypeError) as problem:
+        raise AreaError(f"{where} is garbled: no {problem}") from problem
+    return figures
+
+
+def latch_comparison(cells, table, kit_library, corners):
+    """Per corner, one pair of rows a latch: ours and its kit cell, both from obcell charz's decks."""
+    by_cell = {row["cell"]: row for row in table}
+    compared = []
+    for ours, kit in corners:
+        pairs = []
+        for name, info in cells.items():
+            if info.kind != "latch":
+                continue
+            row = by_cell[name]
+            points = compared_points(kit_library, info.kit)
+            if points is None:
+                raise AreaError(f"{kit_library.path}: {info.kit}, which {name} is compared with, has no arc")
+            kit_roles = latch_roles(kit_library, info.kit)
+            our_figures = latch_measured(ours, name, (info.latch["enable"], info.latch["data_in"]), points, row["area"])
+            kit_figures = latch_measured(kit, info.kit, kit_roles, points, row["kit_area"])
+            pairs.append((name, info.kit, points, our_figures, kit_figures, info.latch["enable"], kit_roles[0]))
+        compared.append((ours.corner, pairs))
+    return compared
+
+
 # REPORT
 
 def _figure(value, digits):
@@ -250,6 +344,45 @@ def _row(name, figures, points, *extra):
 
 COLUMNS = ["cell", "area (um2)", "slew (ps)", "loads (fF)", "input (fF)", "rise, light (ps)", "fall, light (ps)",
            "rise, heavy (ps)", "fall, heavy (ps)", "leakage (pW)", "fall resistance (ohm)"]
+
+
+LATCH_COLUMNS = ["cell", "area (um2)", "slew (ps)", "load (fF)", "D (fF)", "enable (fF)", "tpdq rise (ps)",
+                 "tpdq fall (ps)", "tpcq rise (ps)", "tpcq fall (ps)", "setup, D rise (ps)", "setup, D fall (ps)",
+                 "hold, D rise (ps)", "hold, D fall (ps)", "leakage (pW)", "ours / kit"]
+
+
+def _latch_row(name, figures, points, ratio):
+    entries = [name, _figure(figures["area"], 4), f"{points[0] * 1000:g}", f"{points[1] * 1000:g}",
+               _figure(figures["data_capacitance"], 2), _figure(figures["enable_capacitance"], 2),
+               *(_figure(figures[f"{figure}_{edge}"], 1) for figure in ("tpdq", "tpcq", "setup", "hold")
+                 for edge in ("rise", "fall")),
+               _figure(figures["leakage"], 1), _figure(ratio, 3)]
+    return "| " + " | ".join(entries) + " |"
+
+
+def _latch_section(latches):
+    from .charz.latch import CONSTRAINT_SLEWS_NS, DISTURBANCE, PUSH_OUT
+    enables = [f"{our_enable} on {name} and {kit_enable} on {kit_name}"
+               for name, kit_name, _, _, _, our_enable, kit_enable in latches[0][1]]
+    lines = ["", "## Latches by one method", "",
+             "Each latch stands beside its kit cell, both characterised by our own decks and criteria, ours by "
+             "`obcell charz` over the whole grid and the kit cell by `obcell charz --kit` at the compared points only. "
+             "tpdq is the delay from D to Q while the latch is transparent and tpcq the delay from the rising enable "
+             "to Q, both at the slew and light load of the tables above. Where a latch has several arcs of one kind, "
+             "its row shows the largest of their figures.", "",
+             "Setup and hold are taken for each edge of D against the falling enable, with D and the enable both at a "
+             f"slew of {CONSTRAINT_SLEWS_NS[0] * 1000:g} ps. Setup is where the delay from D to Q first rises "
+             f"{(PUSH_OUT - 1) * 100:g}% above its transparent value, and hold where Q first leaves its held level by "
+             f"{DISTURBANCE * 100:g}% of the swing. A negative hold lets D change before the enable falls. Capacitance "
+             "is the mean of rise and fall, leakage the mean over the states of D, the enable and Q, and the last "
+             "column is our area over the kit cell's.", "",
+             f"The enable is {', '.join(enables)}. The kit's own Liberty, made by another characteriser, gives delays, "
+             "setup and hold of its own, and this table does not show them."]
+    for corner, pairs in latches:
+        lines += ["", f"### {corner}", "", *_header(LATCH_COLUMNS)]
+        for name, kit_name, points, ours, kit, _, _ in pairs:
+            lines += [_latch_row(name, ours, points, ours["area"] / kit["area"]), _latch_row(kit_name, kit, points, None)]
+    return lines
 
 
 def _header(columns):
@@ -287,6 +420,7 @@ def write_area(cells, template, gds_folder, kit_liberty, corners, out):
     except LibertyError as problem:
         raise AreaError(str(problem)) from problem
     compared = comparison(cells, table, kit_library, corners)
+    latches = latch_comparison(cells, table, kit_library, corners)
     _, kit_site, kit_height = stdcell_site()
     counted = [row for row in table if not cells[row["cell"]].block_gate]
     gates = [row["cell"] for row in table if cells[row["cell"]].block_gate]
@@ -327,10 +461,12 @@ def write_area(cells, template, gds_folder, kit_liberty, corners, out):
         for name, kit_name, points, ours, kit, ratio in pairs:
             lines += [_row(name, ours, points, _figure(ratio, 3)), _row(kit_name, kit, points, "-")]
     lines += _no_arcs(cells, kit_library, compared[0][1])
-    waiting = [name for name, info in cells.items() if info.sequential]
+    waiting = [name for name, info in cells.items() if info.sequential and info.kind != "latch"]
     if waiting:
         lines += ["", f"{', '.join(waiting)} {'is' if len(waiting) == 1 else 'are'} not characterised yet, so "
                   f"{'it stands' if len(waiting) == 1 else 'they stand'} in the area table only."]
+    if latches[0][1]:
+        lines += _latch_section(latches)
     lines += ["", "## The kit's own Liberty", "",
               f"These figures are read from the kit's typical Liberty, {Path(kit_liberty).name}, which another "
               "characteriser made. They are not ours and not by our method, and stand here to show how far the two "

@@ -5,10 +5,13 @@ from pathlib import Path
 from .errors import ObcellError
 from .function import FunctionError, evaluate, pins_of
 from .libread import LibertyError
+from .liberty import CONSTRAINT_POINT
 
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEWS = ("input_net_transition", "input_transition_time")
 LOADS = ("total_output_net_capacitance",)
+CONSTRAINED, RELATED = "constrained_pin_transition", "related_pin_transition"
+EDGES = {"rise": "rising", "fall": "falling"}
 
 
 class DatasheetError(ObcellError):
@@ -66,6 +69,11 @@ def _summary(info):
         return f"{info.name} is a well tap with no signal pins. It ties the NWell to VDD and the substrate to VSS."
     if info.kind == "filler":
         return f"{info.name} is a filler with no signal pins."
+    if info.kind == "latch" and info.latch:
+        enable, data = info.latch["enable"], info.latch["data_in"]
+        output = _state_output(info.functions)
+        return (f"{info.name} is a latch of drive {info.drive}. It is transparent while {enable} is high, when "
+                f"{output} = {data}, and holds {output} while {enable} is low.")
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
     if info.kind == "tie":
         held = " and ".join(f"{pin} at {function.strip()}" for pin, function in info.functions.items())
@@ -111,7 +119,7 @@ def _pins_section(info, ours):
     lines = ["## Pins", "", "| pin | direction | " + " | ".join(f"{corner} (fF)" for corner in ours) + " |",
              "|---|---|" + "---|" * len(ours)]
     for name, direction in info.pins.items():
-        figures = []
+        figures, clocks = [], []
         for library, run in ours.values():
             pin = _cell(library, info.name, run).pins.get(name)
             if pin is None:
@@ -120,8 +128,14 @@ def _pins_section(info, ours):
                 raise DatasheetError(f"{run} gives {info.name}.{name} as {pin.direction}, cells/cells.toml as {direction}")
             capacitance = pin.capacitance
             figures.append("-" if capacitance is None else f"{capacitance * _ratio(library.capacitance_scale, 1e-15):.2f}")
-        lines.append(f"| {name} | {direction} | " + " | ".join(figures) + " |")
+            clocks.append(_is_clock(pin))
+        role = f"{direction}, clock" if all(clocks) else direction
+        lines.append(f"| {name} | {role} | " + " | ".join(figures) + " |")
     return lines + ["", f"Source: {_runs(ours)}.", ""]
+
+
+def _is_clock(pin):
+    return str(pin.attributes.get("clock", "")).lower() == "true"
 
 
 def _area_section(info, area):
@@ -254,9 +268,281 @@ def _leakage_section(info, ours, kit):
     return lines + ["", f"Source: ours from {_runs(ours)}, the kit cell from {_runs(kit)}.", ""]
 
 
+# LATCH
+
+def _state_output(functions):
+    found = [output for output, function in functions.items() if function.strip() == "IQ"]
+    return found[0] if found else next(iter(functions))
+
+
+def _latch_pins(cell, run):
+    """(enable, data, output) of a latch from its latch group, and the output that carries the group's state."""
+    if cell.latch is None:
+        raise DatasheetError(f"{run} gives {cell.name} no latch group")
+    enable, data = cell.latch.get("enable"), cell.latch.get("data_in")
+    for role, pin in (("enable", enable), ("data_in", data)):
+        if pin not in cell.pins or cell.pins[pin].direction != "input":
+            raise DatasheetError(f"the latch group of {cell.name} in {run} gives {role} {pin!r}, not an input pin")
+    state = cell.latch["names"][0] if cell.latch["names"] else None
+    outputs = [name for name, pin in cell.pins.items()
+               if pin.direction == "output" and str(pin.function or "").strip() == state]
+    if len(outputs) != 1:
+        raise DatasheetError(f"{run} gives {cell.name} {len(outputs) or 'no'} outputs with the function {state}, "
+                             "not one")
+    return enable, data, outputs[0]
+
+
+def _latch(info, library, run):
+    cell = _cell(library, info.name, run)
+    pins = _latch_pins(cell, run)
+    if pins != (info.latch["enable"], info.latch["data_in"], _state_output(info.functions)):
+        raise DatasheetError(f"the latch of {info.name} in {run}, {pins[1]} through {pins[0]} to {pins[2]}, "
+                             "differs from cells/cells.toml")
+    return cell, pins
+
+
+def _timing(cell, pin, related, kind, run):
+    found = [timing for timing in cell.pins[pin].timings
+             if timing.related_pin == related and timing.timing_type == kind]
+    if len(found) != 1:
+        raise DatasheetError(f"{run} gives {cell.name}.{pin} {len(found) or 'no'} {kind} timing against {related}, "
+                             "not one")
+    return found[0]
+
+
+def _entry(cell, group, name, run):
+    table = group.tables.get(name)
+    if table is None:
+        raise DatasheetError(f"{run}: the {group.timing_type} timing of {cell.name} against {group.related_pin} "
+                             f"has no {name}")
+    return table
+
+
+def _indexed_by(table, names):
+    if not table.variables or any(name not in names for name in table.variables):
+        raise DatasheetError(f"{table.where}: {table.name} is indexed by {', '.join(table.variables) or 'nothing'}, "
+                             f"not by {' and '.join(names)}")
+
+
+def _grid_ps(library, table, indices):
+    """A table's entry at the given index of each variable, in ps, and the slews there in ns."""
+    _indexed_by(table, indices)
+    axes = (table.index_1, table.index_2)
+    position = [indices[name] for name in table.variables]
+    if len(position) != len(indices) or any(index >= len(axis) for index, axis in zip(position, axes)):
+        raise DatasheetError(f"{table.where}: {table.name} has no entry at {', '.join(map(str, position))}")
+    value = table.values[position[0]][position[1]] if len(position) == 2 else table.values[0][position[0]]
+    scale = _ratio(library.time_scale, 1e-9)
+    slews = {name: axis[index] * scale for name, axis, index in zip(table.variables, axes, position)}
+    return value * _ratio(library.time_scale, 1e-12), slews
+
+
+def _slews_ps(library, table, slews):
+    """A table interpolated at the slews in ns of each variable, in ps."""
+    _indexed_by(table, slews)
+    scale = _ratio(1e-9, library.time_scale)
+    values = [float(f"{slews[name] * scale:.12g}") for name in table.variables]
+    return table.at(*values) * _ratio(library.time_scale, 1e-12)
+
+
+def _bracket(library, table, slew_ns):
+    """The points of index_1 on either side of a slew, in ns."""
+    scale = _ratio(library.time_scale, 1e-9)
+    points = [point * scale for point in table.index_1]
+    below = [point for point in points if point <= slew_ns]
+    above = [point for point in points if point >= slew_ns]
+    return (below[-1] if below else points[0]), (above[0] if above else points[-1])
+
+
+def _energy_fj(library, table, slew_ns, load_pf=None):
+    given = {name: slew_ns * _ratio(1e-9, library.time_scale) for name in SLEWS}
+    if load_pf is not None:
+        given |= {name: load_pf * _ratio(1e-12, library.capacitance_scale) for name in LOADS}
+    _indexed_by(table, given)
+    # Liberty gives internal energy in its capacitance unit times the square of its voltage unit.
+    volts = library.voltage_scale
+    values = [float(f"{given[name]:.12g}") for name in table.variables]
+    return table.at(*values) * _ratio(library.capacitance_scale * volts * volts, 1e-15)
+
+
+def _latch_function_section(info, ours):
+    output = _state_output(info.functions)
+    for library, run in ours.values():
+        pin = _latch(info, library, run)[0].pins[output]
+        if pin.function.strip() != info.functions[output].strip():
+            raise DatasheetError(f"{run} gives {info.name}.{output} the function {pin.function}, "
+                                 f"cells/cells.toml {info.functions[output]}")
+    enable, data = info.latch["enable"], info.latch["data_in"]
+    lines = ["## Function", "", f"| {enable} | {data} | {output} |", "|---|---|---|"]
+    for clock, bit in itertools.product((0, 1), repeat=2):
+        lines.append(f"| {clock} | {bit} | {bit if clock else output + ' (held)'} |")
+    return lines + ["", f"{output} (held) is the level that {output} had when {enable} last fell.", "",
+                    f"Source: the latch groups and the function of {output} in {_runs(ours)}, which agree with "
+                    "cells/cells.toml.", ""]
+
+
+def _latch_delays(library, name, run, slew_ns, load_pf):
+    cell = _cell(library, name, run)
+    enable, data, output = _latch_pins(cell, run)
+    figures = {}
+    for related, kind, label in ((data, "combinational", "data"), (enable, "rising_edge", "clock")):
+        group = _timing(cell, output, related, kind, run)
+        for edge in ("rise", "fall"):
+            figures[label, edge] = table_ps(library, _entry(cell, group, f"cell_{edge}", run), slew_ns, load_pf)
+    figures["tpcq"] = max(figures["clock", "rise"], figures["clock", "fall"])
+    figures["tccq"] = min(figures["clock", "rise"], figures["clock", "fall"])
+    return figures
+
+
+def _latch_delay_section(info, ours, kit, point):
+    slew_ns, load_pf = point
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    columns = []
+    for corner, (library, run) in ours.items():
+        _latch(info, library, run)
+        columns.append(_latch_delays(library, info.name, run, slew_ns, load_pf))
+        kit_library, kit_run = kit[corner]
+        columns.append(_latch_delays(kit_library, info.kit, kit_run, slew_ns, load_pf))
+    kit_enable = _latch_pins(_cell(kit_library, info.kit, kit_run), kit_run)[0]
+    header = [f"{who}, {corner} (ps)" for corner in ours for who in ("ours", info.kit)]
+    rows = [(f"tpdq, {output} rising", ("data", "rise")), (f"tpdq, {output} falling", ("data", "fall")),
+            (f"{enable} to {output}, {output} rising", ("clock", "rise")),
+            (f"{enable} to {output}, {output} falling", ("clock", "fall")), ("tpcq", "tpcq"), ("tccq", "tccq")]
+    pins = f", with {kit_enable} in place of {enable}" if kit_enable != enable else ""
+    lines = ["## Delay", "",
+             f"Delays at an input slew of {slew_ns * 1e3:g} ps and a load of {load_pf * 1e3:g} fF, interpolated in "
+             f"each table, beside {info.kit} on its own pins{pins}.", "",
+             "| figure | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
+    lines += [f"| {label} | " + " | ".join(f"{figures[key]:.1f}" for figures in columns) + " |" for label, key in rows]
+    return lines + ["",
+                    f"- tpdq is the delay from {data} to {output} while {enable} is high.",
+                    f"- {enable} to {output} is the delay from the rising edge of {enable} to {output}, after {data} "
+                    "has moved while the latch was opaque.",
+                    f"- tpcq is the larger of the two {enable}-to-{output} delays and tccq the smaller.", "",
+                    f"Source: ours from {_runs(ours)}, the kit cell from {_runs(kit)}.", ""]
+
+
+def _constraint_section(info, ours, kit, point):
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    indices = {CONSTRAINED: point[0], RELATED: point[1]}
+    figures, slews, bracket = {}, None, None
+    for corner, (library, run) in ours.items():
+        kit_library, kit_run = kit[corner]
+        cell, _ = _latch(info, library, run)
+        kit_cell = _cell(kit_library, info.kit, kit_run)
+        kit_enable, kit_data, _ = _latch_pins(kit_cell, kit_run)
+        for check in ("setup", "hold"):
+            group = _timing(cell, data, enable, f"{check}_falling", run)
+            kit_group = _timing(kit_cell, kit_data, kit_enable, f"{check}_falling", kit_run)
+            for edge in ("rise", "fall"):
+                name = f"{edge}_constraint"
+                value, found = _grid_ps(library, _entry(cell, group, name, run), indices)
+                if slews is not None and found != slews:
+                    raise DatasheetError(f"{run}: the {name} of the {check} of {info.name} is indexed unlike the "
+                                         "other constraint tables")
+                slews = found
+                kit_table = _entry(kit_cell, kit_group, name, kit_run)
+                kit_value = _slews_ps(kit_library, kit_table, slews)
+                if bracket is None:
+                    bracket = _bracket(kit_library, kit_table, slews[CONSTRAINED])
+                figures.setdefault((check, edge), []).extend([value, kit_value])
+    header = [f"{who}, {corner} (ps)" for corner in ours for who in ("ours", info.kit)]
+    lines = ["## Setup and hold", "",
+             f"Setup and hold of each {data} edge against the falling edge of {enable}, at a {data} slew of "
+             f"{slews[CONSTRAINED] * 1e3:g} ps and a {enable} slew of {slews[RELATED] * 1e3:g} ps, the benches' point. "
+             f"A negative hold lets {data} move that long before {enable} falls.", "",
+             f"We take setup where the {data}-to-{output} delay first rises 10% above its transparent value, and hold "
+             f"where {output} first leaves its held level by 10% of the swing, both against the falling {enable} "
+             "edge.", "",
+             f"| check | {data} edge | " + " | ".join(header) + " |", "|---|---|" + "---|" * len(header)]
+    for (check, edge), values in figures.items():
+        lines.append(f"| {check} | {EDGES[edge]} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
+    low, high = bracket
+    return lines + ["", "The kit columns come from the kit's own Liberty, interpolated at the same slews between its "
+                    f"table points of {low * 1e3:g} and {high * 1e3:g} ps. Another tool made that Liberty, and we do "
+                    "not know its criterion.", "",
+                    f"Source: ours from {_runs(ours)} at index ({point[0]}, {point[1]}) of each table, the kit cell "
+                    f"from {_runs(kit)}.", ""]
+
+
+def _pulse_section(info, ours, kit, point):
+    enable = info.latch["enable"]
+    figures, slew = [], None
+    for corner, (library, run) in ours.items():
+        kit_library, kit_run = kit[corner]
+        cell, _ = _latch(info, library, run)
+        kit_cell = _cell(kit_library, info.kit, kit_run)
+        kit_enable = _latch_pins(kit_cell, kit_run)[0]
+        group = _timing(cell, enable, enable, "min_pulse_width", run)
+        value, found = _grid_ps(library, _entry(cell, group, "rise_constraint", run), {CONSTRAINED: point[1]})
+        if slew is not None and found != slew:
+            raise DatasheetError(f"{run}: the min_pulse_width of {info.name} is indexed unlike the other corner's")
+        slew = found
+        kit_group = _timing(kit_cell, kit_enable, kit_enable, "min_pulse_width", kit_run)
+        figures += [value, _slews_ps(kit_library, _entry(kit_cell, kit_group, "rise_constraint", kit_run), slew)]
+    header = [f"{who}, {corner} (ps)" for corner in ours for who in ("ours", info.kit)]
+    return ["## Minimum pulse width", "",
+            f"The shortest high pulse of {enable} at a {enable} slew of {slew[CONSTRAINED] * 1e3:g} ps. Ours is the "
+            "shortest pulse that still stores a new level, widened by 10%. The kit's comes from its own Liberty, "
+            "as in the section above.", "",
+            "| figure | " + " | ".join(header) + " |", "|---|" + "---|" * len(header),
+            f"| {enable} high | " + " | ".join(f"{value:.1f}" for value in figures) + " |", "",
+            f"Source: ours from {_runs(ours)}, the kit cell from {_runs(kit)}.", ""]
+
+
+def _energy_section(info, ours, point):
+    slew_ns, load_pf = point
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    pins, arcs = {}, {}
+    for corner, (library, run) in ours.items():
+        cell, _ = _latch(info, library, run)
+        for pin in (enable, data):
+            groups = [power for power in cell.pins[pin].internal_powers if not power.related_pin]
+            if not groups:
+                raise DatasheetError(f"{run} gives {info.name}.{pin} no pin-level internal_power")
+            for power, edge in itertools.product(groups, ("rise", "fall")):
+                table = power.tables.get(f"{edge}_power")
+                if table is None:
+                    raise DatasheetError(f"{run}: a pin-level internal_power of {info.name}.{pin} has no {edge}_power")
+                pins.setdefault((pin, edge, power.when), {})[corner] = _energy_fj(library, table, slew_ns)
+        for related in (data, enable):
+            found = [power for power in cell.pins[output].internal_powers if power.related_pin == related]
+            if len(found) != 1:
+                raise DatasheetError(f"{run} gives {info.name}.{output} {len(found) or 'no'} internal_power "
+                                     f"against {related}, not one")
+            for edge in ("rise", "fall"):
+                table = found[0].tables.get(f"{edge}_power")
+                if table is None:
+                    raise DatasheetError(f"{run}: the internal_power of {info.name}.{output} against {related} has "
+                                         f"no {edge}_power")
+                arcs.setdefault((related, edge), {})[corner] = _energy_fj(library, table, slew_ns, load_pf)
+
+    def row(figures):
+        return " | ".join(_significant(figures[corner]) if corner in figures else "-" for corner in ours)
+
+    header = " | ".join(f"{corner} (fJ)" for corner in ours)
+    lines = ["## Energy", "",
+             "Internal energies as doc/characterisation.rst defines them, the charge drawn from VDD times VDD, less "
+             "leakage over the same time. An edge that draws less than leakage alone over that time reads "
+             "negative.", "",
+             f"The pin energies are those of {enable} and {data} edges that leave {output} unchanged, at an input slew "
+             f"of {slew_ns * 1e3:g} ps.", "",
+             f"| pin | edge | when | {header} |", "|---|---|---|" + "---|" * len(ours)]
+    for (pin, edge, when), figures in pins.items():
+        state = (when or "any state").replace("|", "\\|")
+        lines.append(f"| {pin} | {edge} | {state} | {row(figures)} |")
+    lines += ["", f"Source: {_runs(ours)}.", "",
+              f"The arc energies are those of the edges that move {output}, at the delay point, {slew_ns * 1e3:g} ps "
+              f"and {load_pf * 1e3:g} fF.", "",
+              f"| arc | {output} edge | {header} |", "|---|---|" + "---|" * len(ours)]
+    for (related, edge), figures in arcs.items():
+        lines.append(f"| {related} to {output} | {edge} | {row(figures)} |")
+    return lines + ["", f"Source: {_runs(ours)}.", ""]
+
+
 # DATASHEET
 
-def write_datasheet(info, ours, kit, area, point, out):
+def write_datasheet(info, ours, kit, area, point, out, constraint_point=CONSTRAINT_POINT):
     missing = [corner for corner in ours if corner not in kit]
     if missing:
         raise DatasheetError(f"no kit Liberty for the corner {', '.join(missing)}")
@@ -264,11 +550,23 @@ def write_datasheet(info, ours, kit, area, point, out):
              "Generated by `build/venv/bin/python -m obcell datasheets` from the Liberty files named under each table.",
              "", _summary(info), ""]
     try:
-        lines += _function_section(info, ours)
-        lines += _pins_section(info, ours)
-        lines += _area_section(info, area)
-        lines += _delay_section(info, ours, kit, point)
-        lines += _leakage_section(info, ours, kit)
+        if info.kind == "latch":
+            if not info.latch:
+                raise DatasheetError(f"cells/cells.toml gives the latch {info.name} no latch table")
+            lines += _latch_function_section(info, ours)
+            lines += _pins_section(info, ours)
+            lines += _area_section(info, area)
+            lines += _latch_delay_section(info, ours, kit, point)
+            lines += _constraint_section(info, ours, kit, constraint_point)
+            lines += _pulse_section(info, ours, kit, constraint_point)
+            lines += _leakage_section(info, ours, kit)
+            lines += _energy_section(info, ours, point)
+        else:
+            lines += _function_section(info, ours)
+            lines += _pins_section(info, ours)
+            lines += _area_section(info, area)
+            lines += _delay_section(info, ours, kit, point)
+            lines += _leakage_section(info, ours, kit)
     except LibertyError as problem:
         raise DatasheetError(f"{info.name}: {problem}") from problem
     out = Path(out)

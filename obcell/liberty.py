@@ -20,8 +20,14 @@ class LibertyWriteError(ObcellError):
 def stated_point(library, cell_name):
     """(slew, load) at STATED_POINT of the cell's first delay table, or of the library's first template."""
     cell = library.cells.get(cell_name)
-    timings = [t for pin in cell.pins.values() for t in pin.timings] if cell is not None else []
-    source = timings[0].tables["cell_rise"] if timings else next(iter(library.templates.values()))
+    pins = cell.pins.values() if cell is not None else ()
+    delays = [timing.tables["cell_rise"] for pin in pins for timing in pin.timings if "cell_rise" in timing.tables]
+    if delays:
+        source = delays[0]
+    elif library.templates:
+        source = next(iter(library.templates.values()))
+    else:
+        raise LibertyWriteError(f"{library.path} has no delay table of {cell_name} and no template to take a point from")
     return source.index_1[STATED_POINT[0]], source.index_2[STATED_POINT[1]]
 
 

@@ -366,6 +366,11 @@ class Library:
         return self._simple_unit("time_unit", "s")
 
     @property
+    def voltage_scale(self):
+        """Volts per voltage unit."""
+        return self._simple_unit("voltage_unit", "v")
+
+    @property
     def leakage_scale(self):
         """Watts per leakage power unit."""
         return self._simple_unit("leakage_power_unit", "w")

@@ -41,6 +41,14 @@ def test_the_routed_block_holds_no_inserted_tap(tmp_path):
     assert [line.split()[1] for line in done.stdout.splitlines() if line.startswith("tap ")] == ["tap"]
 
 
+def test_every_master_of_the_routed_block_has_a_liberty_cell():
+    # OpenROAD names a LEF master with no Liberty cell in ORD-2011 and then leaves its arcs out of timing.
+    logs = sorted((ROOT / "build" / "block" / "central" / "logs").rglob("*.log"))
+    assert logs
+    said = [line for path in logs for line in path.read_text().splitlines() if "ORD-2011" in line]
+    assert said == []
+
+
 def test_the_master_list_is_read_from_the_database(tmp_path):
     # The placed database before the filler step holds no obc_fill_x1, so the same listing must miss it.
     used = masters(RESULTS / "5_2_route.odb", tmp_path)
@@ -57,6 +65,7 @@ rows = 5
 instances = 243
 setup_slack_ns = 0.9462
 hold_slack_ns = 0.9186
+latch_slack_ns = 0.4838
 """
 
 
@@ -67,7 +76,7 @@ def test_block_report_figures_and_utilisation(tmp_path):
     assert write_report(figures, tmp_path / "r.md", "a test", ["tap"]) == pytest.approx(39.94, abs=0.01)
     text = (tmp_path / "r.md").read_text()
     assert "| worst setup slack | 946.2 ps |" in text and "| worst hold slack | 918.6 ps |" in text
-    assert "| rows | 5 |" in text
+    assert "| rows | 5 |" in text and "| worst setup slack through the latch's Q | 483.8 ps |" in text
     # two one-site TAPs of 1.6128 um2 are 1.53 % of 211.3 um2, and the one the netlist lacks was inserted
     assert "| TAPs and end caps | 2, 3.23 um2, 1.5 % of the placed instance area |" in text
     assert "The flow inserted 1: TAP_1." in text
@@ -75,6 +84,7 @@ def test_block_report_figures_and_utilisation(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     (REPORT.replace("hold_slack_ns = 0.9186\n", ""), "no hold_slack_ns"),
+    (REPORT.replace("latch_slack_ns = 0.4838\n", ""), "no latch_slack_ns"),
     (REPORT.replace("taps = tap TAP_1\n", ""), "no taps"),
     (REPORT.replace("rows = 5\n", ""), "no rows"),
     (REPORT.replace("0.9462", "INF"), "cannot read"),

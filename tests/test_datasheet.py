@@ -135,3 +135,94 @@ def test_a_garbled_kit_when_fails():
     from obcell.datasheet import _same_when
     with pytest.raises(DatasheetError, match=r"cannot compare the when '!B' with the kit's '\(B': .*unclosed"):
         _same_when("!B", "(B", {"B": "B"})
+
+
+# THE LATCH
+
+LATCH_AREA = {"sites": 12, "area": 19.3536, "kit": "sg13g2_dlhq_1", "kit_area": 30.8448, "ratio": 19.3536 / 30.8448,
+              "kit_source": "the kit's typical Liberty"}
+
+
+def latch_paths():
+    from obcell.charz.corners import read_corners
+    from obcell.cli import BUILD
+    from obcell.kit import stdcell_liberty
+    from obcell.liberty import library_name
+    return {corner.name: (ROOT / BUILD / "lib" / f"{library_name(corner.name)}.lib", stdcell_liberty(corner.name))
+            for corner in read_corners()}
+
+
+@pytest.fixture(scope="module")
+def latch_libraries():
+    paths = latch_paths()
+    ours = {corner: (read_liberty(path), path.name) for corner, (path, _) in paths.items()}
+    kit = {corner: (read_liberty(path), path.name) for corner, (_, path) in paths.items()}
+    return ours, kit
+
+
+def latch_sheet(cells, ours, kit, folder):
+    from obcell.liberty import stated_point
+    typical = next(iter(ours.values()))[0]
+    point = stated_point(typical, "obc_dlat_x1")
+    return write_datasheet(cells["obc_dlat_x1"], ours, kit, LATCH_AREA, point, folder).read_text()
+
+
+def without_group(text, marker, opener):
+    """The Liberty text less the innermost group opened by opener that holds marker."""
+    start = text.rindex(opener, 0, text.index(marker) + len(marker))
+    depth = 0
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            return text[:start] + text[end + 1:]
+    raise AssertionError(f"the group holding {marker!r} is never closed")
+
+
+def test_latch_setup_and_hold_are_the_liberty_entries_at_the_first_slews(cells, latch_libraries, tmp_path):
+    ours, kit = latch_libraries
+    table = rows(latch_sheet(cells, ours, kit, tmp_path))
+    for column, (library, _) in enumerate(ours.values()):
+        timings = {timing.timing_type: timing.tables for timing in library.cells["obc_dlat_x1"].pins["D"].timings}
+        for check in ("setup", "hold"):
+            for edge, name in (("rising", "rise_constraint"), ("falling", "fall_constraint")):
+                value = timings[f"{check}_falling"][name].values[0][0] * 1000
+                row = next(row for row in table if row.startswith(f"| {check} | {edge} |"))
+                assert row.split(" | ")[2 + 2 * column] == f"{value:.1f}"
+    assert any(row.startswith("| hold | rising | -") for row in table)
+
+
+def test_latch_function_table_holds_q_while_clk_is_low(cells, latch_libraries, tmp_path):
+    ours, kit = latch_libraries
+    text = latch_sheet(cells, ours, kit, tmp_path)
+    table = "| CLK | D | Q |\n|---|---|---|\n| 0 | 0 | Q (held) |\n| 0 | 1 | Q (held) |\n| 1 | 0 | 0 |\n| 1 | 1 | 1 |"
+    assert table in text
+    assert "| CLK | input, clock |" in text
+
+
+@pytest.mark.parametrize("marker, opener, message", [
+    ("timing_type : hold_falling;", "timing () {", "gives obc_dlat_x1.D no hold_falling timing against CLK"),
+    ("timing_type : setup_falling;", "timing () {", "gives obc_dlat_x1.D no setup_falling timing against CLK"),
+    ("timing_type : min_pulse_width;", "timing () {", "gives obc_dlat_x1.CLK no min_pulse_width timing against CLK"),
+    ("latch (IQ, IQN) {", "latch (IQ, IQN) {", "gives obc_dlat_x1 no latch group"),
+])
+def test_a_latch_liberty_without_a_group_fails_by_name(cells, latch_libraries, tmp_path, marker, opener, message):
+    ours, kit = latch_libraries
+    corner = next(iter(ours))
+    path = tmp_path / "cut.lib"
+    path.write_text(without_group(latch_paths()[corner][0].read_text(), marker, opener))
+    cut = ours | {corner: (read_liberty(path), "cut.lib")}
+    with pytest.raises(DatasheetError, match=f"^cut.lib {message}") as failure:
+        latch_sheet(cells, cut, kit, tmp_path)
+    assert "\n" not in str(failure.value)
+
+
+def test_a_garbled_latch_liberty_fails_by_line(tmp_path):
+    from obcell.libread import LibertyError
+    corner = next(iter(latch_paths()))
+    text = latch_paths()[corner][0].read_text()
+    setup = text.index("timing_type : setup_falling;")
+    first = text.index('"', text.index("values (", setup)) + 1
+    path = tmp_path / "garbled.lib"
+    path.write_text(text[:first] + "0.1x" + text[first:])
+    with pytest.raises(LibertyError, match=r"garbled.lib:\d+: value '0.1x[0-9.]+' is not a number"):
+        read_liberty(path)

@@ -6,7 +6,8 @@ import shutil
 import pytest
 
 from conftest import ROOT, one_line_error, typical_kit_liberty
-from obcell.area import AreaError, Results, listed, measured, read_results, resistance, strength_ratio, write_area
+from obcell.area import (AreaError, Results, latch_measured, listed, measured, read_results, resistance, strength_ratio,
+                         write_area)
 from obcell.charz import jobs_for, kit_cells, ngspice
 from obcell.charz.corners import Corner
 from obcell.charz.tables import CharacterisationError
@@ -204,6 +205,85 @@ def test_kit_xor_figures_are_the_worst_of_its_six_arcs(kit_library):
     # (1305.96 - 176.361) ps over 0.2766 pF is 4083.9 ohm; A's 5.74527 fF against B's 5.13561
     assert figures["resistance"] == pytest.approx(4083.9, abs=0.1)
     assert figures["capacitance"] == pytest.approx(5.74527)
+
+
+# LATCHES
+
+def constraint(slews, value):
+    """A constraint table over slews on both pins, each entry value(D slew, enable slew)."""
+    return [[value(data, enable) for enable in slews] for data in slews]
+
+
+def latch_entry(enable="CLK", slews=(0.05, 0.2), tpcq=((0.20, 0.23),)):
+    """A latch's characterisation with distinct figures at every point, so a wrong index gives a wrong figure."""
+    def arc(related, kind, rise, fall):
+        return {"related": related, "type": kind, "index_1": [0.0966], "index_2": [0.0234, 0.3],
+                "tables": {"cell_rise": [[rise, rise * 4]], "cell_fall": [[fall, fall * 4]]}}
+    groups = [{"type": f"{check}_falling", "pin": "D", "related": enable, "index_1": list(slews), "index_2": list(slews),
+               "rise_constraint": constraint(slews, lambda data, clock: sign * (0.1 + data + 2 * clock)),
+               "fall_constraint": constraint(slews, lambda data, clock: sign * (0.08 + 3 * data + clock))}
+              for check, sign in (("setup", 1), ("hold", -1))]
+    return {"arcs": [arc("D", "combinational", 0.21, 0.23)] + [arc(enable, "rising_edge", *pair) for pair in tpcq],
+            "capacitance": {"D": {"rise": 0.0022, "fall": 0.0024}, enable: {"rise": 0.0038, "fall": 0.0040}},
+            "leakage": [["!D&CLK&!Q", 0.17], ["D&CLK&Q", 0.13]], "constraints": groups}
+
+
+def latch_results(cell="obc_dlat_x1", **options):
+    return Results(CASES / "stand_in.json", "typ_1p20V_25C", {cell: latch_entry(**options)})
+
+
+@pytest.mark.parametrize("slews", [(0.05, 0.2), (0.2, 0.05)])
+def test_latch_setup_and_hold_are_the_entries_at_50_ps(slews):
+    figures = latch_measured(latch_results(slews=slews), "obc_dlat_x1", ("CLK", "D"), POINTS, 19.3536)
+    # 0.1 + 0.05 + 0.1 ns for D rising and 0.08 + 0.15 + 0.05 ns for D falling, hold the same with the sign turned
+    assert (figures["setup_rise"], figures["setup_fall"]) == (pytest.approx(250.0), pytest.approx(280.0))
+    assert (figures["hold_rise"], figures["hold_fall"]) == (pytest.approx(-250.0), pytest.approx(-280.0))
+    assert (figures["tpdq_rise"], figures["tpdq_fall"]) == (pytest.approx(210.0), pytest.approx(230.0))
+    assert (figures["data_capacitance"], figures["enable_capacitance"]) == (pytest.approx(2.3), pytest.approx(3.9))
+    assert figures["leakage"] == pytest.approx(150.0)
+
+
+def test_latch_figures_of_the_built_characterisation():
+    results = read_results(ROOT / "build" / "charz" / "typ_1p20V_25C.json", "make")
+    setup = results.cells["obc_dlat_x1"]["constraints"][0]
+    assert setup["type"] == "setup_falling" and setup["index_1"][0] == setup["index_2"][0] == 0.05
+    figures = latch_measured(results, "obc_dlat_x1", ("CLK", "D"), POINTS, 19.3536)
+    assert figures["setup_rise"] == pytest.approx(setup["rise_constraint"][0][0] * 1000)
+    assert figures["setup_fall"] == pytest.approx(setup["fall_constraint"][0][0] * 1000)
+
+
+@pytest.mark.parametrize("tpcq", [((0.20, 0.25), (0.22, 0.21)), ((0.22, 0.21), (0.20, 0.25))])
+def test_a_latch_of_two_enable_arcs_shows_the_larger_of_each_edge(tpcq):
+    figures = latch_measured(latch_results(tpcq=tpcq), "obc_dlat_x1", ("CLK", "D"), POINTS, 19.3536)
+    assert (figures["tpcq_rise"], figures["tpcq_fall"]) == (pytest.approx(220.0), pytest.approx(250.0))
+
+
+@pytest.mark.parametrize("cell, enable", [("obc_dlat_x1", "CLK"), ("sg13g2_dlhq_1", "GATE")])
+def test_a_latch_without_constraints_fails_by_name(cell, enable):
+    results = latch_results(cell, enable=enable)
+    del results.cells[cell]["constraints"]
+    with pytest.raises(AreaError, match=rf"stand_in.json: {cell} has no constraints, so its setup and hold are unknown$"):
+        latch_measured(results, cell, (enable, "D"), POINTS, 19.3536)
+    results = latch_results(cell, enable=enable)
+    results.cells[cell]["constraints"].pop()
+    with pytest.raises(AreaError, match=f"{cell} has no hold_falling constraint of D against {enable}$"):
+        latch_measured(results, cell, (enable, "D"), POINTS, 19.3536)
+    with pytest.raises(AreaError, match="the table has no D slew 0.05"):
+        latch_measured(latch_results(cell, enable=enable, slews=(0.1, 0.2)), cell, (enable, "D"), POINTS, 19.3536)
+
+
+def test_a_latch_stands_beside_its_kit_cell_in_a_table_of_its_own(cells, template, tmp_path):
+    ours = latch_results()
+    kit = latch_results("sg13g2_dlhq_1", enable="GATE", tpcq=((0.26, 0.26),))
+    out = tmp_path / "area.md"
+    write_area({"obc_dlat_x1": cells["obc_dlat_x1"]}, template, ROOT / "build" / "gds", typical_kit_liberty(),
+               [(ours, kit)], out)
+    text = out.read_text()
+    assert "## Latches by one method" in text and "not characterised yet" not in text
+    assert "The enable is CLK on obc_dlat_x1 and GATE on sg13g2_dlhq_1." in text
+    assert ("| obc_dlat_x1 | 19.3536 | 96.6 | 23.4 | 2.30 | 3.90 | 210.0 | 230.0 | 200.0 | 230.0 | 250.0 | 280.0 | "
+            "-250.0 | -280.0 | 150.0 | 0.627 |") in text
+    assert "| sg13g2_dlhq_1 | 30.8448 | 96.6 | 23.4 | 2.30 | 3.90 | 210.0 | 230.0 | 260.0 | 260.0 |" in text
 
 
 # RESULTS FILES

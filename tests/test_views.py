@@ -6,6 +6,7 @@ from conftest import typical_kit_liberty, typical_liberty
 from obcell.area import AreaError, kit_areas, rows
 from obcell.lef import write_lef, write_site
 from obcell.function import FunctionError, verilog
+from obcell.libread import read_liberty
 from obcell.verilog import write_verilog
 
 
@@ -67,9 +68,28 @@ def test_the_latch_model_is_a_latch_with_no_delays(cells, tmp_path):
     assert "posedge" not in text and "specify" not in text
 
 
-def test_only_combinational_and_physical_cells_are_characterised(cells):
+def test_only_flip_flops_are_left_uncharacterised(cells):
+    import dataclasses
     from obcell.cli import characterised
-    assert set(cells) - set(characterised(cells)) == {"obc_dlat_x1"}
+    flip_flop = dataclasses.replace(cells["obc_dlat_x1"], name="obc_x", kind="flip-flop", latch=None,
+                                    ff={"clocked_on": "CLK", "next_state": "D"})
+    assert set(characterised({**cells, "obc_x": flip_flop})) == set(cells)
+
+
+def test_the_latch_checks_are_the_typical_liberty_at_the_50_ps_point(cells, tmp_path):
+    from obcell.liberty import CONSTRAINT_POINT
+    library = read_liberty(typical_liberty())
+    write_verilog(cells["obc_dlat_x1"], tmp_path / "latch.v", library, (1, 1), "lib/typ.lib", CONSTRAINT_POINT)
+    text = (tmp_path / "latch.v").read_text()
+    pins = library.cells["obc_dlat_x1"].pins
+    groups = {timing.timing_type: timing.tables for timing in pins["D"].timings}
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        setup, hold = (groups[kind][table].values[0][0] for kind in ("setup_falling", "hold_falling"))
+        assert hold < 0
+        assert f"    $setuphold(negedge CLK, {edge} D, {setup:.4f}, {hold:.4f});" in text
+    width = next(t for t in pins["CLK"].timings if t.timing_type == "min_pulse_width").tables["rise_constraint"]
+    assert f"    $width(posedge CLK, {width.values[0][0]:.4f});" in text
+    assert "(posedge CLK => (Q +: D)) = (" in text and "(D => Q) = (" in text
 
 
 def test_specify_delay_is_the_typical_table_entry_at_the_stated_point(cells, tmp_path):

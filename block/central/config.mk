@@ -4,8 +4,7 @@ export DESIGN_NICKNAME = central
 export PLATFORM = ihp-sg13g2
 export PLATFORM_DIR = $(abspath $(dir $(DESIGN_CONFIG))/../platform)
 
-# The latch has no Liberty yet, so synthesis reads it as a black box.
-export VERILOG_FILES = $(abspath $(dir $(DESIGN_CONFIG)))/central.v $(abspath $(dir $(DESIGN_CONFIG)))/sequential.v
+export VERILOG_FILES = $(abspath $(dir $(DESIGN_CONFIG)))/central.v
 export SDC_FILE = $(abspath $(dir $(DESIGN_CONFIG)))/central.sdc
 
 # Five rows of 3.36 um. The floorplan snaps the core's corners to whole rows from the die's

@@ -32,3 +32,7 @@ puts "rows = [llength [$block getRows]]"
 puts "instances = [llength [$block getInsts]]"
 puts "setup_slack_ns = [sta::worst_slack -max]"
 puts "hold_slack_ns = [sta::worst_slack -min]"
+
+# The latch's D to Q arc: the worst path through its output
+set through_latch [lindex [find_timing_paths -through [get_pins latch/Q] -path_delay max] 0]
+puts "latch_slack_ns = [get_property $through_latch slack]"

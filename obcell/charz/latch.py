@@ -9,6 +9,7 @@ from .tables import DELAY_AT, SLEW_HIGH, SLEW_LOW, CharacterisationError, edge_t
 # saw at both corners and at both constraint slews: setup fails between +60 and +300 ps and hold between -60
 # and -300 ps.
 GRID_OFFSETS, BISECTIONS, OFFSET_STEP_NS = 12, 8, 0.060
+BRACKET_PS = 0.25
 SAFE_OFFSET_NS = {"setup": 0.560, "hold": 0.100}
 # D and CLK slews of the constraint tables; the first is the benches' 50 ps point
 CONSTRAINT_SLEWS_NS = (0.05, 0.2)
@@ -115,13 +116,17 @@ def search(safe, run, track, lost, failing=None):
     return lines
 
 
-def swept(figures, where, check, edge):
+def _printed(figures, name, where):
+    if name not in figures:
+        raise CharacterisationError(f"{where}: the sweep printed no {name}")
+    return figures[name]
+
+
+def swept(figures, where, check):
     """The constraint of one sweep in ns, its bracket's width and, for setup, the reference D-to-Q in ns. A
     sweep whose grid never stores, never fails or fails at its safe end is an error that names it."""
     def figure(name):
-        if name not in figures:
-            raise CharacterisationError(f"{where}: the sweep printed no {name}")
-        return figures[name]
+        return _printed(figures, name, where)
 
     safe = figure("grid_offset0") * 1e12
     last = figure(f"grid_offset{GRID_OFFSETS - 1}") * 1e12
@@ -137,8 +142,11 @@ def swept(figures, where, check, edge):
         criterion = "D-to-Q is 10% above its reference" if check == "setup" else "Q leaves its held level by 10%"
         raise CharacterisationError(f"{where}: {criterion} even at the safe end of the sweep, {safe:.1f} ps")
     passing, failing = figure("crossing_pass"), figure("crossing_fail")
-    result = {"value": passing * 1e9, "bracket_ps": abs(passing - failing) * 1e12,
-              "lost_ns": figure("edge_pass") * 1e9}
+    bracket = abs(passing - failing) * 1e12
+    if bracket > BRACKET_PS:
+        raise CharacterisationError(f"{where}: the crossing is bracketed to {bracket:.3f} ps, wider than "
+                                    f"{BRACKET_PS} ps")
+    result = {"value": passing * 1e9, "bracket_ps": bracket, "lost_ns": figure("edge_pass") * 1e9}
     if check == "setup":
         result["reference"] = figure("reference") * 1e9
     return result
@@ -180,19 +188,22 @@ def pulse_deck(cell, netlist, corner, ports, names, edge, clock_slew):
 
 def pulsed(figures, where, vdd):
     """The minimum pulse width in ns, with its margin."""
-    for name in ("grid_offset0", "grid_excursion0", "lost_at"):
-        if name not in figures:
-            raise CharacterisationError(f"{where}: the sweep printed no {name}")
-    if figures["grid_excursion0"] > DISTURBANCE * vdd:
+    def figure(name):
+        return _printed(figures, name, where)
+
+    if figure("grid_excursion0") > DISTURBANCE * vdd:
         raise CharacterisationError(f"{where}: Q did not hold its old level before CLK opened")
-    lost_at = round(figures["lost_at"])
+    lost_at = round(figure("lost_at"))
     if lost_at == 0:
-        raise CharacterisationError(f"{where}: even a pulse of {figures['grid_offset0'] * 1e12:.1f} ps stores nothing")
+        raise CharacterisationError(f"{where}: even a pulse of {figure('grid_offset0') * 1e12:.1f} ps stores nothing")
     if lost_at < 0:
         raise CharacterisationError(f"{where}: every pulse stores, down to one of "
-                                    f"{figures[f'grid_offset{GRID_OFFSETS - 1}'] * 1e12:.1f} ps")
-    return {"value": PULSE_MARGIN * figures["edge_pass"] * 1e9,
-            "bracket_ps": abs(figures["edge_pass"] - figures["edge_fail"]) * 1e12}
+                                    f"{figure(f'grid_offset{GRID_OFFSETS - 1}') * 1e12:.1f} ps")
+    bracket = abs(figure("edge_pass") - figure("edge_fail")) * 1e12
+    if bracket > BRACKET_PS:
+        raise CharacterisationError(f"{where}: the shortest pulse is bracketed to {bracket:.3f} ps, wider than "
+                                    f"{BRACKET_PS} ps")
+    return {"value": PULSE_MARGIN * figures["edge_pass"] * 1e9, "bracket_ps": bracket}
 
 
 # CLOCK-TO-Q ARC
@@ -396,7 +407,7 @@ def jobs(info, corner, netlist, ports, index_1, index_2, constraint_slews):
 
             def constrained(figures, check=check, edge=edge, i=i, j=j, label=label):
                 point = {"check": check, "edge": edge, "i": i, "j": j, "index": list(constraint_slews),
-                         **swept(figures, label, check, edge)}
+                         **swept(figures, label, check)}
                 return {"constraint_points": [point]}
             found.append((f"{check}_{edge}_{i}_{j}", deck, constrained))
 

@@ -34,7 +34,7 @@ On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
-The latch obc_dlat_x1 is drawn and passes the drawn checks, and the central block uses it. It is not characterised yet, so `charz`, `liberty`, `datasheets` and the delay tables of `reports/area.md` leave it out, its Verilog model has no `specify` block, and the block's synthesis reads it as a black box (`block/central/sequential.v`). `signoff/pending` lists its model checks.
+The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, is not built yet, so its four specification rows stand in `signoff/pending`.
 
 A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
 

@@ -93,7 +93,27 @@ Input capacitance is the mean of rise and fall, and leakage the mean over the in
 
 obc_tie and sg13g2_tiehi have no input, only constant outputs. obc_tap, sg13g2_fill_1 and obc_fill_x1 have only the supplies. None of them has an arc, an input capacitance or an output resistance, so their rows hold area and leakage only.
 
-obc_dlat_x1 is not characterised yet, so it stands in the area table only.
+## Latches by one method
+
+Each latch stands beside its kit cell, both characterised by our own decks and criteria, ours by `obcell charz` over the whole grid and the kit cell by `obcell charz --kit` at the compared points only. tpdq is the delay from D to Q while the latch is transparent and tpcq the delay from the rising enable to Q, both at the slew and light load of the tables above. Where a latch has several arcs of one kind, its row shows the largest of their figures.
+
+Setup and hold are taken for each edge of D against the falling enable, with D and the enable both at a slew of 50 ps. Setup is where the delay from D to Q first rises 10% above its transparent value, and hold where Q first leaves its held level by 10% of the swing. A negative hold lets D change before the enable falls. Capacitance is the mean of rise and fall, leakage the mean over the states of D, the enable and Q, and the last column is our area over the kit cell's.
+
+The enable is CLK on obc_dlat_x1 and GATE on sg13g2_dlhq_1. The kit's own Liberty, made by another characteriser, gives delays, setup and hold of its own, and this table does not show them.
+
+### typ_1p20V_25C
+
+| cell | area (um2) | slew (ps) | load (fF) | D (fF) | enable (fF) | tpdq rise (ps) | tpdq fall (ps) | tpcq rise (ps) | tpcq fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) | leakage (pW) | ours / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| obc_dlat_x1 | 19.3536 | 96.6 | 23.4 | 2.26 | 3.88 | 211.7 | 231.0 | 197.8 | 230.2 | 115.6 | 103.2 | -87.5 | -73.2 | 158.6 | 0.627 |
+| sg13g2_dlhq_1 | 30.8448 | 96.6 | 23.4 | 2.69 | 2.91 | 273.5 | 239.0 | 257.4 | 261.5 | 105.1 | 38.0 | -95.9 | -30.5 | 317.8 | - |
+
+### slow_1p08V_125C
+
+| cell | area (um2) | slew (ps) | load (fF) | D (fF) | enable (fF) | tpdq rise (ps) | tpdq fall (ps) | tpcq rise (ps) | tpcq fall (ps) | setup, D rise (ps) | setup, D fall (ps) | hold, D rise (ps) | hold, D fall (ps) | leakage (pW) | ours / kit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| obc_dlat_x1 | 19.3536 | 96.6 | 23.4 | 2.20 | 3.78 | 321.9 | 351.6 | 299.3 | 350.2 | 167.2 | 161.8 | -125.7 | -107.9 | 933.8 | 0.627 |
+| sg13g2_dlhq_1 | 30.8448 | 96.6 | 23.4 | 2.59 | 2.79 | 415.9 | 367.7 | 391.3 | 402.7 | 164.8 | 63.4 | -147.5 | -50.0 | 1676.0 | - |
 
 ## The kit's own Liberty
 

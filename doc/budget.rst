@@ -162,6 +162,24 @@ Commit ``39d04b4`` draws obc_dlat_x1, adds it to the central block and plants it
 
 Commit ``213cb34`` checks every netlist before any cell is drawn and prints progress, and changes no GDS. The README's two commands, ``make`` and then ``make test``, ran as written on a fresh clone of ``213cb34`` with an empty HOME under ``taskset -c 2-7`` while the 2-core run above held cores 0 and 1. ``make`` took 186 s, the first 16 s of them the virtual environment, and ``make test`` 298 s.
 
+Constraint stage
+----------------
+
+The latch's setup, hold and pulse-width sweeps are 40 ngspice processes, 20 at each corner: setup and hold for each data edge at the four points of the 2 x 2 slew grid, and the CLK pulse for each stored level at two slews. Each process runs 28 transients (the pulse sweeps 20). We timed them alone at commit ``8a9056c`` after a full ``make``, on the characteriser's pool of one worker a core, and then the latch's whole characterisation at both corners, which adds its two arc decks and its leakage sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8 cores (s)
+     - ``taskset -c 0,1`` (s)
+   * - the 40 constraint and pulse sweeps
+     - 19.5
+     - 67.9
+   * - obc_dlat_x1 characterised at both corners, 46 processes
+     - 44.2
+     - 125.9
+
 Cell stage
 ----------
 
@@ -195,4 +213,4 @@ Both fit the plan's 2 CPU minutes at ``e27b3ba``, with about 50 s to spare.
 
 The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell. obc_xor2_x1 takes about 16 s at ``a864b02`` and 28 s at ``e27b3ba``, because every placement fails with full contact stacks before one routes with shorter ones (doc/router.rst), and failing attempts run 32 passes since ``39d04b4``. obc_dlat_x1 takes about 39 s, and obc_clkbuf_x8 about 2.5 s.
 
-The sign-off run stays short because the DFF, the latch's Liberty and the latch and DFF benches are not built yet. The budget is to be measured again as each part lands.
+The sign-off run stays short because the DFF and the latch and DFF benches are not built yet. The budget is to be measured again as each part lands.

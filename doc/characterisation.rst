@@ -3,7 +3,7 @@ Characterisation rules
 
 ``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it. The energy, constraint and pin-energy rules each answer a case of the second review (doc/design_review.rst, C1 to C3), and the kit comparison puts our cells beside the kit's by one method.
 
-The arc and internal-energy rules are built, for the combinational cells. The constraint and pin-energy rules are written for the latch and the DFF. The latch is drawn (doc/latch.rst) but not characterised, and the DFF is not drawn yet. The setup and hold benches, their Liberty tables and ``obcell check-constraints`` do not exist yet, and the two cases stand as rows of signoff/pending.
+The arc and internal-energy rules are built for the combinational cells and the latch, and the constraint and pin-energy rules for the latch (doc/latch.rst, section "Characterisation"). The DFF is not drawn yet. The setup and hold benches and ``obcell check-constraints`` do not exist yet, and ``plan:case:constraint_edges`` stands in signoff/pending for them.
 
 Arcs and side states
 --------------------
@@ -34,15 +34,16 @@ Kit comparison
 - The kit's own Liberty comes from another characteriser and stays in a table of its own. At the typical corner its sg13g2_inv_1 falls in 117.8 ps at 96.6 ps and 23.4 fF, where our decks give 103.0 ps on the same cell's extracted netlist (reports/area.md as ``make`` writes it).
 - ``obcell area`` stops with an error that names the file when any characterisation it reads is missing.
 
-Constraints by data edge (not built)
-------------------------------------
+Constraints by data edge
+------------------------
 
-- The setup and hold benches are to print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read.
-- A hold run that captures a 1 and then lets D fall belongs to ``fall_constraint``. The edge named is that of D, never that of the captured value.
-- ``check-constraints`` is to compare each edge's figure with its own Liberty entry, so that a swapped pair fails even when the worse value agrees.
+- Setup and hold are taken for each data edge by a sweep of its own, and written as ``rise_constraint`` for D rising and ``fall_constraint`` for D falling. The edge named is that of D, never that of the stored value: a hold run that stores a 1 and then lets D fall belongs to ``fall_constraint``.
+- Each sweep keeps its reference D-to-Q and the offset where the store is lost beside its constraint in ``build/charz/CORNER.json``.
+- The setup and hold benches are to print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read. ``check-constraints`` is to compare each edge's figure with its own Liberty entry, so that a swapped pair fails even when the worse value agrees. Neither is built yet.
 
-Clock and data pin energy (not built)
--------------------------------------
+Clock and data pin energy
+-------------------------
 
-- For the latch and the DFF, CLK edges and D edges that leave Q unchanged are to be characterised for both edges and each stored state, and written as pin-level ``internal_power`` on CLK and D.
-- The CLK-to-Q arc's energy is then taken less the pin-level CLK energy of the same edge, so that nothing is counted twice.
+- CLK edges that leave Q unchanged, and D edges while CLK is low, are written as pin-level ``internal_power`` on CLK, with no ``when``, and on D, with ``when : "!CLK"``. The closing edge of CLK is the mean of its two stored states, and the opening edge is taken with D equal to Q.
+- A power tool adds CLK's pin energy to every CLK edge. The CLK-to-Q arcs, whose edges are openings of CLK, therefore leave out the pin energy of an opening edge at the same point, so that nothing is counted twice. D's arc from D to Q occurs only while CLK is high, where D's pin energy does not apply.
+- The flip-flop's pin energies come with it.

@@ -298,9 +298,10 @@ def clock_arc_tables(figures, corner, index_1, index_2, drive, where):
 
         arc["cell_rise"][i][j], arc["cell_fall"][i][j] = value("d1") * 1e9, value("d2") * 1e9
         arc["rise_transition"][i][j], arc["fall_transition"][i][j] = value("sr") * 1e9, value("sf") * 1e9
-        # VDD charges the load only when Q rises, so only that arc gives up C V^2.
-        arc["rise_power"][i][j] = energy(3) - index_2[j] * vdd * vdd
-        arc["fall_power"][i][j] = energy(6)
+        # VDD charges the load only when Q rises, so only that arc gives up C V^2. A power tool adds CLK's pin
+        # energy to every CLK edge, so the arcs leave out that of an opening edge, the last event's.
+        arc["rise_power"][i][j] = energy(3) - index_2[j] * vdd * vdd - energy(8)
+        arc["fall_power"][i][j] = energy(6) - energy(8)
         if j == 0:
             pins["clock"]["rise"].append(energy(8))
             pins["clock"]["fall"].append((energy(1) + energy(4)) / 2)

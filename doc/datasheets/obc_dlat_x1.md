@@ -120,7 +120,7 @@ The arc energies are those of the edges that move Q, at the delay point, 96.6 ps
 |---|---|---|---|
 | D to Q | rise | 7.68 | 6.24 |
 | D to Q | fall | 12.3 | 9.78 |
-| CLK to Q | rise | 7.28 | 5.98 |
-| CLK to Q | fall | 9.72 | 7.74 |
+| CLK to Q | rise | 7.62 | 6.23 |
+| CLK to Q | fall | 10.1 | 7.99 |
 
 Source: lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz).

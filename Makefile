@@ -19,11 +19,15 @@ KIT_CELLS := $(shell $(PYTHON) -m obcell names --kit 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(KIT_CELLS))
 endif
+CORNERS := $(shell $(PYTHON) -m obcell names --corners 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(CORNERS))
+endif
 
-.PHONY: all venv rules cells lef pins liberty verilog area datasheets block block-report views \
+.PHONY: all venv rules cells lef pins liberty verilog check-constraints area datasheets block block-report views \
 	test pytest signoff clean
 
-all: lef pins liberty verilog area datasheets block-report
+all: lef pins liberty verilog check-constraints area datasheets block-report
 
 # ENVIRONMENT
 # The environment holds the pinned dependencies only, never obcell, so that a
@@ -99,6 +103,19 @@ verilog: build/verilog/stamp
 
 datasheets: liberty area
 	$(OBCELL) datasheets
+
+# INDEPENDENT SWEEP
+# benches/dlat_seq.sp once a corner through signoff sim, which supplies the models and the extracted netlist.
+build/seq/obc_dlat_x1_%.json: benches/dlat_seq.sp build/extracted/stamp signoff/obcell.toml
+	mkdir -p build/seq
+	signoff sim signoff/obcell.toml dlat_seq --corner $* > build/seq/dlat_seq_$*.txt
+	$(OBCELL) sweep-figures dlat_seq obc_dlat_x1 $* build/seq/dlat_seq_$*.txt
+
+build/seq/checked: $(CORNERS:%=build/seq/obc_dlat_x1_%.json) build/lib/stamp obcell/constraints.py
+	$(OBCELL) check-constraints
+	touch $@
+
+check-constraints: build/seq/checked
 
 # CENTRAL BLOCK
 $(BLOCK)/6_final.gds: build/lef/stamp build/lib/stamp $(wildcard block/central/*) $(wildcard block/platform/*)

@@ -149,6 +149,18 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 304
      - 331
      - 650
+   * - ``74d715d``
+     - 8
+     - 15
+     - 215
+     - 306
+     - 536
+   * - ``74d715d``
+     - 2
+     - 16
+     - 460
+     - 328
+     - 804
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -161,6 +173,8 @@ Commit ``f1760bb`` routes every cell on the routing graph (doc/router.rst) and a
 Commit ``39d04b4`` draws obc_dlat_x1, adds it to the central block and plants its two faults. Drawing the cells takes about 46 s more, 39 s of it the latch's 27 routing attempts. pytest grew to about 240 s, of which the listed miss of the latch test netlist takes about 165 s, since it tries every placement, strip offset, spread and stack policy at 12 sites for 32 passes each. The faults of ``signoff run``, both builds and their checks, took 44 s in that run and 55 s in the 2-core run of ``e27b3ba``, which changes the build only where an attempt would repeat another and leaves every GDS byte-equal.
 
 Commit ``213cb34`` checks every netlist before any cell is drawn and prints progress, and changes no GDS. The README's two commands, ``make`` and then ``make test``, ran as written on a fresh clone of ``213cb34`` with an empty HOME under ``taskset -c 2-7`` while the 2-core run above held cores 0 and 1. ``make`` took 186 s, the first 16 s of them the virtual environment, and ``make test`` 298 s.
+
+Commit ``74d715d`` characterises the latch, and sg13g2_dlhq_1 beside it at the compared points. That takes the build from 168 s to 215 s on 8 cores and from 304 s to 460 s on 2 (section "Constraint stage" below). Its 2-core run held cores 0 and 1 while cores 2 to 7 ran single ngspice processes of the next step's bench.
 
 Constraint stage
 ----------------
@@ -179,6 +193,26 @@ The latch's setup, hold and pulse-width sweeps are 40 ngspice processes, 20 at e
    * - obc_dlat_x1 characterised at both corners, 46 processes
      - 44.2
      - 125.9
+
+Independent sweep
+-----------------
+
+``make`` runs ``benches/dlat_seq.sp`` once a corner through ``signoff sim``, one ngspice process each, one after the other, and ``signoff run`` runs it again for the specification's rows. We timed ``signoff sim signoff/obcell.toml dlat_seq --corner CORNER`` alone after a full ``make`` of the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 8 cores (s)
+     - ``taskset -c 0,1`` (s)
+   * - typ_1p20V_25C
+     - 46.5
+     - 44.1
+   * - slow_1p08V_125C
+     - 44.9
+     - 44.9
+
+One process runs on one core, so two cores take it no longer. The two corners add about 90 s to ``make``.
 
 Cell stage
 ----------

@@ -3,7 +3,7 @@ Characterisation rules
 
 ``obcell/charz`` characterises the netlists that ``signoff extract`` writes, at both corners of the specification. The method is that of the section "Characterisation" of the obcell architecture note. This note gives the rules we add to it. The energy, constraint and pin-energy rules each answer a case of the second review (doc/design_review.rst, C1 to C3), and the kit comparison puts our cells beside the kit's by one method.
 
-The arc and internal-energy rules are built for the combinational cells and the latch, and the constraint and pin-energy rules for the latch (doc/latch.rst, section "Characterisation"). The DFF is not drawn yet. The setup and hold benches and ``obcell check-constraints`` do not exist yet, and ``plan:case:constraint_edges`` stands in signoff/pending for them.
+The arc and internal-energy rules are built for the combinational cells and the latch, and the constraint and pin-energy rules for the latch (doc/latch.rst, section "Characterisation"). The DFF is not drawn yet, and ``plan:case:constraint_edges`` stands in signoff/pending for its bench.
 
 Arcs and side states
 --------------------
@@ -39,7 +39,7 @@ Constraints by data edge
 
 - Setup and hold are taken for each data edge by a sweep of its own, and written as ``rise_constraint`` for D rising and ``fall_constraint`` for D falling. The edge named is that of D, never that of the stored value: a hold run that stores a 1 and then lets D fall belongs to ``fall_constraint``.
 - Each sweep keeps its reference D-to-Q and the offset where the store is lost beside its constraint in ``build/charz/CORNER.json``.
-- The setup and hold benches are to print setup, hold and clock-to-Q for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read. ``check-constraints`` is to compare each edge's figure with its own Liberty entry, so that a swapped pair fails even when the worse value agrees. Neither is built yet.
+- The latch's bench prints setup and hold for each data edge, as ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, beside the worse-edge figures that the specification's rows read. ``check-constraints`` compares each edge's figure with its own Liberty entry, so that a swapped pair fails even when the worse value agrees (doc/latch.rst, section "Independent sweep"). The DFF's bench comes with it.
 
 Clock and data pin energy
 -------------------------

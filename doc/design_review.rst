@@ -176,13 +176,13 @@ Findings S1 to S5 of the obcell design review's section "Sequential characterisa
    * - S2
      - A reference clock-to-Q taken from the 12 grid runs can miss the band where it pushes out, so a characteriser that took the largest would write the same setup and its fault would change nothing.
      - high
-     - The characteriser bisects the edge where the store is lost first, takes the reference over every run that stores, the first bisection's included, and keeps each data edge's reference with its constraint in ``build/charz/CORNER.json``. ``obcell check-constraints``, which compares that reference with the bench's, comes with ``benches/dlat_seq.sp`` in the next step.
-     - ``tests/test_latch.py`` (a sweep's passing end and reference, a bracket just past the bisection count, sweeps that never cross; the reference within 1 ps of a plain scan's flat D-to-Q). check-constraints is not built yet.
+     - The characteriser bisects the edge where the store is lost first, takes the reference over every run that stores, the first bisection's included, and keeps each data edge's reference with its constraint in ``build/charz/CORNER.json``. ``benches/dlat_seq.sp`` takes its own reference the same way, and ``obcell check-constraints`` compares the two within 2% and each edge's setup and hold with the Liberty's within 1.5 ps. The flip-flop's criterion fault comes with the flip-flop (``plan:fault:max_clock_to_q``).
+     - ``tests/test_latch.py`` (a sweep's passing end and reference, a bracket just past the bisection count, sweeps that never cross; the reference within 1 ps of a plain scan's flat D-to-Q); ``tests/test_constraints.py`` (1.4 and 1.6 ps, 1.9% and 2.1%, the worse edge named in both orders, missing and garbled sweeps); ``obcell check-constraints`` in ``make`` at both corners.
    * - S3
      - ``dlat_hold`` is a lone maximum, so a negative hold gets no value and the row fails by its sign.
      - high
-     - The characteriser and the Liberty keep the sign (-87.5 ps for D rising at the typical corner), and so does the Verilog ``$setuphold``. The bench's ``as_printed`` and ``may_fail`` come with ``benches/dlat_seq.sp`` in the next step, and the four latch rows stay in ``signoff/pending`` until then.
-     - ``tests/test_views.py`` (the latch's checks in Verilog are the typical Liberty's at the 50 ps point, the hold negative). The bench is not built yet.
+     - The characteriser and the Liberty keep the sign (-87.5 ps for D rising at the typical corner), and so does the Verilog ``$setuphold``. The ``[[bench]]`` entry of ``dlat_seq`` gives ``as_printed`` for ``hold_ps``, ``hold_rise_ps`` and ``hold_fall_ps``, and ``may_fail`` for the bisections' D-to-Q measure. The DFF's bench comes with it.
+     - Sign-off's spec rows ``dlat_setup``, ``dlat_hold``, ``dlat_tpdq`` and ``dlat_tpcq`` at both corners; ``tests/test_views.py`` (the latch's checks in Verilog are the typical Liberty's at the 50 ps point, the hold negative).
    * - S4
      - The kit comparison of the counter block would carry the tour on one side only.
      - medium
@@ -208,7 +208,7 @@ This table named three earlier cases S1 to S3, and the review's sequential secti
      - status
    * - C1
      - One worst-edge setup and hold figure cannot tell a rise and fall constraint filed in the wrong table.
-     - Built for the latch. Each data edge has its own sweep and its own table, ``rise_constraint`` for D rising and ``fall_constraint`` for D falling (``tests/test_latch.py``, both edges in both orders). The benches' per-edge figures come in the next step.
+     - Built for the latch. Each data edge has its own sweep and its own table, ``rise_constraint`` for D rising and ``fall_constraint`` for D falling (``tests/test_latch.py``, both edges in both orders), and ``benches/dlat_seq.sp`` prints each edge's figures, which ``obcell check-constraints`` compares with their own Liberty entries (``tests/test_constraints.py``). The DFF's come with it.
    * - C2
      - Subtracting the load's C V^2 on every arc removes the load's energy from the falling arc too, so a power tool's total loses one C V^2 a cycle.
      - Fixed. The load's C V^2 comes off rising-output arcs only. For obc_inv_x1 at the typical corner, 96.6 ps slew and 23.4 fF, a full-cycle simulation gave 36.73 fJ beyond leakage against 36.69 fJ from the Liberty's rise and fall energy plus C V^2; with C V^2 taken off both arcs the Liberty would account for 3.0 fJ. ``tests/test_charz.py`` (full cycle within 3%, and the wrong subtraction caught).

@@ -1,7 +1,7 @@
 Latch
 =====
 
-obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout, its characterisation and its views. The independent sweep of its constraints, ``benches/dlat_seq.sp``, comes in the next step of the order of work.
+obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout, its characterisation, the independent sweep of its constraints and its views.
 
 Circuit
 -------
@@ -152,6 +152,74 @@ The table gives the constraints at the benches' point, 50 ps slews of D and CLK,
 
 Two second simulations stand beside the characteriser in ``tests/test_latch.py``. ``tests/cases/dlat_setup_scan.sp`` scans the offset of D rising in 5 ps and then 0.25 ps steps, with no bisection and with the flat D-to-Q at 600 ps as its reference, and must give the Liberty's setup within 1 ps (115.5 ps against 115.6 ps). ``tests/cases/dlat_clock_energy.sp`` writes the supply current over two closing edges of CLK, and the test integrates the charge by the trapezoid rule and compares it with the Liberty's CLK fall energy at 18.6 ps within 5% (5.29 fJ against 5.29 fJ). An opening edge of CLK draws almost nothing from VDD, since CLKB then falls, so a swapped edge would miss by far more.
 
+Independent sweep
+-----------------
+
+``benches/dlat_seq.sp`` is a plain ngspice deck that sign-off runs for the specification's four latch rows at both corners, and that ``make`` runs once a corner through ``signoff sim``, which supplies the models and the extracted netlist. It drives D and CLK with 50 ps ramps (20% to 80%) and loads Q with 5 fF. For each data edge a ``.control`` loop sweeps D's offset from CLK's closing edge on a 10 ps grid from the safe side until the store is lost, bisects that edge six times, takes the reference D-to-Q as the smallest of every run that stored, and then bisects the criterion's crossing six times, to 10 ps / 64 = 0.16 ps. The criteria are the characteriser's, applied by the deck itself. A second transient gives CLK-to-Q for Q rising and falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what the deck prints
+   * - ``setup_rise_ps``, ``setup_fall_ps``, ``hold_rise_ps``, ``hold_fall_ps``
+     - each data edge's setup and hold
+   * - ``setup_ps``, ``hold_ps``
+     - the larger of the two edges, which the rows ``dlat_setup`` and ``dlat_hold`` read
+   * - ``reference_rise_ps``, ``reference_fall_ps``
+     - each data edge's reference D-to-Q
+   * - ``tpdq_rise_ps``, ``tpdq_fall_ps``, ``tpdq_ps``
+     - D-to-Q at the safe end of the setup sweep, and the slower edge for ``dlat_tpdq``
+   * - ``tpcq_rise_ps``, ``tpcq_fall_ps``, ``tpcq_ps``, ``tccq_ps``
+     - CLK rising to Q for each Q edge, the slower for ``dlat_tpcq`` and the faster
+
+A sweep that never loses its store, or fails at its safe end, prints no setup or hold at all, so its rows fail for a missing figure. The ``[[bench]]`` entry gives ``as_printed`` for the holds, which are negative, and ``may_fail`` for the D-to-Q measure of the bisections (finding S3).
+
+``obcell sweep-figures`` keeps what ``signoff sim`` printed in ``build/seq/obc_dlat_x1_CORNER.json``, and ``obcell check-constraints`` compares each data edge's setup and hold with the Liberty's at the benches' point, index (0, 0) of the constraint tables, and each reference with the characteriser's stored one. They must agree within 1.5 ps and 2%. A failure names the cell, corner, edge, figure and both values, the worst first, and a missing sweep file, a missing or repeated figure, an unread line of the printout, a constraint table whose point is not at 50 ps or a missing Liberty group fails the check.
+
+The table gives the sweep, as ``signoff sim`` prints it to five figures, and the Liberty at each corner, from ``make`` at the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ps)
+     - sweep, typ_1p20V_25C
+     - Liberty, typ_1p20V_25C
+     - sweep, slow_1p08V_125C
+     - Liberty, slow_1p08V_125C
+   * - setup, D rising
+     - 115.62
+     - 115.63
+     - 167.19
+     - 167.19
+   * - setup, D falling
+     - 103.12
+     - 103.20
+     - 161.72
+     - 161.80
+   * - hold, D rising
+     - -87.50
+     - -87.50
+     - -125.78
+     - -125.70
+   * - hold, D falling
+     - -73.28
+     - -73.20
+     - -107.81
+     - -107.89
+   * - reference D-to-Q, D rising
+     - 123.80
+     - 123.81 (characteriser)
+     - 193.07
+     - 193.07 (characteriser)
+   * - reference D-to-Q, D falling
+     - 143.19
+     - 143.16 (characteriser)
+     - 219.50
+     - 219.47 (characteriser)
+
+The largest setup or hold gap is 0.08 ps and the largest reference gap 0.02%, both well inside the bounds. The rows' own figures at the slow corner are 167.2 ps setup, -107.8 ps hold, 219.5 ps D-to-Q and 216.9 ps CLK-to-Q, against limits of 250, 50, 350 and 350 ps.
+
 Views
 -----
 
@@ -164,7 +232,7 @@ Views
 Sign-off
 --------
 
-In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows stand in ``signoff/pending`` until ``benches/dlat_seq.sp`` is built.
+In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners.
 
 Planted faults
 --------------

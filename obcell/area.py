@@ -1,4 +1,3 @@
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .errors import ObcellError
+from .files import read_json
 
 FIGURES = ("area", "capacitance", "rise_light", "fall_light", "rise_heavy", "fall_heavy", "leakage", "resistance")
 
@@ -70,14 +70,7 @@ class Results:
 def read_results(path, writer):
     """One corner's characterisation; writer names the command that writes it."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise AreaError(f"no characterisation {path}; {writer} writes it") from None
-    except OSError as problem:
-        raise AreaError(f"cannot read {path}: {problem.strerror}") from problem
-    except ValueError as problem:
-        raise AreaError(f"{path} is garbled: {problem}") from problem
+    data = read_json(path, AreaError, f"no characterisation {path}; {writer} writes it")
     try:
         return Results(path, data["corner"]["name"], dict(data["cells"]))
     except (KeyError, TypeError, ValueError) as problem:

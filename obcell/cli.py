@@ -11,6 +11,7 @@ RULES = BUILD / "rules" / "sg13g2_rules.json"
 TEMPLATE = Path("template/obcell.toml")
 CELLS = Path("cells/cells.toml")
 KIT_CHARZ = BUILD / "charz" / "kit"
+SEQ = BUILD / "seq"
 
 def load_rules(path=RULES):
     from .rules import RuleTable
@@ -310,8 +311,42 @@ def command_views(arguments):
 
 
 def command_names(arguments):
+    from .charz.corners import read_corners
     cells = selected([])
-    print(" ".join(sorted({info.kit for info in cells.values()}) if arguments.kit else cells))
+    if arguments.corners:
+        print(" ".join(corner.name for corner in read_corners()))
+    else:
+        print(" ".join(sorted({info.kit for info in cells.values()}) if arguments.kit else cells))
+
+
+def command_sweep_figures(arguments):
+    from .constraints import write_sweep
+    out = write_sweep(arguments.output, arguments.bench, arguments.cell, arguments.corner,
+                      SEQ / f"{arguments.cell}_{arguments.corner}.json")
+    print(f"obcell: wrote {out}")
+
+
+def command_check_constraints(arguments):
+    import json
+    from .charz.corners import read_corners
+    from .charz.latch import CONSTRAINT_SLEWS_NS
+    from .constraints import check, liberty_constraints, read_sweep, stored_references
+    from .libread import read_liberty
+    from .liberty import CONSTRAINT_POINT, library_name, read_results
+
+    latches = [name for name, info in selected(arguments.cells).items() if info.kind == "latch"]
+    if not latches:
+        raise ObcellError("no latch to check among the cells named")
+    for corner in read_corners():
+        library = read_liberty(BUILD / "lib" / f"{library_name(corner.name)}.lib")
+        results = read_results(BUILD / "charz" / f"{corner.name}.json")
+        for name in latches:
+            sweep = read_sweep(SEQ / f"{name}_{corner.name}.json", name, corner.name)
+            liberty = liberty_constraints(library, name, CONSTRAINT_POINT, CONSTRAINT_SLEWS_NS[0])
+            references = stored_references(results, name, CONSTRAINT_POINT)
+            constraint_gap, reference_gap = check(name, corner.name, sweep, liberty, references)
+            print(f"obcell: {name} at {corner.name}: setup and hold within {constraint_gap:.2f} ps of the Liberty, "
+                  f"references within {reference_gap * 100:.2f}% of the characteriser's")
 
 
 # ARGUMENTS
@@ -356,6 +391,17 @@ def parser():
                               description=f"Print the cells of {CELLS} on one line, for the Makefile.")
     sub.set_defaults(function=command_names)
     sub.add_argument("--kit", action="store_true", help="print the kit cells that they are compared with instead")
+    sub.add_argument("--corners", action="store_true", help="print the corners of signoff/obcell.limits.toml instead")
+    sub = commands.add_parser("sweep-figures", help="store the figures that signoff sim printed for a sequential "
+                              "bench", description="Store the figures that `signoff sim` printed for a sequential "
+                              f"cell's bench at one corner in {SEQ}/CELL_CORNER.json.")
+    sub.set_defaults(function=command_sweep_figures)
+    sub.add_argument("bench", help="the bench's name in signoff/obcell.toml")
+    sub.add_argument("cell", help="the cell that the bench sweeps")
+    sub.add_argument("corner", help="the corner that it ran at")
+    sub.add_argument("output", help="a file holding what signoff sim printed")
+    add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "
+        "setup and hold and with the characteriser's references")
     return top
 
 

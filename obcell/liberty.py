@@ -1,7 +1,7 @@
-import json
 from pathlib import Path
 
 from .errors import ObcellError
+from .files import read_json
 
 # Grid position (slew index, load index) at which Verilog delays and datasheet figures are read
 STATED_POINT = (1, 1)
@@ -216,10 +216,4 @@ def _pin_power(data, pin, pin_templates):
 
 
 def read_results(path):
-    path = Path(path)
-    try:
-        return json.loads(path.read_text())
-    except OSError as problem:
-        raise LibertyWriteError(f"cannot read {path}: {problem.strerror}") from problem
-    except ValueError as problem:
-        raise LibertyWriteError(f"{path} is garbled: {problem}") from problem
+    return read_json(path, LibertyWriteError)

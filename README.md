@@ -30,17 +30,17 @@ On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 
 
 | target | does |
 |---|---|
-| `make` | builds the library under `build/`: rule table, GDS with the template and rule checks, LEF with antenna areas, the pin access report, extraction, characterisation, Liberty, Verilog, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
+| `make` | builds the library under `build/`: rule table, GDS with the template and rule checks, LEF with antenna areas, the pin access report, extraction, characterisation, Liberty, Verilog, the latch's independent sweep through `signoff sim` and its check against the Liberty, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
-The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, is not built yet, so its four specification rows stand in `signoff/pending`.
+The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it.
 
 A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
 
 ## Commands
 
-Every command runs from the project's root as `build/venv/bin/python -m obcell COMMAND`. Commands that take cells act on all cells of `cells/cells.toml` when none is named. Each accepts `--rules` (the rule table, default `build/rules/sg13g2_rules.json`) and `--template` (default `template/obcell.toml`). `--help` after any command gives its options.
+Every command runs from the project's root as `build/venv/bin/python -m obcell COMMAND`. Commands that take cells act on all cells of `cells/cells.toml` when none is named. Each command but `rules`, `names` and `sweep-figures` accepts `--rules` (the rule table, default `build/rules/sg13g2_rules.json`) and `--template` (default `template/obcell.toml`). `--help` after any command gives its options.
 
 | command | does | own options |
 |---|---|---|
@@ -56,7 +56,9 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `block-report` | reports the routed central block's area and timing | |
 | `typical-liberty` | prints the path of the typical Liberty under `build/`, which the block flow reads | |
 | `views` | checks that every view of every cell is built, and only then copies them to their committed paths | |
-| `names` | prints the cells of `cells/cells.toml` on one line, or with `--kit` the kit cells that they are compared with; the Makefile reads its cell lists this way | `--kit` |
+| `names` | prints the cells of `cells/cells.toml` on one line, with `--kit` the kit cells that they are compared with, or with `--corners` the specification's corners; the Makefile reads its lists this way | `--kit`, `--corners` |
+| `sweep-figures` | stores what `signoff sim` printed for a sequential cell's bench at one corner in `build/seq/CELL_CORNER.json` | the bench, cell, corner and the file holding the printout |
+| `check-constraints` | compares each latch's independent sweep with the setup and hold of its Liberty at the benches' 50 ps point, within 1.5 ps, and its reference D-to-Q with the characteriser's, within 2% | |
 
 A user error ends in one line that starts with `obcell:` and a non-zero exit. A Python traceback is a bug.
 
@@ -71,7 +73,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz, datasheet, area, block, cli |
+| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |

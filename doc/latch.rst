@@ -110,7 +110,7 @@ Characterisation
      - two DC sweeps, below
      - 6 states of D, CLK and Q
 
-The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. A sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a wider one fails the run. Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
+The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. A sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
 
 Leakage is read from DC sweeps, not from a transient. Each sweep starts transparent with D at one level, closes CLK and then moves D, and every point starts from the last one's solution, so the stored level holds where a fresh operating point could take either. A transient's supply current settles too slowly for this. With Gear's method it was still more than 10% above the DC value 300 ns after CLK closed, and under the trapezoidal rule it rang at about 100 nA. The CLK deck uses Gear's method for the same reason, since the energy of an edge that leaves Q unchanged is a few fJ.
 

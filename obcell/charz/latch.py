@@ -274,16 +274,12 @@ def clock_arc_tables(figures, corner, index_1, index_2, drive, where):
     """Tables of the CLK-to-Q arc, CLK's and D's pin energies over the slews (from the lightest load's runs), and
     CLK's capacitance, in ns, pF and pJ."""
     vdd = corner.vdd
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    arc = {name: [[0.0] * len(index_2) for _ in index_1] for name in names}
+    arc = tables.empty_tables(index_1, index_2)
     pins = {"clock": {"rise": [], "fall": []}, "data": {"rise": [], "fall": []}}
     charge = {"rise": [], "fall": []}
     for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
         def value(name):
-            key = f"p{i}_{j}_{name}"
-            if key not in figures:
-                raise CharacterisationError(f"{where}: no figure {key}")
-            return figures[key]
+            return tables.point_figure(figures, i, j, name, where)
 
         for n, level in enumerate(LEVELS_AFTER, 1):
             if abs(value(f"v{n}") - level * vdd) > 0.01 * vdd:
@@ -309,7 +305,7 @@ def clock_arc_tables(figures, corner, index_1, index_2, drive, where):
             pins["data"]["fall"].append(energy(5))
         charge["rise"].append(-value("cr") / vdd * 1e12)
         charge["fall"].append(value("cf") / vdd * 1e12)
-    for name in names[:4]:
+    for name in tables.ARC_TABLES[:4]:
         if min(min(row) for row in arc[name]) <= 0:
             raise CharacterisationError(f"{where}: {name} holds a value that is not positive")
     capacitance = {edge: sum(values) / len(values) for edge, values in charge.items()}

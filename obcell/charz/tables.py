@@ -78,18 +78,30 @@ def arc_deck(cell, netlist, corner, ports, input_pin, output_pin, sense, others,
     return "\n".join(lines) + "\n"
 
 
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def empty_tables(index_1, index_2):
+    return {name: [[0.0] * len(index_2) for _ in index_1] for name in ARC_TABLES}
+
+
+def point_figure(figures, i, j, name, where=None):
+    """A figure that a grid deck echoed for point i, j."""
+    key = f"p{i}_{j}_{name}"
+    if key not in figures:
+        raise CharacterisationError(f"{where}: no figure {key}" if where else f"no figure {key}")
+    return figures[key]
+
+
 def arc_tables(figures, corner, sense, index_1, index_2, drive):
     """Liberty tables in ns, pF and pJ from one arc deck's figures."""
     vdd = corner.vdd
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    tables = {name: [[0.0] * len(index_2) for _ in index_1] for name in names}
+    names = ARC_TABLES
+    tables = empty_tables(index_1, index_2)
     charge = {"rise": [], "fall": []}
     for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
         def value(name):
-            key = f"p{i}_{j}_{name}"
-            if key not in figures:
-                raise CharacterisationError(f"no figure {key}")
-            return figures[key]
+            return point_figure(figures, i, j, name)
 
         # output level at the end of each window
         first_high = sense != "negative_unate"

@@ -173,6 +173,18 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 566
      - 392
      - 977
+   * - ``b861e29``
+     - 8
+     - 18
+     - 366
+     - 370
+     - 754
+   * - ``93f7e11``
+     - 8
+     - 16
+     - 302
+     - 349
+     - 667
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -188,7 +200,7 @@ Commit ``213cb34`` checks every netlist before any cell is drawn and prints prog
 
 Commit ``74d715d`` characterises the latch, and sg13g2_dlhq_1 beside it at the compared points. That takes the build from 168 s to 215 s on 8 cores and from 304 s to 460 s on 2 (section "Constraint stage" below). Its 2-core run held cores 0 and 1 while cores 2 to 7 ran single ngspice processes of the next step's bench.
 
-Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process.
+Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process. ``b861e29`` changes one sentence of doc/latch.rst and ran while one core ran those drawings' last attempts, and ``93f7e11`` moves the characteriser's table helpers into one place with every view byte-equal.
 
 Constraint stage
 ----------------

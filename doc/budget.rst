@@ -200,7 +200,7 @@ Commit ``213cb34`` checks every netlist before any cell is drawn and prints prog
 
 Commit ``74d715d`` characterises the latch, and sg13g2_dlhq_1 beside it at the compared points. That takes the build from 168 s to 215 s on 8 cores and from 304 s to 460 s on 2 (section "Constraint stage" below). Its 2-core run held cores 0 and 1 while cores 2 to 7 ran single ngspice processes of the next step's bench.
 
-Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process. ``b861e29`` changes one sentence of doc/latch.rst and ran while one core ran those drawings' last attempts, and ``93f7e11`` moves the characteriser's table helpers into one place with every view byte-equal.
+Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process. ``b861e29`` changes one sentence of doc/latch.rst and ran while one core ran a placement search of the flip-flop, and ``93f7e11`` moves the characteriser's table helpers into one place with every view byte-equal.
 
 Constraint stage
 ----------------

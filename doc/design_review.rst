@@ -153,6 +153,11 @@ Findings of our own runs
      - medium
      - None yet: this change only reports it. The NMOS of each cell is held at 0.62 um by the template's finger limit (O1), so a stronger fall needs the sizing work that the placer revision makes room for.
      - reports/area.md, last column of the same-method tables.
+   * - O12
+     - A first flip-flop netlist, the latch's split widths with its clock inverters and its two forward inverters at 0.62 and 1.00 um, placed in 15 sites of diffusion with one break, but none of its 96 attempts routed in 20 sites (35 to 150 clashing resources after 32 passes), and no width up to 24 sites routed. Both internal clocks run the whole cell, and four split columns cross them between their halves, where the latch has one pair. On its schematic it gave 170.6 and 177.0 ps CLK-to-Q at the typical corner, 50 ps slews and 5 fF.
+     - high
+     - Not built yet. The flip-flop needs a router revision, as the latch did, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending`` until it is drawn. Nothing of it is committed.
+     - None yet.
 
 Sequential characterisation and the counter block
 -------------------------------------------------

@@ -246,16 +246,6 @@ LATCH_FIGURES = ("area", "data_capacitance", "enable_capacitance", "tpdq_rise", 
                  "setup_rise", "setup_fall", "hold_rise", "hold_fall", "leakage")
 
 
-def latch_roles(kit_library, kit_cell):
-    """(enable, data) of a kit latch, from the latch group of the kit's Liberty."""
-    cell = kit_library.cells.get(kit_cell)
-    if cell is None:
-        raise AreaError(f"{kit_library.path} has no cell {kit_cell}")
-    if not cell.latch or not {"enable", "data_in"} <= set(cell.latch):
-        raise AreaError(f"{cell.where}: {kit_cell} has no latch group with enable and data_in")
-    return cell.latch["enable"], cell.latch["data_in"]
-
-
 def latch_measured(results, cell, roles, points, area):
     """Figures of one latch of a characterisation, in um2, fF, ps and pW: delays at the compared slew and light
     load, setup and hold at the first constraint slew on both pins."""
@@ -302,6 +292,7 @@ def latch_measured(results, cell, roles, points, area):
 
 def latch_comparison(cells, table, kit_library, corners):
     """Per corner, one pair of rows a latch: ours and its kit cell, both from obcell charz's decks."""
+    from .charz import kit_cells
     by_cell = {row["cell"]: row for row in table}
     compared = []
     for ours, kit in corners:
@@ -313,7 +304,8 @@ def latch_comparison(cells, table, kit_library, corners):
             points = compared_points(kit_library, info.kit)
             if points is None:
                 raise AreaError(f"{kit_library.path}: {info.kit}, which {name} is compared with, has no arc")
-            kit_roles = latch_roles(kit_library, info.kit)
+            kit_latch = kit_cells({name: info}, kit_library)[info.kit].latch
+            kit_roles = kit_latch["enable"], kit_latch["data_in"]
             our_figures = latch_measured(ours, name, (info.latch["enable"], info.latch["data_in"]), points, row["area"])
             kit_figures = latch_measured(kit, info.kit, kit_roles, points, row["kit_area"])
             pairs.append((name, info.kit, points, our_figures, kit_figures, info.latch["enable"], kit_roles[0]))

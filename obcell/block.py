@@ -54,7 +54,7 @@ def run_report(results, liberty, sdc, script="block/central/report.tcl", timeout
     if done.returncode != 0:
         # OpenROAD writes its own errors to standard output.
         said = [line.strip() for line in (done.stderr + "\n" + done.stdout).splitlines() if line.strip()]
-        errors = [line for line in said if line.startswith("[ERROR")] or [line for line in said if "rror" in line]
+        errors = [line for line in said if line.startswith(("[ERROR", "Error"))]
         reason = (errors or said[-1:] or [f"exit {done.returncode} with no message"])[0]
         raise BlockError(f"openroad failed on {script}: {reason[-300:]}")
     return read_figures(done.stdout)

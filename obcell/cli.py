@@ -13,6 +13,7 @@ CELLS = Path("cells/cells.toml")
 KIT_CHARZ = BUILD / "charz" / "kit"
 SEQ = BUILD / "seq"
 
+
 def load_rules(path=RULES):
     from .rules import RuleTable
     return RuleTable.load(path)
@@ -327,7 +328,6 @@ def command_sweep_figures(arguments):
 
 
 def command_check_constraints(arguments):
-    import json
     from .charz.corners import read_corners
     from .charz.latch import CONSTRAINT_SLEWS_NS
     from .constraints import check, liberty_constraints, read_sweep, stored_references

@@ -71,7 +71,7 @@ def _summary(info):
         return f"{info.name} is a filler with no signal pins."
     if info.kind == "latch" and info.latch:
         enable, data = info.latch["enable"], info.latch["data_in"]
-        output = _state_output(info.functions)
+        output = _state_output(info)
         return (f"{info.name} is a latch of drive {info.drive}. It is transparent while {enable} is high, when "
                 f"{output} = {data}, and holds {output} while {enable} is low.")
     inputs = [pin for pin, direction in info.pins.items() if direction == "input"]
@@ -270,9 +270,9 @@ def _leakage_section(info, ours, kit):
 
 # LATCH
 
-def _state_output(functions):
-    found = [output for output, function in functions.items() if function.strip() == "IQ"]
-    return found[0] if found else next(iter(functions))
+def _state_output(info):
+    from .charz.latch import roles
+    return roles(info)[2]
 
 
 def _latch_pins(cell, run):
@@ -295,7 +295,7 @@ def _latch_pins(cell, run):
 def _latch(info, library, run):
     cell = _cell(library, info.name, run)
     pins = _latch_pins(cell, run)
-    if pins != (info.latch["enable"], info.latch["data_in"], _state_output(info.functions)):
+    if pins != (info.latch["enable"], info.latch["data_in"], _state_output(info)):
         raise DatasheetError(f"the latch of {info.name} in {run}, {pins[1]} through {pins[0]} to {pins[2]}, "
                              "differs from cells/cells.toml")
     return cell, pins
@@ -366,7 +366,7 @@ def _energy_fj(library, table, slew_ns, load_pf=None):
 
 
 def _latch_function_section(info, ours):
-    output = _state_output(info.functions)
+    output = _state_output(info)
     for library, run in ours.values():
         pin = _latch(info, library, run)[0].pins[output]
         if pin.function.strip() != info.functions[output].strip():
@@ -396,7 +396,7 @@ def _latch_delays(library, name, run, slew_ns, load_pf):
 
 def _latch_delay_section(info, ours, kit, point):
     slew_ns, load_pf = point
-    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info)
     columns = []
     for corner, (library, run) in ours.items():
         _latch(info, library, run)
@@ -423,7 +423,7 @@ def _latch_delay_section(info, ours, kit, point):
 
 
 def _constraint_section(info, ours, kit, point):
-    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info)
     indices = {CONSTRAINED: point[0], RELATED: point[1]}
     figures, slews, bracket = {}, None, None
     for corner, (library, run) in ours.items():
@@ -492,7 +492,7 @@ def _pulse_section(info, ours, kit, point):
 
 def _energy_section(info, ours, point):
     slew_ns, load_pf = point
-    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info.functions)
+    enable, data, output = info.latch["enable"], info.latch["data_in"], _state_output(info)
     pins, arcs = {}, {}
     for corner, (library, run) in ours.items():
         cell, _ = _latch(info, library, run)
@@ -551,8 +551,6 @@ def write_datasheet(info, ours, kit, area, point, out, constraint_point=CONSTRAI
              "", _summary(info), ""]
     try:
         if info.kind == "latch":
-            if not info.latch:
-                raise DatasheetError(f"cells/cells.toml gives the latch {info.name} no latch table")
             lines += _latch_function_section(info, ours)
             lines += _pins_section(info, ours)
             lines += _area_section(info, area)

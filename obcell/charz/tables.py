@@ -96,7 +96,6 @@ def point_figure(figures, i, j, name, where=None):
 def arc_tables(figures, corner, sense, index_1, index_2, drive):
     """Liberty tables in ns, pF and pJ from one arc deck's figures."""
     vdd = corner.vdd
-    names = ARC_TABLES
     tables = empty_tables(index_1, index_2)
     charge = {"rise": [], "fall": []}
     for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
@@ -126,7 +125,7 @@ def arc_tables(figures, corner, sense, index_1, index_2, drive):
         tables["fall_transition"][i][j] = value("sf") * 1e9
         charge["rise"].append(-value("c1") / vdd * 1e12)
         charge["fall"].append(value("c2") / vdd * 1e12)
-    for name in names[:4]:
+    for name in ARC_TABLES[:4]:
         for row in tables[name]:
             if min(row) <= 0:
                 raise CharacterisationError(f"{name} holds a value that is not positive")

@@ -318,3 +318,33 @@ def test_a_bar_joins_the_split_halves_of_one_net_across_a_contact_column(templat
                         assert distance(box, line.box) >= rules.nm("Gat_b")
                 for active in devices.cell.boxes("Activ"):
                     assert distance(box, active) >= rules.nm("Gat_d")
+
+
+def test_two_latches_side_by_side_route_in_twice_the_latch_sites(template):
+    from dataclasses import replace
+    from conftest import ROOT
+    from obcell.build import routed
+    from obcell.netlist import SUPPLIES, read_cdl
+    from obcell.place import Break, Contact, Gate, Placement
+    latch = orders(read_cdl(ROOT / "cells" / "obc_dlat_x1.cdl", "obc_dlat_x1", LATCH_PORTS), template)[0]
+    ports = ["D", "CLK", "Q", "D2", "CLK2", "Q2", "VDD", "VSS"]
+    netlist = read_cdl(ROOT / "tests" / "cases" / "two_latches.cdl", "obc_two_latches", ports)
+
+    def second(net):
+        return net if net is None or net in SUPPLIES else net + "2"
+
+    def copy(column):
+        if isinstance(column, Contact):
+            return replace(column, nmos=second(column.nmos), pmos=second(column.pmos))
+        if isinstance(column, Gate):
+            return Gate(*(None if d is None else replace(d, name=d.name + "B", drain=second(d.drain), gate=second(d.gate),
+                                                         source=second(d.source)) for d in (column.nmos, column.pmos)))
+        return column
+
+    # The latch's own first placement twice, with a break between the copies
+    columns = list(latch.columns) + [Break()] + [copy(column) for column in latch.columns]
+    internal = latch.internal | {second(net) for net in latch.internal}
+    placement = Placement(columns, latch.score, latch.candidates, frozenset(internal))
+    width = 2 * template.planned_width("obc_dlat_x1")
+    cell = routed(netlist, template, [placement], width, ["D", "CLK", "Q", "D2", "CLK2", "Q2"])
+    assert cell.width == width

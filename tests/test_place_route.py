@@ -326,25 +326,29 @@ def test_two_latches_side_by_side_route_in_twice_the_latch_sites(template):
     from obcell.build import routed
     from obcell.netlist import SUPPLIES, read_cdl
     from obcell.place import Break, Contact, Gate, Placement
-    latch = orders(read_cdl(ROOT / "cells" / "obc_dlat_x1.cdl", "obc_dlat_x1", LATCH_PORTS), template)[0]
-    ports = ["D", "CLK", "Q", "D2", "CLK2", "Q2", "VDD", "VSS"]
-    netlist = read_cdl(ROOT / "tests" / "cases" / "two_latches.cdl", "obc_two_latches", ports)
+    single = read_cdl(ROOT / "cells" / "obc_dlat_x1.cdl", "obc_dlat_x1", LATCH_PORTS)
+    latch = orders(single, template)[0]
+    width = template.planned_width("obc_dlat_x1")
+    assert routed(single, template, [latch], width, ["D", "CLK", "Q"]).width == width
 
+    # A second copy with its nets and devices renamed, after a break
     def second(net):
         return net if net is None or net in SUPPLIES else net + "2"
+
+    def renamed(device):
+        return None if device is None else replace(device, name=device.name + "B", drain=second(device.drain),
+                                                   gate=second(device.gate), source=second(device.source))
 
     def copy(column):
         if isinstance(column, Contact):
             return replace(column, nmos=second(column.nmos), pmos=second(column.pmos))
         if isinstance(column, Gate):
-            return Gate(*(None if d is None else replace(d, name=d.name + "B", drain=second(d.drain), gate=second(d.gate),
-                                                         source=second(d.source)) for d in (column.nmos, column.pmos)))
+            return Gate(renamed(column.nmos), renamed(column.pmos))
         return column
 
-    # The latch's own first placement twice, with a break between the copies
+    pins = ["D", "CLK", "Q", "D2", "CLK2", "Q2"]
+    netlist = Netlist("obc_two_latches", pins + ["VDD", "VSS"], single.transistors + [renamed(d) for d in single.transistors])
     columns = list(latch.columns) + [Break()] + [copy(column) for column in latch.columns]
     internal = latch.internal | {second(net) for net in latch.internal}
     placement = Placement(columns, latch.score, latch.candidates, frozenset(internal))
-    width = 2 * template.planned_width("obc_dlat_x1")
-    cell = routed(netlist, template, [placement], width, ["D", "CLK", "Q", "D2", "CLK2", "Q2"])
-    assert cell.width == width
+    assert routed(netlist, template, [placement], 2 * width, pins).width == 2 * width

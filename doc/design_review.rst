@@ -156,8 +156,8 @@ Findings of our own runs
    * - O12
      - A first flip-flop netlist, the latch's split widths with its clock inverters and its two forward inverters at 0.62 and 1.00 um, placed in 15 sites of diffusion with one break, but none of its 96 attempts routed in 20 sites (35 to 150 clashing resources after 32 passes), and no width up to 24 sites routed. Both internal clocks run the whole cell, and four split columns cross them between their halves, where the latch has one pair. On its schematic it gave 170.6 and 177.0 ps CLK-to-Q at the typical corner, 50 ps slews and 5 fF.
      - high
-     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. Scratch runs at 018f970 in a separate work tree, whose scripts and router variants are not kept, tried more and none routed. Hand placements that put the clock inverters at either end, between the latches or split between them gave 20 to 150 clashing resources at 20 to 24 sites, and 64 orders drawn from the placer's stage runs gave 48 or more in 21 sites (440 attempts). A netlist with its own feedback inverter for the master (0.30 and 0.42 um), so that the forward inverter drives only the slave, came closest at 26 (22 sites). Neither 120 to 150 passes with slower pressure growth nor a shuffled net order settled. Both halves route alone with the shared nets as pins, the master's half in 12 sites and the slave's in 10, and the slave's also with its pins held to its left 0.8 um, but the master's half with its pins held to one side routed in none of 12 to 17 sites. The router's limit, that two regions which route alone do not route side by side, is the case below. The next step is a router revision that places each diffusion segment against the Metal2 tracks and carries the nets shared between the halves.
-     - ``tests/test_place_route.py``, two latches side by side (a listed miss).
+     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` finds no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters found none either (doc/dff.rst, section "Layout"). No change of placement or search within the plan routes it. It needs a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph.
+     - ``reports/route_proof_sized.md`` and ``reports/route_proof_latch_widths.md`` (``obcell route-proof``), ``tests/test_exact.py``, and ``tests/test_place_route.py``, two latches side by side (a listed miss).
 
 Sequential characterisation and the counter block
 -------------------------------------------------

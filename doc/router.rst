@@ -42,6 +42,21 @@ Each net is a tree grown from its first terminal by shortest paths to the neares
 
 Poly that would leave a notch of one net costs more but is not barred, since the finishing step fills such a notch in the channel where Gat.d allows.
 
+Exact router
+------------
+
+``obcell/exact.py`` solves the same graph exactly with CP-SAT from OR-Tools. Each net may take each resource that screening leaves it, and its terminals must be joined by a flow from its first terminal to the others, through node resources that it takes. No shape may hold two nets, and two shapes closer than their layers' space may not hold two nets. A landing's keep-out refuses Metal2 of its own net as well, as the build's landing check does. Among the routings that remain, the solver takes the one of least total cost, with the costs of PathFinder.
+
+A routing goes through the same finishing step and rule check as PathFinder's. A routing that the finishing step refuses is cut from the model with the resources that it names, and the solver runs again, up to eight rounds.
+
+The solver has three outcomes, and only the first is a routing.
+
+- A routing, drawn and checked.
+- A proof that the graph holds no routing, raised as ``NoRouting``. After a finishing cut the same outcome only says that nothing was left, and is not a proof.
+- A run that reached its work limit, which decides nothing.
+
+The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build does not use the exact router. ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. On obc_dlat_x1 at 12 sites the two routers agree on the drawings that ``tests/test_exact.py`` tries: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
+
 Checks before a cell is written
 -------------------------------
 
@@ -53,3 +68,4 @@ Known limits
 - The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. The test stays in ``tests/misses``.
 - Two copies of obc_dlat_x1's own first placement, side by side in one 24-site cell with a break between them, do not route (``tests/test_place_route.py``, a listed miss in ``tests/misses``). Each copy routes alone in 12 sites. Beside each other, the second copy's contact columns fall on the Metal2 tracks at other offsets than the latch's alone, and the latch leaned on one Metal2 join and on its side margin. In scratch runs at 018f970 with the second copy shifted by a wider break so that both copies sit on the tracks as the latch does, only the second copy's CLK and CLKB still clashed (14 clashing resources). The flip-flop is two such latches with shared clocks, and it meets the same limit (doc/design_review.rst, O12).
 - Metal2 runs only vertically, on the block's tracks, as the plan asks.
+- The flip-flop holds no routing on this graph in any drawing tried at 20 to 24 sites (doc/dff.rst, section "Layout").

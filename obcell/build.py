@@ -89,8 +89,9 @@ class FinishError(RouteError):
         self.layer, self.box = layer, box
 
 
-def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0):
-    """One placement at one strip offset, routed; the cell and how many pins land on two tracks."""
+def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0, exact=None):
+    """One placement at one strip offset, routed; the cell and how many pins land on two tracks. With exact, a
+    work limit, the exact router takes PathFinder's place."""
     base = Cell(name, width)
     frame(base, template)
     ties(base, template)
@@ -125,7 +126,11 @@ def attempt(name, template, placement, start, width, pins, passes=PASSES, full=T
         result["cell"], result["doubled"] = cell, doubled
         return set()
 
-    route(graph, nets, passes, name, check)
+    if exact is None:
+        route(graph, nets, passes, name, check)
+    else:
+        from .exact import route_exact
+        route_exact(graph, nets, template.rules, name, check, exact)
     findings = rule_findings(result["cell"], template.rules)
     if findings:
         raise RouteError(f"{name}: the routed cell breaks {'; '.join(findings[:3])}")

@@ -1,4 +1,5 @@
 import argparse
+import os
 import shutil
 import sys
 import time
@@ -351,6 +352,30 @@ def command_check_constraints(arguments):
 
 # ARGUMENTS
 
+def command_route_proof(arguments):
+    from .netlist import read_cdl, read_cells
+    from .proof import prove, write_report
+
+    rules = load_rules(arguments.rules)
+    template = load_template(rules, arguments.template)
+    cells = read_cells(arguments.cells_file)
+    if arguments.cell not in cells:
+        raise ObcellError(f"no cell {arguments.cell} in {arguments.cells_file}")
+    info = cells[arguments.cell]
+    netlist = read_cdl(arguments.cdl, arguments.cell, info.ports)
+    try:
+        sites = sorted({int(value) for value in arguments.sites.split(",")})
+    except ValueError:
+        raise ObcellError(f"--sites {arguments.sites!r} is not a list of whole site counts") from None
+    placements, results = prove(netlist, info, template, sites, arguments.work, arguments.workers or os.cpu_count())
+    command = (f"obcell route-proof {arguments.cell} --cdl {arguments.cdl} --cells {arguments.cells_file} "
+               f"--sites {','.join(map(str, sites))} --work {arguments.work:g} --out {arguments.out}")
+    write_report(Path(arguments.out), arguments.cdl, arguments.cell, template, placements, results, arguments.work,
+                 command)
+    routed = sum(verdict == "routes" for _, verdict, _ in results)
+    print(f"obcell: wrote {arguments.out} ({len(results)} drawings, {routed} route)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="obcell", description="Draw IHP SG13G2 standard cells from transistor netlists "
                                   "and build their views. Run from the project's root.")
@@ -400,6 +425,16 @@ def parser():
     sub.add_argument("cell", help="the cell that the bench sweeps")
     sub.add_argument("corner", help="the corner that it ran at")
     sub.add_argument("output", help="a file holding what signoff sim printed")
+    sub = add("route-proof", command_route_proof, "try every drawing of one netlist that the build would try with "
+              "the exact router, and report which route, which hold no routing and which it could not decide",
+              cells=False)
+    sub.add_argument("cell", help="the cell's name in the cells file")
+    sub.add_argument("--cdl", required=True, help="the cell's netlist")
+    sub.add_argument("--cells", dest="cells_file", default=CELLS, help=f"cells file (default {CELLS})")
+    sub.add_argument("--sites", required=True, help="widths in sites, as a comma-separated list")
+    sub.add_argument("--work", type=float, default=60.0, help="CP-SAT deterministic work units a drawing (default 60)")
+    sub.add_argument("--workers", type=int, help="drawings at once, one thread each (default: the cores available)")
+    sub.add_argument("--out", required=True, help="the report to write")
     add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "
         "setup and hold and with the characteriser's references")
     return top

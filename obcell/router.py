@@ -313,10 +313,9 @@ def reach(line, y, bar):
     return None
 
 
-def conflicts(resources, rules, size=500):
-    """For each resource, the others whose shapes come closer than their layers' space; and the others whose
-    poly would leave a notch under Gat.b if one net took both. Shapes repeat across resources, so pairs are
-    found between distinct shapes first."""
+def shape_pairs(resources, rules):
+    """Distinct shapes as {shape: number}, the resources that draw each, and each pair of distinct shapes closer
+    than their layers' space, with the first layer of its rule and the gap."""
     shapes, users = {}, []
     for index, resource in enumerate(resources):
         for shape in resource.shapes:
@@ -324,7 +323,7 @@ def conflicts(resources, rules, size=500):
                 shapes[shape] = len(users)
                 users.append([])
             users[shapes[shape]].append(index)
-    near, touching = set(), set()
+    pairs = {}
     for (first, second), rule in SPACES.items():
         space = rules.nm(rule)
         items = sorted((box, number, layer) for (layer, box), number in shapes.items() if layer in (first, second))
@@ -339,9 +338,17 @@ def conflicts(resources, rules, size=500):
                     continue
                 gap = distance(box, other)
                 if gap < space:
-                    near.add((number, other_number))
-                    if first == "GatPoly" and gap > 0:
-                        touching.add((number, other_number))
+                    pairs[number, other_number] = (first, gap)
+    return shapes, users, pairs
+
+
+def conflicts(resources, rules):
+    """For each resource, the others whose shapes come closer than their layers' space; and the others whose
+    poly would leave a notch under Gat.b if one net took both. Shapes repeat across resources, so pairs are
+    found between distinct shapes first."""
+    _, users, pairs = shape_pairs(resources, rules)
+    near = set(pairs)
+    touching = {pair for pair, (first, gap) in pairs.items() if first == "GatPoly" and gap > 0}
     found = [set() for _ in resources]
     notches = [set() for _ in resources]
     # Resources that draw one shape overlap each other.

@@ -19,7 +19,7 @@ make
 make test
 ```
 
-- `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts, and ends with `obcell: wrote build/reports/central_block.md`.
+- `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, OR-Tools, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts, and ends with `obcell: wrote build/reports/central_block.md`.
 - `make test` runs pytest and then the whole sign-off, `signoff run signoff/obcell.toml`. It ends with sign-off's verdict, which is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 
 On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 s and `make test` 298 s (doc/budget.rst, the run of the README's two commands).
@@ -58,6 +58,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `views` | checks that every view of every cell is built, and only then copies them to their committed paths | |
 | `names` | prints the cells of `cells/cells.toml` on one line, with `--kit` the kit cells that they are compared with, or with `--corners` the specification's corners; the Makefile reads its lists this way | `--kit`, `--corners` |
 | `sweep-figures` | stores what `signoff sim` printed for a sequential cell's bench at one corner in `build/seq/CELL_CORNER.json` | the bench, cell, corner and the file holding the printout |
+| `route-proof` | runs the exact router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; the reports of the flip-flop are `reports/route_proof_*.md` (doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--work`, `--workers`, `--out` |
 | `check-constraints` | compares each latch's independent sweep with the setup and hold of its Liberty at the benches' 50 ps point, within 1.5 ps, and its reference D-to-Q with the characteriser's, within 2% | |
 
 A user error ends in one line that starts with `obcell:` and a non-zero exit. A Python traceback is a bug.
@@ -67,13 +68,14 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 - `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A whole run also plants each fault of `signoff/obcell.toml` in a copy of the project and checks that the named check catches it.
 - The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, ours and the compared kit cells', and ngspice for the characterisation itself.
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the routed block.
+- OR-Tools, pinned in `requirements.txt` as `ortools`, for the exact router's CP-SAT solver (doc/router.rst, section "Exact router"). The build does not use it; `route-proof` and its tests do.
 - GNU make, GNU patch (the planted faults and their tests apply patches) and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
+| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), exact (the exact router), proof (routing proofs), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
 | `cells/` | one CDL per cell and `cells.toml` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |

@@ -156,7 +156,7 @@ Findings of our own runs
    * - O12
      - A first flip-flop netlist, the latch's split widths with its clock inverters and its two forward inverters at 0.62 and 1.00 um, placed in 15 sites of diffusion with one break, but none of its 96 attempts routed in 20 sites (35 to 150 clashing resources after 32 passes), and no width up to 24 sites routed. Both internal clocks run the whole cell, and four split columns cross them between their halves, where the latch has one pair. On its schematic it gave 170.6 and 177.0 ps CLK-to-Q at the typical corner, 50 ps slews and 5 fF.
      - high
-     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` finds no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters found none either (doc/dff.rst, section "Layout"). No change of placement or search within the plan routes it. It needs a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph.
+     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` finds no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters routed none, with some of their drawings left undecided at the work limit (doc/dff.rst, section "Layout"). No placement or search that we tried within the plan routes it, and the proofs point at the graph, so we expect it to need a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph.
      - ``reports/route_proof_sized.md`` and ``reports/route_proof_latch_widths.md`` (``obcell route-proof``), ``tests/test_exact.py``, and ``tests/test_place_route.py``, two latches side by side (a listed miss).
 
 Sequential characterisation and the counter block
@@ -378,7 +378,7 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
    * - R15
      - Ranking orders by breaks first picks flip-flop orders with four to seven nets across a supply column.
      - high
-     - Orders are ranked by cut overflow against the free Metal1 rows at each contact column, then breaks, density, span and names. Each rotation of an Euler circuit is its own choice. Under our row model (rows at the in-cell pitch in each free band) the flip-flop test netlist places in 15 sites with one break and no overflow, where the review expected three breaks; the router of the next issue will show whether the model holds.
+     - Orders are ranked by cut overflow against the free Metal1 rows at each contact column, then breaks, density, span and names. Each rotation of an Euler circuit is its own choice. Under our row model (rows at the in-cell pitch in each free band) the flip-flop test netlist places in 15 sites with one break and no overflow, where the review expected three breaks. The model does not hold for it: no drawing of those orders that the build tries at 20, 22 and 24 sites holds a routing on our graph, and the estimate does not count the channel rows that split columns' gate contacts take (O12).
      - ``tests/test_place.py`` (latch within 12 sites and flip-flop within 20 with no overflow, three stages whose best order needs one break get exactly one, free rows against a hand calculation).
    * - R16
      - A split column of X1 fingers cannot be contacted.

@@ -1,7 +1,7 @@
 Flip-flop
 =========
 
-obc_dff_x1 is the master-slave flip-flop of the sequential-elements lecture notes (sections "Flip-Flop Designs" and "Master-Slave Flip-Flop"): two buffered latches of obc_dlat_x1's form in series, the master transparent while CLK is low and the slave while CLK is high, so that Q takes D at the rising edge. It is not drawn yet. No drawing that the build tries routes in 20 to 24 sites, and the exact router proves that none of them can on our routing graph. This note records the circuit, what was tried, and what the next revision of the template or the router has to change.
+obc_dff_x1 is the master-slave flip-flop of the sequential-elements lecture notes (sections "Flip-Flop Designs" and "Master-Slave Flip-Flop"): two buffered latches of obc_dlat_x1's form in series, the master transparent while CLK is low and the slave while CLK is high, so that Q takes D at the rising edge. It is not drawn yet. PathFinder routes no drawing that the build tries in 20 to 24 sites, and the exact router proves that none of them at 20, 22 and 24 sites can on our routing graph. This note records the circuit, what was tried, and what the next revision of the template or the router has to change.
 
 Circuit
 -------
@@ -79,7 +79,7 @@ We measured clock-to-Q on the schematics with a scratch ngspice deck at the typi
      - 183.4
      - 201.0
 
-sg13g2_dfrbpq_1 gives 161 and 171 ps by our decks (issue 22), so only the sized netlist stays within 10% of it. Narrower clock and forward inverters would free Metal1 rows beside their supply columns, but they lose that margin.
+The request for the flip-flop quotes 161 and 171 ps for sg13g2_dfrbpq_1 by our decks, so only the sized netlist stays within 10% of it. Narrower clock and forward inverters would free Metal1 rows beside their supply columns, but they lose that margin.
 
 Layout
 ------
@@ -91,19 +91,45 @@ PathFinder routes none of the drawings that the build tries at 20 to 24 sites (d
 - ``reports/route_proof_sized.md`` covers the sized netlist at 20, 22 and 24 sites.
 - ``reports/route_proof_latch_widths.md`` covers ``tests/cases/flipflop.cdl`` at the same widths.
 
-Scratch runs of the exact router beyond the build's drawings, at 3ee9195 with scripts that are not kept, found no routing either.
+Scratch runs of the exact router beyond the build's drawings, at 3ee9195 with scripts that are not kept, routed nothing either. Some of their drawings stayed undecided at the work limit, and those prove nothing.
 
-- 64 orders from the placer, with each same-net signal contact column moved onto the next Metal2 track so that Metal2 can join its strips, at 20 to 26 sites.
-- Six hand orders that put the clock buffer between the latches, beside one latch, or split around the master, at 24 sites with the same moves.
-- Two of those orders with every contact column on a Metal2 track, at 27 sites.
-- The sized netlist with both clock inverters and both forward inverters at 0.42 / 0.62 um, at 20 to 23 sites.
+.. list-table::
+   :header-rows: 1
+
+   * - drawings
+     - sites
+     - tried
+     - no routing
+     - undecided
+   * - the placer's eight orders of the sized netlist, each same-net signal contact column moved onto the next Metal2 track so that Metal2 can join its strips
+     - 21 to 24, 26
+     - 128
+     - 118
+     - 10
+   * - six hand orders that put the clock buffer between the latches, beside one latch, or split around the master, with and without those moves
+     - 24
+     - 258
+     - 258
+     - 0
+   * - two of those orders with every contact column on a Metal2 track
+     - 27
+     - 6
+     - 6
+     - 0
+   * - the sized netlist with both clock inverters and both forward inverters at 0.42 / 0.62 um, with the moves
+     - 21 to 23
+     - 64
+     - 45
+     - 19
+
+The placer's best 64 orders of the sized netlist, listed in the same scratch runs, all keep the two latches in one strip with MF shared, so the eight that the build tries stand for them.
 
 For one drawing at 22 sites, removing nets one at a time until the rest still held no routing left CI, D, DB, M, MF and SF: the master latch with the clock that reaches it from the far end. With the storage columns on Metal2 tracks the same search left CB, S and SF at the slave. The cell runs out of Metal1 rows where three or four nets cross a supply column beside a wide device, even though the placer's row count says they fit.
 
 What blocks 20 sites
 --------------------
 
-The flip-flop needs more crossing room than our graph offers, at any width we tried. The graph has seven Metal1 rows at the in-cell pitch, two of them in the channel, Metal2 only vertical on the block's tracks, and poly bars only between neighbouring gate columns. The placer's free-row estimate counts four rows at a supply column between narrow devices, but the gate contacts of the split columns beside it take the channel rows.
+The flip-flop needs more crossing room than our graph offers, in every drawing that the exact router decided, up to 27 sites. The graph has seven Metal1 rows at the in-cell pitch, two of them in the channel, Metal2 only vertical on the block's tracks, and poly bars only between neighbouring gate columns. The placer's free-row estimate counts four rows at a supply column between narrow devices, but it does not count the gate contacts of the split columns beside it, which need the channel rows too.
 
 We see three ways on, each a change of plan.
 

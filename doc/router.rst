@@ -66,6 +66,6 @@ Known limits
 ------------
 
 - The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. The test stays in ``tests/misses``.
-- Two copies of obc_dlat_x1's own first placement, side by side in one 24-site cell with a break between them, do not route (``tests/test_place_route.py``, a listed miss in ``tests/misses``). Each copy routes alone in 12 sites. Beside each other, the second copy's contact columns fall on the Metal2 tracks at other offsets than the latch's alone, and the latch leaned on one Metal2 join and on its side margin. In scratch runs at 018f970 with the second copy shifted by a wider break so that both copies sit on the tracks as the latch does, only the second copy's CLK and CLKB still clashed (14 clashing resources). The flip-flop is two such latches with shared clocks, and it meets the same limit (doc/design_review.rst, O12).
+- Two copies of obc_dlat_x1's own first placement, side by side in one 24-site cell with a break between them, do not route (``tests/test_place_route.py``, a listed miss in ``tests/misses``). Each copy routes alone in 12 sites. Beside each other, the second copy's contact columns fall on the Metal2 tracks at other offsets than the latch's alone, and the latch leaned on one Metal2 join and on its side margin. In scratch runs at 018f970 with the second copy shifted by a wider break so that both copies sit on the tracks as the latch does, only the second copy's CLK and CLKB still clashed (14 clashing resources). In a scratch run at 3ee9195 with a break widened so that the second copy starts exactly 12 sites after the first, both spread and flush right as the latch routes alone, PathFinder routed the pair in 25 passes. With its first placement the latch alone routes in only two of its twelve drawings at 12 sites, both spread and flush right, so the pair fails on its offsets, not on the search. The flip-flop is two such latches with shared clocks, and on it the exact router finds no routing at all (doc/design_review.rst, O12).
 - Metal2 runs only vertically, on the block's tracks, as the plan asks.
-- The flip-flop holds no routing on this graph in any drawing tried at 20 to 24 sites (doc/dff.rst, section "Layout").
+- The flip-flop holds no routing on this graph in any drawing that the build tries at 20, 22 and 24 sites (doc/dff.rst, section "Layout").

@@ -377,6 +377,8 @@ def command_route_proof(arguments):
 
 
 def parser():
+    from .exact import WORK
+
     top = argparse.ArgumentParser(prog="obcell", description="Draw IHP SG13G2 standard cells from transistor netlists "
                                   "and build their views. Run from the project's root.")
     commands = top.add_subparsers(dest="command", required=True, metavar="command")
@@ -432,7 +434,8 @@ def parser():
     sub.add_argument("--cdl", required=True, help="the cell's netlist")
     sub.add_argument("--cells", dest="cells_file", default=CELLS, help=f"cells file (default {CELLS})")
     sub.add_argument("--sites", required=True, help="widths in sites, as a comma-separated list")
-    sub.add_argument("--work", type=float, default=60.0, help="CP-SAT deterministic work units a drawing (default 60)")
+    sub.add_argument("--work", type=float, default=WORK,
+                     help=f"CP-SAT deterministic work units a drawing (default {WORK:g})")
     sub.add_argument("--workers", type=int, help="drawings at once, one thread each (default: the cores available)")
     sub.add_argument("--out", required=True, help="the report to write")
     add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "

@@ -73,7 +73,7 @@ def route_exact(graph, nets, rules, name="cell", check=None, work=WORK, rounds=8
         if len(terminals) < 2:
             continue
         demand = len(terminals) - 1
-        arcs, flows_in, flows_out = [], {}, {}
+        flows_in, flows_out = {}, {}
         for (owner, vertex), links in graph.edges.items():
             if owner not in (None, net) or vertex[0] == "pin":
                 continue
@@ -85,7 +85,6 @@ def route_exact(graph, nets, rules, name="cell", check=None, work=WORK, rounds=8
                     model.Add(flow <= demand * use[net, index])
                 flows_out.setdefault(vertex, []).append(flow)
                 flows_in.setdefault(other, []).append(flow)
-                arcs.append(flow)
         for vertex, index in graph.vertex_resource.items():
             if vertex in flows_in:
                 if (net, index) in use:

@@ -66,7 +66,7 @@ def prove(netlist, info, template, sites, work, workers=1):
     else:
         with get_context("fork").Pool(workers) as pool:
             results = pool.map(_verdict, jobs, chunksize=1)
-    return placements, sorted(results, key=lambda row: jobs.index(row[0]))
+    return placements, results
 
 
 def write_report(path, netlist_path, name, template, placements, results, work, command):

@@ -58,12 +58,13 @@ def route_exact(graph, nets, rules, name="cell", check=None, work=WORK, rounds=8
         if len(present) > 1:
             model.AddAtMostOne(present)
     for first, second in near:
-        # A landing's keep-out refuses Metal2 of its own net too, as landings_under_metal2 does.
-        keep = "keep" in (layers[first], layers[second])
+        # Contacts and vias keep their space within one net too, since no fill can close it, and a landing's
+        # keep-out refuses Metal2 of its own net, as landings_under_metal2 does.
+        any_net = bool({layers[first], layers[second]} & {"keep", "Cont", "Via1"})
         for net in nets:
             if (net, first) not in holds:
                 continue
-            others = [holds[other, second] for other in nets if (other, second) in holds and (other != net or keep)]
+            others = [holds[other, second] for other in nets if (other, second) in holds and (other != net or any_net)]
             if others:
                 model.Add(holds[net, first] + sum(others) <= 1)
 

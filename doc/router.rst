@@ -45,7 +45,7 @@ Poly that would leave a notch of one net costs more but is not barred, since the
 Exact router
 ------------
 
-``obcell/exact.py`` solves the same graph exactly with CP-SAT from OR-Tools. Each net may take each resource that screening leaves it, and its terminals must be joined by a flow from its first terminal to the others, through node resources that it takes. No shape may hold two nets, and two shapes closer than their layers' space may not hold two nets. A landing's keep-out refuses Metal2 of its own net as well, as the build's landing check does. Among the routings that remain, the solver takes the one of least total cost, with the costs of PathFinder.
+``obcell/exact.py`` solves the same graph exactly with CP-SAT from OR-Tools. Each net may take each resource that screening leaves it, and its terminals must be joined by a flow from its first terminal to the others, through node resources that it takes. No shape may hold two nets, and two shapes closer than their layers' space may not hold two nets. Contacts and vias keep their space within one net as well, since no fill can close a gap between them, and a landing's keep-out refuses Metal2 of its own net, as the build's landing check does. Among the routings that remain, the solver takes the one of least total cost, with the costs of PathFinder.
 
 A routing goes through the same finishing step and rule check as PathFinder's. A routing that the finishing step refuses is cut from the model with the resources that it names, and the solver runs again, up to eight rounds.
 

@@ -89,14 +89,15 @@ class FinishError(RouteError):
         self.layer, self.box = layer, box
 
 
-def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0, exact=None):
+def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0, exact=None,
+            builder=GraphBuilder):
     """One placement at one strip offset, routed; the cell and how many pins land on two tracks. With exact, a
     work limit, the exact router takes PathFinder's place."""
     base = Cell(name, width)
     frame(base, template)
     ties(base, template)
     devices = place_columns(base, template, placement, start, full, spread)
-    graph = GraphBuilder(devices, template, pins).build()
+    graph = builder(devices, template, pins).build()
     nets = sorted(graph.terminals)
     result = {}
 

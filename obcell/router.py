@@ -66,6 +66,7 @@ class GraphBuilder:
         self.fixed = {}
         for shape in self.cell.shapes:
             self.fixed.setdefault(shape.layer, []).append((shape.net, shape.box))
+        self.rows = self.t.rows
         self.columns_x = self.xs()
         self.graph = Graph()
 
@@ -87,7 +88,7 @@ class GraphBuilder:
 
     def metal1(self):
         g, h = self.graph, self.half
-        xs, rows = self.columns_x, self.t.rows
+        xs, rows = self.columns_x, self.rows
         for x in xs:
             for y in rows:
                 g.vertex_resource[("m1", x, y)] = g.resource([("Metal1", centred(x, y, 2 * h, 2 * h))], NODE)
@@ -111,12 +112,12 @@ class GraphBuilder:
         edge = r.nm("Mn_b") // 2 + pad_across // 2
         tracks = [x for x in t.pin_tracks(self.cell.width) if edge <= x <= self.cell.width - edge and x in self.columns_x]
         for x in tracks:
-            for y in t.rows:
+            for y in self.rows:
                 pad = centred(x, y, pad_across, pad_along)
                 g.vertex_resource[("m2", x, y)] = g.resource([("Metal2", pad)], NODE)
                 shapes = [("Via1", centred(x, y, via, via)), ("Metal1", centred(x, y, along, across)), ("Metal2", pad)]
                 g.join(("m1", x, y), ("m2", x, y), g.resource(shapes, VIA))
-            for low, high in zip(t.rows, t.rows[1:]):
+            for low, high in zip(self.rows, self.rows[1:]):
                 box = (x - pad_across // 2, low - pad_along // 2, x + pad_across // 2, high + pad_along // 2)
                 g.join(("m2", x, low), ("m2", x, high), g.resource([("Metal2", box)], SECOND * (high - low) / pitch))
 
@@ -134,7 +135,7 @@ class GraphBuilder:
         for index, line in enumerate(self.d.lines):
             vertex = ("gate", index)
             self.graph.terminals.setdefault(line.net, []).append(vertex)
-            for y in self.t.rows:
+            for y in self.rows:
                 for dx in shifts:
                     x = line.x + dx
                     for y_contact in self.contact_heights(line, x, y):
@@ -228,7 +229,7 @@ class GraphBuilder:
                 if left.net != right.net:
                     continue
                 halves = left.half == "both" and right.half == "both"
-                for y in self.t.rows if halves else channel:
+                for y in self.rows if halves else channel:
                     shapes = [("GatPoly", (left.x - bar // 2, y - bar // 2, right.x + bar // 2, y + bar // 2))]
                     shapes += [("GatPoly", box) for box in (reach(left, y, bar), reach(right, y, bar)) if box]
                     if self.poly_clear(shapes, {first, second}):
@@ -246,11 +247,11 @@ class GraphBuilder:
             if x not in self.columns_x:
                 raise RouteError(f"{self.cell.name}: strip of {strip.net} at x {x} nm lies inside the side margin")
             low, high = strip.box[1], strip.box[3]
-            covered = [y for y in self.t.rows if y - h < high and y + h > low]
+            covered = [y for y in self.rows if y - h < high and y + h > low]
             for y in covered:
                 g.join(vertex, ("m1", x, y), None, strip.net)
-            below = [y for y in self.t.rows if y + h <= low]
-            above = [y for y in self.t.rows if y - h >= high]
+            below = [y for y in self.rows if y + h <= low]
+            above = [y for y in self.rows if y - h >= high]
             for y in ([max(below)] if below else []) + ([min(above)] if above else []):
                 box = (strip.box[0], min(y - h, low), strip.box[2], max(y + h, high))
                 resource = g.resource([("Metal1", box)], STUB * abs(y - (low + high) / 2) / pitch, strip.net)
@@ -267,7 +268,7 @@ class GraphBuilder:
             vertex = ("pin", net)
             g.terminals.setdefault(net, []).append(vertex)
             for x in tracks:
-                for y in t.rows:
+                for y in self.rows:
                     single = [("Metal1", centred(x, y, length, across)), ("keep", centred(x, y, pad_across, pad_along))]
                     g.join(("m1", x, y), vertex, g.resource(single, SINGLE, net, label=(x, y)), net)
                     other = x + t.pin_pitch
@@ -407,8 +408,10 @@ def route(graph, nets, passes=16, name="cell", check=None):
             history[index] += 1.0
         pressure *= 1.6
     nets_left = sorted({net for net, _ in clashing})
-    raise RouteError(f"{name}: nets {', '.join(nets_left)} still clash after {passes} passes "
-                     f"({len(clashing)} clashing resources)")
+    problem = RouteError(f"{name}: nets {', '.join(nets_left)} still clash after {passes} passes "
+                         f"({len(clashing)} clashing resources)")
+    problem.used = used
+    raise problem
 
 
 def clashes(graph, used, occupants):

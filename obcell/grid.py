@@ -80,15 +80,18 @@ class GridBuilder(GraphBuilder):
 
     # POLY BARS
     def bars(self):
-        """A bar on a grid row between two lines of one net in different columns, the halves lengthened to meet
-        it; poly_clear refuses any bar that passes within Gat.b of another line or Gat.d of diffusion."""
+        """A bar between two lines of one net in different columns, the halves lengthened to meet it, at every half
+        bar width across the channel; poly_clear refuses any bar that passes within Gat.b of another line or Gat.d
+        of diffusion, so no bar passes poly of another net."""
         g, bar, pitch = self.graph, self.r.nm("Gat_a"), self.t.inner_pitch
+        step = bar // 2 - (bar // 2) % self.t.grid
+        heights = range(self.t.nmos_bottom, self.t.pmos_top, step)
         lines = list(enumerate(self.d.lines))
         for first, left in lines:
             for second, right in lines:
                 if left.net != right.net or left.x >= right.x:
                     continue
-                for y in self.rows:
+                for y in heights:
                     shapes = [("GatPoly", (left.x - bar // 2, y - bar // 2, right.x + bar // 2, y + bar // 2))]
                     shapes += [("GatPoly", box) for box in (reach(left, y, bar), reach(right, y, bar)) if box]
                     if self.poly_clear(shapes, {first, second}):

@@ -456,14 +456,18 @@ class Orders:
         return self.rows[key]
 
     def contacts(self, columns):
-        """Columns between two gates whose nets are internal in both rows lose their contact."""
-        result = list(columns)
-        for index in range(1, len(columns) - 1):
-            column = columns[index]
-            if (isinstance(column, Contact) and isinstance(columns[index - 1], Gate) and isinstance(columns[index + 1], Gate)
-                    and column.nmos in self.internal and column.pmos in self.internal):
-                result[index] = Contact(column.nmos, column.pmos, contacted=False)
-        return result
+        return contacts(columns, self.internal)
+
+
+def contacts(columns, internal):
+    """Columns between two gates whose nets are internal in both rows lose their contact."""
+    result = list(columns)
+    for index in range(1, len(columns) - 1):
+        column = columns[index]
+        if (isinstance(column, Contact) and isinstance(columns[index - 1], Gate) and isinstance(columns[index + 1], Gate)
+                and column.nmos in internal and column.pmos in internal):
+            result[index] = Contact(column.nmos, column.pmos, contacted=False)
+    return result
 
 
 def internal_nets(netlist, devices):

@@ -1,6 +1,9 @@
 import klayout.db as db
 
-from .columns import ColumnError, frame, place_columns, spread_columns, strip_starts, ties
+from .columns import ColumnError, frame, place_columns, spread_columns, strip_length, strip_starts, ties
+from .drawings import DrawingError, rebuilt
+from .exact import WORK
+from .grid import GridBuilder
 from .place import folded, orders
 from .router import GraphBuilder, RouteError, route
 from .shapes import Cell, distance
@@ -22,8 +25,9 @@ def check_netlist(netlist, info, template):
     folded(netlist, template.nmos_max, template.pmos_max, template.grid, template.finger_min)
 
 
-def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES, passes=PASSES):
-    """Shapes of one cell at the narrowest width from its planned sites up that routes."""
+def make_cell(netlist, info, template, drawing=None, extra_sites=EXTRA_SITES, passes=PASSES, say=None):
+    """Shapes of one cell: its chosen drawing while that still fits and routes, else the narrowest width from its
+    planned sites up that routes. say hears why a chosen drawing was left for the search."""
     check_netlist(netlist, info, template)
     planned = template.planned_width(netlist.name)
     if info.is_tap or not netlist.transistors:
@@ -32,15 +36,64 @@ def make_cell(netlist, info, template, placements=None, extra_sites=EXTRA_SITES,
         if info.is_tap:
             ties(cell, template)
         return cell
-    if placements is None:
-        placements = orders(netlist, template)
+    if drawing is not None:
+        try:
+            cell = chosen(netlist, info, template, drawing, extra_sites, passes)
+            cell.origin = " from its chosen drawing"
+            return cell
+        except (DrawingError, RouteError) as problem:
+            verb = "fits" if isinstance(problem, DrawingError) else "routes"
+            reason = str(problem).removeprefix(f"{netlist.name}: ")
+            if say is not None:
+                say(f"{netlist.name}: its chosen drawing in {drawing.source} no longer {verb} ({reason}); searching")
+    placements = orders(netlist, template)
     problems = []
     for width in range(planned, planned + (extra_sites + 1) * template.site, template.site):
         try:
-            return routed(netlist, template, placements, width, list(info.pins), passes)
+            cell = routed(netlist, template, placements, width, list(info.pins), passes)
+            cell.origin = f", placed after {placements[0].candidates} candidates"
+            return cell
         except RouteError as problem:
             problems.append(f"{width // template.site} sites: {problem}")
     raise RouteError(f"{netlist.name}: no placement routes; " + "; ".join(problems[:4]))
+
+
+def chosen(netlist, info, template, drawing, extra_sites=EXTRA_SITES, passes=PASSES):
+    """The cell drawn as its chosen drawing says, in one attempt; a DrawingError where the drawing no longer fits
+    the netlist or the template."""
+    name = netlist.name
+    placement = rebuilt(netlist, template, drawing.placement)
+    planned = template.planned_width(name) // template.site
+    if not planned <= drawing.sites <= planned + extra_sites:
+        raise DrawingError(f"{name}: the chosen {drawing.sites} sites lie outside the {planned} to "
+                           f"{planned + extra_sites} sites that the build tries")
+    if drawing.spread not in spreads(template) or (drawing.spread and not spread_columns(placement)):
+        raise DrawingError(f"{name}: the chosen spread of {drawing.spread} nm is not one that the build draws for this "
+                           f"placement")
+    width = drawing.sites * template.site
+    strip = strip_length(template, placement, drawing.spread)
+    low, high = template.margin, width - template.margin - strip
+    if not low <= drawing.start <= high:
+        raise DrawingError(f"{name}: the chosen start of {drawing.start} nm puts the diffusion strip of {strip} nm past "
+                           f"a side margin; in {width} nm it starts from {low} to {high} nm")
+    if drawing.start % template.grid:
+        raise DrawingError(f"{name}: the chosen start of {drawing.start} nm is off the {template.grid} nm grid")
+    try:
+        cell, _ = attempt(name, template, placement, drawing.start, width, list(info.pins), passes, drawing.full,
+                          drawing.spread, **router_options(drawing.router))
+    except ColumnError as problem:
+        raise DrawingError(str(problem)) from None
+    return cell
+
+
+def router_options(router):
+    """attempt()'s keyword arguments for a router of cells/drawings.toml: PathFinder on the routing graph, or the
+    exact router on the fine grid."""
+    if router == "pathfinder":
+        return {}
+    if router == "exact":
+        return {"exact": WORK, "builder": GridBuilder}
+    raise RouteError(f"no router {router!r}; the routers are pathfinder and exact")
 
 
 def routed(netlist, template, placements, width, pins, passes=PASSES):

@@ -11,8 +11,12 @@ BUILD = Path("build")
 RULES = BUILD / "rules" / "sg13g2_rules.json"
 TEMPLATE = Path("template/obcell.toml")
 CELLS = Path("cells/cells.toml")
+DRAWINGS = Path("cells/drawings.toml")
 KIT_CHARZ = BUILD / "charz" / "kit"
 SEQ = BUILD / "seq"
+
+# The build's routers, and the exact router on PathFinder's own graph, which wrote reports/route_proof_*.md
+PROOF_ROUTERS = ("pathfinder", "exact", "exact-coarse")
 
 
 def load_rules(path=RULES):
@@ -64,8 +68,8 @@ def command_rules(arguments):
 def command_cells(arguments):
     from .build import check_netlist, make_cell
     from .draw import to_layout, write_gds
+    from .drawings import read_drawings
     from .netlist import read_cdl
-    from .place import orders
     from .rulecheck import check_rules
     from .template import check_cell, drawn_ties, write_report
 
@@ -77,28 +81,29 @@ def command_cells(arguments):
     for name in cells:
         (BUILD / "gds" / f"{name}.gds").unlink(missing_ok=True)
 
-    # Every netlist is read and checked before any cell is drawn, since drawing takes minutes.
+    # Every netlist and the chosen drawings are read and checked before any cell is drawn, since drawing can take
+    # minutes.
     netlists = {}
     for name, info in cells.items():
         netlists[name] = read_cdl(Path("cells") / f"{name}.cdl", name, info.ports)
         check_netlist(netlists[name], info, template)
         template.planned_width(name)
+    drawings = read_drawings(Path(arguments.drawings))
 
     layouts, rows = {}, []
     for name, info in cells.items():
         began = time.monotonic()
         netlist = netlists[name]
-        placements = None
-        if netlist.transistors:
-            placements = orders(netlist, template)
-        layout = to_layout(make_cell(netlist, info, template, placements), rules)
+        if netlist.transistors and not info.is_tap and name not in drawings:
+            print(f"obcell: {name} has no chosen drawing in {arguments.drawings}; searching", flush=True)
+        cell = make_cell(netlist, info, template, drawings.get(name), say=lambda line: print(f"obcell: {line}", flush=True))
+        layout = to_layout(cell, rules)
         findings = check_cell(layout, layout.cell(name), template, info.is_tap)
         broken = check_rules(layout, name, rules)
         width = _width(layout, name, rules)
         rows.append((name, width, drawn_ties(layout, layout.cell(name), rules), findings, broken))
         layouts[name] = layout
-        searched = f", placed after {placements[0].candidates} candidates" if placements else ""
-        print(f"obcell: drew {name} in {width // template.site} sites{searched}, {time.monotonic() - began:.1f} s",
+        print(f"obcell: drew {name} in {width // template.site} sites{cell.origin}, {time.monotonic() - began:.1f} s",
               flush=True)
     report = BUILD / "reports" / "template.md"
     write_report(rows, template, report)
@@ -353,9 +358,15 @@ def command_check_constraints(arguments):
 # ARGUMENTS
 
 def command_route_proof(arguments):
+    from .drawings import read_drawings, write_drawings
     from .netlist import read_cdl, read_cells
-    from .proof import prove, write_report
+    from .proof import chosen_drawing, proof_options, prove, write_report
 
+    if not arguments.out and not arguments.choose:
+        raise ObcellError("route-proof needs --out, --choose or both")
+    if arguments.choose and arguments.router == "exact-coarse":
+        raise ObcellError("--choose needs a router that the build draws with, pathfinder or exact; exact-coarse "
+                          "serves the proofs only")
     rules = load_rules(arguments.rules)
     template = load_template(rules, arguments.template)
     cells = read_cells(arguments.cells_file)
@@ -367,13 +378,33 @@ def command_route_proof(arguments):
         sites = sorted({int(value) for value in arguments.sites.split(",")})
     except ValueError:
         raise ObcellError(f"--sites {arguments.sites!r} is not a list of whole site counts") from None
-    placements, results = prove(netlist, info, template, sites, arguments.work, arguments.workers or os.cpu_count())
+    drawings_path = Path(arguments.drawings)
+    if arguments.choose and drawings_path.exists():
+        read_drawings(drawings_path)
+
+    options = proof_options(arguments.router, arguments.work)
+    placements, results = prove(netlist, info, template, sites, options, arguments.workers or os.cpu_count())
     command = (f"obcell route-proof {arguments.cell} --cdl {arguments.cdl} --cells {arguments.cells_file} "
-               f"--sites {','.join(map(str, sites))} --work {arguments.work:g} --out {arguments.out}")
-    write_report(Path(arguments.out), arguments.cdl, arguments.cell, template, placements, results, arguments.work,
-                 command)
-    routed = sum(verdict == "routes" for _, verdict, _ in results)
-    print(f"obcell: wrote {arguments.out} ({len(results)} drawings, {routed} route)")
+               f"--sites {','.join(map(str, sites))} --router {arguments.router}")
+    if arguments.router != "pathfinder":
+        command += f" --work {arguments.work:g}"
+    if arguments.out:
+        command += f" --out {arguments.out}"
+    if arguments.choose:
+        command += " --choose" + (f" --drawings {arguments.drawings}" if drawings_path != DRAWINGS else "")
+        drawing = chosen_drawing(arguments.cell, sites, placements, results, len(info.pins), arguments.router,
+                                 f"# Written by `{command}`.")
+    if arguments.out:
+        write_report(Path(arguments.out), arguments.cdl, arguments.cell, template, placements, results,
+                     arguments.router, arguments.work, command)
+        routed = sum(verdict == "routes" for _, verdict, _, _ in results)
+        print(f"obcell: wrote {arguments.out} ({len(results)} drawings, {routed} route)")
+    if arguments.choose:
+        drawings = read_drawings(drawings_path) if drawings_path.exists() else {}
+        drawings[arguments.cell] = drawing
+        write_drawings(drawings_path, drawings, list(read_cells(CELLS)) if CELLS.exists() else [])
+        print(f"obcell: wrote {arguments.cell}'s chosen drawing to {drawings_path}: {drawing.sites} sites, "
+              f"{drawing.stacks} stacks, a spread of {drawing.spread} nm, the strip from {drawing.start} nm")
 
 
 def parser():
@@ -383,11 +414,13 @@ def parser():
                                   "and build their views. Run from the project's root.")
     commands = top.add_subparsers(dest="command", required=True, metavar="command")
 
-    def add(name, function, description, cells=True):
+    def add(name, function, description, cells=True, draws=False):
         sub = commands.add_parser(name, help=description, description=description)
         sub.set_defaults(function=function)
         sub.add_argument("--rules", default=RULES, help=f"rule table (default {RULES})")
         sub.add_argument("--template", default=TEMPLATE, help=f"row template (default {TEMPLATE})")
+        if draws:
+            sub.add_argument("--drawings", default=DRAWINGS, help=f"each cell's chosen drawing (default {DRAWINGS})")
         if cells:
             sub.add_argument("cells", nargs="*", help=f"cells of {CELLS}; all of them if none is named")
         return sub
@@ -397,8 +430,9 @@ def parser():
     sub.set_defaults(function=command_rules)
     sub.add_argument("--kit-table", help="the kit's DRC rule table (default: the one under $PDK_ROOT)")
     sub.add_argument("--out", default=RULES, help=f"where to write it (default {RULES})")
-    add("cells", command_cells, "draw each cell, check it against the row template and the kit's layout rules "
-        "and write its GDS")
+    add("cells", command_cells, "draw each cell from its chosen drawing, or search where it has none or that no "
+        "longer fits or routes, check it against the row template and the kit's layout rules and write its GDS",
+        draws=True)
     add("lef", command_lef, "write each cell's LEF and the site's from the built GDS")
     add("pins", command_pins, "report each pin's Metal2 tracks and legal Via1 landings from the built LEF")
     add("verilog", command_verilog, "write each cell's Verilog model with delays from the typical Liberty")
@@ -428,16 +462,24 @@ def parser():
     sub.add_argument("corner", help="the corner that it ran at")
     sub.add_argument("output", help="a file holding what signoff sim printed")
     sub = add("route-proof", command_route_proof, "try every drawing of one netlist that the build would try with "
-              "the exact router, and report which route, which hold no routing and which it could not decide",
-              cells=False)
+              "one router, report which route, which hold no routing and which it could not decide, and with "
+              "--choose write the drawing that the build's search would take as the cell's chosen drawing",
+              cells=False, draws=True)
     sub.add_argument("cell", help="the cell's name in the cells file")
     sub.add_argument("--cdl", required=True, help="the cell's netlist")
     sub.add_argument("--cells", dest="cells_file", default=CELLS, help=f"cells file (default {CELLS})")
     sub.add_argument("--sites", required=True, help="widths in sites, as a comma-separated list")
+    sub.add_argument("--router", choices=PROOF_ROUTERS, default="exact",
+                     help="pathfinder: the build's PathFinder on the routing graph, whose failures prove nothing; "
+                     "exact: the exact router on the fine grid; exact-coarse: the exact router on PathFinder's "
+                     "routing graph, which wrote reports/route_proof_*.md (default exact)")
     sub.add_argument("--work", type=float, default=WORK,
-                     help=f"CP-SAT deterministic work units a drawing (default {WORK:g})")
+                     help=f"CP-SAT deterministic work units a drawing for the exact routers (default {WORK:g})")
     sub.add_argument("--workers", type=int, help="drawings at once, one thread each (default: the cores available)")
-    sub.add_argument("--out", required=True, help="the report to write")
+    sub.add_argument("--out", help="the report to write; needed unless --choose is given")
+    sub.add_argument("--choose", action="store_true",
+                     help="write the drawing that the build's search would take, the narrowest that routes, into "
+                     "the drawings file; fails and writes nothing where no drawing routes")
     add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "
         "setup and hold and with the characteriser's references")
     return top

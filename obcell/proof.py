@@ -1,14 +1,20 @@
 from dataclasses import dataclass
 from multiprocessing import get_context
 
-from .build import PASSES, attempt, check_netlist, spreads
+from .build import PASSES, attempt, check_netlist, router_options, spreads
 from .columns import ColumnError, spread_columns, strip_starts
+from .drawings import Drawing, placement_text
+from .errors import ObcellError
 from .exact import NoRouting
 from .place import orders
 from .router import RouteError
 from .shapes import Cell
 
 VERDICTS = ("routes", "no routing", "undecided", "does not fit")
+
+
+class ChoiceError(ObcellError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -37,30 +43,43 @@ def variants(netlist, template, placements, sites):
     return found
 
 
+def proof_options(router, work):
+    """attempt()'s keyword arguments for a router of the proof, the exact router's with this work limit."""
+    if router == "exact-coarse":
+        return {"exact": work}
+    options = router_options(router)
+    if "exact" in options:
+        options["exact"] = work
+    return options
+
+
 # One set of inputs for each worker process, passed by fork rather than by pickling
 _JOB = {}
 
 
 def _verdict(variant):
-    netlist, info, template, placements, work = (_JOB[key] for key in ("netlist", "info", "template", "placements", "work"))
+    """A drawing's verdict and message, and with a routing the count of pins that land on two tracks."""
+    netlist, info, template, placements, options = (_JOB[key] for key in ("netlist", "info", "template", "placements",
+                                                                            "options"))
     try:
-        attempt(netlist.name, template, placements[variant.placement], variant.start, variant.sites * template.site,
-                list(info.pins), PASSES, variant.full, variant.spread, exact=work)
-        return variant, "routes", ""
+        _, doubled = attempt(netlist.name, template, placements[variant.placement], variant.start,
+                             variant.sites * template.site, list(info.pins), PASSES, variant.full, variant.spread,
+                             **options)
+        return variant, "routes", "", doubled
     except NoRouting as problem:
-        return variant, "no routing", str(problem)
+        return variant, "no routing", str(problem), None
     except ColumnError as problem:
-        return variant, "does not fit", str(problem)
+        return variant, "does not fit", str(problem), None
     except RouteError as problem:
-        return variant, "undecided", str(problem)
+        return variant, "undecided", str(problem), None
 
 
-def prove(netlist, info, template, sites, work, workers=1):
-    """The exact router's verdict on each drawing that the build would try at each width."""
+def prove(netlist, info, template, sites, options, workers=1):
+    """A router's verdict on each drawing that the build would try at each width; options are attempt()'s."""
     check_netlist(netlist, info, template)
     placements = orders(netlist, template)
     jobs = [variant for count in sites for variant in variants(netlist, template, placements, count)]
-    _JOB.update(netlist=netlist, info=info, template=template, placements=placements, work=work)
+    _JOB.update(netlist=netlist, info=info, template=template, placements=placements, options=options)
     if workers == 1:
         results = [_verdict(variant) for variant in jobs]
     else:
@@ -69,25 +88,71 @@ def prove(netlist, info, template, sites, work, workers=1):
     return placements, results
 
 
-def write_report(path, netlist_path, name, template, placements, results, work, command):
+# CHOICE
+
+def choose(results, pins):
+    """The routed drawing that the build's search would draw: the narrowest width with a routing; there the first
+    stacks, spread and placement in the build's order that route at any start; and of its starts the first with
+    the most pins on two tracks, stopping where all pins are, as routed() takes them. None if nothing routes."""
+    routings = [(variant, doubled) for variant, verdict, _, doubled in results if verdict == "routes"]
+    if not routings:
+        return None
+    sites = min(variant.sites for variant, _ in routings)
+
+    def order(variant):
+        return not variant.full, variant.spread, variant.placement
+
+    first = min(order(variant) for variant, _ in routings if variant.sites == sites)
+    best = None
+    for variant, doubled in routings:
+        if variant.sites != sites or order(variant) != first:
+            continue
+        if best is None or doubled > best[1]:
+            best = variant, doubled
+        if doubled == pins:
+            break
+    return best[0]
+
+
+def chosen_drawing(name, sites, placements, results, pins, router, comment):
+    """The entry of cells/drawings.toml for the drawing that choose() takes; a ChoiceError if none routes."""
+    variant = choose(results, pins)
+    if variant is None:
+        raise ChoiceError(f"{name}: no drawing routes at {', '.join(map(str, sites))} sites with {router}, so there "
+                          f"is none to choose; nothing written")
+    return Drawing(name, variant.sites, placement_text(placements[variant.placement]),
+                   "full" if variant.full else "short", variant.spread, variant.start, router, comment)
+
+
+def write_report(path, netlist_path, name, template, placements, results, router, work, command):
     lines = [f"# Routing proof of {name}", "",
-             f"Written by `{command}`. Do not edit; run the command again.", "",
-             f"The exact router (obcell/exact.py) takes PathFinder's place for each drawing that the build tries, "
-             f"with the netlist {netlist_path}, at a work limit of {work:g} deterministic units a drawing. "
-             f"'no routing' is a proof on the routing graph; 'undecided' is a run that reached its limit and "
-             f"proves nothing.", "",
+             f"Written by `{command}`. Do not edit; run the command again.", "", _opening(netlist_path, router, work), "",
              "| sites | drawings | routes | no routing | undecided | does not fit |", "|---|---|---|---|---|---|"]
-    for sites in sorted({variant.sites for variant, _, _ in results}):
-        mine = [verdict for variant, verdict, _ in results if variant.sites == sites]
+    for sites in sorted({variant.sites for variant, _, _, _ in results}):
+        mine = [verdict for variant, verdict, _, _ in results if variant.sites == sites]
         lines.append(f"| {sites} | {len(mine)} | " + " | ".join(str(mine.count(v)) for v in VERDICTS) + " |")
     lines += ["", "## Placements", "", "| placement | sites of the strip | breaks | columns |", "|---|---|---|---|"]
     for number, placement in enumerate(placements):
         key = " ".join(f"{a}/{b}" for a, b in placement.key()).replace("|", "\\|")
         lines.append(f"| {number} | {placement.sites(template)} | {placement.breaks()} | {key} |")
-    lines += ["", "## Drawings", "", "| sites | placement | stacks | spread (nm) | start (nm) | verdict |",
-              "|---|---|---|---|---|---|"]
-    for variant, verdict, _ in results:
+    lines += ["", "## Drawings", "",
+              "| sites | placement | stacks | spread (nm) | start (nm) | verdict | pins on two tracks |",
+              "|---|---|---|---|---|---|---|"]
+    for variant, verdict, _, doubled in results:
         stacks = "full" if variant.full else "short"
-        lines.append(f"| {variant.sites} | {variant.placement} | {stacks} | {variant.spread} | {variant.start} | {verdict} |")
+        lines.append(f"| {variant.sites} | {variant.placement} | {stacks} | {variant.spread} | {variant.start} | "
+                     f"{verdict} | {'-' if doubled is None else doubled} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def _opening(netlist_path, router, work):
+    """The report's first paragraph: which router ran, on which graph, and what its verdicts mean."""
+    if router == "pathfinder":
+        return (f"PathFinder (obcell/router.py), the build's router, routes each drawing that the build tries on the "
+                f"routing graph, with the netlist {netlist_path}, in up to {PASSES} passes. It proves nothing, so "
+                f"'undecided' is a drawing that it did not route and 'no routing' does not occur.")
+    graph = "the fine grid of obcell/grid.py" if router == "exact" else "the routing graph"
+    return (f"The exact router (obcell/exact.py) takes PathFinder's place for each drawing that the build tries, on "
+            f"{graph}, with the netlist {netlist_path}, at a work limit of {work:g} deterministic units a drawing. "
+            f"'no routing' is a proof on {graph}; 'undecided' is a run that reached its limit and proves nothing.")

@@ -15,6 +15,8 @@ class Cell:
     width: int
     shapes: list = field(default_factory=list)
     labels: dict = field(default_factory=dict)
+    # How the build came to this drawing, in the words of its log line
+    origin: str = field(default="", compare=False)
 
     def add(self, layer, net, box):
         self.shapes.append(Shape(layer, net, tuple(int(v) for v in box)))

@@ -110,6 +110,6 @@ def test_cells_says_each_cell_with_its_time_and_names_the_report(project_copy):
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert re.fullmatch(r"obcell: drew obc_tap in 1 sites, [0-9.]+ s", lines[0])
-    assert re.fullmatch(r"obcell: drew obc_tie in 3 sites, placed after \d+ candidates, [0-9.]+ s", lines[1])
+    assert re.fullmatch(r"obcell: drew obc_tie in 3 sites from its chosen drawing, [0-9.]+ s", lines[1])
     assert lines[2] == "obcell: wrote build/reports/template.md"
     assert "| cell |" not in done.stdout

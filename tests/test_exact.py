@@ -136,10 +136,11 @@ def test_route_proof_refuses_garbled_sites_and_a_missing_netlist(tmp_path, monke
 def test_the_report_counts_each_verdict_by_width_and_escapes_breaks(template, latch, tmp_path):
     from obcell.proof import Variant, write_report
     placement = latch[0]
-    results = [(Variant(12, 0, True, 0, 105), "routes", ""), (Variant(12, 0, False, 0, 105), "no routing", ""),
-               (Variant(13, 0, True, 0, 105), "undecided", ""), (Variant(13, 0, True, 85, 105), "undecided", "")]
+    results = [(Variant(12, 0, True, 0, 105), "routes", "", 2), (Variant(12, 0, False, 0, 105), "no routing", "", None),
+               (Variant(13, 0, True, 0, 105), "undecided", "", None), (Variant(13, 0, True, 85, 105), "undecided", "", None)]
     path = tmp_path / "proof.md"
-    write_report(path, "x.cdl", "obc_dlat_x1", template, [placement], results, 60.0, "obcell route-proof")
+    write_report(path, "x.cdl", "obc_dlat_x1", template, [placement], results, "exact-coarse", 60.0, "obcell route-proof")
     text = path.read_text()
     assert "| 12 | 2 | 1 | 1 | 0 | 0 |" in text and "| 13 | 2 | 0 | 0 | 2 | 0 |" in text
+    assert "| 12 | 0 | full | 0 | 105 | routes | 2 |" in text and "| 13 | 0 | full | 85 | 105 | undecided | - |" in text
     assert "\\|/\\|" in text and " |/| " not in text

@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 VENV := build/venv
 OBCELL := $(VENV)/bin/python -m obcell
-SOURCES := $(wildcard obcell/*.py) cells/cells.toml $(wildcard cells/*.cdl) template/obcell.toml
+SOURCES := $(wildcard obcell/*.py) cells/cells.toml cells/drawings.toml $(wildcard cells/*.cdl) template/obcell.toml
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 FLOW_STAGES := synth floorplan place cts route finish
 

@@ -6,7 +6,7 @@ The router connects the device columns of one cell on a routing graph of the who
 - ``obcell/shapes.py`` holds the shape model: a cell's boxes by layer and net, and its labels.
 - ``obcell/columns.py`` draws the frame (boundary, rails, wells, implants, tie lines) and the device columns (diffusion, contact stacks with their Metal1 strips, gate poly), and returns the strips and gate lines that the router connects.
 - ``obcell/router.py`` builds the routing graph and runs the negotiation.
-- ``obcell/build.py`` tries widths, placements and strip offsets, draws the chosen routes into the cell, closes each net's own notches, grows short polygons to the minimum areas and runs our rule check.
+- ``obcell/build.py`` draws each cell's chosen drawing, or tries widths, placements and strip offsets where it has none, draws the chosen routes into the cell, closes each net's own notches, grows short polygons to the minimum areas and runs our rule check.
 
 ``obcell/draw.py`` turns the same cell object into a klayout.db layout, so the router and the drawing step share their objects and no helper of the router is imported by the drawing.
 
@@ -55,7 +55,16 @@ The solver has three outcomes, and only the first is a routing.
 - A proof that the graph holds no routing, raised as ``NoRouting``. After a finishing cut the same outcome only says that nothing was left, and is not a proof.
 - A run that reached its work limit, which decides nothing.
 
-The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build does not use the exact router. ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. On obc_dlat_x1 at 12 sites the two routers agree on the drawings that ``tests/test_exact.py`` tries: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
+The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build uses the exact router only for a chosen drawing that names it (section "Chosen drawings"). ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. With ``--router exact`` it runs on the fine grid of ``obcell/grid.py``, and with ``--router exact-coarse`` on the routing graph above, as it did for ``reports/route_proof_*.md``. On obc_dlat_x1 at 12 sites the two routers agree on the drawings that ``tests/test_exact.py`` tries: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
+
+Chosen drawings
+---------------
+
+The search over widths, placements, stacks, spreads and starts took 27 s for obc_xor2_x1 and 44 s for obc_dlat_x1 in one build at 8fb436a, and would take far longer for the flip-flop. It runs in ``obcell route-proof`` and not in the build, and from their chosen drawings all fourteen cells draw in 4 s. ``route-proof CELL ... --choose`` routes every drawing that the build would try at the given widths and writes the one that the build's search would take into ``cells/drawings.toml``: the narrowest width with a routing, there the first stacks, spread and placement in the build's order that route, and of that placement's starts the first with the most pins on two tracks. With ``--router pathfinder`` this is the drawing that the search draws, and each cell's GDS from its entry is byte-equal to the search's.
+
+An entry gives the width in sites, the placement, the stacks (``full`` or ``short``), the spread and start in nm, and the router (``pathfinder`` or ``exact``). The placement names gate columns by their folded devices (``MN3/MP3``, with ``-`` for an empty row), contact columns by their nets and breaks as ``|``. The build rebuilds it from the cell's own netlist without the placer. Every folded device must appear once, each between its own drain and source, and the uncontacted columns and internal nets are found as the placer finds them.
+
+``obcell cells`` draws the entry in one routing. A placement that no longer matches the netlist, a width outside the planned sites and the four above them, a spread that the build does not draw or a start that puts the strip past a side margin no longer fits. A drawing that fails to route no longer routes. In either case the build names the case and its reason and searches as before.
 
 Checks before a cell is written
 -------------------------------

@@ -45,7 +45,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | command | does | own options |
 |---|---|---|
 | `rules` | writes the rule table from c4m-pdk-ihpsg13g2 and the kit's DRC rule table | `--kit-table`, `--out` |
-| `cells` | draws each cell, checks it against the row template and the kit's width, space, enclosure and area rules, writes `reports/template.md`, and writes the GDS only if every cell fits and is clean | |
+| `cells` | draws each cell from its chosen drawing in `cells/drawings.toml`, or searches where it has none or where that no longer fits or routes, checks it against the row template and the kit's width, space, enclosure and area rules, writes `reports/template.md`, and writes the GDS only if every cell fits and is clean | `--drawings` |
 | `lef` | writes each cell's LEF and the site's LEF from the built GDS, with each signal pin's antenna gate or diffusion area | |
 | `pins` | writes `reports/pins.md`: each signal pin's Metal2 tracks and legal Via1 landings, read from the built LEF | |
 | `charz` | characterises the extracted netlists with ngspice into `build/charz/`, or with `--kit` the kit cells that ours are compared with, at the points of `reports/area.md` only, into `build/charz/kit/` | `--corner` (repeatable), `--workers`, `--kit` |
@@ -58,8 +58,10 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `views` | checks that every view of every cell is built, and only then copies them to their committed paths | |
 | `names` | prints the cells of `cells/cells.toml` on one line, with `--kit` the kit cells that they are compared with, or with `--corners` the specification's corners; the Makefile reads its lists this way | `--kit`, `--corners` |
 | `sweep-figures` | stores what `signoff sim` printed for a sequential cell's bench at one corner in `build/seq/CELL_CORNER.json` | the bench, cell, corner and the file holding the printout |
-| `route-proof` | runs the exact router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; the reports of the flip-flop are `reports/route_proof_*.md` (doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--work`, `--workers`, `--out` |
+| `route-proof` | runs one router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; with `--choose` it writes the drawing that the build's search would take into the drawings file as the cell's entry. `--router` is `exact` (the default, the exact router on the fine grid), `pathfinder` (the build's PathFinder, whose failures stay undecided) or `exact-coarse` (the exact router on PathFinder's graph, which wrote the flip-flop's reports `reports/route_proof_*.md`, doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--router`, `--work`, `--workers`, `--out`, `--choose`, `--drawings` |
 | `check-constraints` | compares each latch's independent sweep with the setup and hold of its Liberty at the benches' 50 ps point, within 1.5 ps, and its reference D-to-Q with the characteriser's, within 2% | |
+
+`cells/drawings.toml` holds each cell's chosen drawing: its width in sites, its placement, full or short contact stacks, the strip's spread and start, and its router. `obcell cells` draws that drawing in one routing and prints `from its chosen drawing`. Where a cell has no entry, or its entry no longer fits the netlist or the template or no longer routes, it says which and why, and searches as before through placements, widths up to four sites past the planned ones, stacks, spreads and starts. A missing or garbled file stops it before any cell is drawn. Each entry is written by the `route-proof ... --choose` command in the comment above it, and after a change to a netlist, the rules or the template we run that command again and commit the file with the change. `--drawings` names another file.
 
 A user error ends in one line that starts with `obcell:` and a non-zero exit. A Python traceback is a bug.
 
@@ -68,15 +70,15 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 - `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A whole run also plants each fault of `signoff/obcell.toml` in a copy of the project and checks that the named check catches it.
 - The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, ours and the compared kit cells', and ngspice for the characterisation itself.
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the routed block.
-- OR-Tools, pinned in `requirements.txt` as `ortools`, for the exact router's CP-SAT solver (doc/router.rst, section "Exact router"). The build does not use it; `route-proof` and its tests do.
+- OR-Tools, pinned in `requirements.txt` as `ortools`, for the exact router's CP-SAT solver (doc/router.rst, section "Exact router"). The build uses it only for a chosen drawing whose router is `exact`; `route-proof` and its tests use it.
 - GNU make, GNU patch (the planted faults and their tests apply patches) and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 
 ## Layout
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), exact (the exact router), proof (routing proofs), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
-| `cells/` | one CDL per cell and `cells.toml` |
+| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), exact (the exact router), proof (routing proofs and the choice of a drawing), drawings (the chosen drawings file and placement strings), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
+| `cells/` | one CDL per cell, `cells.toml` and `drawings.toml`, each cell's chosen drawing, written by `obcell route-proof --choose` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |
 | `benches/` | ngspice decks for the specification's rows |

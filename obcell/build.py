@@ -143,9 +143,10 @@ class FinishError(RouteError):
 
 
 def attempt(name, template, placement, start, width, pins, passes=PASSES, full=True, spread=0, exact=None,
-            builder=GraphBuilder):
+            builder=GraphBuilder, core=None):
     """One placement at one strip offset, routed; the cell and how many pins land on two tracks. With exact, a
-    work limit, the exact router takes PathFinder's place."""
+    work limit, the exact router takes PathFinder's place. With core, a work limit too, a proof of no routing
+    carries the nets and columns that find_core names."""
     base = Cell(name, width)
     frame(base, template)
     ties(base, template)
@@ -183,8 +184,13 @@ def attempt(name, template, placement, start, width, pins, passes=PASSES, full=T
     if exact is None:
         route(graph, nets, passes, name, check)
     else:
-        from .exact import route_exact
-        route_exact(graph, nets, template.rules, name, check, exact)
+        from .exact import NoRouting, find_core, route_exact
+        try:
+            route_exact(graph, nets, template.rules, name, check, exact)
+        except NoRouting as problem:
+            if core is not None:
+                problem.core = find_core(graph, nets, template.rules, devices.positions, name, core)
+            raise
     findings = rule_findings(result["cell"], template.rules)
     if findings:
         raise RouteError(f"{name}: the routed cell breaks {'; '.join(findings[:3])}")

@@ -383,11 +383,17 @@ def command_route_proof(arguments):
         read_drawings(drawings_path)
 
     options = proof_options(arguments.router, arguments.work)
+    if arguments.core:
+        if arguments.router == "pathfinder":
+            raise ObcellError("--core needs an exact router; PathFinder proves nothing")
+        options["core"] = arguments.work
     placements, results = prove(netlist, info, template, sites, options, arguments.workers or os.cpu_count())
     command = (f"obcell route-proof {arguments.cell} --cdl {arguments.cdl} --cells {arguments.cells_file} "
                f"--sites {','.join(map(str, sites))} --router {arguments.router}")
     if arguments.router != "pathfinder":
         command += f" --work {arguments.work:g}"
+    if arguments.core:
+        command += " --core"
     if arguments.out:
         command += f" --out {arguments.out}"
     if arguments.choose:
@@ -397,7 +403,7 @@ def command_route_proof(arguments):
     if arguments.out:
         write_report(Path(arguments.out), arguments.cdl, arguments.cell, template, placements, results,
                      arguments.router, arguments.work, command)
-        routed = sum(verdict == "routes" for _, verdict, _, _ in results)
+        routed = sum(result.verdict == "routes" for result in results)
         print(f"obcell: wrote {arguments.out} ({len(results)} drawings, {routed} route)")
     if arguments.choose:
         drawings = read_drawings(drawings_path) if drawings_path.exists() else {}
@@ -480,6 +486,9 @@ def parser():
     sub.add_argument("--choose", action="store_true",
                      help="write the drawing that the build's search would take, the narrowest that routes, into "
                      "the drawings file; fails and writes nothing where no drawing routes")
+    sub.add_argument("--core", action="store_true",
+                     help="for each drawing with no routing, name the nets and columns whose resources alone hold "
+                     "none, within the same work limit")
     add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "
         "setup and hold and with the characteriser's references")
     return top

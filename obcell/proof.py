@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 from multiprocessing import get_context
+from typing import NamedTuple
 
 from .build import PASSES, attempt, check_netlist, router_options, spreads
 from .columns import ColumnError, spread_columns, strip_starts
@@ -24,6 +25,16 @@ class Variant:
     full: bool
     spread: int
     start: int
+
+
+class Result(NamedTuple):
+    """A drawing's verdict and message; with a routing, the count of pins on two tracks; with a proof of no
+    routing and --core, the core's nets, columns and whether each drop was decided."""
+    variant: Variant
+    verdict: str
+    message: str
+    doubled: int = None
+    core: tuple = None
 
 
 def variants(netlist, template, placements, sites):
@@ -65,13 +76,13 @@ def _verdict(variant):
         _, doubled = attempt(netlist.name, template, placements[variant.placement], variant.start,
                              variant.sites * template.site, list(info.pins), PASSES, variant.full, variant.spread,
                              **options)
-        return variant, "routes", "", doubled
+        return Result(variant, "routes", "", doubled)
     except NoRouting as problem:
-        return variant, "no routing", str(problem), None
+        return Result(variant, "no routing", str(problem), core=getattr(problem, "core", None))
     except ColumnError as problem:
-        return variant, "does not fit", str(problem), None
+        return Result(variant, "does not fit", str(problem))
     except RouteError as problem:
-        return variant, "undecided", str(problem), None
+        return Result(variant, "undecided", str(problem))
 
 
 def prove(netlist, info, template, sites, options, workers=1):
@@ -94,7 +105,7 @@ def choose(results, pins):
     """The routed drawing that the build's search would draw: the narrowest width with a routing; there the first
     stacks, spread and placement in the build's order that route at any start; and of its starts the first with
     the most pins on two tracks, stopping where all pins are, as routed() takes them. None if nothing routes."""
-    routings = [(variant, doubled) for variant, verdict, _, doubled in results if verdict == "routes"]
+    routings = [(result.variant, result.doubled) for result in results if result.verdict == "routes"]
     if not routings:
         return None
     sites = min(variant.sites for variant, _ in routings)
@@ -128,20 +139,25 @@ def write_report(path, netlist_path, name, template, placements, results, router
     lines = [f"# Routing proof of {name}", "",
              f"Written by `{command}`. Do not edit; run the command again.", "", _opening(netlist_path, router, work), "",
              "| sites | drawings | routes | no routing | undecided | does not fit |", "|---|---|---|---|---|---|"]
-    for sites in sorted({variant.sites for variant, _, _, _ in results}):
-        mine = [verdict for variant, verdict, _, _ in results if variant.sites == sites]
+    for sites in sorted({result.variant.sites for result in results}):
+        mine = [result.verdict for result in results if result.variant.sites == sites]
         lines.append(f"| {sites} | {len(mine)} | " + " | ".join(str(mine.count(v)) for v in VERDICTS) + " |")
     lines += ["", "## Placements", "", "| placement | sites of the strip | breaks | columns |", "|---|---|---|---|"]
     for number, placement in enumerate(placements):
         key = " ".join(f"{a}/{b}" for a, b in placement.key()).replace("|", "\\|")
         lines.append(f"| {number} | {placement.sites(template)} | {placement.breaks()} | {key} |")
+    cores = any(result.core for result in results)
     lines += ["", "## Drawings", "",
-              "| sites | placement | stacks | spread (nm) | start (nm) | verdict | pins on two tracks |",
-              "|---|---|---|---|---|---|---|"]
-    for variant, verdict, _, doubled in results:
+              "| sites | placement | stacks | spread (nm) | start (nm) | verdict | pins on two tracks |"
+              + (" core |" if cores else ""), "|---|---|---|---|---|---|---|" + ("---|" if cores else "")]
+    for result in results:
+        variant, doubled = result.variant, result.doubled
         stacks = "full" if variant.full else "short"
         lines.append(f"| {variant.sites} | {variant.placement} | {stacks} | {variant.spread} | {variant.start} | "
-                     f"{verdict} | {'-' if doubled is None else doubled} |")
+                     f"{result.verdict} | {'-' if doubled is None else doubled} |"
+                     + (f" {core_text(result.core)} |" if cores else ""))
+    if cores:
+        lines += core_section(placements, results)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -156,3 +172,39 @@ def _opening(netlist_path, router, work):
     return (f"The exact router (obcell/exact.py) takes PathFinder's place for each drawing that the build tries, on "
             f"{graph}, with the netlist {netlist_path}, at a work limit of {work:g} deterministic units a drawing. "
             f"'no routing' is a proof on {graph}; 'undecided' is a run that reached its limit and proves nothing.")
+
+
+# CORES
+
+def core_text(core):
+    """A core in one cell of a table: its nets, then the numbers of its columns."""
+    if not core:
+        return "-"
+    nets, columns, decided = core
+    return f"{' '.join(nets)}; columns {' '.join(map(str, columns))}" + ("" if decided else "; not minimal")
+
+
+def core_section(placements, results):
+    """The cores grouped by knot: the same nets over columns that hold the same gates and contacts."""
+    knots = {}
+    for result in results:
+        if not result.core:
+            continue
+        nets, columns, decided = result.core
+        key = placements[result.variant.placement].key()
+        knot = (tuple(nets), tuple("/".join(key[number]) for number in columns))
+        knots.setdefault(knot, []).append((result.variant, decided))
+    lines = ["", "## Cores", "",
+             "For each drawing with no routing, CP-SAT names nets and columns whose resources alone hold no routing "
+             "(obcell/exact.py, find_core): one assumption for each net and each column, where a net left out need "
+             "not be routed and a column left out keeps no space between nets. Each member is then dropped in turn "
+             "while the rest still holds no routing within the work limit. A core marked 'not minimal' had a drop "
+             "that the work limit left undecided. Drawings whose cores hold the same nets over columns of the same "
+             "gates and contacts share a knot.", "",
+             "| knot | nets | columns | drawings | minimal |", "|---|---|---|---|---|"]
+    order = sorted(knots.items(), key=lambda item: (-len(item[1]), len(item[0][0]), item[0]))
+    for number, ((nets, columns), found) in enumerate(order, 1):
+        text = " ".join(columns).replace("|", "\\|")
+        minimal = sum(decided for _, decided in found)
+        lines.append(f"| {number} | {' '.join(nets)} | {text} | {len(found)} | {minimal} of {len(found)} |")
+    return lines

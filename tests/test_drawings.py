@@ -14,7 +14,7 @@ from obcell.exact import WORK
 from obcell.grid import GridBuilder
 from obcell.netlist import read_cdl
 from obcell.place import Contact, orders
-from obcell.proof import Variant, choose
+from obcell.proof import Result, Variant, choose
 from obcell.router import RouteError
 
 DRAWINGS = ROOT / "cells" / "drawings.toml"
@@ -226,7 +226,7 @@ def test_router_names_give_attempts_arguments():
 # CHOICE
 
 def routing(sites, placement, full, spread, start, doubled):
-    return Variant(sites, placement, full, spread, start), "routes", "", doubled
+    return Result(Variant(sites, placement, full, spread, start), "routes", "", doubled)
 
 
 @pytest.mark.parametrize("candidates, picked", [
@@ -236,7 +236,7 @@ def routing(sites, placement, full, spread, start, doubled):
     ([routing(12, 0, True, 85, 105, 2), routing(12, 3, True, 0, 105, 0)], Variant(12, 3, True, 0, 105)),
 ])
 def test_choice_takes_the_narrowest_width_the_first_drawing_and_its_best_start_in_both_orders(candidates, picked):
-    failing = (Variant(11, 0, True, 0, 105), "undecided", "PathFinder gave up", None)
+    failing = Result(Variant(11, 0, True, 0, 105), "undecided", "PathFinder gave up")
     for order in (candidates, candidates[::-1]):
         assert choose([failing, *order], 3) == picked
 
@@ -249,7 +249,7 @@ def test_choice_takes_the_earlier_start_on_a_tie_and_stops_where_all_pins_land_t
 
 
 def test_choice_of_nothing_routing_is_none():
-    assert choose([(Variant(12, 0, True, 0, 105), "no routing", "", None)], 3) is None
+    assert choose([Result(Variant(12, 0, True, 0, 105), "no routing", "")], 3) is None
 
 
 # ROUTE-PROOF --CHOOSE

@@ -134,10 +134,10 @@ def test_route_proof_refuses_garbled_sites_and_a_missing_netlist(tmp_path, monke
 
 
 def test_the_report_counts_each_verdict_by_width_and_escapes_breaks(template, latch, tmp_path):
-    from obcell.proof import Variant, write_report
+    from obcell.proof import Result, Variant, write_report
     placement = latch[0]
-    results = [(Variant(12, 0, True, 0, 105), "routes", "", 2), (Variant(12, 0, False, 0, 105), "no routing", "", None),
-               (Variant(13, 0, True, 0, 105), "undecided", "", None), (Variant(13, 0, True, 85, 105), "undecided", "", None)]
+    results = [Result(Variant(12, 0, True, 0, 105), "routes", "", 2), Result(Variant(12, 0, False, 0, 105), "no routing", ""),
+               Result(Variant(13, 0, True, 0, 105), "undecided", ""), Result(Variant(13, 0, True, 85, 105), "undecided", "")]
     path = tmp_path / "proof.md"
     write_report(path, "x.cdl", "obc_dlat_x1", template, [placement], results, "exact-coarse", 60.0, "obcell route-proof")
     text = path.read_text()

@@ -239,7 +239,8 @@ class Model:
                     model.Add(sum(flows_in[vertex]) <= demand * use[net, index])
                 else:
                     model.Add(sum(flows_in[vertex]) == 0)
-        for vertex in set(flows_in) | set(flows_out) | own:
+        # Vertices in the order the links gave them, never a set's, so that the model does not hang on the hash seed
+        for vertex in dict.fromkeys([*flows_out, *flows_in, *terminals]):
             balance = sum(flows_out.get(vertex, [])) - sum(flows_in.get(vertex, []))
             if vertex == terminals[0]:
                 model.Add(balance == demand).OnlyEnforceIf(enforce)

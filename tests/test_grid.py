@@ -162,3 +162,46 @@ def test_a_core_run_that_cannot_decide_is_neither_a_core_nor_a_routing(rules):
     with pytest.raises(RouteError, match="within its work limit") as caught:
         route_exact(graph, ["A", "B", "C"], rules, work=0.0, repair=False)
     assert not isinstance(caught.value, NoRouting)
+
+
+# DETERMINISM
+
+MODEL_TEXT = """
+import hashlib, sys
+sys.path.insert(0, {root!r})
+from obcell.cli import load_rules, load_template
+from obcell.columns import frame, place_columns, ties
+from obcell.exact import Model, Table
+from obcell.grid import GridBuilder
+from obcell.netlist import read_cdl, read_cells
+from obcell.place import orders
+from obcell.rules import RuleTable
+from obcell.shapes import Cell
+from obcell.template import Template
+rules = RuleTable.build()
+template = Template.load({template!r}, rules)
+info = read_cells({cells!r})["obc_nand2_x1"]
+netlist = read_cdl({cdl!r}, "obc_nand2_x1", info.ports)
+cell = Cell("obc_nand2_x1", template.planned_width("obc_nand2_x1"))
+frame(cell, template)
+ties(cell, template)
+devices = place_columns(cell, template, orders(netlist, template)[0], template.margin)
+graph = GridBuilder(devices, template, list(info.pins)).build()
+model = Model(Table(graph, rules), sorted(graph.terminals))
+print(hashlib.sha256(str(model.model.Proto()).encode()).hexdigest())
+"""
+
+
+def test_the_exact_model_does_not_hang_on_the_hash_seed():
+    import os
+    import subprocess
+    import sys
+    from conftest import ROOT
+    script = MODEL_TEXT.format(root=str(ROOT), template=str(ROOT / "template" / "obcell.toml"),
+                               cells=str(ROOT / "cells" / "cells.toml"), cdl=str(ROOT / "cells" / "obc_nand2_x1.cdl"))
+    found = set()
+    for seed in ("1", "4"):
+        run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                             env={**os.environ, "PYTHONHASHSEED": seed}, check=True)
+        found.add(run.stdout.strip())
+    assert len(found) == 1

@@ -57,6 +57,18 @@ The solver has three outcomes, and only the first is a routing.
 
 The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build does not use the exact router. ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. On obc_dlat_x1 at 12 sites the two routers agree on the drawings that ``tests/test_exact.py`` tries: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
 
+Crossings in the placer
+-----------------------
+
+Each latch swaps its two clocks between the transmission gate (CLK on the NMOS, CLKB on the PMOS) and the tristate (the other way round), and every such swap needs poly or Metal2 to cross. The placer counts these crossings and whether each has room (``crossings`` in ``obcell/place.py``).
+
+- Two split gate columns are neighbours when only contact columns, contacted or not, or a break lie between them. They cross when the NMOS gate net of each is the PMOS gate net of the other.
+- A crossing has room when a Z bar fits and a contact column between the two does not block the other net.
+- The Z bar is poly from one column's NMOS half up to the other's PMOS half, in either direction, Gat.a high. It keeps Gat.b from the two halves that it passes, which end Gat.c beyond their diffusion, and Gat.d from every diffusion between the columns, which reaches as far into the channel as the wider of the two NMOS and the wider of the two PMOS. For two columns of equal widths it fits while NMOS plus PMOS is at most 2.40 - 2 (0.18 + 0.18) - 0.13 = 1.55 um.
+- A contact column blocks when its NMOS and PMOS strips hold one signal net, since that net's Metal1 joins them through the channel. It does not block when the net can join them on a Metal2 track instead. The strip's offset in the cell is chosen after placement, so we count on that join only where it fits at any offset: between the two split columns, whose halves take the crossing nets' gate contacts, and M1.b clear of other nets' strips in either row, the stretch must hold one track pitch and a Via1 landing, 0.48 + 0.29 = 0.77 um. Positions are those of the drawing without spread, which only widens the stretch.
+
+With our rule table every pair of split columns within the split column limit has room for a Z bar, since the bar's 0.85 um beside the halves is less than the 0.92 um that the limit keeps for two gate contact pads and Gat.b. A crossing therefore lacks room only where a same-net column blocks. One contact column between two splits leaves 0.51 um, too little for the join. A break whose end columns both carry the blocking net leaves 1.02 um, which is enough.
+
 Checks before a cell is written
 -------------------------------
 

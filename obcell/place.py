@@ -62,6 +62,9 @@ class Placement:
     def breaks(self):
         return sum(isinstance(column, Break) for column in self.columns)
 
+    def crossings(self, template):
+        return crossings(self.columns, template, self.internal)
+
     def key(self):
         def name(device):
             return device.gate if device is not None else "-"
@@ -365,6 +368,108 @@ def free_rows(template, column, around, internal=frozenset()):
         if room >= width:
             rows += (room - width) // template.inner_pitch + 1
     return rows
+
+
+# CROSSINGS
+
+@dataclass(frozen=True)
+class Crossing:
+    """Two neighbouring split columns, by column index, whose gate nets swap rows; nets are the left column's NMOS
+    and PMOS gate nets."""
+    left: int
+    right: int
+    nets: tuple
+    room: bool
+
+
+def crossings(columns, template, internal=frozenset()):
+    """Neighbouring split columns whose gate nets swap between the rows. A crossing has room when a Z bar fits
+    between the two columns and no contact column between them blocks the other net's Metal1 through the
+    channel. A contact column blocks when its NMOS and PMOS strips hold one signal net, unless that net can join
+    them on a Metal2 track between the two split columns instead."""
+    gates = [index for index, column in enumerate(columns) if isinstance(column, Gate)]
+    found, centres = [], None
+    for left, right in zip(gates, gates[1:]):
+        first, second = columns[left], columns[right]
+        if not (first.split and second.split and first.nmos.gate == second.pmos.gate
+                and first.pmos.gate == second.nmos.gate):
+            continue
+        room = z_bar_fits(first, second, template)
+        for index in range(left + 1, right):
+            if room and _joins(columns[index], internal):
+                centres = centres or _centres(columns, template)
+                room = _jumps(columns, left, right, index, centres, template, internal)
+        found.append(Crossing(left, right, (first.nmos.gate, first.pmos.gate), room))
+    return found
+
+
+def z_bar_fits(first, second, template):
+    """Whether poly fits from one split column's NMOS half to the other's PMOS half through the channel, in
+    either direction: Gat.b from the two halves that the bar passes and Gat.d from every diffusion between."""
+    r = template.rules
+    bar, cap, space, clear = r.nm("Gat_a"), r.nm("Gat_c"), r.nm("Gat_b"), r.nm("Gat_d")
+    nmos = max(first.nmos.width, second.nmos.width)
+    pmos = max(first.pmos.width, second.pmos.width)
+    for low, high in ((first, second), (second, first)):
+        bottom = template.nmos_bottom + max(nmos + clear, high.nmos.width + cap + space)
+        top = template.pmos_top - max(pmos + clear, low.pmos.width + cap + space)
+        if top - bottom >= bar:
+            return True
+    return False
+
+
+def _joins(column, internal):
+    return (isinstance(column, Contact) and column.contacted and column.nmos == column.pmos
+            and column.nmos is not None and column.nmos not in SUPPLIES and column.nmos not in internal)
+
+
+def _strips(column, internal):
+    """Nets with a Metal1 strip in the column, either row."""
+    if not isinstance(column, Contact) or not column.contacted:
+        return set()
+    return {net for net in (column.nmos, column.pmos) if net is not None and net not in internal}
+
+
+def _jumps(columns, left, right, index, centres, template, internal):
+    """Whether a same-net contact column between split columns left and right can join its strips on a Metal2
+    track. The join stays between the two split columns, whose halves take the crossing nets' gate contacts, and
+    M1.b clear of other nets' strips in either row; that stretch must hold a Via1 landing at any offset of the
+    track grid, since the strip's offset in the cell is chosen later."""
+    r = template.rules
+    net, half, space = columns[index].nmos, r.nm("Cnt_a") // 2, r.nm("M1_b")
+    low, high = centres[left], centres[right]
+    for other in range(left + 1, right):
+        if _strips(columns[other], internal) - {net}:
+            if other < index:
+                low = max(low, centres[other] + half + space)
+            else:
+                high = min(high, centres[other] - half - space)
+    return high - low >= template.pin_pitch + max(template.via_landing())
+
+
+def _centres(columns, template):
+    """Centre of each column from the strip's left edge, as the drawing places them without spread."""
+    r = template.rules
+    contact, enclosure, to_gate = r.nm("Cnt_a"), r.nm("Cnt_c"), r.nm("Cnt_f")
+    x, centres = enclosure, []
+    for index, column in enumerate(columns):
+        if isinstance(column, Break):
+            centres.append(x)
+            x += 2 * enclosure + r.nm("Act_b")
+        elif isinstance(column, Gate):
+            centres.append(x + template.length // 2)
+            x += template.length
+        elif column.contacted:
+            if index > 0 and isinstance(columns[index - 1], Gate):
+                x += to_gate
+            centres.append(x + contact // 2)
+            x += contact
+            if index + 1 < len(columns) and isinstance(columns[index + 1], Gate):
+                x += to_gate
+        else:
+            centres.append(x + r.nm("Gat_b") // 2)
+            x += r.nm("Gat_b")
+    return centres
 
 
 # ORDER OF STAGES

@@ -6,7 +6,7 @@ from conftest import ROOT
 from obcell.draw import to_layout, write_gds
 from obcell.netlist import Netlist, Transistor, read_cdl
 from obcell.build import make_cell
-from obcell.place import Break, Contact, Gate, PlaceError, free_rows, orders
+from obcell.place import Break, Contact, Crossing, Gate, PlaceError, crossings, free_rows, orders, z_bar_fits
 
 CASES = ROOT / "tests" / "cases"
 SEQUENTIAL = ["D", "CLK", "Q", "VDD", "VSS"]
@@ -133,3 +133,71 @@ def test_sequential_cells_place_within_their_sites_without_overflow(template, ca
     assert best.sites(template) <= sites and best.score[0] == 0
     assert all(not g.split or g.nmos.width + g.pmos.width <= template.split_max for g in best.gates())
     assert any(isinstance(c, Break) for c in best.columns)
+
+
+# CROSSINGS
+
+def split(nmos_gate, pmos_gate, nmos=300, pmos=420, name="M"):
+    return Gate(mos(f"{name}N", "n", "Y", nmos_gate, "A", nmos), mos(f"{name}P", "p", "Y", pmos_gate, "A", pmos))
+
+
+def crossing_case():
+    return read_cdl(CASES / "crossing.cdl", "obc_crossing", ["A", "B", "C", "CB", "Y", "VDD", "VSS"])
+
+
+def test_a_transmission_gate_beside_its_tristate_crosses_through_a_blocking_column(template):
+    found = orders(crossing_case(), template)
+    swapped = next(p for p in found if p.key()[:5] == (("A", "A"), ("C", "CB"), ("Y", "Y"), ("CB", "C"), ("N1", "P1")))
+    # Y joins its NMOS and PMOS strips between the two splits, 0.51 um apart, too close for a landing on a track
+    assert swapped.crossings(template) == [Crossing(1, 3, ("C", "CB"), False)]
+
+
+def test_split_columns_that_do_not_swap_cross_nothing(template):
+    same = [Contact("A", "A"), split("C", "CB"), Contact("Y", "Y"), split("C", "CB", name="T"), Contact("B", "B")]
+    half = [Contact("A", "A"), split("C", "CB"), Contact("Y", "Y"), split("CB", "D", name="T"), Contact("B", "B")]
+    apart = [Contact("A", "A"), split("C", "CB"), Contact("Y", "Y"), Gate(mos("FN", "n", "Y", "D", "Z", 300), None),
+             Contact("Z", None), split("CB", "C", name="T"), Contact("B", "B")]
+    assert crossings(same, template) == crossings(half, template) == crossings(apart, template) == []
+
+
+@pytest.mark.parametrize("pmos, room", [(930, True), (935, False)])
+def test_z_bar_room_by_hand_either_side_of_the_limit(template, pmos, room):
+    # PMOS top 2.88 and NMOS bottom 0.48 leave 2.40 um. The bar, Gat.a 0.13 high, keeps Gat.b 0.18 from the two
+    # halves that it passes, which end Gat.c 0.18 beyond their diffusion, so an NMOS of 0.62 leaves the PMOS
+    # 2.40 - 2 x 0.36 - 0.13 - 0.62 = 0.93 um. Such columns are over the split column limit, which the placer
+    # never passes, so the test builds them.
+    columns = [Contact("A", "A"), split("C", "CB", 620, pmos), Contact("VSS", "VDD"), split("CB", "C", 620, pmos, "T"),
+               Contact("B", "B")]
+    assert crossings(columns, template) == [Crossing(1, 3, ("C", "CB"), room)]
+
+
+def test_z_bar_takes_the_direction_that_fits_whichever_column_comes_first(template):
+    # Only the bar from the wide NMOS half up to the wide PMOS half fits: the other direction passes 0.62 and 1.00
+    wide_pmos, wide_nmos = split("C", "CB", 300, 1000), split("CB", "C", 620, 420, "T")
+    assert z_bar_fits(wide_pmos, wide_nmos, template) and z_bar_fits(wide_nmos, wide_pmos, template)
+    first, second = split("C", "CB", 600, 960), split("CB", "C", 620, 960, "T")
+    assert not z_bar_fits(first, second, template) and not z_bar_fits(second, first, template)
+
+
+@pytest.mark.parametrize("pitch, room", [(730, True), (735, False)])
+def test_metal2_join_between_the_splits_by_hand_either_side_of_the_limit(template, pitch, room):
+    # Gate to contact 0.255 um and Cnt.a + 2 Cnt.c + Act.b = 0.51 across the break put the splits 1.02 um apart.
+    # With Y on both sides nothing else narrows that stretch, and a Via1 landing of 0.29 um falls in it at any
+    # offset of a track grid up to 1.02 - 0.29 = 0.73 um.
+    columns = [Contact("A", "A"), split("C", "CB"), Contact("Y", "Y"), Break(), Contact("Y", "Y"),
+               split("CB", "C", name="T"), Contact("B", "B")]
+    assert crossings(columns, dataclasses.replace(template, pin_pitch=pitch)) == \
+        [Crossing(1, 5, ("C", "CB"), room)]
+    # Another net across the break leaves 1.02 - 0.255 - 0.08 - 0.18 = 0.505 um, short of the block's 0.77
+    columns[4] = Contact("Z", "Z")
+    assert crossings(columns, template) == [Crossing(1, 5, ("C", "CB"), False)]
+
+
+def test_every_pair_within_the_split_column_limit_has_room_for_a_z_bar(template):
+    # The bar needs 2 (Gat.c + Gat.b) + Gat.a = 0.85 um of channel beside the two halves that it passes, less
+    # than the 0.92 um that the split column limit already keeps for two gate contact pads and Gat.b
+    step = 4 * template.grid
+    columns = [split("C", "CB", n, p) for n in range(template.finger_min, template.nmos_max + 1, step)
+               for p in range(template.finger_min, template.pmos_max + 1, step) if n + p <= template.split_max]
+    assert len(columns) > 100
+    assert all(z_bar_fits(first, second, template) for first in columns for second in columns)

@@ -126,6 +126,8 @@ The placer's best 64 orders of the sized netlist, listed in the same scratch run
 
 For one drawing at 22 sites, removing nets one at a time until the rest still held no routing left CI, D, DB, M, MF and SF: the master latch with the clock that reaches it from the far end. With the storage columns on Metal2 tracks the same search left CB, S and SF at the slave. The cell runs out of Metal1 rows where three or four nets cross a supply column beside a wide device, even though the placer's row count says they fit.
 
+The placer now counts these crossings (doc/router.rst, section "Crossings in the placer"). Its seven best orders each keep two crossings without room, one in each latch. The eighth is the best order that it finds with every crossing roomed. There each latch's strip turns so that its transmission gate and its tristate stand at the two ends, and the slave's transmission gate meets the master's tristate across a break, both with CI on the NMOS. That order takes three breaks, two nets of cut overflow and 17 sites of diffusion. PathFinder routes none of its drawings at 20, 22 and 24 sites, and in a scratch run of the exact router at a work limit of 60, all 24 of its drawings at 20 and 24 sites hold no routing. Taking the crossings out of the placement does not free the flip-flop on this graph.
+
 What blocks 20 sites
 --------------------
 

@@ -76,7 +76,7 @@ Layout
 
 The cell is 12 sites, 5.76 by 3.36 um, as planned. ``reports/area.md`` gives 19.354 um2 against 30.845 um2 for sg13g2_dlhq_1, a ratio of 0.627 (``make`` at the commit that adds this note).
 
-The placer puts the stages in one strip with one break, from left to right: clock inverter, input inverter, transmission gate, tristate, feedback inverter, break, output inverter. The tristate's two series gates have no contact between them in either row, so they stand at the series pitch and their poly space is exactly Gat.b.
+The placer puts the stages in one strip with one break, from left to right: clock inverter, input inverter, transmission gate, tristate, feedback inverter, break, output inverter. The tristate's two series gates have no contact between them in either row, so they stand at the series pitch and their poly space is exactly Gat.b. CLK and CLKB cross between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so the placer counts one crossing without room (doc/router.rst, section "Crossings in the placer"). Its eighth placement has none and takes a second break. PathFinder does not route that one in 12 sites, and the build draws the first placement as before.
 
 The router needs the spread strip (doc/router.rst, section "Spread strips"). With the contact columns at their contacted pitch no placement settles. The 27th attempt routes, after 26 have failed. It takes the placer's first placement with full contact stacks and a spread strip flush with the right margin. In the drawn cell CLK crosses under the X column on its poly bar, and DB joins its NMOS and PMOS strips on Metal2 at the track x = 2.16 um. D, CLK and Q each offer one Via1 landing (``reports/pins.md``).
 

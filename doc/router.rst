@@ -60,7 +60,7 @@ The work limit is CP-SAT's deterministic time on one thread with a fixed seed, s
 Crossings in the placer
 -----------------------
 
-Each latch swaps its two clocks between the transmission gate (CLK on the NMOS, CLKB on the PMOS) and the tristate (the other way round), and every such swap needs poly or Metal2 to cross. The placer counts these crossings and whether each has room (``crossings`` in ``obcell/place.py``).
+Each latch swaps its two clocks between the transmission gate (CLK on the NMOS, CLKB on the PMOS) and the tristate (the other way round), and every such swap needs poly or Metal2 to cross. The placer counts these crossings and scores each order by those that have no room (``crossings`` in ``obcell/place.py``).
 
 - Two split gate columns are neighbours when only contact columns, contacted or not, or a break lie between them. They cross when the NMOS gate net of each is the PMOS gate net of the other.
 - A crossing has room when a Z bar fits and a contact column between the two does not block the other net.
@@ -68,6 +68,13 @@ Each latch swaps its two clocks between the transmission gate (CLK on the NMOS, 
 - A contact column blocks when its NMOS and PMOS strips hold one signal net, since that net's Metal1 joins them through the channel. It does not block when the net can join them on a Metal2 track instead. The strip's offset in the cell is chosen after placement, so we count on that join only where it fits at any offset: between the two split columns, whose halves take the crossing nets' gate contacts, and M1.b clear of other nets' strips in either row, the stretch must hold one track pitch and a Via1 landing, 0.48 + 0.29 = 0.77 um. Positions are those of the drawing without spread, which only widens the stretch.
 
 With our rule table every pair of split columns within the split column limit has room for a Z bar, since the bar's 0.85 um beside the halves is less than the 0.92 um that the limit keeps for two gate contact pads and Gat.b. A crossing therefore lacks room only where a same-net column blocks. One contact column between two splits leaves 0.51 um, too little for the join. A break whose end columns both carry the blocking net leaves 1.02 um, which is enough.
+
+The score of an order is its cut overflow, then breaks, then crossings without room, then channel density and net span. Crossings come after breaks. Put before them, the flip-flop's first search alone needs 547,126 candidates, well past the limit of 200,000, and its best order still keeps one crossing without room, at 17 sites of diffusion where the best order after breaks takes 15.
+
+Two further rules let the placer find orders without such crossings.
+
+- Each stage keeps its best four runs with distinct end columns, as before. For each set of NMOS gate nets of split columns at its run ends that another stage or pair also offers at a run end, it keeps its best run with that set too, so that split columns on one NMOS gate net can stand side by side across two stages.
+- The order search keeps its best eight orders. When none of them has every crossing roomed, a second search over the runs that hold no blocked crossing of their own looks for the best order that has, with the candidates that the first search left of the limit. That order takes the eighth place even when it scores worse, and when the limit cuts the second search short, the best order that it reached takes it.
 
 Checks before a cell is written
 -------------------------------
@@ -79,5 +86,6 @@ Known limits
 
 - The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. The test stays in ``tests/misses``.
 - Two copies of obc_dlat_x1's own first placement, side by side in one 24-site cell with a break between them, do not route (``tests/test_place_route.py``, a listed miss in ``tests/misses``). Each copy routes alone in 12 sites. Beside each other, the second copy's contact columns fall on the Metal2 tracks at other offsets than the latch's alone, and the latch leaned on one Metal2 join and on its side margin. In scratch runs at 018f970 with the second copy shifted by a wider break so that both copies sit on the tracks as the latch does, only the second copy's CLK and CLKB still clashed (14 clashing resources). In a scratch run at 3ee9195 with a break widened so that the second copy starts exactly 12 sites after the first, both spread and flush right as the latch routes alone, PathFinder routed the pair in 25 passes. With its first placement the latch alone routes in only two of its twelve drawings at 12 sites, both spread and flush right, so the pair fails on its offsets, not on the search. The flip-flop is two such latches with shared clocks, and on it the exact router finds no routing at all (doc/design_review.rst, O12).
+- The placer counts a crossing between two neighbouring split columns only. Three split columns whose gate nets rotate between the rows, as in the best order of ``tests/cases/crossing.cdl`` (C and B, then CB and C, then B and CB), cross as well and count nothing, so the score prefers them to one counted swap through a blocking column.
 - Metal2 runs only vertically, on the block's tracks, as the plan asks.
 - The flip-flop holds no routing on this graph in any drawing that the build tries at 20, 22 and 24 sites (doc/dff.rst, section "Layout").

@@ -234,8 +234,9 @@ def _columns(sequence):
     return tuple(columns)
 
 
-def stage_runs(stage, template, counter, keep=4):
-    """The best few column sequences of one stage: the fewest lone devices, then breaks, then split gates."""
+def stage_runs(stage, template, counter):
+    """Column sequences of one stage with the fewest lone devices and then breaks, best first by lone devices,
+    split gates and mixed contacts."""
     nmos = [d for d in stage if d.kind == "n"]
     pmos = [d for d in stage if d.kind == "p"]
     base = abs(len(nmos) - len(pmos))
@@ -244,7 +245,7 @@ def stage_runs(stage, template, counter, keep=4):
         for breaks in range(size):
             found = _search(nmos, pmos, template, counter, breaks, lone)
             if found:
-                return _best(found, keep)
+                return _distinct(found)
     raise PlaceError(f"stage {', '.join(d.name for d in stage)} found no column sequence")
 
 
@@ -290,8 +291,9 @@ def _search(nmos, pmos, template, counter, most_breaks, most_lone):
     return found
 
 
-def _best(found, keep):
-    """Distinct runs by their end columns, best first: lone devices, split gates, contacts of two signal nets."""
+def _distinct(found):
+    """Runs best first by lone devices, split gates and contacts of two signal nets; one for each pair of end
+    columns and outer split gates."""
     runs = {}
     for sequence in found:
         columns = _columns(sequence)
@@ -300,10 +302,39 @@ def _best(found, keep):
                     and c.nmos is not None and c.pmos is not None for c in columns)
         rank = (sum(g.lone for g in gates), sum(g.split for g in gates), mixed)
         run = Run(columns, rank)
-        ends = (run.left, run.right)
+        ends = (run.left, run.right, outer_splits(run))
         if ends not in runs or (rank, _names(columns)) < (runs[ends].rank, _names(runs[ends].columns)):
             runs[ends] = run
-    return sorted(runs.values(), key=lambda run: (run.rank, _names(run.columns)))[:keep]
+    return sorted(runs.values(), key=lambda run: (run.rank, _names(run.columns)))
+
+
+def outer_splits(run):
+    """NMOS gate nets of the split columns at either end of a run, where another unit's split column can meet them."""
+    gates = [c for c in run.columns if isinstance(c, Gate)]
+    return frozenset(g.nmos.gate for g in {gates[0], gates[-1]} if g.split) if gates else frozenset()
+
+
+def kept_runs(units, keep=4):
+    """For each unit, its best runs with distinct end columns, at most keep, and then for each set of its outer
+    split NMOS gate nets that another unit's runs also hold at an end, the best run that offers it. Split columns
+    on one NMOS gate net can then sit side by side across two units, where they cross nothing."""
+    offered = [set().union(*(outer_splits(run) for run in runs)) for runs in units]
+    result = []
+    for number, runs in enumerate(units):
+        others = set().union(*(offered[other] for other in range(len(units)) if other != number))
+        chosen, ends = [], set()
+        for run in runs:
+            if len(ends) < keep and (run.left, run.right) not in ends:
+                ends.add((run.left, run.right))
+                chosen.append(run)
+        met = {outer_splits(run) & others for run in chosen}
+        for run in runs:
+            meets = outer_splits(run) & others
+            if meets and meets not in met:
+                met.add(meets)
+                chosen.append(run)
+        result.append(chosen)
+    return result
 
 
 def _names(columns):
@@ -333,7 +364,7 @@ def cross_pairs(singles, template):
 
 def pair_runs(n, p):
     found = [((Gate(n, p), _ends(n, flip_n), _ends(p, flip_p)),) for flip_n in (False, True) for flip_p in (False, True)]
-    return _best(found, 4)
+    return _distinct(found)
 
 
 # METAL1 ROWS
@@ -474,29 +505,62 @@ def _centres(columns, template):
 
 # ORDER OF STAGES
 
+# Index of the crossings without room in an order's score
+BLOCKED = 2
+
+
+class Spent(Exception):
+    """The candidate limit reached by the search for an order with every crossing roomed."""
+
+
 class Orders:
-    """Branch and bound over stage orders, runs and flips; keeps the best few complete orders."""
+    """Branch and bound over stage orders, runs and flips; keeps the best few complete orders, and the best order
+    whose crossings all have room even where it scores worse."""
 
     def __init__(self, units, template, internal, counter, keep):
         self.units, self.t, self.internal, self.counter, self.keep = units, template, internal, counter, keep
         self.unit_nets = [set().union(*(c.nets() for c in unit[0].columns)) for unit in units]
         self.best = []
+        self.clean, self.hunting = None, False
         self.rows = {}
 
     def search(self):
         self.walk([], [], tuple(range(len(self.units))))
-        return sorted(self.best)
+        found = sorted(self.best)
+        if any(entry[0][BLOCKED] == 0 for entry in found):
+            return found
+        # The best order with every crossing roomed scores worse than the kept ones, so a second search looks
+        # for it alone with the candidates that the first left, and keeps the best that it reaches.
+        self.hunting = True
+        self.roomed = [{index for index, run in enumerate(runs)
+                        if all(crossing.room for crossing in crossings(self.contacts(list(run.columns)), self.t,
+                                                                       self.internal))}
+                       for runs in self.units]
+        try:
+            self.walk([], [], tuple(range(len(self.units))))
+        except Spent:
+            pass
+        if self.clean is not None:
+            found = found[:self.keep - 1] + [self.clean]
+        return found
 
     def bound(self):
         return self.best[-1][0] if len(self.best) >= self.keep else None
+
+    def cleaner(self, score):
+        """Whether an order of this score, or one that grows from it, can still be the best with every crossing
+        roomed."""
+        return score[BLOCKED] == 0 and (self.clean is None or score < self.clean[0])
 
     def walk(self, columns, chosen, remaining):
         if not remaining:
             score = self.score(columns, ())
             key = Placement(list(columns)).key()
-            if any(key == found[1] for found in self.best):
-                return
             entry = (score, key, tuple(chosen))
+            if self.cleaner(score):
+                self.clean = entry
+            if self.hunting or any(key == found[1] for found in self.best):
+                return
             self.best.append(entry)
             self.best.sort()
             del self.best[self.keep:]
@@ -506,17 +570,25 @@ class Orders:
         for unit in remaining:
             rest = tuple(u for u in remaining if u != unit)
             for index, run in enumerate(self.units[unit]):
+                if self.hunting and index not in self.roomed[unit]:
+                    continue
                 for flip in (False, True):
                     if flip and run.columns == run.flipped().columns:
                         continue
+                    if self.hunting and self.counter.count >= self.counter.limit:
+                        raise Spent()
                     self.counter.tick()
                     joined = self.join(columns, run.flipped() if flip else run)
                     children.append((self.score(joined, rest), unit, index, flip, joined, rest))
         children.sort(key=lambda child: child[:4])
         for score, unit, index, flip, joined, rest in children:
-            bound = self.bound()
-            if bound is not None and score > bound:
-                break
+            if self.hunting:
+                if not self.cleaner(score):
+                    continue
+            else:
+                bound = self.bound()
+                if bound is not None and score > bound:
+                    break
             self.walk(joined, chosen + [(unit, index, flip)], rest)
 
     def join(self, columns, run):
@@ -532,8 +604,9 @@ class Orders:
         return columns + [Break()] + new
 
     def score(self, columns, rest):
-        """Cut overflow, breaks, channel density and net span. Nets of the units still to come reach past the
-        right end, and the last column's overflow waits for its right neighbour, which can only free rows."""
+        """Cut overflow, breaks, crossings without room, channel density and net span. Nets of the units still to
+        come reach past the right end, and the last column's overflow waits for its right neighbour, which can only
+        free rows. A crossing is final once both of its columns are placed, so their count only grows."""
         pending = set().union(*(self.unit_nets[u] for u in rest)) if rest else set()
         columns = self.contacts(columns)
         places = {}
@@ -552,7 +625,9 @@ class Orders:
             around = tuple(columns[i] for i in (index - 1, index + 1) if 0 <= i < end)
             overflow += max(0, crossing - self.free(column, around))
         span = sum(last - first for first, last in spans.values())
-        return overflow, sum(isinstance(c, Break) for c in columns), density, span
+        blocked = sum(not found.room for found in crossings(columns, self.t, self.internal))
+        breaks = sum(isinstance(c, Break) for c in columns)
+        return overflow, breaks, blocked, density, span
 
     def free(self, column, around):
         key = (column, around)
@@ -582,7 +657,8 @@ def internal_nets(netlist, devices):
 
 
 def orders(netlist, template, limit=200000, keep=8):
-    """The best few placements of a cell, best first; each carries its score and the candidates searched."""
+    """The best few placements of a cell, best first; each carries its score and the candidates searched. When none
+    of them has every crossing roomed, the last is the best order that has, if the candidate limit reaches one."""
     devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid, template.finger_min)
     if not devices:
         return [Placement([])]
@@ -591,7 +667,7 @@ def orders(netlist, template, limit=200000, keep=8):
     singles = [stage for stage in groups if len(stage) == 1]
     pairs, rest = cross_pairs(singles, template)
     units = [stage_runs(stage, template, counter) for stage in groups if len(stage) > 1 or stage in rest]
-    units += [pair_runs(n, p) for n, p in pairs]
+    units = kept_runs(units + [pair_runs(n, p) for n, p in pairs])
     search = Orders(units, template, internal_nets(netlist, devices), counter, keep)
     found = search.search()
     placements = []

@@ -6,7 +6,8 @@ from conftest import ROOT
 from obcell.draw import to_layout, write_gds
 from obcell.netlist import Netlist, Transistor, read_cdl
 from obcell.build import make_cell
-from obcell.place import Break, Contact, Crossing, Gate, PlaceError, crossings, free_rows, orders, z_bar_fits
+from obcell.place import (Break, Contact, Counter, Crossing, Gate, Orders, PlaceError, Placement, Run, crossings,
+                          folded, free_rows, internal_nets, kept_runs, orders, stage_runs, z_bar_fits)
 
 CASES = ROOT / "tests" / "cases"
 SEQUENTIAL = ["D", "CLK", "Q", "VDD", "VSS"]
@@ -191,6 +192,55 @@ def test_metal2_join_between_the_splits_by_hand_either_side_of_the_limit(templat
     # Another net across the break leaves 1.02 - 0.255 - 0.08 - 0.18 = 0.505 um, short of the block's 0.77
     columns[4] = Contact("Z", "Z")
     assert crossings(columns, template) == [Crossing(1, 5, ("C", "CB"), False)]
+
+
+def test_the_order_without_a_crossing_wins_whichever_run_comes_first(template):
+    netlist = crossing_case()
+    devices = folded(netlist, template.nmos_max, template.pmos_max, template.grid, template.finger_min)
+    internal = internal_nets(netlist, devices)
+    runs = stage_runs(devices, template, Counter(netlist.name, 1000))
+    blocked = next(run for run in runs if any(not c.room for c in crossings(list(run.columns), template, internal)))
+    clear = next(run for run in runs if not crossings(list(run.columns), template, internal))
+    for candidates in ([blocked, clear], [clear, blocked]):
+        search = Orders([candidates], template, internal, Counter(netlist.name, 1000), 8)
+        assert search.search()[0][1] == Placement(list(clear.columns)).key()
+    # Both have no overflow and no break, and the crossing outweighs a lower density and a shorter span
+    worse, better = (search.score(list(run.columns), ()) for run in (blocked, clear))
+    assert worse[:3] == (0, 0, 1) and better[:3] == (0, 0, 0) and worse[3:] < better[3:]
+
+
+def test_a_run_whose_end_split_can_meet_another_stage_on_its_nmos_gate_is_kept(template):
+    full = Gate(mos("FN", "n", "Y", "D", "E", 300), mos("FP", "p", "Y", "D", "E", 420))
+    best = [Run((Contact(f"E{i}", f"E{i}"), full, Contact("Y", "Y")), (0, 0, i)) for i in range(4)]
+    late = Run((Contact("E9", "E9"), split("C", "CB"), full, Contact("Y", "Y")), (0, 1, 0))
+    for other, kept in (("C", best + [late]), ("CB", best)):
+        partner = Run((Contact("Z", "Z"), split(other, "D", name="T"), Contact("W", "W")), (0, 1, 0))
+        assert kept_runs([best + [late], [partner]]) == [kept, [partner]]
+
+
+def test_latch_keeps_its_placement_and_adds_the_best_order_without_blocked_crossings(template, cells):
+    netlist = read_cdl(ROOT / "cells" / "obc_dlat_x1.cdl", "obc_dlat_x1", cells["obc_dlat_x1"].ports)
+    found = orders(netlist, template)
+    assert [p.score[:3] for p in found] == [(0, 1, 1)] * 7 + [(0, 2, 0)]
+    assert found[0].key()[5:8] == (("CLK", "CLKB"), ("X", "X"), ("CLKB", "CLK"))
+    assert found[-1].crossings(template) == [] and found[-1].candidates < 200000
+    # A limit one short cuts only the second search, which then keeps what it reached
+    short = orders(netlist, template, limit=found[-1].candidates - 1)
+    assert [p.key() for p in short[:7]] == [p.key() for p in found[:7]]
+    assert short[0].candidates == found[-1].candidates - 1
+
+
+def test_flipflop_placements_and_their_crossings(template):
+    netlist = read_cdl(CASES / "flipflop_sized.cdl", "obc_dff_x1", SEQUENTIAL)
+    found = orders(netlist, template)
+    counts = [(len(p.crossings(template)), sum(not c.room for c in p.crossings(template))) for p in found]
+    assert counts == [(2, 2)] * 7 + [(0, 0)]
+    assert [p.score[:3] for p in found] == [(0, 1, 2)] * 7 + [(2, 3, 0)]
+    # Each latch's transmission gate and tristate stand at the two ends of its strip, so the slave's
+    # transmission gate meets the master's tristate across a break, both on CI
+    key = found[-1].key()
+    meeting = (("CI", "CB"), ("S", "S"), ("|", "|"), ("M", "M"), ("CI", "CB"))
+    assert any(key[index:index + 5] == meeting for index in range(len(key)))
 
 
 def test_every_pair_within_the_split_column_limit_has_room_for_a_z_bar(template):

@@ -80,10 +80,14 @@ def write_report(path, netlist_path, name, template, placements, results, work, 
     for sites in sorted({variant.sites for variant, _, _ in results}):
         mine = [verdict for variant, verdict, _ in results if variant.sites == sites]
         lines.append(f"| {sites} | {len(mine)} | " + " | ".join(str(mine.count(v)) for v in VERDICTS) + " |")
-    lines += ["", "## Placements", "", "| placement | sites of the strip | breaks | columns |", "|---|---|---|---|"]
+    lines += ["", "## Placements", "",
+              "| placement | sites of the strip | breaks | crossings | without room | columns |", "|---|---|---|---|---|---|"]
     for number, placement in enumerate(placements):
         key = " ".join(f"{a}/{b}" for a, b in placement.key()).replace("|", "\\|")
-        lines.append(f"| {number} | {placement.sites(template)} | {placement.breaks()} | {key} |")
+        crossings = placement.crossings(template)
+        blocked = sum(not crossing.room for crossing in crossings)
+        lines.append(f"| {number} | {placement.sites(template)} | {placement.breaks()} | {len(crossings)} | "
+                     f"{blocked} | {key} |")
     lines += ["", "## Drawings", "", "| sites | placement | stacks | spread (nm) | start (nm) | verdict |",
               "|---|---|---|---|---|---|"]
     for variant, verdict, _ in results:

@@ -143,3 +143,5 @@ def test_the_report_counts_each_verdict_by_width_and_escapes_breaks(template, la
     text = path.read_text()
     assert "| 12 | 2 | 1 | 1 | 0 | 0 |" in text and "| 13 | 2 | 0 | 0 | 2 | 0 |" in text
     assert "\\|/\\|" in text and " |/| " not in text
+    # The latch's strip: 10 sites, one break, and its one crossing, CLK and CLKB across the X column, without room
+    assert "| 0 | 10 | 1 | 1 | 1 | CLKB/CLKB " in text

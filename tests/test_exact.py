@@ -136,11 +136,15 @@ def test_route_proof_refuses_garbled_sites_and_a_missing_netlist(tmp_path, monke
 def test_the_report_counts_each_verdict_by_width_and_escapes_breaks(template, latch, tmp_path):
     from obcell.proof import Result, Variant, write_report
     placement = latch[0]
-    results = [Result(Variant(12, 0, True, 0, 105), "routes", "", 2), Result(Variant(12, 0, False, 0, 105), "no routing", ""),
-               Result(Variant(13, 0, True, 0, 105), "undecided", ""), Result(Variant(13, 0, True, 85, 105), "undecided", "")]
+    results = [Result(Variant(12, 0, True, 0, 105), "routes", "", 2),
+               Result(Variant(12, 0, False, 0, 105), "no routing", ""),
+               Result(Variant(13, 0, True, 0, 105), "undecided", ""),
+               Result(Variant(13, 0, True, 85, 105), "undecided", "")]
     path = tmp_path / "proof.md"
     write_report(path, "x.cdl", "obc_dlat_x1", template, [placement], results, "exact-coarse", 60.0, "obcell route-proof")
     text = path.read_text()
     assert "| 12 | 2 | 1 | 1 | 0 | 0 |" in text and "| 13 | 2 | 0 | 0 | 2 | 0 |" in text
     assert "| 12 | 0 | full | 0 | 105 | routes | 2 |" in text and "| 13 | 0 | full | 85 | 105 | undecided | - |" in text
     assert "\\|/\\|" in text and " |/| " not in text
+    # The latch's strip: 10 sites, one break, and its one crossing, CLK and CLKB across the X column, without room
+    assert "| 0 | 10 | 1 | 1 | 1 | CLKB/CLKB " in text

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each finding of the review's sequential section (S1 to S5) and three earlier cases of the characterisation rules (C1 to C3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, G1 to G7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and G6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each finding of the review's sequential section (S1 to S5) and three earlier cases of the characterisation rules (C1 to C3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, W1 to W7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and W6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -409,7 +409,7 @@ The findings of the obcell design review's second revision (R15 to R19) and the 
 Router revision
 ---------------
 
-The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. G1 to G7 are findings of our own runs while we built it, and X1 to X4 of the first non-unate cell.
+The revised section "Router" of the obcell architecture note: a routing graph of the whole cell with PathFinder, the generator's own rule check, and obc_xor2_x1. doc/router.rst describes the router. W1 to W7 are findings of our own runs while we built it, and X1 to X4 of the first non-unate cell.
 
 .. list-table::
    :header-rows: 1
@@ -430,37 +430,37 @@ The revised section "Router" of the obcell architecture note: a routing graph of
      - medium
      - Seven in-cell rows at M1.a + M1.b from the template's channel rows, gate contacts in windows worked out from every diffusion box, a net may gate both halves of different split columns, and the columns module draws the uncontacted series pitch (obc_dlat_x1's tristate, at Gat.b). A lone device is drawn as a half line but no drawn cell or test has one. Route state lives in the graph's resources and the negotiation's occupancy, not in fields of a router object.
      - ``tests/test_place_route.py`` (PathFinder on a small graph in both net orders, a settled pass refused by the check, a cell that cannot settle names its nets and the count, a net in three columns as one tree, one GDS from both netlist orders, the tristate's series pair drawn at Gat.b with no contact between).
-   * - G1
+   * - W1
      - A placer or router fault was first seen in sign-off's DRC, after every later view was built from the faulty GDS.
      - medium
      - ``obcell/rulecheck.py`` checks widths, spaces, enclosures and areas of the drawn layers against the rule table as the kit's decks measure them. The router rejects a routed cell with a finding, and ``obcell cells`` writes no GDS for a cell with one.
      - ``tests/test_rulecheck.py`` (each rule at its limit and 5 nm past it, among them a Metal1 space under M1.b, a contact inside Cnt.e and a poly pad inside Gat.d; a missing rule, layer or cell fails); ``tests/test_cli.py``.
-   * - G2
+   * - W2
      - Pads of one net 0.04 um apart, a landing beside a column, and a contact shifted off its gate left notches under Gat.b and M1.b that the kit's DRC flagged.
      - medium
      - A pad shift either touches its line or keeps Gat.b from it. The build fills each net's own notches, repeating a few rounds, and when a fill or a grown polygon would break a rule the resources around it take history and negotiation goes on. Poly that would leave a notch costs more in the search.
      - ``drc`` and ``abutment`` on every drawn cell.
-   * - G3
+   * - W3
      - A 1.00 um PMOS signal strip of three contacts blocks the upper channel row, and obc_xor2_x1 found no route in 8 sites.
      - medium
      - Every placement is tried first with full contact stacks and then with stacks that hold the most contacts still blocking the fewest rows, signal stacks away from the channel. Only obc_xor2_x1 takes the shorter stacks. Our extraction holds no resistance, so their cost is not in its Liberty and is not bounded; doc/router.rst says so.
      - ``tests/test_place_route.py`` (stacks of both kinds against a hand calculation, full stacks first); ``arcs`` and ``rebuilt`` at both corners.
-   * - G4
+   * - W4
      - A pin's landing could lie under the cell's own Metal2, which the LEF declares as OBS, so the pin report found no legal landing for obc_nor2_x1's Y.
      - medium
      - A settled pass whose pin landing comes within Mn.b of any Metal2 of the cell is refused and negotiation goes on.
      - ``obcell pins`` in ``make``, which fails on a pin without a legal landing; ``reports/pins.md``.
-   * - G5
+   * - W5
      - The conflict search compared every pair of repeated shapes and took 4.5 s of a 5 s attempt for obc_xor2_x1.
      - low
      - Pairs are found once between distinct shapes, by a sweep in x, and resources that draw one shape conflict with each other.
      - ``tests/test_place_route.py`` (the small graph, whose two nets' upper rows draw one shape, and the equal GDS); cell stage time in doc/budget.rst.
-   * - G6
+   * - W6
      - The latch test netlist does not route in 12 sites: CLK and CLKB change channel rows between the transmission gate and the tristate, and the DB column beside them crosses every row.
      - high
      - Bars between split halves, spread strips and a narrower transmission gate (L2, L3) route obc_dlat_x1 in 12 sites. The test netlist keeps its 0.56 and 0.92 um transmission gate and still does not route.
      - ``tests/test_place_route.py::test_the_latch_routes_in_its_planned_sites``, a listed miss in ``tests/misses``; obc_dlat_x1 in sign-off.
-   * - G7
+   * - W7
      - The placer counted free rows with signal stacks next to the channel, while the drawing put them as far from it as they go, so the two row models disagreed.
      - low
      - One function in obcell/template.py places every stack, and the placer's free rows and the drawing both call it with the full stacks that the build tries first. Every drawn cell's GDS stayed byte-equal.

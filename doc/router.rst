@@ -45,9 +45,20 @@ Poly that would leave a notch of one net costs more but is not barred, since the
 Exact router
 ------------
 
-``obcell/exact.py`` solves the same graph exactly with CP-SAT from OR-Tools. Each net may take each resource that screening leaves it, and its terminals must be joined by a flow from its first terminal to the others, through node resources that it takes. No shape may hold two nets, and two shapes closer than their layers' space may not hold two nets. Contacts and vias keep their space within one net as well, since no fill can close a gap between them, and a landing's keep-out refuses Metal2 of its own net, as the build's landing check does. Among the routings that remain, the solver takes the one of least total cost, with the costs of PathFinder.
+``obcell/exact.py`` solves a routing graph exactly with CP-SAT from OR-Tools. Each net may take each resource that screening leaves it, and its terminals must be joined by a flow from its first terminal to the others, through node resources that it takes. No shape may hold two nets, and two shapes closer than their layers' space may not hold two nets. Contacts and vias keep their space within one net as well, since no fill can close a gap between them, and a landing's keep-out refuses Metal2 of its own net, as the build's landing check does.
 
-A routing goes through the same finishing step and rule check as PathFinder's. A routing that the finishing step refuses is cut from the model with the resources that it names, and the solver runs again, up to eight rounds.
+The model is built from a table of the graph's distinct shapes and their close pairs, worked out once a drawing. Three reductions keep it small and change no answer.
+
+- A pair is written from the side whose shape fewer nets may hold, and a pair that only one net can hold on both sides is left out.
+- A wire between two Metal1 or Metal2 nodes takes both nodes. Where every shape too close to the wire is also too close to one of its nodes, the wire's own pairs are left out, since the nodes' pairs already forbid them.
+- Constraints are written in the order of the graph's links, never of a Python set, so that the model, and with it CP-SAT's answer, does not hang on the hash seed (``tests/test_grid.py``).
+
+A search has two stages within one work limit.
+
+- Repair. PathFinder runs 32 passes and its last pass is taken as it stands, clashes included. The exact model then works in a window around the leftmost fault, with every resource outside the window held to that pass and only pairs that reach into the window kept apart, widened from 0.5 to 1 and 2 um where the window holds no repair, for up to 24 windows and half the work.
+- Whole graph. Where the repair ends with faults, the model of the whole graph takes the rest of the work. Only this stage can prove that no routing exists.
+
+A routing is then shortened at the costs of PathFinder within 10 more work units, and goes through the same finishing step and rule check as PathFinder's. A routing that the finishing step refuses is cut from the model with the resources that it names, and the solver runs again, up to eight rounds.
 
 The solver has three outcomes, and only the first is a routing.
 
@@ -55,7 +66,26 @@ The solver has three outcomes, and only the first is a routing.
 - A proof that the graph holds no routing, raised as ``NoRouting``. After a finishing cut the same outcome only says that nothing was left, and is not a proof.
 - A run that reached its work limit, which decides nothing.
 
-The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build uses the exact router only for a chosen drawing that names it (section "Chosen drawings"). ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. With ``--router exact`` it runs on the fine grid of ``obcell/grid.py``, and with ``--router exact-coarse`` on the routing graph above, as it did for ``reports/route_proof_*.md``. On obc_dlat_x1 at 12 sites the two routers agree on the drawings that ``tests/test_exact.py`` tries: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
+The work limit is CP-SAT's deterministic time on one thread with a fixed seed, so a run stops at the same point on any machine. The build uses the exact router only for a chosen drawing that names it (section "Chosen drawings"). ``obcell route-proof`` runs it on every drawing that the build would try for one netlist and writes which route, which hold no routing and which stayed undecided. With ``--router exact`` it runs on the fine grid (section "Fine grid"), and with ``--router exact-coarse`` on the routing graph above. On obc_dlat_x1 at 12 sites ``tests/test_exact.py`` runs the exact router on the routing graph beside PathFinder: both route the spread strip flush right, and the centred strip as drawn fails in PathFinder and holds no routing.
+
+Cores
+-----
+
+For a drawing with no routing, ``route-proof --core`` names a small set of nets and columns whose resources alone hold no routing (``find_core``). Each net and each column of the placement gets one CP-SAT assumption. A net left out need not be routed. A column left out keeps no space between nets, so that two nets may share its shapes, and a pair of shapes is kept apart only while the columns of both are in. CP-SAT names a set of assumptions that its proof needed, and each member is then dropped in turn while the rest still holds no routing within what is left of the same work limit. A drop that the limit leaves undecided keeps its member, and the core is then marked as not minimal. Where the whole drawing is not proven to hold no routing, there is no core.
+
+The report groups the cores by knot: the same nets over columns of the same gates and contacts. ``tests/test_grid.py`` checks the core of a case whose knot is known, two nets that must cross in one column with one layer.
+
+Fine grid
+---------
+
+``obcell/grid.py`` builds the exact router's graph on a fine layered grid. Shapes come from the same rules as the routing graph's, and widths, spaces and enclosures from the rule table become conflicts between grid resources in the shape table, never typed-in numbers.
+
+- Metal1 nodes stand on rows at half the in-cell pitch, 0.17 um, from 0.47 to 2.85 um, and at every contact column, gate column and Metal2 track, with more columns between them so that no two are further apart than half the contacted poly pitch, 0.255 um, from one side edge to the other. Wires join each node to its neighbours in both directions.
+- A gate contact may stand at any grid point of its line's contact window, and at the routing graph's shifts from its line (a third and two thirds of a step, flush beside it, Gat.b from it) and at the window's ends. A contact off the grid joins the nearest node on each side on its row.
+- A poly bar may join any two lines of one net in different columns, at every half bar width across the channel, the halves lengthened to meet it. A bar that would pass within Gat.b of any other line, or within Gat.d of diffusion, is refused, so no bar passes poly of another net.
+- Via1 and Metal2 stand on the block's tracks only, on every grid row, and Metal2 runs only vertically. Pins land as on the routing graph, on the finer rows.
+
+The finishing step and obcell's own rule check judge every routing of the grid as they judge PathFinder's.
 
 Chosen drawings
 ---------------

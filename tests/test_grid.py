@@ -205,3 +205,14 @@ def test_the_exact_model_does_not_hang_on_the_hash_seed():
                              env={**os.environ, "PYTHONHASHSEED": seed}, check=True)
         found.add(run.stdout.strip())
     assert len(found) == 1
+
+
+def test_route_proof_refuses_cores_from_pathfinder(tmp_path, monkeypatch, capsys):
+    from conftest import ROOT
+    from obcell.cli import main
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "proof.md"
+    assert main(["route-proof", "obc_inv_x1", "--cdl", "cells/obc_inv_x1.cdl", "--sites", "3", "--router",
+                 "pathfinder", "--core", "--out", str(out)]) == 1
+    assert "--core needs an exact router" in capsys.readouterr().err
+    assert not out.exists()

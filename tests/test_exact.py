@@ -99,9 +99,10 @@ def test_exact_router_proves_the_unspread_centred_latch_unroutable_where_pathfin
 
 def test_a_work_limit_too_small_to_decide_is_neither_a_routing_nor_a_proof(template, latch):
     from obcell.build import attempt
-    placement, width, spread, _, starts = latch
+    # The centred strip as drawn, which PathFinder's pass does not route, so the repair leaves it to the whole graph.
+    placement, width, _, starts, _ = latch
     with pytest.raises(RouteError, match="within its work limit of 0.001") as caught:
-        attempt("obc_dlat_x1", template, placement, max(starts), width, ["D", "CLK", "Q"], spread=spread, exact=0.001)
+        attempt("obc_dlat_x1", template, placement, starts[0], width, ["D", "CLK", "Q"], exact=0.001)
     assert not isinstance(caught.value, NoRouting)
 
 

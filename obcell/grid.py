@@ -5,13 +5,12 @@ from .shapes import centred, hull
 class GridBuilder(GraphBuilder):
     """The exact router's fine grid: Metal1 nodes at half the in-cell pitch in y and at most half the contacted
     poly pitch apart in x over the whole cell, gate contacts at every grid point of a line's contact window, and
-    poly bars on the grid rows between any two lines of one net with no poly between them. Via1, Metal2, strips
-    and landings are those of the graph, on the finer rows."""
+    poly bars between any two lines of one net with no poly between them. Via1, Metal2, strips and landings are
+    those of the graph, on the finer rows."""
 
     def __init__(self, devices, template, pins):
         super().__init__(devices, template, pins)
         self.rows = fine_rows(template)
-        self.columns_x = self.xs()
 
     # GRID
     def xs(self):

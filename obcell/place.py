@@ -509,7 +509,7 @@ def _centres(columns, template):
 BLOCKED = 2
 
 
-class Spent(Exception):
+class Spent(PlaceError):
     """The candidate limit reached by the search for an order with every crossing roomed."""
 
 

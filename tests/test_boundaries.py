@@ -28,8 +28,8 @@ def test_rows_flush_with_a_strip_end_take_stubs(rules, template):
     below, inside, above = template.rows[1:4]
     x = 1000
     strip = Strip("Y", "n", 1, (x - half, below + half, x + half, above - half))
-    builder = SimpleNamespace(graph=Graph(), half=half, t=template, d=SimpleNamespace(strips=[strip]),
-                              columns_x=[x], cell=SimpleNamespace(name="flush"))
+    builder = SimpleNamespace(graph=Graph(), half=half, t=template, rows=template.rows,
+                              d=SimpleNamespace(strips=[strip]), columns_x=[x], cell=SimpleNamespace(name="flush"))
     GraphBuilder.strips(builder)
 
     joins = builder.graph.edges[("Y", ("strip", 0))]

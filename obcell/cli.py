@@ -387,7 +387,8 @@ def command_route_proof(arguments):
         if arguments.router == "pathfinder":
             raise ObcellError("--core needs an exact router; PathFinder proves nothing")
         options["core"] = arguments.work
-    placements, results = prove(netlist, info, template, sites, options, arguments.workers or os.cpu_count())
+    placements, results = prove(netlist, info, template, sites, options, arguments.workers or os.cpu_count(),
+                                say=lambda line: print(f"obcell: {line}", flush=True))
     command = (f"obcell route-proof {arguments.cell} --cdl {arguments.cdl} --cells {arguments.cells_file} "
                f"--sites {','.join(map(str, sites))} --router {arguments.router}")
     if arguments.router != "pathfinder":

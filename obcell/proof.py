@@ -1,3 +1,4 @@
+import time
 from dataclasses import dataclass
 from multiprocessing import get_context
 from typing import NamedTuple
@@ -68,34 +69,55 @@ def proof_options(router, work):
 _JOB = {}
 
 
-def _verdict(variant):
-    """A drawing's verdict and message, and with a routing the count of pins that land on two tracks."""
+def _verdict(job):
+    """A drawing's verdict and message, and with a routing the count of pins that land on two tracks; with the
+    drawing's number in the list and its time in seconds."""
+    number, variant = job
     netlist, info, template, placements, options = (_JOB[key] for key in ("netlist", "info", "template", "placements",
                                                                             "options"))
+    began = time.monotonic()
     try:
         _, doubled = attempt(netlist.name, template, placements[variant.placement], variant.start,
                              variant.sites * template.site, list(info.pins), PASSES, variant.full, variant.spread,
                              **options)
-        return Result(variant, "routes", "", doubled)
+        result = Result(variant, "routes", "", doubled)
     except NoRouting as problem:
-        return Result(variant, "no routing", str(problem), core=getattr(problem, "core", None))
+        result = Result(variant, "no routing", str(problem), core=getattr(problem, "core", None))
     except ColumnError as problem:
-        return Result(variant, "does not fit", str(problem))
+        result = Result(variant, "does not fit", str(problem))
     except RouteError as problem:
-        return Result(variant, "undecided", str(problem))
+        result = Result(variant, "undecided", str(problem))
+    return number, result, time.monotonic() - began
 
 
-def prove(netlist, info, template, sites, options, workers=1):
-    """A router's verdict on each drawing that the build would try at each width; options are attempt()'s."""
+def progress(result, seconds, done, total):
+    """One line for a drawing as its verdict comes in."""
+    variant = result.variant
+    stacks = "full" if variant.full else "narrow"
+    return (f"{done}/{total}: {variant.sites} sites, placement {variant.placement}, {stacks}, spread {variant.spread}, "
+            f"start {variant.start}: {result.verdict} in {seconds:.0f} s")
+
+
+def prove(netlist, info, template, sites, options, workers=1, say=None):
+    """A router's verdict on each drawing that the build would try at each width; options are attempt()'s. Each
+    verdict is passed to say as it comes in, since a proof of the flip-flop runs for hours."""
     check_netlist(netlist, info, template)
     placements = orders(netlist, template)
     jobs = [variant for count in sites for variant in variants(netlist, template, placements, count)]
     _JOB.update(netlist=netlist, info=info, template=template, placements=placements, options=options)
+    results = [None] * len(jobs)
+
+    def collect(verdicts):
+        for done, (number, result, seconds) in enumerate(verdicts, 1):
+            results[number] = result
+            if say:
+                say(progress(result, seconds, done, len(jobs)))
+
     if workers == 1:
-        results = [_verdict(variant) for variant in jobs]
+        collect(map(_verdict, enumerate(jobs)))
     else:
         with get_context("fork").Pool(workers) as pool:
-            results = pool.map(_verdict, jobs, chunksize=1)
+            collect(pool.imap_unordered(_verdict, enumerate(jobs), chunksize=1))
     return placements, results
 
 

@@ -315,3 +315,20 @@ def test_route_proof_without_an_output_or_choosing_with_the_coarse_router_fails_
     assert cli.main(proof_arguments(tmp_path / "drawings.toml", *more)) == 1
     assert capsys.readouterr().err.startswith(f"obcell: {message}")
     assert not (tmp_path / "drawings.toml").exists()
+
+
+def test_route_proof_says_each_verdict_once_and_two_workers_write_one_workers_report(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    reports = []
+    for workers in ("1", "2"):
+        report = tmp_path / f"proof_{workers}.md"
+        arguments = proof_arguments(tmp_path / "drawings.toml", "--out", str(report))
+        arguments[arguments.index("--workers") + 1] = workers
+        assert cli.main(arguments) == 0
+        lines = [line for line in capsys.readouterr().out.splitlines() if re.match(r"obcell: \d+/\d+: ", line)]
+        total = int(lines[0].split("/")[1].split(":")[0])
+        assert sorted(int(line.split()[1].split("/")[0]) for line in lines) == list(range(1, total + 1))
+        assert all(re.search(r": 3 sites, placement \d, (full|narrow), spread \d+, start \d+: (routes|undecided) "
+                             r"in \d+ s$", line) for line in lines)
+        reports.append(report.read_text().replace(str(report), "REPORT"))
+    assert reports[0] == reports[1].replace("--workers 2", "--workers 1")

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each finding of the review's sequential section (S1 to S5) and three earlier cases of the characterisation rules (C1 to C3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, W1 to W7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and W6 brought up to date in their own tables), and the second review of the landed library (V1 to V6). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
+This table follows each finding of the obcell design review (R1 to R23), each finding of our own runs (O1 onwards), each finding of the review's sequential section (S1 to S5) and three earlier cases of the characterisation rules (C1 to C3), each group of the first review of the landed library (F1 to F9), the template revision (T1) the repairs of the library review that compared our cells with the kit's (K1 to K5), the placer revision (R15 to R19, P1), the router revision (R15 and R18 again, W1 to W7, X1 to X4), the drawn latch (L1 to L5, with R14, R16 and W6 brought up to date in their own tables), the second review of the landed library (V1 to V6), and the graph revision for the flip-flop (G1 to G4). A finding whose part is not built yet says so. "signoff" means a whole ``signoff run signoff/obcell.toml`` as ``.ci/run`` makes it.
 
 Findings of the obcell design review
 ------------------------------------
@@ -570,3 +570,38 @@ The second review tried the library at ``eb2c542`` as a new user would, from a f
      - low
      - A test at each boundary. The stack case is built from the template's numbers, since no drawn cell meets that equality.
      - ``tests/test_boundaries.py``: ``test_a_bar_flush_with_a_half_line_needs_no_extension``, ``test_rows_flush_with_a_strip_end_take_stubs``, ``test_a_stack_at_exactly_the_metal1_space_leaves_the_row_free``. Each comparison was moved by one in a copy of obcell/ and its test failed.
+
+Graph revision for the flip-flop
+--------------------------------
+
+Findings G1 to G4 of the obcell design review's section on the routing graph, taken up with the placer's clock crossings, the exact router's cores, the fine grid and the chosen drawings (doc/router.rst). The flip-flop still routes in no drawing, so G1 and G3 stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - The plan's fallback for the flip-flop, two latch halves side by side, was shown on two independent latches with six pins. Wired as a flip-flop the same drawing holds no routing.
+     - high
+     - The fallback is gone and nothing in obcell draws it. The grid holds no routing of the flip-flop in any drawing that it decided at 20, 22 and 24 sites, so the cores of its drawings are in doc/router.rst (section "Cores of the flip-flop") and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending`` with the knot named.
+     - ``reports/route_proof_sized_grid.md`` and ``reports/route_proof_sized_grid_cores.md`` (``obcell route-proof --router exact``); ``signoff/pending``.
+   * - G2
+     - The build tried up to 96 drawings a width, and with the exact router in it a flip-flop would take about 70 CPU minutes where the plan gives every cell 2.
+     - high
+     - The search runs in ``obcell route-proof``, outside CI. ``cells/drawings.toml`` holds each cell's chosen drawing, written by ``route-proof --choose``. ``obcell cells`` draws it in one routing and searches only where it no longer fits or routes, and names that case. The cell stage fell from 68.3 s to CELLSTAGE s on one core (doc/budget.rst, section "Cell stage").
+     - ``tests/test_drawings.py`` (a drawing past each of its limits, one that no longer fits or routes falling back by name, two builds byte-equal, a missing or garbled file named, the committed file as its writer writes it); every drawn sign-off item of the fourteen cells.
+   * - G3
+     - The resources that the plan listed for the flip-flop were mostly in the graph already, and a first core named CB and CI as the knot.
+     - medium
+     - ``route-proof --core`` names each core from one CP-SAT assumption a net and a column. The placer counts crossings of split columns and keeps orders without unroomed ones. The exact router runs on a fine layered grid whose spaces come from the rule table. On the grid the flip-flop's clocks alone route, and the knot moves to CB, CI, M and MF at the master latch (doc/router.rst).
+     - ``tests/test_grid.py`` (a wire just inside and one step past M1.b, bars that would pass another line refused, the core of two nets that must cross on one layer, a core run that cannot decide, the hash seed); ``tests/test_place.py`` (crossings and their room); ``reports/route_proof_sized.md`` with its section "Cores".
+   * - G4
+     - The fallback's CLK load was given as 2.3 times the kit cell's where it is 2.80 times.
+     - low
+     - The fallback is gone (G1). The flip-flop's CLK capacitance stands beside sg13g2_dfrbpq_1's in ``reports/area.md`` once it is drawn and characterised, as every pin's does. Not built yet.
+     - None yet; the flip-flop is not drawn.

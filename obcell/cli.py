@@ -378,6 +378,14 @@ def command_route_proof(arguments):
         sites = sorted({int(value) for value in arguments.sites.split(",")})
     except ValueError:
         raise ObcellError(f"--sites {arguments.sites!r} is not a list of whole site counts") from None
+    only = None
+    if arguments.placements is not None:
+        if arguments.choose:
+            raise ObcellError("--choose takes the build's whole search and no --placements")
+        try:
+            only = sorted({int(value) for value in arguments.placements.split(",")})
+        except ValueError:
+            raise ObcellError(f"--placements {arguments.placements!r} is not a list of placement numbers") from None
     drawings_path = Path(arguments.drawings)
     if arguments.choose and drawings_path.exists():
         read_drawings(drawings_path)
@@ -388,9 +396,11 @@ def command_route_proof(arguments):
             raise ObcellError("--core needs an exact router; PathFinder proves nothing")
         options["core"] = arguments.work
     placements, results = prove(netlist, info, template, sites, options, arguments.workers or os.cpu_count(),
-                                say=lambda line: print(f"obcell: {line}", flush=True))
+                                say=lambda line: print(f"obcell: {line}", flush=True), only=only)
     command = (f"obcell route-proof {arguments.cell} --cdl {arguments.cdl} --cells {arguments.cells_file} "
                f"--sites {','.join(map(str, sites))} --router {arguments.router}")
+    if only is not None:
+        command += f" --placements {','.join(map(str, only))}"
     if arguments.router != "pathfinder":
         command += f" --work {arguments.work:g}"
     if arguments.core:
@@ -487,6 +497,8 @@ def parser():
     sub.add_argument("--choose", action="store_true",
                      help="write the drawing that the build's search would take, the narrowest that routes, into "
                      "the drawings file; fails and writes nothing where no drawing routes")
+    sub.add_argument("--placements", help="only the drawings of these placements, as a comma-separated list of "
+                     "the placer's numbers from 0; not with --choose")
     sub.add_argument("--core", action="store_true",
                      help="for each drawing with no routing, name the nets and columns whose resources alone hold "
                      "none, within the same work limit")

@@ -93,17 +93,23 @@ def _verdict(job):
 def progress(result, seconds, done, total):
     """One line for a drawing as its verdict comes in."""
     variant = result.variant
-    stacks = "full" if variant.full else "narrow"
+    stacks = "full" if variant.full else "short"
     return (f"{done}/{total}: {variant.sites} sites, placement {variant.placement}, {stacks}, spread {variant.spread}, "
             f"start {variant.start}: {result.verdict} in {seconds:.0f} s")
 
 
-def prove(netlist, info, template, sites, options, workers=1, say=None):
-    """A router's verdict on each drawing that the build would try at each width; options are attempt()'s. Each
-    verdict is passed to say as it comes in, since a proof of the flip-flop runs for hours."""
+def prove(netlist, info, template, sites, options, workers=1, say=None, only=None):
+    """A router's verdict on each drawing that the build would try at each width, or only on those of the
+    placements numbered in only; options are attempt()'s. Each verdict is passed to say as it comes in, since a
+    proof of the flip-flop runs for hours."""
     check_netlist(netlist, info, template)
     placements = orders(netlist, template)
-    jobs = [variant for count in sites for variant in variants(netlist, template, placements, count)]
+    missing = sorted(set(only or ()) - set(range(len(placements))))
+    if missing:
+        raise ChoiceError(f"no placement {', '.join(map(str, missing))} of {netlist.name}: the placer gives "
+                          f"{len(placements)}, numbered from 0")
+    jobs = [variant for count in sites for variant in variants(netlist, template, placements, count)
+            if only is None or variant.placement in only]
     _JOB.update(netlist=netlist, info=info, template=template, placements=placements, options=options)
     results = [None] * len(jobs)
 

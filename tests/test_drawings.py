@@ -328,7 +328,30 @@ def test_route_proof_says_each_verdict_once_and_two_workers_write_one_workers_re
         lines = [line for line in capsys.readouterr().out.splitlines() if re.match(r"obcell: \d+/\d+: ", line)]
         total = int(lines[0].split("/")[1].split(":")[0])
         assert sorted(int(line.split()[1].split("/")[0]) for line in lines) == list(range(1, total + 1))
-        assert all(re.search(r": 3 sites, placement \d, (full|narrow), spread \d+, start \d+: (routes|undecided) "
+        assert all(re.search(r": 3 sites, placement \d, (full|short), spread \d+, start \d+: (routes|undecided) "
                              r"in \d+ s$", line) for line in lines)
         reports.append(report.read_text().replace(str(report), "REPORT"))
     assert reports[0] == reports[1].replace("--workers 2", "--workers 1")
+
+
+def test_route_proof_on_some_placements_tries_only_theirs_and_names_them(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = tmp_path / "proof.md"
+    assert cli.main(proof_arguments(tmp_path / "drawings.toml", "--out", str(report), "--placements", "2,0")) == 0
+    text = report.read_text()
+    assert "--placements 0,2 --out" in text
+    tried = {int(line.split("|")[2]) for line in text.splitlines() if line.startswith("| 3 | ") and "sites" not in line
+             and line.count("|") == 8}
+    assert tried == {0, 2}
+
+
+@pytest.mark.parametrize("more, message", [
+    (["--placements", "9"], "no placement 9 of obc_inv_x1: the placer gives"),
+    (["--placements", "0,x"], "--placements '0,x' is not a list of placement numbers"),
+    (["--placements", "0", "--choose"], "--choose takes the build's whole search and no --placements"),
+])
+def test_route_proof_refuses_placements_it_cannot_take_by_name(tmp_path, monkeypatch, capsys, more, message):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(proof_arguments(tmp_path / "drawings.toml", "--out", str(tmp_path / "proof.md"), *more)) == 1
+    assert capsys.readouterr().err.startswith(f"obcell: {message}")
+    assert not (tmp_path / "proof.md").exists() and not (tmp_path / "drawings.toml").exists()

@@ -58,7 +58,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `views` | checks that every view of every cell is built, and only then copies them to their committed paths | |
 | `names` | prints the cells of `cells/cells.toml` on one line, with `--kit` the kit cells that they are compared with, or with `--corners` the specification's corners; the Makefile reads its lists this way | `--kit`, `--corners` |
 | `sweep-figures` | stores what `signoff sim` printed for a sequential cell's bench at one corner in `build/seq/CELL_CORNER.json` | the bench, cell, corner and the file holding the printout |
-| `route-proof` | runs one router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; with `--choose` it writes the drawing that the build's search would take into the drawings file as the cell's entry. `--router` is `exact` (the default, the exact router on the fine grid), `pathfinder` (the build's PathFinder, whose failures stay undecided) or `exact-coarse` (the exact router on PathFinder's graph). With `--core`, each drawing with no routing also names the nets and columns whose resources alone hold none, and the report groups them by knot. It prints each drawing's verdict and time as it comes in. The flip-flop's reports are `reports/route_proof_*.md` (doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--router`, `--work`, `--workers`, `--out`, `--core`, `--choose`, `--drawings` |
+| `route-proof` | runs one router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; with `--choose` it writes the drawing that the build's search would take into the drawings file as the cell's entry. `--router` is `exact` (the default, the exact router on the fine grid), `pathfinder` (the build's PathFinder, whose failures stay undecided) or `exact-coarse` (the exact router on PathFinder's graph). With `--core`, each drawing with no routing also names the nets and columns whose resources alone hold none, and the report groups them by knot. `--placements` narrows the run to some of the placer's orders, and `--choose` refuses it. It prints each drawing's verdict and time as it comes in. The flip-flop's reports are `reports/route_proof_*.md` (doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--router`, `--work`, `--workers`, `--out`, `--core`, `--placements`, `--choose`, `--drawings` |
 | `check-constraints` | compares each latch's independent sweep with the setup and hold of its Liberty at the benches' 50 ps point, within 1.5 ps, and its reference D-to-Q with the characteriser's, within 2% | |
 
 `cells/drawings.toml` holds each cell's chosen drawing: its width in sites, its placement, full or short contact stacks, the strip's spread and start, and its router. `obcell cells` draws that drawing in one routing and prints `from its chosen drawing`. Where a cell has no entry, or its entry no longer fits the netlist or the template or no longer routes, it says which and why, and searches as before through placements, widths up to four sites past the planned ones, stacks, spreads and starts. A missing or garbled file stops it before any cell is drawn. Each entry is written by the `route-proof ... --choose` command in the comment above it, and after a change to a netlist, the rules or the template we run that command again and commit the file with the change. `--drawings` names another file.

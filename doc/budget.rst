@@ -185,6 +185,12 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 302
      - 349
      - 667
+   * - ``58961d5``
+     - 2
+     - 28
+     - 579
+     - 689
+     - 1296
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -201,6 +207,8 @@ Commit ``213cb34`` checks every netlist before any cell is drawn and prints prog
 Commit ``74d715d`` characterises the latch, and sg13g2_dlhq_1 beside it at the compared points. That takes the build from 168 s to 215 s on 8 cores and from 304 s to 460 s on 2 (section "Constraint stage" below). Its 2-core run held cores 0 and 1 while cores 2 to 7 ran single ngspice processes of the next step's bench.
 
 Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process. ``b861e29`` changes one sentence of doc/latch.rst and ran while one core ran a placement search of the flip-flop, and ``93f7e11`` moves the characteriser's table helpers into one place with every view byte-equal.
+
+Commit ``58961d5`` draws every cell from its chosen drawing (section "Cell stage") and adds the fine grid, the cores and the placer's crossings with their tests. Its 2-core run held cores 0 and 1 while route-proof runs held cores 2 to 7. pytest took 504 s of the 689 s of ``make test``, and ``signoff run`` most of the rest.
 
 Constraint stage
 ----------------
@@ -269,8 +277,99 @@ The plan gives drawing, checking and extracting every cell 2 CPU minutes. We tim
      - 1.7 (6 cores)
      - 2.6
 
-Both fit the plan's 2 CPU minutes at ``e27b3ba``, with about 50 s to spare.
+   * - ``obcell cells``, each cell from its chosen drawing
+     - ``b9e2696``
+     - 4.7 (one core, ``taskset -c 0``)
+     - 4.7
+   * - ``signoff extract`` of the fourteen cells
+     - ``b9e2696``
+     - not run
+     - 3.2
+
+Both fit the plan's 2 CPU minutes at ``e27b3ba``, with about 50 s to spare. At ``b9e2696`` every cell draws from its chosen drawing in ``cells/drawings.toml`` (doc/router.rst, section "Chosen drawings"), and the stage takes 4.7 s and 3.2 s of its 2 minutes. ``obcell cells`` is one process, so its two-core figure is its one-core figure. The b9e2696 timings ran while route-proof runs held cores 2 to 7.
+
+The design review gave each cell's drawing time on one core before the chosen drawings. We timed ``taskset -c 0 python -m obcell cells`` at ``b9e2696``, which prints each cell's time, and list every cell that took a second or more in either run, with XOR2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - design review, search (s)
+     - ``b9e2696``, chosen drawing (s)
+   * - obc_dlat_x1
+     - 41.7
+     - 1.6
+   * - obc_xor2_x1
+     - 26.8
+     - 0.4
+
+The other twelve cells take 0.9 s or less each, obc_clkbuf_x8 the most. The flip-flop is not drawn, so it is not in the stage.
 
 The channel router that this revision replaced took about 80 s on one core for twelve cells. The routing graph and its negotiation take 0.1 to 3 s a cell. obc_xor2_x1 takes about 16 s at ``a864b02`` and 28 s at ``e27b3ba``, because every placement fails with full contact stacks before one routes with shorter ones (doc/router.rst), and failing attempts run 32 passes since ``39d04b4``. obc_dlat_x1 takes about 39 s, and obc_clkbuf_x8 about 2.5 s.
 
 The sign-off run stays short because the DFF and the latch and DFF benches are not built yet. The budget is to be measured again as each part lands.
+
+Route proofs
+------------
+
+``obcell route-proof`` runs outside CI. We ran the proofs of this revision at ``b9e2696`` and ``58961d5``, which differ only in documents and reports, on this machine's 8 cores. The runs overlapped, with up to 18 worker processes at once, so each wall time is longer than the run would take alone. The drawing times are those that the run printed for each drawing, added up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - report
+     - router, work limit
+     - drawings
+     - workers
+     - wall time (min)
+     - drawing times added (s)
+   * - ``route_proof_sized_grid.md``
+     - exact on the fine grid, 30
+     - 288
+     - 4
+     - 130
+     - 31,099
+   * - ``route_proof_sized.md``
+     - exact on the routing graph, 20, with cores
+     - 192
+     - 3
+     - 161
+     - 28,506
+   * - ``route_proof_sized_grid_placement7.md``
+     - exact on the fine grid, 120
+     - 12
+     - 4
+     - 22
+     - 4,455
+   * - ``route_proof_latch_widths.md``
+     - exact on the routing graph, 20
+     - 288
+     - 3
+     - 60
+     - 10,705
+   * - ``route_proof_sized_grid_cores.md``
+     - exact on the fine grid, 30, with cores
+     - 24
+     - 3
+     - 37
+     - 6,519
+   * - ``route_proof_latch_grid.md``
+     - exact on the fine grid, 20
+     - 96
+     - 2
+     - 90
+     - 10,739
+   * - ``route_proof_latch_buffered_grid.md``
+     - exact on the fine grid, 20
+     - 96
+     - 2
+     - 74
+     - 8,861
+   * - ``route_proof_latch_pathfinder.md``
+     - PathFinder
+     - 96
+     - 1
+     - 6.9
+     - not added
+
+The flip-flop's proof on the grid at 20, 22 and 24 sites thus took about 2 hours on 4 of the 8 cores beside the other runs. Its drawings without spread took 31 to 175 s each and those with spread 46 to 245 s, as the machine's load changed. A drawing left undecided spends its whole work limit.

@@ -156,8 +156,8 @@ Findings of our own runs
    * - O12
      - A first flip-flop netlist, the latch's split widths with its clock inverters and its two forward inverters at 0.62 and 1.00 um, placed in 15 sites of diffusion with one break, but none of its 96 attempts routed in 20 sites (35 to 150 clashing resources after 32 passes), and no width up to 24 sites routed. Both internal clocks run the whole cell, and four split columns cross them between their halves, where the latch has one pair. On its schematic it gave 170.6 and 177.0 ps CLK-to-Q at the typical corner, 50 ps slews and 5 fF.
      - high
-     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` finds no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters routed none, with some of their drawings left undecided at the work limit (doc/dff.rst, section "Layout"). No placement or search that we tried within the plan routes it, and the proofs point at the graph, so we expect it to need a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph.
-     - ``reports/route_proof_sized.md`` and ``reports/route_proof_latch_widths.md`` (``obcell route-proof``), ``tests/test_exact.py``, and ``tests/test_place_route.py``, two latches side by side (a listed miss).
+     - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` at ``0cdf0c5``, with a work limit of 60, found no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters routed none, with some of their drawings left undecided at the work limit (doc/dff.rst, section "Layout"). No placement or search that we tried within the plan routes it, and the proofs point at the graph, so we expected it to need a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph. The graph revision (G1 to G4) took the richer graph, the exact router's fine grid, and it routes none of the drawings at 20, 22 and 24 sites either. Its cores name CB, CI, M and MF at the master latch.
+     - ``reports/route_proof_sized.md``, ``reports/route_proof_latch_widths.md``, ``reports/route_proof_sized_grid.md`` and ``reports/route_proof_sized_grid_cores.md`` (``obcell route-proof``), ``tests/test_exact.py``, and ``tests/test_place_route.py``, two latches side by side (a listed miss).
 
 Sequential characterisation and the counter block
 -------------------------------------------------
@@ -593,12 +593,12 @@ Findings G1 to G4 of the obcell design review's section on the routing graph, ta
    * - G2
      - The build tried up to 96 drawings a width, and with the exact router in it a flip-flop would take about 70 CPU minutes where the plan gives every cell 2.
      - high
-     - The search runs in ``obcell route-proof``, outside CI. ``cells/drawings.toml`` holds each cell's chosen drawing, written by ``route-proof --choose``. ``obcell cells`` draws it in one routing and searches only where it no longer fits or routes, and names that case. The cell stage fell from 68.3 s to CELLSTAGE s on one core (doc/budget.rst, section "Cell stage").
+     - The search runs in ``obcell route-proof``, outside CI. ``cells/drawings.toml`` holds each cell's chosen drawing, written by ``route-proof --choose``. ``obcell cells`` draws it in one routing and searches only where it no longer fits or routes, and names that case. ``obcell cells`` fell from 68.3 s at ``e27b3ba`` to 4.7 s on one core at ``b9e2696`` (doc/budget.rst, section "Cell stage").
      - ``tests/test_drawings.py`` (a drawing past each of its limits, one that no longer fits or routes falling back by name, two builds byte-equal, a missing or garbled file named, the committed file as its writer writes it); every drawn sign-off item of the fourteen cells.
    * - G3
      - The resources that the plan listed for the flip-flop were mostly in the graph already, and a first core named CB and CI as the knot.
      - medium
-     - ``route-proof --core`` names each core from one CP-SAT assumption a net and a column. The placer counts crossings of split columns and keeps orders without unroomed ones. The exact router runs on a fine layered grid whose spaces come from the rule table. On the grid the flip-flop's clocks alone route, and the knot moves to CB, CI, M and MF at the master latch (doc/router.rst).
+     - ``route-proof --core`` names each core from one CP-SAT assumption a net and a column. The placer counts crossings of split columns and keeps orders without unroomed ones. The exact router runs on a fine layered grid whose spaces come from the rule table. On the routing graph the cores are CB and CI at the slave latch. On the grid no core is the clocks alone, and the cores name CB, CI, M and MF from the master latch to the slave (doc/router.rst, section "Cores of the flip-flop").
      - ``tests/test_grid.py`` (a wire just inside and one step past M1.b, bars that would pass another line refused, the core of two nets that must cross on one layer, a core run that cannot decide, the hash seed); ``tests/test_place.py`` (crossings and their room); ``reports/route_proof_sized.md`` with its section "Cores".
    * - G4
      - The fallback's CLK load was given as 2.3 times the kit cell's where it is 2.80 times.

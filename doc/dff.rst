@@ -1,7 +1,7 @@
 Flip-flop
 =========
 
-obc_dff_x1 is the master-slave flip-flop of the sequential-elements lecture notes (sections "Flip-Flop Designs" and "Master-Slave Flip-Flop"): two buffered latches of obc_dlat_x1's form in series, the master transparent while CLK is low and the slave while CLK is high, so that Q takes D at the rising edge. It is not drawn yet. PathFinder routes no drawing that the build tries in 20 to 24 sites, and the exact router proves that none of them at 20, 22 and 24 sites can on our routing graph. This note records the circuit, what was tried, and what the next revision of the template or the router has to change.
+obc_dff_x1 is the master-slave flip-flop of the sequential-elements lecture notes (sections "Flip-Flop Designs" and "Master-Slave Flip-Flop"): two buffered latches of obc_dlat_x1's form in series, the master transparent while CLK is low and the slave while CLK is high, so that Q takes D at the rising edge. It is not drawn yet. PathFinder routes no drawing that the build tries in 20 to 24 sites, the exact router proves that none of them at 20, 22 and 24 sites can on our routing graph, and on the exact router's fine grid none routes either. This note records the circuit, what was tried, and what the next revision of the template or the router has to change.
 
 Circuit
 -------
@@ -88,8 +88,11 @@ The placer gives the sized netlist 15 sites of diffusion with one break, against
 
 PathFinder routes none of the drawings that the build tries at 20 to 24 sites (doc/design_review.rst, O12). To tell a weak search from a graph that holds no routing, we wrote an exact router (doc/router.rst, section "Exact router") and ran it on the same drawings. ``obcell route-proof`` writes what it found.
 
-- ``reports/route_proof_sized.md`` covers the sized netlist at 20, 22 and 24 sites.
-- ``reports/route_proof_latch_widths.md`` covers ``tests/cases/flipflop.cdl`` at the same widths.
+- ``reports/route_proof_sized.md`` covers the sized netlist on the routing graph at 20 and 22 sites, with the cores that its work limit decided.
+- ``reports/route_proof_latch_widths.md`` covers ``tests/cases/flipflop.cdl`` on the routing graph at 20, 22 and 24 sites.
+- ``reports/route_proof_sized_grid.md`` covers the sized netlist on the fine grid at 20, 22 and 24 sites, ``reports/route_proof_sized_grid_cores.md`` the cores of two placements on the grid at 20 sites, and ``reports/route_proof_sized_grid_placement7.md`` the order with every crossing roomed at 24 sites and a work limit of 120.
+
+doc/router.rst (section "Verdicts before and after the grid") gives their counts.
 
 Scratch runs of the exact router beyond the build's drawings, at 3ee9195 with scripts that are not kept, routed nothing either. Some of their drawings stayed undecided at the work limit, and those prove nothing.
 
@@ -131,12 +134,15 @@ The placer now counts these crossings (doc/router.rst, section "Crossings in the
 What blocks 20 sites
 --------------------
 
-The flip-flop needs more crossing room than our graph offers, in every drawing that the exact router decided, up to 27 sites. The graph has seven Metal1 rows at the in-cell pitch, two of them in the channel, Metal2 only vertical on the block's tracks, and poly bars only between neighbouring gate columns. The placer's free-row estimate counts four rows at a supply column between narrow devices, but it does not count the gate contacts of the split columns beside it, which need the channel rows too.
+The flip-flop needs more room across its master latch than either graph offers. On the routing graph, with seven Metal1 rows at the in-cell pitch, poly bars only between neighbouring gate columns and Metal2 only vertical on the block's tracks, every drawing at 20 and 22 sites holds no routing, and its cores are in ``reports/route_proof_sized.md``.
 
-We see three ways on, each a change of plan.
+The fine grid (doc/router.rst, section "Fine grid") adds Metal1 at half the in-cell pitch, gate contacts anywhere in a contact window and poly bars between any two lines of one net. It proves no routing in 138 of the 288 drawings at 20, 22 and 24 sites and leaves the rest undecided at a work limit of 30. The order with every crossing roomed stayed undecided there, and at 24 sites with four times the work five of its twelve drawings hold no routing and the rest stay undecided. Its cores name CB, CI, M and MF over the columns from the master's transmission gate to the slave's tristate (doc/router.rst, section "Cores of the flip-flop"). The contact columns of M, MF and S there each join an NMOS and a PMOS strip of one net, so they wall the channel, and the two clocks and the two master nets must pass them in the rows beside the strips.
+
+Scratch runs on the grid during this revision, with scripts that are not kept, routed nothing either. Spreads of 170 and 255 nm stayed undecided, and with the tristates' clocked devices moved to the supply side every drawing tried held no routing.
+
+Two ways on remain, each a change of plan.
 
 - The channel revision that the obcell architecture note (section "Drive per area") defers past release one, which gives split columns a single gate-contact row.
-- Horizontal Metal2 inside the flip-flop for CB and CI, which the architecture note now excludes and which would block the block's Metal2 tracks over the cell.
-- A richer graph: Metal1 off the fixed rows, or longer poly runs in the channel, as the kit's own flip-flops use (sg13g2_dfrbpq_1 has Metal1 and no Metal2).
+- Horizontal Metal2 inside the flip-flop for CB and CI, which the architecture note excludes and which would block the block's Metal2 tracks over the cell.
 
 Until one of these is taken, ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``.

@@ -87,6 +87,126 @@ Fine grid
 
 The finishing step and obcell's own rule check judge every routing of the grid as they judge PathFinder's.
 
+Verdicts before and after the grid
+----------------------------------
+
+Each row is one ``obcell route-proof`` run, whose report holds its command. PathFinder proves nothing, so each drawing that it does not route counts as undecided. The flip-flop's runs on the routing graph at ``0cdf0c5`` used the placer before it counted crossings, and the later runs use the placer of section "Crossings in the placer".
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - router and graph
+     - run
+     - sites
+     - drawings
+     - routes
+     - no routing
+     - undecided
+   * - obc_dlat_x1
+     - PathFinder, routing graph
+     - ``reports/route_proof_latch_pathfinder.md``
+     - 12
+     - 96
+     - 12
+     - 0
+     - 84
+   * - obc_dlat_x1
+     - exact, fine grid, work 20
+     - ``reports/route_proof_latch_grid.md``
+     - 12
+     - 96
+     - 7
+     - 7
+     - 82
+   * - ``tests/cases/latch_buffered.cdl``
+     - PathFinder, routing graph
+     - ``reports/route_proof_latch_buffered_pathfinder.md``
+     - 12
+     - 96
+     - 0
+     - 0
+     - 96
+   * - ``tests/cases/latch_buffered.cdl``
+     - exact, fine grid, work 20
+     - ``reports/route_proof_latch_buffered_grid.md``
+     - 12
+     - 96
+     - 0
+     - 39
+     - 57
+   * - ``tests/cases/flipflop_sized.cdl``
+     - exact, routing graph, work 60
+     - ``reports/route_proof_sized.md`` at ``0cdf0c5``
+     - 20, 22, 24
+     - 288
+     - 0
+     - 288
+     - 0
+   * - ``tests/cases/flipflop.cdl``
+     - exact, routing graph, work 20
+     - ``reports/route_proof_latch_widths.md``
+     - 20, 22, 24
+     - 288
+     - 0
+     - 283
+     - 5
+   * - ``tests/cases/flipflop_sized.cdl``
+     - exact, routing graph, work 20, with cores
+     - ``reports/route_proof_sized.md``
+     - 20, 22
+     - 192
+     - 0
+     - 192
+     - 0
+   * - ``tests/cases/flipflop_sized.cdl``
+     - exact, fine grid, work 30
+     - ``reports/route_proof_sized_grid.md``
+     - 20, 22, 24
+     - 288
+     - 0
+     - 138
+     - 150
+   * - ``tests/cases/flipflop_sized.cdl``, placement 7
+     - exact, fine grid, work 120
+     - ``reports/route_proof_sized_grid_placement7.md``
+     - 24
+     - 12
+     - 0
+     - 5
+     - 7
+
+On the latch the grid at a work limit of 20 routes 7 of the 96 drawings and 1 of the first placement's 12, against PathFinder's 12 and 2, and 82 stay undecided. The two routers route different drawings. The grid routes the six unspread drawings of placements 2, 3 and 5 that start at 105 nm, and the spread drawing of placement 0 centred at 450 nm, none of which PathFinder routes. PathFinder routes twelve spread drawings that the grid leaves undecided. The grid's count is therefore a floor at that limit, and the latch keeps its chosen PathFinder drawing.
+
+On the flip-flop the grid routes nothing at 20, 22 and 24 sites. It proves no routing in 123 of the 144 drawings without spread and in 15 of the 144 with it. The rest stay undecided at a work limit of 30, among them all 36 drawings of placement 7, the placer's order with every crossing roomed, so the grid leaves that order open. The counts at each width are in the report.
+
+Cores of the flip-flop
+----------------------
+
+``route-proof --core`` ran on the drawings at 20 and 22 sites on the routing graph, and on the fine grid on the drawings of placements 0 and 7 at 20 sites (``reports/route_proof_sized_grid_cores.md``, work 30). Placement 0 is the placer's best order, and placement 7 the best one with every crossing roomed. Column numbers below are those of placement 0 in either report, counted from 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - graph
+     - drawings with a core
+     - nets
+     - columns
+   * - routing graph
+     - 90 of 192, 84 of the 96 without spread and 6 of the 96 with it; the rest had no core decided within the work limit of 20
+     - CB, CI
+     - 13 to 15, often with 12: the slave's two clock gate columns and S between them, with MF beside them
+   * - fine grid
+     - the 6 drawings of placement 0 without spread; its 6 spread drawings and all 12 of placement 7 stayed undecided
+     - CB, CI, M, MF
+     - 4 or 5 to 15 or 16: from the master's transmission gate to the slave's tristate
+
+On the routing graph every core is the two clocks alone at the slave latch, the knot that the design review's first core named (finding G3). The slave's transmission gate at column 13 and its tristate at column 15 swap CB and CI between their halves, and S's contact column between them joins its NMOS and PMOS strips, so one clock must cross the other and S on poly or Metal2, and the routing graph offers no such crossing there. No core on the grid is the clocks alone. Its cores keep the same slave columns and add the master's, with the nets M and MF between the latches.
+
+On the grid no core is the clocks alone. Each is the master latch and the way from it to the slave. CB and CI come from the clock buffer at the left end and must reach the two gate columns of each latch (5 and 7, 13 and 15), whose halves swap the two clocks. Between them stand three contact columns whose NMOS and PMOS strips hold one signal net: M at column 6, MF at column 12 and S at column 14. Each joins its strips through the channel, or on a Metal2 track, so the clocks can pass it only in the rows beside its strips. M must also reach the forward inverter's gate at column 11 past the tristate and the supply column 10, and MF must reach the tristate's gate at column 9 from column 12. The placer counts four free rows at column 10 and three at column 12. We read the core as saying that these rows, the channel and the vertical Metal2 tracks between them do not hold the four nets together with their gate contacts. None of the cores were minimal within the work limit, so a smaller set of columns may hold the same knot.
+
+Placement 7 has no crossing without room. At 24 sites and a work limit of 120, five of its twelve drawings hold no routing and seven stay undecided (``reports/route_proof_sized_grid_placement7.md``). Nothing that we tried on the grid untied the knot. The flip-flop stays in ``signoff/pending`` (doc/dff.rst, section "What blocks 20 sites").
+
 Chosen drawings
 ---------------
 
@@ -123,8 +243,8 @@ A routed cell passes ``obcell/rulecheck.py`` (doc/engine.rst, section "Our own r
 Known limits
 ------------
 
-- The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. The test stays in ``tests/misses``.
+- The latch of ``tests/cases/latch_buffered.cdl``, with a transmission gate of 0.56 and 0.92 um, does not route in 12 sites. Its CLK and CLKB change channel rows between the transmission gate and the tristate, and the X column between them joins its NMOS and PMOS strips, so one clock must pass under the others on poly. With those widths the CLKB contacts leave no height in the channel for a CLK bar that keeps Gat.b from both. ``cells/obc_dlat_x1.cdl`` narrows the transmission gate to 0.42 and 0.74 um and routes in 12 sites. On the fine grid none of the test netlist's 96 drawings at 12 sites routes either, 39 hold no routing and 57 stay undecided at a work limit of 20 (``reports/route_proof_latch_buffered_grid.md``). The test stays in ``tests/misses``.
 - Two copies of obc_dlat_x1's own first placement, side by side in one 24-site cell with a break between them, do not route (``tests/test_place_route.py``, a listed miss in ``tests/misses``). Each copy routes alone in 12 sites. Beside each other, the second copy's contact columns fall on the Metal2 tracks at other offsets than the latch's alone, and the latch leaned on one Metal2 join and on its side margin. In scratch runs at 018f970 with the second copy shifted by a wider break so that both copies sit on the tracks as the latch does, only the second copy's CLK and CLKB still clashed (14 clashing resources). In a scratch run at 3ee9195 with a break widened so that the second copy starts exactly 12 sites after the first, both spread and flush right as the latch routes alone, PathFinder routed the pair in 25 passes. With its first placement the latch alone routes in only two of its twelve drawings at 12 sites, both spread and flush right, so the pair fails on its offsets, not on the search. The flip-flop is two such latches with shared clocks, and on it the exact router finds no routing at all (doc/design_review.rst, O12).
 - The placer counts a crossing between two neighbouring split columns only. Three split columns whose gate nets rotate between the rows, as in the best order of ``tests/cases/crossing.cdl`` (C and B, then CB and C, then B and CB), cross as well and count nothing, so the score prefers them to one counted swap through a blocking column.
 - Metal2 runs only vertically, on the block's tracks, as the plan asks.
-- The flip-flop holds no routing on this graph in any drawing that the build tries at 20, 22 and 24 sites (doc/dff.rst, section "Layout").
+- The flip-flop routes in no drawing at 20, 22 and 24 sites, on the routing graph or on the fine grid (section "Verdicts before and after the grid"). The grid's cores name CB, CI, M and MF at the master latch (section "Cores of the flip-flop").

@@ -136,7 +136,7 @@ What blocks 20 sites
 
 The flip-flop needs more room across its master latch than either graph offers. On the routing graph, with seven Metal1 rows at the in-cell pitch, poly bars only between neighbouring gate columns and Metal2 only vertical on the block's tracks, every drawing at 20 and 22 sites holds no routing, and its cores are in ``reports/route_proof_sized.md``.
 
-The fine grid (doc/router.rst, section "Fine grid") adds Metal1 at half the in-cell pitch, gate contacts anywhere in a contact window and poly bars between any two lines of one net. It proves no routing in 138 of the 288 drawings at 20, 22 and 24 sites and leaves the rest undecided at a work limit of 30. The order with every crossing roomed stayed undecided there, and at 24 sites with four times the work five of its twelve drawings hold no routing and the rest stay undecided. Its cores name CB, CI, M and MF over the columns from the master's transmission gate to the slave's tristate (doc/router.rst, section "Cores of the flip-flop"). The contact columns of M, MF and S there each join an NMOS and a PMOS strip of one net, so they wall the channel, and the two clocks and the two master nets must pass them in the rows beside the strips.
+The fine grid (doc/router.rst, section "Fine grid") adds Metal1 at half the in-cell pitch, gate contacts anywhere in a contact window and poly bars between any two lines of one net. It routes none of the drawings at 20, 22 and 24 sites, proves no routing in about half of them and leaves the rest undecided, among them every drawing of the order with every crossing roomed (doc/router.rst, section "Verdicts before and after the grid", gives the counts). Its cores name CB, CI, M and MF over the columns from the master's transmission gate to the slave's tristate (doc/router.rst, section "Cores of the flip-flop"). The contact columns of M, MF and S there each join an NMOS and a PMOS strip of one net, so they wall the channel, and the two clocks and the two master nets must pass them in the rows beside the strips.
 
 Scratch runs on the grid during this revision, with scripts that are not kept, routed nothing either. Spreads of 170 and 255 nm stayed undecided, and with the tristates' clocked devices moved to the supply side every drawing tried held no routing.
 

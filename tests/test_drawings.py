@@ -331,7 +331,7 @@ def test_route_proof_says_each_verdict_once_and_two_workers_write_one_workers_re
         assert all(re.search(r": 3 sites, placement \d, (full|short), spread \d+, start \d+: (routes|undecided) "
                              r"in \d+ s$", line) for line in lines)
         reports.append(report.read_text().replace(str(report), "REPORT"))
-    assert reports[0] == reports[1].replace("--workers 2", "--workers 1")
+    assert reports[0] == reports[1]
 
 
 def test_route_proof_on_some_placements_tries_only_theirs_and_names_them(tmp_path, monkeypatch, capsys):

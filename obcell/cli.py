@@ -355,6 +355,13 @@ def command_check_constraints(arguments):
                   f"references within {reference_gap * 100:.2f}% of the characteriser's")
 
 
+def command_slew_bench(arguments):
+    from .slews import run_bench
+
+    for line in run_bench(arguments.cell):
+        print(line, flush=True)
+
+
 # ARGUMENTS
 
 def command_route_proof(arguments):
@@ -504,6 +511,12 @@ def parser():
                      "none, within the same work limit")
     add("check-constraints", command_check_constraints, "compare each latch's independent sweep with its Liberty's "
         "setup and hold and with the characteriser's references")
+    sub = commands.add_parser("slew-bench", help="one run of the bench dlat_slews under signoff: sweep a latch's "
+                              "setup, hold or CLK pulse at the run's slews and place D at the values that OpenSTA "
+                              "reads from the committed Liberty", description="One run of the bench dlat_slews under "
+                              "signoff, which sets the corner, the header, the netlist and the slews.")
+    sub.set_defaults(function=command_slew_bench)
+    sub.add_argument("cell", help="the latch")
     return top
 
 

@@ -22,7 +22,8 @@ set num_threads=1
 * LEVELS AND STEPS
 * Vectors made before the first run stay in the constant plot when each run's plot is destroyed. Ramps run from
 * 0% to 100% over a slew / 0.6. The walk's step and its safe ends grow with the ramps, and each bisection halves
-* the step until the bracket is under 0.16 ps.
+* the step until the bracket is under 0.16 ps. The time step stays at 10 ps or less under slow ramps, since Q's
+* edge stays fast and a coarser step scatters D-to-Q.
 let supply = @VDD[dc]
 let half = 0.5 * supply
 let disturbance = 0.1 * supply
@@ -39,8 +40,11 @@ while width > 0.16e-12
   let width = width / 2
   let bisections = bisections + 1
 end
-let tmax = data_ramp / 20
-if clock_ramp < data_ramp
+let tmax = 10e-12
+if data_ramp / 20 < tmax
+  let tmax = data_ramp / 20
+end
+if clock_ramp / 20 < tmax
   let tmax = clock_ramp / 20
 end
 let spread = (data_ramp + clock_ramp) / 2

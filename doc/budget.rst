@@ -234,6 +234,24 @@ The latch's setup, hold and pulse-width sweeps are 40 ngspice processes, 20 at e
      - 44.2
      - 125.9
 
+The tables now reach 2.5074 ns (doc/latch.rst, section "Characterisation"). The latch's sweeps are 312 ngspice processes, 156 at each corner: setup and hold for each data edge at the 36 points of the 6 x 6 slew grid, and the pulse for each stored level at six slews. A sweep runs 12 grid offsets and two bisections of 8 to 12 steps. We timed ``obcell charz`` of the whole library alone on the idle machine after a full ``make``, at the commit that widens the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8 cores (s)
+   * - ``obcell charz``, every cell at both corners, 374 processes
+     - 485 (3745 s of CPU)
+   * - its 318 processes of obc_dlat_x1, summed, each on one core
+     - 2944
+   * - ``make`` from the extraction on, with the central block
+     - 736 of the build stage's 900
+
+The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there, past the build stage's 15, so the build no longer fits two cores.
+
+The slew bench (doc/latch.rst, section "Slews out to max_transition") adds 112 runs of one ngspice process to ``signoff run``, 56 at each corner. ``signoff run signoff/obcell.toml --only spec`` took 423 s on the idle machine's 8 cores at that commit, 51 minutes of CPU.
+
 Independent sweep
 -----------------
 

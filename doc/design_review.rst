@@ -158,6 +158,11 @@ Findings of our own runs
      - high
      - Not built yet, and ``plan:cell:obc_dff_x1`` stays in ``signoff/pending``. PathFinder settled in none of the scratch runs at 018f970 (hand orders, 64 sampled orders, a master with its own feedback inverter, more passes, a shuffled net order). The exact router (doc/router.rst, section "Exact router") then showed that the graph, not the search, is the limit. ``obcell route-proof`` at ``0cdf0c5``, with a work limit of 60, found no routing in any drawing that the build tries at 20, 22 and 24 sites, for the sized netlist and for the latch's widths, and scratch runs with storage columns moved onto Metal2 tracks, with the clock buffer between the latches, with every contact column on a track at 27 sites, or with narrower clock and forward inverters routed none, with some of their drawings left undecided at the work limit (doc/dff.rst, section "Layout"). No placement or search that we tried within the plan routes it, and the proofs point at the graph, so we expected it to need a change of plan: the channel revision, horizontal Metal2 inside the cell, or a richer graph. The graph revision (G1 to G4) took the richer graph, the exact router's fine grid, and it routes none of the drawings at 20, 22 and 24 sites either. Its cores name CB, CI, M and MF at the master latch.
      - ``reports/route_proof_sized.md``, ``reports/route_proof_latch_widths.md``, ``reports/route_proof_sized_grid.md`` and ``reports/route_proof_sized_grid_cores.md`` (``obcell route-proof``), ``tests/test_exact.py``, and ``tests/test_place_route.py``, two latches side by side (a listed miss).
+   * - O13
+     - The latch's constraint tables stopped at 0.2 ns while D and CLK allowed 2.5074 ns, so OpenSTA's extrapolated values stored the wrong level.
+     - high
+     - Tables at six slews to 2.5074 ns, raised where they bend down.
+     - Rows ``dlat_slew_*`` (``benches/dlat_slews.sp``).
 
 Sequential characterisation and the counter block
 -------------------------------------------------

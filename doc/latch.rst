@@ -1,7 +1,7 @@
 Latch
 =====
 
-obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout, its characterisation, the independent sweep of its constraints and its views.
+obc_dlat_x1 is the buffered static latch of the sequential-elements lecture notes (section "Static Latch Design (cont.)"), the form that the notes call widely used in standard cells. Q follows D while CLK is high and holds while CLK is low. This note covers the circuit, its layout, its characterisation, the independent sweep of its constraints, the bench of its constraints at slews out to ``max_transition`` and its views.
 
 Circuit
 -------
@@ -99,10 +99,10 @@ Characterisation
      - 7 x 7 CLK slew and load
    * - setup and hold, each data edge
      - one sweep a point, below
-     - 2 x 2 D and CLK slew, 50 and 200 ps, Q loaded with 5 fF
+     - 6 x 6 D and CLK slew, 0.05, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, Q loaded with 5 fF
    * - minimum CLK high pulse
      - one sweep a point and stored level, the wider of the two, widened by 10%
-     - 50 and 200 ps CLK slew
+     - the same six CLK slews
    * - pin energy of CLK, and of D while CLK is low
      - the windows of the CLK deck where Q does not move, at the lightest load
      - 7 CLK slews
@@ -110,7 +110,13 @@ Characterisation
      - two DC sweeps, below
      - 6 states of D, CLK and Q
 
-The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. A sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
+The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. At 50 ps slews a sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Slower ramps move each safe end out by half of what the two ramps (0% to 100%) grew beyond 50 ps, and the step grows by that growth over 11. At 2.5074 ns on both pins the step is 805 ps and the sweep bisects 12 times, to 0.20 ps. Each run starts its earlier edge 0.3 ns in and stops 1.5 ns after its later one, so a run at a short offset is short. Its time step is a twentieth of the faster ramp and at most 10 ps, since Q's edge stays fast under slow inputs and a coarser step scatters D-to-Q from run to run, which moves the setup's reference.
+
+Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
+
+The constraint tables reach the delay tables' largest slew, 2.5074 ns, which every input's ``max_transition`` gives, so OpenSTA interpolates between points at every slew that a pin allows and extrapolates nowhere. Between 0.05 and 2.5074 ns the tables take the delay tables' slews from 0.174 ns on.
+
+Where a constraint bends downward between points, a straight line between them reads below it, and for setup near the edge where the store is lost that stores the wrong level. Setup bends downward along both axes, and hold for D falling along CLK's. So the Liberty does not hold the swept values as they are. Each line of a table, along D and along CLK, is raised at each point by the larger chord error of its two intervals, h\ :sup:`2` / 8 times the sharper downward bend at the interval's ends, from the second differences of the points. Upward bends take nothing, and the first interval takes nothing, so the 50 ps point keeps its swept value for the benches and ``check-constraints``. ``build/charz/CORNER.json`` keeps the swept tables beside the raised ones. The bench of section "Slews out to max_transition" checks what OpenSTA then reads between the points.
 
 Leakage is read from DC sweeps, not from a transient. Each sweep starts transparent with D at one level, closes CLK and then moves D, and every point starts from the last one's solution, so the stored level holds where a fresh operating point could take either. A transient's supply current settles too slowly for this. With Gear's method it was still more than 10% above the DC value 300 ns after CLK closed, and under the trapezoidal rule it rang at about 100 nA. The CLK deck uses Gear's method for the same reason, since the energy of an edge that leaves Q unchanged is a few fJ.
 
@@ -220,6 +226,60 @@ The table gives the sweep, as ``signoff sim`` prints it to five figures, and the
 
 The largest setup or hold gap is 0.08 ps and the largest reference gap 0.02%, both well inside the bounds. The rows' own figures at the slow corner are 167.2 ps setup, -107.8 ps hold, 219.5 ps D-to-Q and 216.9 ps CLK-to-Q, against limits of 250, 50, 350 and 350 ps.
 
+Slews out to max_transition
+---------------------------
+
+``benches/dlat_slews.sp`` checks the Liberty where ``check-constraints`` does not, at D and CLK slews out to ``max_transition``. Sign-off runs it for four rows of ``signoff/obcell.toml``. They are our own rows, not the locked specification's. Each run is ``obcell slew-bench obc_dlat_x1``, which signoff starts with the corner, its header, the extracted netlist and the run's slews, and which runs one ngspice process.
+
+A run takes one pair of D and CLK slews and loads Q with 5 fF.
+
+- OpenSTA reads the committed ``lib/obcell_CORNER.lib`` for one latch driven from ports, with D's input transition at the D slew and the clock propagated from a port whose transition is the CLK slew. It reports the setup and hold for D rising and for D falling, and the minimum pulse width.
+- The deck sweeps the same figures on the extracted netlist by the characteriser's criteria but with its own search. It walks from a safe end in steps of 10 ps times the sum of the two slews over 100 ps, bisects until the bracket is under 0.16 ps, and caps its time step at 10 ps.
+- The deck then places D at each setup and hold that OpenSTA read, or opens CLK for a pulse of the width read, and notes the level that the latch stores.
+
+A case stores the wrong level where D placed at the setup is not stored, where D placed at the hold is, or where the pulse does not store. A value read is optimistic where it lies below the sweep's by more than 5% of the sweep's value or 2 ps, whichever is larger. The pulse is compared with the shortest storing pulse widened by the characteriser's 10%. A pessimistic value is not bounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure, at most 0
+     - slews (ns)
+   * - ``dlat_slew_stores``
+     - setup and hold cases that store the wrong level
+     - D and CLK each at 0.05, 0.1, 0.25, 0.47, 0.9, 1.8 and 2.5074, 49 runs a corner
+   * - ``dlat_slew_optimism``
+     - setup and hold cases read optimistic
+     - the same runs
+   * - ``dlat_slew_pulse_stores``
+     - stored levels that the pulse does not store
+     - CLK at the same seven slews, D at 0.05
+   * - ``dlat_slew_pulse_optimism``
+     - stored levels whose pulse width is read optimistic
+     - the same runs
+
+Apart from the two ends, each slew lies between two points of the tables, where OpenSTA interpolates. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
+
+In ``signoff run signoff/obcell.toml --only spec`` at the commit that adds this section, all four rows pass at both corners, with no wrong store and no optimistic case in the 112 runs. The values read came closest to the sweep's from below as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - setup, read below the sweep by at most
+     - 1.09 ps (D falling, D 1.8 ns, CLK 2.5074 ns)
+     - 1.71 ps (D falling, D 1.8 ns, CLK 2.5074 ns)
+   * - hold, read below the sweep by at most
+     - 1.22 ps (D falling, D 2.5074 ns, CLK 0.1 ns)
+     - 0.76 ps (D rising, D 0.1 ns, CLK 2.5074 ns)
+   * - pulse, largest share of the allowance used
+     - 0.83 (D rising, CLK 0.1 ns)
+     - 0.37 (D rising, CLK 1.8 ns)
+
+In the build of that commit the interpolation guard raises the slow corner's setup for D falling by up to 16.5 ps, and the hold for D rising by nothing.
+
 Views
 -----
 
@@ -232,7 +292,7 @@ Views
 Sign-off
 --------
 
-In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners.
+In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners. Its four slew rows, served by ``benches/dlat_slews.sp``, pass at both corners.
 
 Planted faults
 --------------

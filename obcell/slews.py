@@ -11,7 +11,7 @@ from .liberty import library_name
 
 DECK = Path("benches/dlat_slews.sp")
 LIBERTY = Path("lib")
-# The brief's agreement of Liberty and ngspice, which a value that STA reads may miss on the pessimistic side only
+# Agreement of a value that STA reads with the sweep, 5% or 2 ps, which it may miss on the pessimistic side only
 ALLOWANCE_SHARE, ALLOWANCE_PS = 0.05, 2.0
 # Slew of D in a pulse run, whose D moves while the latch is opaque
 PULSE_DATA_SLEW_NS = 0.05

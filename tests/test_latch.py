@@ -1,3 +1,4 @@
+import itertools
 import json
 import shutil
 import subprocess
@@ -93,6 +94,39 @@ def test_the_counts_give_a_bracket_under_a_quarter_picosecond():
     assert deck.count(f"while k < {latch.GRID_OFFSETS}") == 2 and deck.count(f"while step < {latch.BISECTIONS}") == 2
 
 
+@pytest.mark.parametrize("data_slew, clock_slew", itertools.product(latch.CONSTRAINT_SLEWS_NS, repeat=2))
+def test_slower_ramps_widen_the_step_and_keep_the_bracket(data_slew, clock_slew):
+    step, bisections = latch.grid(latch.ramp_growth(data_slew, clock_slew))
+    assert step >= latch.OFFSET_STEP_NS
+    assert step * 1000 / 2 ** bisections <= latch.OFFSET_STEP_NS * 1000 / 2 ** latch.BISECTIONS < latch.BRACKET_PS
+    deck = latch.constraint_deck("obc_dlat_x1", "latch.spice", corner(), ["D", "CLK", "Q", "VDD", "VSS"], NAMES,
+                                 "hold", "fall", data_slew, clock_slew)
+    assert deck.count(f"while step < {bisections}") == 2
+
+
+def test_a_setup_run_starts_with_d_and_a_hold_run_with_clk():
+    decks = {check: latch.constraint_deck("obc_dlat_x1", "latch.spice", corner(), ["D", "CLK", "Q", "VDD", "VSS"],
+                                          NAMES, check, "rise", 2.5074, 0.05) for check in ("setup", "hold")}
+    assert "let earliest = 2.3895e-09 + o" in decks["setup"] and "let latest = closing - o + " in decks["setup"]
+    assert "let earliest = 2.3895e-09 - o" in decks["hold"] and "let latest = closing + o + " in decks["hold"]
+
+
+def test_every_constraint_of_the_liberty_lies_inside_its_sweeps_grid():
+    for each in read_corners(ROOT / "signoff" / "obcell.limits.toml"):
+        cell = read_liberty(ROOT / "lib" / f"obcell_{each.name}.lib").cells["obc_dlat_x1"]
+        for timing in cell.pins["D"].timings:
+            check = {"setup_falling": "setup", "hold_falling": "hold"}.get(timing.timing_type)
+            if check is None:
+                continue
+            for table in (timing.tables["rise_constraint"], timing.tables["fall_constraint"]):
+                assert list(table.index_1) == list(table.index_2) == list(latch.CONSTRAINT_SLEWS_NS)
+                for (i, data_slew), (j, clock_slew) in itertools.product(enumerate(table.index_1), repeat=2):
+                    growth = latch.ramp_growth(data_slew, clock_slew)
+                    step, _ = latch.grid(growth)
+                    safe = latch.SAFE_OFFSET_NS[check] + growth / 2
+                    assert safe - (latch.GRID_OFFSETS - 1) * step < table.values[i][j] < safe
+
+
 @pytest.mark.parametrize("fail, passes", [(115.391e-12, True), (115.155e-12, False)])
 def test_a_bracket_just_past_the_bisection_count_fails(fail, passes):
     if passes:
@@ -122,6 +156,66 @@ def test_a_pulse_that_never_stores_is_named():
     figures = {"grid_offset0": 660e-12, "grid_offset11": 0.0, "grid_excursion0": 0.0, "lost_at": 0.0}
     with pytest.raises(CharacterisationError, match="even a pulse of 660.0 ps stores nothing"):
         latch.pulsed(figures, "test", 1.2)
+
+
+# INTERPOLATION GUARD
+
+SLEWS = list(latch.CONSTRAINT_SLEWS_NS)
+
+
+def interpolated(slews, values, x):
+    k = max(n for n in range(len(slews) - 1) if slews[n] <= x)
+    share = (x - slews[k]) / (slews[k + 1] - slews[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def test_a_downward_bend_is_raised_so_that_interpolation_stays_on_or_above_it():
+    def curve(x):
+        return 500 * x - 100 * x * x
+    raised = [curve(x) + error for x, error in zip(SLEWS, latch.chord_errors(SLEWS, [curve(x) for x in SLEWS]))]
+    for k in range(1, len(SLEWS) - 1):
+        for share in (0.25, 0.5, 0.75):
+            x = SLEWS[k] + share * (SLEWS[k + 1] - SLEWS[k])
+            assert interpolated(SLEWS, raised, x) >= curve(x) - 1e-9
+    # A quadratic's second differences are exact, so the widest interval's midpoint is met exactly
+    middle = (SLEWS[-2] + SLEWS[-1]) / 2
+    assert interpolated(SLEWS, raised, middle) == pytest.approx(curve(middle))
+    assert raised[0] == curve(SLEWS[0])
+
+
+def test_an_upward_bend_is_left_as_it_is():
+    assert latch.chord_errors(SLEWS, [100 * x * x + 3 * x for x in SLEWS]) == [0.0] * len(SLEWS)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_only_the_downward_end_of_a_line_is_raised(flip):
+    bend = [-(x - 1.0) ** 3 for x in SLEWS]
+    errors = latch.chord_errors(SLEWS, [-value for value in bend] if flip else bend)
+    # The curve bends down above 1 ns unflipped and below it flipped
+    if flip:
+        assert all(error > 0 for error in errors[1:5]) and errors[0] == errors[5] == 0.0
+    else:
+        assert errors[:3] == [0.0] * 3 and all(error > 0 for error in errors[3:])
+
+
+def test_the_table_takes_each_axis_guard():
+    def down(x):
+        return 500 * x - 100 * x * x
+
+    def across(x):
+        return 40 * x * x
+    table = [[down(x) + across(y) for y in SLEWS] for x in SLEWS]
+    raised = latch.guarded(table, SLEWS)
+    errors = latch.chord_errors(SLEWS, [down(x) for x in SLEWS])
+    for i, j in itertools.product(range(len(SLEWS)), repeat=2):
+        assert raised[i][j] - table[i][j] == pytest.approx(errors[i])
+    assert raised[0][0] == table[0][0]
+
+
+def test_a_line_of_two_points_is_left_and_a_short_line_fails():
+    assert latch.chord_errors([0.05, 0.2], [1.0, 0.5]) == [0.0, 0.0]
+    with pytest.raises(CharacterisationError, match="holds 2 values over 3 slews"):
+        latch.chord_errors([0.05, 0.2, 0.6], [1.0, 0.5])
 
 
 # JOINED TABLES

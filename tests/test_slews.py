@@ -176,3 +176,7 @@ def test_the_two_by_two_tables_let_sta_pass_a_latch_that_stores_the_wrong_value(
     assert figures["read_hold_rise_ps"] == pytest.approx(-390.6, abs=0.1)
     assert figures["swept_hold_rise_ps"] == pytest.approx(-329.5, abs=1.0)
 
+
+def test_the_committed_liberty_holds_where_the_two_by_two_failed(tmp_path):
+    figures = slow_run(tmp_path, ROOT / "lib", 0.6408, 0.05)
+    assert figures["wrong_stores"] == 0 and figures["optimistic"] == 0

@@ -1,18 +1,21 @@
 import itertools
+import math
 
 from . import tables
 from .tables import DELAY_AT, SLEW_HIGH, SLEW_LOW, CharacterisationError, edge_times, header
 
 # CONSTRAINT SEARCH
-# Each sweep takes GRID_OFFSETS offsets from its safe end in steps of OFFSET_STEP_NS, then bisects each crossing
-# BISECTIONS times, to 60 ps / 256 = 0.23 ps. Both limits are counts. The safe ends hold every crossing that we
-# saw at both corners and at both constraint slews: setup fails between +60 and +300 ps and hold between -60
-# and -300 ps.
+# Each sweep takes GRID_OFFSETS offsets from its safe end and bisects each crossing until its bracket is at most
+# OFFSET_STEP_NS / 256, 0.23 ps. All limits are counts. At 50 ps slews the step is OFFSET_STEP_NS and the safe ends
+# are SAFE_OFFSET_NS, which hold every crossing that we saw there at both corners: setup fails between +60 and
+# +300 ps and hold between -60 and -300 ps. Slower ramps move each safe end out by half of what the two ramps grew
+# and spread that growth over the grid's steps, which keeps every crossing seen up to 2.5074 ns inside the grid.
 GRID_OFFSETS, BISECTIONS, OFFSET_STEP_NS = 12, 8, 0.060
 BRACKET_PS = 0.25
 SAFE_OFFSET_NS = {"setup": 0.560, "hold": 0.100}
-# D and CLK slews of the constraint tables; the first is the benches' 50 ps point
-CONSTRAINT_SLEWS_NS = (0.05, 0.2)
+# D and CLK slews of the constraint tables: the benches' 50 ps point, then the delay tables' slews from 0.174 ns
+# out to the largest, which every input's max_transition gives
+CONSTRAINT_SLEWS_NS = (0.05, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 # Q's load while constraints are taken, the benches' 5 fF
 CONSTRAINT_LOAD_PF = 0.005
 # The notes' criteria: D-to-Q 10% above its transparent value for setup, Q 10% of the swing off its held level
@@ -22,6 +25,11 @@ PUSH_OUT, DISTURBANCE = 1.10, 0.10
 PULSE_MARGIN = 1.10
 # Ramp of D where its slew is no table variable
 DATA_SLEW_NS = 0.05
+# Time before the first edge of a constraint run, and the settling after the last
+LEAD_NS, SETTLE_NS = 0.3, 1.5
+# Longest time step of a constraint or pulse run. Q's edge stays fast under slow inputs, and with a step of a
+# twentieth of a 2.5 ns ramp D-to-Q scatters by about 10 ps from run to run and moves the setup's reference.
+MAX_STEP_NS = 0.01
 RISING = {"rise": "rising", "fall": "falling"}
 
 
@@ -39,29 +47,47 @@ def _levels(edge, vdd):
     return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
 
 
+def grid(growth_ns):
+    """(step, bisections) of a sweep whose ramps together are growth_ns longer than at 50 ps."""
+    step = OFFSET_STEP_NS + max(0.0, growth_ns) / (GRID_OFFSETS - 1)
+    return step, BISECTIONS + math.ceil(math.log2(step / OFFSET_STEP_NS) - 1e-9)
+
+
+def ramp_growth(*slews):
+    return sum(slew - CONSTRAINT_SLEWS_NS[0] for slew in slews) / (SLEW_HIGH - SLEW_LOW)
+
+
 # CONSTRAINTS
 
 def constraint_deck(cell, netlist, corner, ports, names, check, edge, data_slew, clock_slew):
     """One sweep of the offset between D's edge and CLK's closing edge, in one ngspice process: the grid, the
-    bisection of the edge where the new level is stored or lost, then the bisection of the criterion."""
+    bisection of the edge where the new level is stored or lost, then the bisection of the criterion. Each run
+    starts its earlier edge LEAD_NS in and stops SETTLE_NS after its later one."""
     enable, data, output = names
     vdd = corner.vdd
     half = DELAY_AT * vdd
     data_ramp, clock_ramp = (slew / (SLEW_HIGH - SLEW_LOW) for slew in (data_slew, clock_slew))
+    growth = max(0.0, ramp_growth(data_slew, clock_slew))
+    step, bisections = grid(growth)
+    safe = SAFE_OFFSET_NS[check] + growth / 2
     old, new = _levels(edge, vdd)
-    span = SAFE_OFFSET_NS["setup"] + SAFE_OFFSET_NS["hold"] + GRID_OFFSETS * OFFSET_STEP_NS
-    closing = 0.3 + span + data_ramp / 2
-    stop = closing + SAFE_OFFSET_NS["hold"] + data_ramp + clock_ramp + 1.5
-    sign = "-" if check == "setup" else "+"
+    sign = -1 if check == "setup" else 1
     lines = header(cell, netlist, corner)
-    lines += [f".param offset=0 data_ramp={data_ramp:.6g}n clock_ramp={clock_ramp:.6g}n closing={closing:.6g}n",
-              f"VDATA {data} 0 PWL(0 {old:g} {{closing{sign}offset-data_ramp/2}} {old:g} "
-              f"{{closing{sign}offset+data_ramp/2}} {new:g})",
+    lines += [f".param offset=0 data_ramp={data_ramp:.6g}n clock_ramp={clock_ramp:.6g}n closing=1n",
+              f"VDATA {data} 0 PWL(0 {old:g} {{closing{'-' if sign < 0 else '+'}offset-data_ramp/2}} {old:g} "
+              f"{{closing{'-' if sign < 0 else '+'}offset+data_ramp/2}} {new:g})",
               f"VCLOCK {enable} 0 PWL(0 {vdd:g} {{closing-clock_ramp/2}} {vdd:g} {{closing+clock_ramp/2}} 0)",
               f"CLOAD {output} 0 {CONSTRAINT_LOAD_PF:g}p", f"XDUT {' '.join(ports)} {cell}"]
-    run = [f"tran 0.5p {stop:.6g}n 0 {min(data_ramp, clock_ramp) / 20:.6g}n",
-           f"meas tran qend FIND v({output}) AT={stop - 0.001:.6g}n",
-           f"meas tran qpeak {'MAX' if old == 0 else 'MIN'} v({output}) FROM=0.2n TO={stop:.6g}n",
+    timing = [f"let closing = {(LEAD_NS + clock_ramp / 2) * 1e-9:.6g}",
+              f"let earliest = {(LEAD_NS + data_ramp / 2) * 1e-9:.6g} {'+' if sign < 0 else '-'} o",
+              "if earliest > closing", "let closing = earliest", "end",
+              f"let stop = closing + {clock_ramp / 2 * 1e-9:.6g}",
+              f"let latest = closing {'-' if sign < 0 else '+'} o + {data_ramp / 2 * 1e-9:.6g}",
+              "if latest > stop", "let stop = latest", "end",
+              f"let stop = stop + {SETTLE_NS * 1e-9:.6g}", "let qat = stop - 1e-12", "alterparam closing = $&closing"]
+    run = [f"tran 0.5p $&stop 0 {min(data_ramp / 20, clock_ramp / 20, MAX_STEP_NS):.6g}n",
+           f"meas tran qend FIND v({output}) AT=$&qat",
+           f"meas tran qpeak {'MAX' if old == 0 else 'MIN'} v({output}) FROM=0.2n TO=$&qat",
            "let stored = 0", f"if abs(qend - {new:g}) < {half:g}", "let stored = 1", "end",
            f"let excursion = abs(qpeak - {old:g})", "let delay = 0"]
     if check == "setup":
@@ -70,36 +96,38 @@ def constraint_deck(cell, netlist, corner, ports, names, check, edge, data_slew,
                 f"meas tran dq TRIG v({data}) VAL={half:g} {direction}=1 TARG v({output}) VAL={half:g} {direction}=1",
                 "let delay = dq", "end"]
         track = ["if stored = 1 & delay < reference", "let reference = delay", "end"]
-        lines += search(SAFE_OFFSET_NS[check], run, track, "stored = 0", "stored = 0 | delay > threshold")
+        lines += search(safe, step, bisections, run, track, "stored = 0", "stored = 0 | delay > threshold", timing)
     else:
-        lines += search(SAFE_OFFSET_NS[check], run, [], "stored = 1",
-                        f"stored = 1 | excursion >= {DISTURBANCE * vdd:g}")
+        lines += search(safe, step, bisections, run, [], "stored = 1",
+                        f"stored = 1 | excursion >= {DISTURBANCE * vdd:g}", timing)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def search(safe, run, track, lost, failing=None):
-    """Control lines of one sweep. run sets stored, excursion and delay at the offset o, and track keeps the
-    reference over the grid and the first bisection. lost says that the run stored the wrong level, failing that
-    it fails the criterion. Offsets fall from safe, so each bracket's passing end is the larger offset. Every run
-    and both brackets are echoed; a sweep with no crossing is named by its reader."""
+def search(safe, step, bisections, run, track, lost, failing=None, timing=()):
+    """Control lines of one sweep, with safe and step in ns. timing sets the run's times from the offset o before its reset, run sets
+    stored, excursion and delay, and track keeps the reference over the grid and the first bisection. lost says
+    that the run stored the wrong level, failing that it fails the criterion. Offsets fall from safe, so each
+    bracket's passing end is the larger offset. Every run and both brackets are echoed; a sweep with no crossing
+    is named by its reader."""
     def once(tag, counter, extra):
-        return ["alterparam offset = $&o", "reset", *run, *extra, "destroy all",
+        return ["alterparam offset = $&o", *timing, "reset", *run, *extra, "destroy all",
                 *(f'echo "{tag}_{name}$&{counter} = $&{value}"' for name, value in (
                     ("offset", "o"), ("stored", "stored"), ("excursion", "excursion"), ("delay", "delay")))]
 
     def bisect(tag, condition, bracket, extra):
         return [f"let a = offsets[{bracket} - 1]", f"let b = offsets[{bracket}]", "let step = 0",
-                f"while step < {BISECTIONS}", "let o = (a + b) / 2", *once(tag, "step", extra),
+                f"while step < {bisections}", "let o = (a + b) / 2", *once(tag, "step", extra),
                 f"if {condition}", "let b = o", "else", "let a = o", "end", "let step = step + 1", "end",
                 f'echo "{tag}_pass = $&a"', f'echo "{tag}_fail = $&b"']
 
     lines = [".control", "set num_threads=1", "let o = 0", "let a = 0", "let b = 0", "let stored = 0",
              "let excursion = 0", "let delay = 0", "let reference = 1", "let threshold = 0", "let lost_at = -1",
-             "let failing_at = -1"]
+             "let failing_at = -1", "let closing = 0", "let earliest = 0", "let stop = 0", "let latest = 0",
+             "let qat = 0"]
     lines += [f"let {name} = vector({GRID_OFFSETS}) * 0" for name in ("offsets", "outcomes", "excursions", "delays")]
 
     # GRID
-    lines += ["let k = 0", f"while k < {GRID_OFFSETS}", f"let o = {safe * 1e-9:.6g} - k * {OFFSET_STEP_NS * 1e-9:.6g}",
+    lines += ["let k = 0", f"while k < {GRID_OFFSETS}", f"let o = {safe * 1e-9:.6g} - k * {step * 1e-9:.6g}",
               "let offsets[k] = o", *once("grid", "k", track), "let outcomes[k] = stored",
               "let excursions[k] = excursion", "let delays[k] = delay", f"if lost_at < 0 & ({lost})",
               "let lost_at = k", "end", "let k = k + 1", "end", 'echo "lost_at = $&lost_at"']
@@ -162,7 +190,8 @@ def pulse_deck(cell, netlist, corner, ports, names, edge, clock_slew):
     clock_ramp = clock_slew / (SLEW_HIGH - SLEW_LOW)
     data_ramp = DATA_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
     old, new = _levels(edge, vdd)
-    safe = (GRID_OFFSETS - 1) * OFFSET_STEP_NS
+    step, bisections = grid(ramp_growth(clock_slew))
+    safe = (GRID_OFFSETS - 1) * step
     opens = 0.3 + clock_ramp + 1.0 + data_ramp + 1.0
     middle = opens + clock_ramp / 2
     stop = middle + safe + clock_ramp + 1.5
@@ -178,11 +207,11 @@ def pulse_deck(cell, netlist, corner, ports, names, edge, clock_slew):
               f"VDATA {data} 0 PWL(0 {old:g} {1.3 + clock_ramp:.6g}n {old:g} {1.3 + clock_ramp + data_ramp:.6g}n "
               f"{new:g})",
               f"CLOAD {output} 0 {CONSTRAINT_LOAD_PF:g}p", f"XDUT {' '.join(ports)} {cell}"]
-    run = [f"tran 0.5p {stop:.6g}n 0 {clock_ramp / 20:.6g}n", f"meas tran qend FIND v({output}) AT={stop - 0.001:.6g}n",
+    run = [f"tran 0.5p {stop:.6g}n 0 {min(clock_ramp / 20, MAX_STEP_NS):.6g}n", f"meas tran qend FIND v({output}) AT={stop - 0.001:.6g}n",
            f"meas tran qstart FIND v({output}) AT={middle - clock_ramp / 2 - 0.001:.6g}n",
            "let stored = 0", f"if abs(qend - {new:g}) < {half:g}", "let stored = 1", "end",
            f"let excursion = abs(qstart - {old:g})", "let delay = 0"]
-    lines += search(safe, run, [], "stored = 0")
+    lines += search(safe, step, bisections, run, [], "stored = 0")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -421,10 +450,43 @@ def jobs(info, corner, netlist, ports, index_1, index_2, constraint_slews):
     return found
 
 
+# INTERPOLATION GUARD
+
+def chord_errors(slews, values):
+    """How far each point of one line of a table must rise so that straight lines between the points stay on or
+    above the curve: the larger estimate of its two intervals. An interval's estimate is h^2 / 8 times the
+    sharper downward bend at its ends, from the second differences of the points. The first interval, from the
+    benches' 50 ps point, takes none, so that point keeps its swept value, and a line of two points or one has
+    no bend to read."""
+    count = len(slews)
+    if count != len(values):
+        raise CharacterisationError(f"a table line holds {len(values)} values over {count} slews")
+    if count < 3:
+        return [0.0] * count
+    slopes = [(values[k + 1] - values[k]) / (slews[k + 1] - slews[k]) for k in range(count - 1)]
+    bends = [None] + [2 * (slopes[k] - slopes[k - 1]) / (slews[k + 1] - slews[k - 1]) for k in range(1, count - 1)]
+    bends.append(None)
+    errors = [0.0]
+    for k in range(1, count - 1):
+        sharpest = min(bend for bend in (bends[k], bends[k + 1]) if bend is not None)
+        errors.append(max(0.0, -sharpest) * (slews[k + 1] - slews[k]) ** 2 / 8)
+    return [max(errors[k - 1] if k > 0 else 0.0, errors[k] if k < count - 1 else 0.0) for k in range(count)]
+
+
+def guarded(values, slews):
+    """A constraint table raised along each axis by its chord errors, so that OpenSTA's interpolation between
+    points does not read below the curve where the curve bends downward. Convex lines are left as they are."""
+    size = len(slews)
+    down = [chord_errors(slews, [values[i][j] for i in range(size)]) for j in range(size)]
+    across = [chord_errors(slews, values[i]) for i in range(size)]
+    return [[values[i][j] + down[j][i] + across[i][j] for j in range(size)] for i in range(size)]
+
+
 def finish_cell(entry, info):
     """Joins the constraint and pulse points of one cell into Liberty tables: setup and hold with a
-    rise_constraint for D rising and a fall_constraint for D falling, each edge's reference D-to-Q beside them,
-    and the minimum pulse width as the wider of the two stored levels."""
+    rise_constraint for D rising and a fall_constraint for D falling, raised by the interpolation guard, with the
+    swept values and each edge's reference D-to-Q beside them, and the minimum pulse width as the wider of the two
+    stored levels."""
     enable, data, _ = roles(info)
     points = entry.pop("constraint_points", [])
     pulses = entry.pop("pulse_points", [])
@@ -442,7 +504,9 @@ def finish_cell(entry, info):
             if len(mine) != size * size:
                 raise CharacterisationError(f"{info.name}: {len(mine)} of {size * size} {check} points for D "
                                             f"{RISING[edge]}")
-            group[f"{edge}_constraint"] = [[mine[i, j]["value"] for j in range(size)] for i in range(size)]
+            swept = [[mine[i, j]["value"] for j in range(size)] for i in range(size)]
+            group[f"{edge}_swept"] = swept
+            group[f"{edge}_constraint"] = guarded(swept, constraint_slews)
             group[f"{edge}_bracket_ps"] = max(p["bracket_ps"] for p in mine.values())
             group[f"{edge}_lost"] = [[mine[i, j]["lost_ns"] for j in range(size)] for i in range(size)]
             if check == "setup":

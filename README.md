@@ -34,7 +34,7 @@ On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
-The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it.
+The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it. Its slew bench, `benches/dlat_slews.sp`, serves four rows of our own in sign-off. They place D and the CLK pulse at the setup, hold and pulse width that OpenSTA reads from the committed Liberty at D and CLK slews out to `max_transition`, and fail where the latch stores the wrong level or the value read is optimistic.
 
 A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
 
@@ -59,6 +59,7 @@ Every command runs from the project's root as `build/venv/bin/python -m obcell C
 | `names` | prints the cells of `cells/cells.toml` on one line, with `--kit` the kit cells that they are compared with, or with `--corners` the specification's corners; the Makefile reads its lists this way | `--kit`, `--corners` |
 | `sweep-figures` | stores what `signoff sim` printed for a sequential cell's bench at one corner in `build/seq/CELL_CORNER.json` | the bench, cell, corner and the file holding the printout |
 | `route-proof` | runs one router on every drawing that the build would try for one netlist at the given widths, and writes which route, which hold no routing and which it could not decide; with `--choose` it writes the drawing that the build's search would take into the drawings file as the cell's entry. `--router` is `exact` (the default, the exact router on the fine grid), `pathfinder` (the build's PathFinder, whose failures stay undecided) or `exact-coarse` (the exact router on PathFinder's graph). With `--core`, each drawing with no routing also names the nets and columns whose resources alone hold none, and the report groups them by knot. `--placements` narrows the run to some of the placer's orders, and `--choose` refuses it. It prints each drawing's verdict and time as it comes in. The flip-flop's reports are `reports/route_proof_*.md` (doc/dff.rst) | the cell, `--cdl`, `--cells`, `--sites`, `--router`, `--work`, `--workers`, `--out`, `--core`, `--placements`, `--choose`, `--drawings` |
+| `slew-bench` | one run of the bench `dlat_slews` under `signoff`, which sets its corner, header, netlist and slews. It reads the setup, hold and pulse width that OpenSTA takes from the committed Liberty at those slews, sweeps them on the extracted netlist, places D or the pulse at the values read, and prints how many store the wrong level and how many lie more than 5% or 2 ps below the sweep | the latch |
 | `check-constraints` | compares each latch's independent sweep with the setup and hold of its Liberty at the benches' 50 ps point, within 1.5 ps, and its reference D-to-Q with the characteriser's, within 2% | |
 
 `cells/drawings.toml` holds each cell's chosen drawing: its width in sites, its placement, full or short contact stacks, the strip's spread and start, and its router. `obcell cells` draws that drawing in one routing and prints `from its chosen drawing`. Where a cell has no entry, or its entry no longer fits the netlist or the template or no longer routes, it says which and why, and searches as before through placements, widths up to four sites past the planned ones, stacks, spreads and starts. A missing or garbled file stops it before any cell is drawn. Each entry is written by the `route-proof ... --choose` command in the comment above it, and after a change to a netlist, the rules or the template we run that command again and commit the file with the change. `--drawings` names another file.
@@ -70,6 +71,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 - `signoff`, the machine's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. A whole run also plants each fault of `signoff/obcell.toml` in a copy of the project and checks that the named check catches it.
 - The IHP SG13G2 kit under `$PDK_ROOT`, and Magic, Netgen, KLayout and ngspice. `make` calls `signoff extract` for the netlists that the characteriser simulates, ours and the compared kit cells', and ngspice for the characterisation itself.
 - OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the routed block.
+- OpenSTA (`sta`), which the slew bench runs on the committed Liberty.
 - OR-Tools, pinned in `requirements.txt` as `ortools`, for the exact router's CP-SAT solver (doc/router.rst, section "Exact router"). The build uses it only for a chosen drawing whose router is `exact`; `route-proof` and its tests use it.
 - GNU make, GNU patch (the planted faults and their tests apply patches) and Debian's `python3-venv`; `.ci/run` installs them where they are missing.
 
@@ -77,7 +79,7 @@ A user error ends in one line that starts with `obcell:` and a non-zero exit. A 
 
 | folder | holds |
 |---|---|
-| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), grid (the exact router's fine grid), exact (the exact router and its cores), proof (routing proofs and the choice of a drawing), drawings (the chosen drawings file and placement strings), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), datasheet, area, block, cli |
+| `obcell/` | errors, units, kit, rules, template, rulecheck, netlist, place, shapes (the shape model), columns (device columns and frame), router (routing graph and PathFinder), grid (the exact router's fine grid), exact (the exact router and its cores), proof (routing proofs and the choice of a drawing), drawings (the chosen drawings file and placement strings), build (the cell build), draw, lef, pins, function, verilog, liberty, libread, charz (with the latch's decks in charz/latch), constraints (the sweep's check), slews (the slew bench's command), datasheet, area, block, cli |
 | `cells/` | one CDL per cell, `cells.toml` and `drawings.toml`, each cell's chosen drawing, written by `obcell route-proof --choose` |
 | `template/` | the row template's chosen numbers |
 | `rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/` | generated views, committed through `make views` |

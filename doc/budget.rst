@@ -197,6 +197,12 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 271
      - 538
      - 833
+   * - ``0ab3f69``
+     - 8
+     - 47
+     - 774
+     - 1291
+     - 2113
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -214,7 +220,7 @@ Commit ``74d715d`` characterises the latch, and sg13g2_dlhq_1 beside it at the c
 
 Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner in ``make`` and again in ``signoff run`` (section "Independent sweep" below). On 2 cores the build then takes 566 s of its 900 s time-out. That run held cores 0 and 1 while cores 2 and 3 each drew the flip-flop of the next step in one process. ``b861e29`` changes one sentence of doc/latch.rst and ran while one core ran a placement search of the flip-flop, and ``93f7e11`` moves the characteriser's table helpers into one place with every view byte-equal.
 
-Commit ``58961d5`` draws every cell from its chosen drawing (section "Cell stage") and adds the fine grid, the cores and the placer's crossings with their tests. Its 2-core run held cores 0 and 1 while route-proof runs held cores 2 to 7. pytest took 504 s of the 689 s of ``make test``, and ``signoff run`` most of the rest. Commit ``970ec2b`` adds route-proof reports and documents to it, and its 8-core run had the machine to itself.
+Commit ``58961d5`` draws every cell from its chosen drawing (section "Cell stage") and adds the fine grid, the cores and the placer's crossings with their tests. Its 2-core run held cores 0 and 1 while route-proof runs held cores 2 to 7. pytest took 504 s of the 689 s of ``make test``, and ``signoff run`` most of the rest. Commit ``970ec2b`` adds route-proof reports and documents to it, and its 8-core run had the machine to itself. Commit ``0ab3f69`` takes the latch's constraint tables out to 2.5074 ns and adds the slew bench (section "Constraint stage"). Its 8-core run had the machine to itself. The build took 774 s of its 900 s time-out. In ``make test``, pytest took 798 s and ``signoff run`` the rest, its spec group 408 s. We did not run it on two cores.
 
 Constraint stage
 ----------------

@@ -48,13 +48,13 @@ Findings of the obcell design review
    * - R7
      - 4 x 4 constraint tables would take 72 minutes on 2 cores.
      - high
-     - Not built yet; the constraint tables will be 2 x 2 with ``alter`` loops.
-     - Not built.
+     - The latch's tables are 6 x 6 out to 2.5074 ns (O13), since 2 x 2 tables let OpenSTA extrapolate to wrong stores. Each sweep is one ngspice process with its own ``.control`` search. Its characterisation takes 485 s of 8 cores and would take about 31 minutes of two, so the build fits 8 cores and not two (doc/budget.rst).
+     - ``.ci/run`` on 8 cores at ``0ab3f69``, build 774 s of 900 s. Not run on two cores.
    * - R8
      - The independent sweeps would run three or four times.
      - high
-     - Not built yet; ``make`` runs them once into ``build/seq/``.
-     - Not built.
+     - ``make`` runs the latch's ``benches/dlat_seq.sp`` once a corner into ``build/seq/``, and ``signoff run`` once more for the specification's rows. The flip-flop's bench is not built.
+     - doc/budget.rst, section "Independent sweep".
    * - R9
      - Fault copies imported the unpatched package from the environment.
      - high

@@ -22,8 +22,10 @@ set num_threads=1
 * LEVELS AND STEPS
 * Vectors made before the first run stay in the constant plot when each run's plot is destroyed. Ramps run from
 * 0% to 100% over a slew / 0.6. The walk's step and its safe ends grow with the ramps, and each bisection halves
-* the step until the bracket is under 0.16 ps. The time step stays at 10 ps or less under slow ramps, since Q's
-* edge stays fast and a coarser step scatters D-to-Q.
+* the step until the bracket is under 0.16 ps. The time step is a twentieth of the faster ramp, at most 10 ps,
+* since Q's edge stays fast under slow ramps and a coarser step scatters D-to-Q. It is at least 2 ps, since ngspice
+* steps finely after each PWL corner anyway. At 6 ps ramps a 0.5 ps step moved no figure by more than 0.16 ps and
+* made the runs two to three times as long.
 let supply = @VDD[dc]
 let half = 0.5 * supply
 let disturbance = 0.1 * supply
@@ -47,11 +49,16 @@ end
 if clock_ramp / 20 < tmax
   let tmax = clock_ramp / 20
 end
+if tmax < 2e-12
+  let tmax = 2e-12
+end
 let spread = (data_ramp + clock_ramp) / 2
 let safe_setup = 320e-12 + spread
 let safe_hold = 20e-12 + spread
 let safe_pulse = 320e-12 + clock_ramp
 let most = 80
+let lead = 0.3e-9
+let settle = 1.5e-9
 
 * TASKS
 * 0 to 5 sweep setup, hold and the pulse for D rising and falling, and 6 to 11 place D, or the pulse, at the
@@ -176,11 +183,12 @@ while task < 12
     * ONE RUN
     * A constraint run moves D at the offset o from CLK's closing 50% point, before it for setup and after it
     * for hold. A pulse run closes CLK on the old level, moves D and opens CLK for a pulse of o between its 50%
-    * points, a triangle that stops short of VDD where o is shorter than the ramp. The edges start 1 ns in.
+    * points, a triangle that stops short of VDD where o is shorter than the ramp. The edges start 0.3 ns in, and
+    * each run ends 1.5 ns after its last edge.
     if check < 2
-      let closing = 1e-9 + clock_ramp / 2
-      if 1e-9 + data_ramp / 2 - sense * o > closing
-        let closing = 1e-9 + data_ramp / 2 - sense * o
+      let closing = lead + clock_ramp / 2
+      if lead + data_ramp / 2 - sense * o > closing
+        let closing = lead + data_ramp / 2 - sense * o
       end
       let data_mid = closing + sense * o
       let t1 = closing - clock_ramp / 2
@@ -191,11 +199,11 @@ while task < 12
       if t4 > last
         let last = t4
       end
-      let stop = last + 1.8e-9
+      let stop = last + settle
       alter @VC[pwl] = [ 0 $&supply $&t1 $&supply $&t2 0 ]
       alter @VD[pwl] = [ 0 $&level_old $&t3 $&level_old $&t4 $&level_new ]
     else
-      let t1 = 1e-9
+      let t1 = lead
       let t2 = t1 + clock_ramp
       let t3 = t2 + 0.5e-9
       let t4 = t3 + data_ramp
@@ -209,15 +217,15 @@ while task < 12
       let t6 = middle + o - h / 2 + 1e-15
       let pulse_end = middle + o + clock_ramp / 2
       let before = middle - clock_ramp / 2
-      let stop = pulse_end + 1.8e-9
+      let stop = pulse_end + settle
       alter @VC[pwl] = [ 0 $&supply $&t1 $&supply $&t2 0 $&before 0 $&t5 $&peak $&t6 $&peak $&pulse_end 0 ]
       alter @VD[pwl] = [ 0 $&level_old $&t3 $&level_old $&t4 $&level_new ]
     end
     tran 0.5p $&stop 0 $&tmax
     let qat = stop - 0.1e-9
     meas tran qend FIND v(Q) AT=$&qat
-    meas tran qhigh MAX v(Q) FROM=0.5n TO=$&qat
-    meas tran qlow MIN v(Q) FROM=0.5n TO=$&qat
+    meas tran qhigh MAX v(Q) FROM=0.2n TO=$&qat
+    meas tran qlow MIN v(Q) FROM=0.2n TO=$&qat
     let stored = 0
     if abs(qend - level_new) < half
       let stored = 1

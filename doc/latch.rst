@@ -229,12 +229,12 @@ The largest setup or hold gap is 0.08 ps and the largest reference gap 0.02%, bo
 Slews out to max_transition
 ---------------------------
 
-``benches/dlat_slews.sp`` checks the Liberty where ``check-constraints`` does not, at D and CLK slews out to ``max_transition``. Sign-off runs it for four rows of ``signoff/obcell.toml``. They are our own rows, not the locked specification's. Each run is ``obcell slew-bench obc_dlat_x1``, which signoff starts with the corner, its header, the extracted netlist and the run's slews, and which runs one ngspice process.
+``benches/dlat_slews.sp`` checks the Liberty where ``check-constraints`` does not, at D and CLK slews from the fastest edge that our cells drive out to ``max_transition``. Sign-off runs it for four rows of ``signoff/obcell.toml``. They are our own rows, not the locked specification's. Each run is ``obcell slew-bench obc_dlat_x1``, which signoff starts with the corner, its header, the extracted netlist and the run's slews, and which runs one ngspice process.
 
 A run takes one pair of D and CLK slews and loads Q with 5 fF.
 
 - OpenSTA reads the committed ``lib/obcell_CORNER.lib`` for one latch driven from ports, with D's input transition at the D slew and the clock propagated from a port whose transition is the CLK slew. It reports the setup and hold for D rising and for D falling, and the minimum pulse width.
-- The deck sweeps the same figures on the extracted netlist by the characteriser's criteria but with its own search. It walks from a safe end in steps of 10 ps times the sum of the two slews over 100 ps, bisects until the bracket is under 0.16 ps, and caps its time step at 10 ps.
+- The deck sweeps the same figures on the extracted netlist by the characteriser's criteria but with its own search. It walks from a safe end in steps of 10 ps times the sum of the two slews over 100 ps, bisects until the bracket is under 0.16 ps. A run starts its first edge 0.3 ns in and ends 1.5 ns after its last. Its time step is a twentieth of the faster ramp, at most 10 ps and at least 2 ps. At 6 ps on both pins, runs with a 0.5 ps step gave the same figures within 0.16 ps and took two to three times as long.
 - The deck then places D at each setup and hold that OpenSTA read, or opens CLK for a pulse of the width read, and notes the level that the latch stores.
 
 A case stores the wrong level where D placed at the setup is not stored, where D placed at the hold is, or where the pulse does not store. A value read is optimistic where it lies below the sweep's by more than 5% of the sweep's value or 2 ps, whichever is larger. The pulse is compared with the shortest storing pulse widened by the characteriser's 10%. A pessimistic value is not bounded.
@@ -247,20 +247,22 @@ A case stores the wrong level where D placed at the setup is not stored, where D
      - slews (ns)
    * - ``dlat_slew_stores``
      - setup and hold cases that store the wrong level
-     - D and CLK each at 0.05, 0.1, 0.25, 0.47, 0.9, 1.8 and 2.5074, 49 runs a corner
+     - D and CLK each at 0.006, 0.015, 0.03, 0.05, 0.1, 0.25, 0.47, 0.9, 1.8 and 2.5074, 100 runs a corner
    * - ``dlat_slew_optimism``
      - setup and hold cases read optimistic
      - the same runs
    * - ``dlat_slew_pulse_stores``
      - stored levels that the pulse does not store
-     - CLK at the same seven slews, D at 0.05
+     - CLK at the same ten slews, D at 0.05
    * - ``dlat_slew_pulse_optimism``
      - stored levels whose pulse width is read optimistic
      - the same runs
 
-Apart from the two ends, each slew lies between two points of the tables, where OpenSTA interpolates. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
+The smallest slew, 6 ps, lies just below the fastest edge that any of our cells drives, 6.4 ps for obc_inv_x8 falling into 1 fF at typ_1p20V_25C. The clock buffers give 15 to 20 ps into one or two latches' CLK pins. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
 
-In ``signoff run signoff/obcell.toml --only spec`` at the commit that adds this section, all four rows pass at both corners, with no wrong store and no optimistic case in the 112 runs. The values read came closest to the sweep's from below as follows.
+At slews of 0.05 ns and more, all four rows passed at both corners in ``signoff run signoff/obcell.toml --only spec`` at ``0ab3f69``, with no wrong store and no optimistic case in its 112 runs. The values read came closest to the sweep's from below as follows.
+
+Below 0.05 ns OpenSTA extrapolates the present tables, and all four rows fail there at both corners in ``signoff run signoff/obcell.toml --only spec`` at the commit that adds the slews below 0.05 ns. D placed at the setup read is lost in 15 of the 100 runs at each corner, and the pulse read fails to store at one CLK slew of typ_1p20V_25C and two of slow_1p08V_125C. No run with both slews at 0.05 ns or more fails. ``signoff/pending`` holds the four rows.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +294,7 @@ Views
 Sign-off
 --------
 
-In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners. Its four slew rows, served by ``benches/dlat_slews.sp``, pass at both corners.
+In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners. Its four slew rows, served by ``benches/dlat_slews.sp``, fail below 0.05 ns and stand in ``signoff/pending``.
 
 Planted faults
 --------------

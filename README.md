@@ -34,7 +34,7 @@ On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 
 | `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
-The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it. Its slew bench, `benches/dlat_slews.sp`, serves four rows of our own in sign-off. They place D and the CLK pulse at the setup, hold and pulse width that OpenSTA reads from the committed Liberty at D and CLK slews out to `max_transition`, and fail where the latch stores the wrong level or the value read is optimistic.
+The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it. Its slew bench, `benches/dlat_slews.sp`, serves four rows of our own in sign-off. They place D and the CLK pulse at the setup, hold and pulse width that OpenSTA reads from the committed Liberty at D and CLK slews from the fastest edge that our cells drive out to `max_transition`, and fail where the latch stores the wrong level or the value read is optimistic.
 
 A test case that fails today stays in and has a row in `tests/misses` with its reason. pytest runs it, reports it as a listed miss and fails once it passes, so that the row is removed. `.ci/run` prints the list after `signoff/pending`.
 

@@ -163,6 +163,11 @@ Findings of our own runs
      - high
      - Tables at six slews to 2.5074 ns, raised where they bend down.
      - Rows ``dlat_slew_*`` (``benches/dlat_slews.sp``).
+   * - O14
+     - Below the first slew, 0.05 ns, OpenSTA extrapolated setups and pulse widths that stored the wrong level.
+     - high
+     - A first point at 5 ps, below every edge that our cells drive, which ``obcell liberty`` checks.
+     - Rows ``dlat_slew_*`` from 6 ps.
 
 Sequential characterisation and the counter block
 -------------------------------------------------

@@ -99,10 +99,10 @@ Characterisation
      - 7 x 7 CLK slew and load
    * - setup and hold, each data edge
      - one sweep a point, below
-     - 6 x 6 D and CLK slew, 0.05, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, Q loaded with 5 fF
+     - 7 x 7 D and CLK slew, 0.005, 0.05, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, Q loaded with 5 fF
    * - minimum CLK high pulse
      - one sweep a point and stored level, the wider of the two, widened by 10%
-     - the same six CLK slews
+     - the same seven CLK slews
    * - pin energy of CLK, and of D while CLK is low
      - the windows of the CLK deck where Q does not move, at the lightest load
      - 7 CLK slews
@@ -110,13 +110,16 @@ Characterisation
      - two DC sweeps, below
      - 6 states of D, CLK and Q
 
-The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. At 50 ps slews a sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Slower ramps move each safe end out by half of what the two ramps (0% to 100%) grew beyond 50 ps, and the step grows by that growth over 11. At 2.5074 ns on both pins the step is 805 ps and the sweep bisects 12 times, to 0.20 ps. Each run starts its earlier edge 0.3 ns in and stops 1.5 ns after its later one, so a run at a short offset is short. Its time step is a twentieth of the faster ramp and at most 10 ps, since Q's edge stays fast under slow inputs and a coarser step scatters D-to-Q from run to run, which moves the setup's reference.
+The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. At 50 ps slews a sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Slower ramps move each safe end out by half of what the two ramps (0% to 100%) grew beyond 50 ps, and the step grows by that growth over 11. At 2.5074 ns on both pins the step is 805 ps and the sweep bisects 12 times, to 0.20 ps. Faster ramps keep the grid of 50 ps. Each run starts its earlier edge 0.3 ns in and stops 1.5 ns after its later one, so a run at a short offset is short. Its time step is a twentieth of the faster ramp, at most 10 ps and at least 2 ps.
+
+- Q's edge stays fast under slow inputs, and a coarser step scatters D-to-Q from run to run, which moves the setup's reference.
+- ngspice shortens its step after each corner of a PWL source anyway. In a scratch run of the characteriser's decks at ``4fc2d33`` on the extracted latch at slow_1p08V_125C, 16 setup and hold sweeps and 2 pulse sweeps with a 5 ps ramp gave the same values with a 2 ps step as with 0.42 ps, a twentieth of the ramp, within 0.23 ps, one bisection's bracket. They took a quarter to a third of the time.
 
 Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
 
-The constraint tables reach the delay tables' largest slew, 2.5074 ns, which every input's ``max_transition`` gives, so OpenSTA interpolates between points at every slew that a pin allows and extrapolates nowhere. Between 0.05 and 2.5074 ns the tables take the delay tables' slews from 0.174 ns on.
+The constraint tables run from 5 ps to the delay tables' largest slew, 2.5074 ns, which every input's ``max_transition`` gives. The first point lies below the fastest edge that any of our cells drives, 6.4 ps for obc_inv_x8 falling into 1 fF at typ_1p20V_25C, and ``obcell liberty`` fails where a corner's transition tables hold a faster edge than a constraint table's first slew. So at every slew that our cells drive into a pin, up to ``max_transition``, OpenSTA interpolates between points. It extrapolates only for a slew faster than any of them, such as an ideal clock or a port given a faster input transition. From 0.05 ns on the tables take the benches' point and then the delay tables' slews from 0.174 ns.
 
-Where a constraint bends downward between points, a straight line between them reads below it, and for setup near the edge where the store is lost that stores the wrong level. Setup bends downward along both axes, and hold for D falling along CLK's. So the Liberty does not hold the swept values as they are. Each line of a table, along D and along CLK, is raised at each point by the larger chord error of its two intervals, h\ :sup:`2` / 8 times the sharper downward bend at the interval's ends, from the second differences of the points. Upward bends take nothing, and the first interval takes nothing, so the 50 ps point keeps its swept value for the benches and ``check-constraints``. ``build/charz/CORNER.json`` keeps the swept tables beside the raised ones. The bench of section "Slews out to max_transition" checks what OpenSTA then reads between the points.
+Where a constraint bends downward between points, a straight line between them reads below it, and for setup near the edge where the store is lost that stores the wrong level. Setup bends downward along both axes, and hold along CLK's. So the Liberty does not hold the swept values as they are. Each line of a table, along D and along CLK, is raised at each point by the larger chord error of its two intervals, h\ :sup:`2` / 8 times the sharper downward bend at the interval's ends, from the second differences of the points. Upward bends take nothing. The 50 ps point keeps its swept value for the benches and ``check-constraints``, so the interval from it to 0.174 ns takes nothing, and the interval down to 5 ps puts its whole raise on its 5 ps end. That raise is four times the chord error, since a line held at one end must rise by h\ :sup:`2` / 2 times the bend to clear the curve near that end. ``build/charz/CORNER.json`` keeps the swept tables beside the raised ones. The bench of section "Slews out to max_transition" checks what OpenSTA then reads between the points.
 
 Leakage is read from DC sweeps, not from a transient. Each sweep starts transparent with D at one level, closes CLK and then moves D, and every point starts from the last one's solution, so the stored level holds where a fresh operating point could take either. A transient's supply current settles too slowly for this. With Gear's method it was still more than 10% above the DC value 300 ns after CLK closed, and under the trapezoidal rule it rang at about 100 nA. The CLK deck uses Gear's method for the same reason, since the energy of an edge that leaves Q unchanged is a few fJ.
 
@@ -181,7 +184,7 @@ Independent sweep
 
 A sweep that never loses its store, or fails at its safe end, prints no setup or hold at all, so its rows fail for a missing figure. The ``[[bench]]`` entry gives ``as_printed`` for the holds, which are negative, and ``may_fail`` for the D-to-Q measure of the bisections (finding S3).
 
-``obcell sweep-figures`` keeps what ``signoff sim`` printed in ``build/seq/obc_dlat_x1_CORNER.json``, and ``obcell check-constraints`` compares each data edge's setup and hold with the Liberty's at the benches' point, index (0, 0) of the constraint tables, and each reference with the characteriser's stored one. They must agree within 1.5 ps and 2%. A failure names the cell, corner, edge, figure and both values, the worst first, and a missing sweep file, a missing or repeated figure, an unread line of the printout, a constraint table whose point is not at 50 ps or a missing Liberty group fails the check.
+``obcell sweep-figures`` keeps what ``signoff sim`` printed in ``build/seq/obc_dlat_x1_CORNER.json``, and ``obcell check-constraints`` compares each data edge's setup and hold with the Liberty's at the benches' point, index (1, 1) of the constraint tables, and each reference with the characteriser's stored one. They must agree within 1.5 ps and 2%. A failure names the cell, corner, edge, figure and both values, the worst first, and a missing sweep file, a missing or repeated figure, an unread line of the printout, a constraint table whose point is not at 50 ps or a missing Liberty group fails the check.
 
 The table gives the sweep, as ``signoff sim`` prints it to five figures, and the Liberty at each corner, from ``make`` at the commit that adds this section.
 
@@ -258,11 +261,9 @@ A case stores the wrong level where D placed at the setup is not stored, where D
      - stored levels whose pulse width is read optimistic
      - the same runs
 
-The smallest slew, 6 ps, lies just below the fastest edge that any of our cells drives, 6.4 ps for obc_inv_x8 falling into 1 fF at typ_1p20V_25C. The clock buffers give 15 to 20 ps into one or two latches' CLK pins. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
+The smallest slew, 6 ps, lies just below the fastest edge that any of our cells drives, 6.4 ps for obc_inv_x8 falling into 1 fF at typ_1p20V_25C. The clock buffers give 15 to 20 ps into one or two latches' CLK pins, and 0.03 ns lies near the middle of the tables' first interval. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
 
-At slews of 0.05 ns and more, all four rows passed at both corners in ``signoff run signoff/obcell.toml --only spec`` at ``0ab3f69``, with no wrong store and no optimistic case in its 112 runs. The values read came closest to the sweep's from below as follows.
-
-Below 0.05 ns OpenSTA extrapolates the present tables, and all four rows fail there at both corners in ``signoff run signoff/obcell.toml --only spec`` at the commit that adds the slews below 0.05 ns. D placed at the setup read is lost in 15 of the 100 runs at each corner, and the pulse read fails to store at one CLK slew of typ_1p20V_25C and two of slow_1p08V_125C. No run with both slews at 0.05 ns or more fails. ``signoff/pending`` holds the four rows.
+In ``signoff run signoff/obcell.toml --only spec`` at the commit that adds the 5 ps point, all four rows pass at both corners, with no wrong store and no optimistic case in the 220 runs. On the tables that started at 0.05 ns the same runs failed all four rows at both corners. D placed at the setup read was lost in 15 of the 100 runs at each corner, always with a slew of 0.03 ns or less. The values read now come closest to the sweep's from below as follows.
 
 .. list-table::
    :header-rows: 1
@@ -272,15 +273,15 @@ Below 0.05 ns OpenSTA extrapolates the present tables, and all four rows fail th
      - slow_1p08V_125C
    * - setup, read below the sweep by at most
      - 1.09 ps (D falling, D 1.8 ns, CLK 2.5074 ns)
-     - 1.71 ps (D falling, D 1.8 ns, CLK 2.5074 ns)
+     - 2.75 ps (D falling, D 0.015 ns, CLK 2.5074 ns), 0.35% of the sweep's value
    * - hold, read below the sweep by at most
-     - 1.22 ps (D falling, D 2.5074 ns, CLK 0.1 ns)
-     - 0.76 ps (D rising, D 0.1 ns, CLK 2.5074 ns)
+     - 3.24 ps (D rising, D 2.5074 ns, CLK 0.03 ns), 0.8% of the sweep's value
+     - 1.16 ps (D rising, D 2.5074 ns, CLK 0.03 ns)
    * - pulse, largest share of the allowance used
      - 0.83 (D rising, CLK 0.1 ns)
      - 0.37 (D rising, CLK 1.8 ns)
 
-In the build of that commit the interpolation guard raises the slow corner's setup for D falling by up to 16.5 ps, and the hold for D rising by nothing.
+In the build of that commit the interpolation guard raises the slow corner's setup for D falling by up to 16.5 ps. The interval down to 5 ps raises its 5 ps end by at most 3.0 ps, for the slow corner's hold for D rising along CLK.
 
 Views
 -----
@@ -294,7 +295,7 @@ Views
 Sign-off
 --------
 
-In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners. Its four slew rows, served by ``benches/dlat_slews.sp``, fail below 0.05 ns and stand in ``signoff/pending``.
+In ``signoff run signoff/obcell.toml`` obc_dlat_x1 passes drc, abutment, lvs, pex, lef, original and routed, logic at both corners, and liberty and arcs at both corners. The arcs check simulates its delays and slews again, stores and disturbs it at each setup, hold and pulse width (it must store at the stated value and be disturbed 30% short of it), and compares its capacitance, leakage and pin energies. We write no check of our own for what these items judge (finding S1). Its four specification rows, served by ``benches/dlat_seq.sp``, pass at both corners. Its four slew rows, served by ``benches/dlat_slews.sp``, pass at both corners.
 
 Planted faults
 --------------

@@ -248,8 +248,8 @@ LATCH_FIGURES = ("area", "data_capacitance", "enable_capacitance", "tpdq_rise", 
 
 def latch_measured(results, cell, roles, points, area):
     """Figures of one latch of a characterisation, in um2, fF, ps and pW: delays at the compared slew and light
-    load, setup and hold at the first constraint slew on both pins."""
-    from .charz.latch import CONSTRAINT_SLEWS_NS
+    load, setup and hold at the benches' slew on both pins."""
+    from .charz.latch import BENCH_SLEW_NS
     enable, data = roles
     where = f"{results.path}: {cell}"
     entry = results.cells.get(cell)
@@ -278,9 +278,9 @@ def latch_measured(results, cell, roles, points, area):
             group = groups.get(f"{check}_falling")
             if group is None:
                 raise AreaError(f"{where} has no {check}_falling constraint of {data} against {enable}")
-            # The kit cells are swept at the first constraint slew only, 50 ps, so both cells compare there.
-            i = _position(group["index_1"], CONSTRAINT_SLEWS_NS[0], f"{data} slew", where)
-            j = _position(group["index_2"], CONSTRAINT_SLEWS_NS[0], f"{enable} slew", where)
+            # The kit cells are swept at the benches' slew only, 50 ps, so both cells compare there.
+            i = _position(group["index_1"], BENCH_SLEW_NS, f"{data} slew", where)
+            j = _position(group["index_2"], BENCH_SLEW_NS, f"{enable} slew", where)
             for edge in ("rise", "fall"):
                 figures[f"{check}_{edge}"] = group[f"{edge}_constraint"][i][j] * 1000
 
@@ -346,7 +346,7 @@ def _latch_row(name, figures, points, ratio):
 
 
 def _latch_section(latches):
-    from .charz.latch import CONSTRAINT_SLEWS_NS, DISTURBANCE, PUSH_OUT
+    from .charz.latch import BENCH_SLEW_NS, DISTURBANCE, PUSH_OUT
     enables = [f"{our_enable} on {name} and {kit_enable} on {kit_name}"
                for name, kit_name, _, _, _, our_enable, kit_enable in latches[0][1]]
     lines = ["", "## Latches by one method", "",
@@ -356,7 +356,7 @@ def _latch_section(latches):
              "to Q, both at the slew and light load of the tables above. Where a latch has several arcs of one kind, "
              "its row shows the largest of their figures.", "",
              "Setup and hold are taken for each edge of D against the falling enable, with D and the enable both at a "
-             f"slew of {CONSTRAINT_SLEWS_NS[0] * 1000:g} ps. Setup is where the delay from D to Q first rises "
+             f"slew of {BENCH_SLEW_NS * 1000:g} ps. Setup is where the delay from D to Q first rises "
              f"{(PUSH_OUT - 1) * 100:g}% above its transparent value, and hold where Q first leaves its held level by "
              f"{DISTURBANCE * 100:g}% of the swing. A negative hold lets D change before the enable falls. Capacitance "
              "is the mean of rise and fall, leakage the mean over the states of D, the enable and Q, and the last "

@@ -169,7 +169,8 @@ def command_pins(arguments):
 
 def command_verilog(arguments):
     from .libread import read_liberty
-    from .liberty import CONSTRAINT_POINT, STATED_POINT
+    from .charz.latch import CONSTRAINT_POINT
+    from .liberty import STATED_POINT
     from .verilog import write_verilog
 
     path = typical_liberty()
@@ -335,10 +336,10 @@ def command_sweep_figures(arguments):
 
 def command_check_constraints(arguments):
     from .charz.corners import read_corners
-    from .charz.latch import CONSTRAINT_SLEWS_NS
+    from .charz.latch import BENCH_SLEW_NS, CONSTRAINT_POINT
     from .constraints import check, liberty_constraints, read_sweep, stored_references
     from .libread import read_liberty
-    from .liberty import CONSTRAINT_POINT, library_name, read_results
+    from .liberty import library_name, read_results
 
     latches = [name for name, info in selected(arguments.cells).items() if info.kind == "latch"]
     if not latches:
@@ -348,7 +349,7 @@ def command_check_constraints(arguments):
         results = read_results(BUILD / "charz" / f"{corner.name}.json")
         for name in latches:
             sweep = read_sweep(SEQ / f"{name}_{corner.name}.json", name, corner.name)
-            liberty = liberty_constraints(library, name, CONSTRAINT_POINT, CONSTRAINT_SLEWS_NS[0])
+            liberty = liberty_constraints(library, name, CONSTRAINT_POINT, BENCH_SLEW_NS)
             references = stored_references(results, name, CONSTRAINT_POINT)
             constraint_gap, reference_gap = check(name, corner.name, sweep, liberty, references)
             print(f"obcell: {name} at {corner.name}: setup and hold within {constraint_gap:.2f} ps of the Liberty, "

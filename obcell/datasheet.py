@@ -2,10 +2,10 @@ import itertools
 import math
 from pathlib import Path
 
+from .charz.latch import CONSTRAINT_POINT
 from .errors import ObcellError
 from .function import FunctionError, evaluate, pins_of
 from .libread import LibertyError
-from .liberty import CONSTRAINT_POINT
 
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SLEWS = ("input_net_transition", "input_transition_time")

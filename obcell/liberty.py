@@ -5,9 +5,6 @@ from .files import read_json
 
 # Grid position (slew index, load index) at which Verilog delays and datasheet figures are read
 STATED_POINT = (1, 1)
-# Position (data slew index, clock slew index) of the constraint tables at which Verilog's checks are read: the
-# benches' 50 ps slews
-CONSTRAINT_POINT = (0, 0)
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWERS = ("rise_power", "fall_power")
@@ -59,9 +56,45 @@ def _table(name, template, index_1, index_2, values, indent):
             f"{pad}  values ( \\", rows + " \\", f"{pad}  );", f"{pad}}}"]
 
 
+def fastest_edge(results):
+    """(slew in ns, cell, table) of the fastest output edge in any cell's transition tables."""
+    found = None
+    for name, cell in sorted(results["cells"].items()):
+        for arc in cell.get("arcs", []):
+            for table in ("rise_transition", "fall_transition"):
+                rows = arc.get("tables", {}).get(table)
+                if not rows or not all(rows):
+                    raise LibertyWriteError(f"{name}: the arc from {arc.get('related')} has no {table} at "
+                                            f"{results['corner']['name']}")
+                fastest = min(min(row) for row in rows)
+                if found is None or fastest < found[0]:
+                    found = (fastest, name, table)
+    if found is None:
+        raise LibertyWriteError(f"no cell has a transition table at {results['corner']['name']}, so nothing bounds "
+                                f"the constraint tables' first slew")
+    return found
+
+
+def check_constraint_slews(results):
+    """Every constraint and pulse table must start at or below the fastest edge that our cells drive, since
+    OpenSTA extrapolates below a table's first slew."""
+    bounded = {name: [index for group in cell.get("constraints", []) for index in (group["index_1"], group["index_2"])]
+               + ([cell["pulse"]["index_1"]] if "pulse" in cell else []) for name, cell in results["cells"].items()}
+    bounded = {name: indices for name, indices in bounded.items() if indices}
+    if not bounded:
+        return
+    slew, driver, table = fastest_edge(results)
+    for name, indices in sorted(bounded.items()):
+        first = max(min(index) for index in indices)
+        if first > slew:
+            raise LibertyWriteError(f"{name}: a constraint table starts at {first:g} ns, above the {slew:g} ns "
+                                    f"{table} of {driver} at {results['corner']['name']}")
+
+
 def write_liberty(results, cells, areas, out):
     """One corner's Liberty from the characteriser's results (ns, pF, pJ; leakage in nW, written as pW)."""
     corner = results["corner"]
+    check_constraint_slews(results)
     name = library_name(corner["name"])
     templates, constraint_templates, pulse_templates, pin_templates = {}, {}, {}, {}
     for cell in results["cells"].values():

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 from .charz import ngspice
-from .charz.latch import PULSE_MARGIN
+from .charz.latch import DATA_SLEW_NS, PULSE_MARGIN
 from .errors import ObcellError
 from .libread import read_liberty
 from .liberty import library_name
@@ -13,8 +13,6 @@ DECK = Path("benches/dlat_slews.sp")
 LIBERTY = Path("lib")
 # Agreement of a value that STA reads with the sweep, 5% or 2 ps, which it may miss on the pessimistic side only
 ALLOWANCE_SHARE, ALLOWANCE_PS = 0.05, 2.0
-# Slew of D in a pulse run, whose D moves while the latch is opaque
-PULSE_DATA_SLEW_NS = 0.05
 EDGES = {"rise": "D rising", "fall": "D falling"}
 SENSES = {"setup": "max", "hold": "min"}
 STA_LINES = {"setup": re.compile(r"^\s*library setup time\s+(\S+)\s*$"),
@@ -196,7 +194,7 @@ def run_bench(cell, environment=os.environ, liberty_folder=LIBERTY):
     liberty = Path(liberty_folder) / f"{library_name(corner)}.lib"
     if not liberty.exists():
         raise SlewError(f"no {liberty} for the corner {corner}")
-    reads = read_by_sta(liberty, cell, data_slew or PULSE_DATA_SLEW_NS, clock_slew, folder / "sta")
+    reads = read_by_sta(liberty, cell, data_slew or DATA_SLEW_NS, clock_slew, folder / "sta")
     values = {f"{check}_{edge}": value for (check, edge), value in reads.items() if check != "pulse"}
     values["pulse"] = reads["pulse", "high"]
     try:
@@ -204,7 +202,7 @@ def run_bench(cell, environment=os.environ, liberty_folder=LIBERTY):
     except OSError as problem:
         raise SlewError(f"cannot read {DECK}: {problem.strerror}") from problem
     deck = bench_deck(template, needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
-                      data_slew or PULSE_DATA_SLEW_NS, clock_slew, pulse, values)
+                      data_slew or DATA_SLEW_NS, clock_slew, pulse, values)
     figures = ngspice.run(folder / "ngspice", deck, timeout=1800)
     rows = judged(figures, values, pulse, f"{folder / 'ngspice'}")
     lines = []

@@ -3,10 +3,10 @@ import json
 import pytest
 
 from conftest import ROOT
-from obcell.charz import ngspice, tables
+from obcell.charz import latch, ngspice, tables
 from obcell.charz.corners import Corner, CornerError, read_corners, select, typical
 from obcell.charz.energy import compare, expected_cycle, run_cycle
-from obcell.liberty import LibertyWriteError, write_liberty
+from obcell.liberty import LibertyWriteError, check_constraint_slews, fastest_edge, write_liberty
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 ONE_DEVICE = """* one NMOS
@@ -302,3 +302,49 @@ def test_an_xor_arc_timed_in_the_other_side_state_fails(xor_schematic, tmp_path,
                                  swapped, {"B": held}, "Y", lambda slews, loads: ([slews[1]], [loads[1]]))
     with pytest.raises(tables.CharacterisationError, match=r"point 0,0: the output settles at .* V, not at the rail"):
         finish(ngspice.run(tmp_path / name, deck))
+
+
+# FIRST CONSTRAINT SLEW
+
+def edge_results(fast_cell, first=0.005, pulse_first=0.005, fast=0.0064):
+    def arc(fall):
+        return {"related": "A", "tables": {"rise_transition": [[0.02, 0.04], [0.03, 0.05]],
+                                           "fall_transition": [[fall, 0.03], [0.02, 0.04]]}}
+    cells = {name: {"arcs": [arc(fast if name == fast_cell else 0.009)]} for name in ("obc_inv_x1", "obc_inv_x8")}
+    cells["obc_dlat_x1"] = {"arcs": [arc(0.012)],
+                            "constraints": [{"index_1": [first, 0.05], "index_2": [first, 0.05]}],
+                            "pulse": {"index_1": [pulse_first, 0.05]}}
+    return {"corner": {"name": "typ_1p20V_25C"}, "cells": cells}
+
+
+@pytest.mark.parametrize("fast_cell", ["obc_inv_x1", "obc_inv_x8"])
+def test_constraint_tables_must_start_at_or_below_the_fastest_edge(fast_cell):
+    assert fastest_edge(edge_results(fast_cell)) == (0.0064, fast_cell, "fall_transition")
+    check_constraint_slews(edge_results(fast_cell, first=0.0064, pulse_first=0.0064))
+    with pytest.raises(LibertyWriteError, match=f"obc_dlat_x1: a constraint table starts at 0.0065 ns, above the "
+                                                f"0.0064 ns fall_transition of {fast_cell} at typ_1p20V_25C"):
+        check_constraint_slews(edge_results(fast_cell, first=0.0065))
+    with pytest.raises(LibertyWriteError, match="starts at 0.0065 ns"):
+        check_constraint_slews(edge_results(fast_cell, pulse_first=0.0065))
+
+
+def test_a_missing_transition_table_fails_the_first_slew_check():
+    results = edge_results("obc_inv_x1")
+    del results["cells"]["obc_inv_x8"]["arcs"][0]["tables"]["fall_transition"]
+    with pytest.raises(LibertyWriteError, match="obc_inv_x8: the arc from A has no fall_transition"):
+        check_constraint_slews(results)
+    results = edge_results("obc_inv_x1")
+    for cell in results["cells"].values():
+        cell["arcs"] = []
+    with pytest.raises(LibertyWriteError, match="no cell has a transition table"):
+        check_constraint_slews(results)
+    del results["cells"]["obc_dlat_x1"]
+    check_constraint_slews(results)
+
+
+def test_the_built_libraries_start_their_constraints_below_every_edge():
+    for built in sorted((ROOT / "build" / "charz").glob("*.json")):
+        results = json.loads(built.read_text())
+        slew, _, _ = fastest_edge(results)
+        assert latch.CONSTRAINT_SLEWS_NS[0] <= slew < latch.BENCH_SLEW_NS
+        check_constraint_slews(results)

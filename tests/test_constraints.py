@@ -4,6 +4,7 @@ import shutil
 import pytest
 
 from conftest import ROOT, one_line_error, typical_liberty
+from obcell.charz.latch import CONSTRAINT_POINT
 from obcell.constraints import (ConstraintError, check, liberty_constraints, printed_figures, read_sweep,
                                 stored_references, write_sweep)
 from obcell.libread import read_liberty
@@ -101,27 +102,29 @@ def test_a_missing_or_repeated_figure_fails(value, message):
 # LIBERTY AND REFERENCES
 
 def test_the_liberty_is_read_at_the_benches_point_and_its_groups_must_be_there(tmp_path):
-    found = liberty_constraints(read_liberty(typical_liberty()), "obc_dlat_x1", (0, 0), 0.05)
+    found = liberty_constraints(read_liberty(typical_liberty()), "obc_dlat_x1", CONSTRAINT_POINT, 0.05)
     assert set(found) == set(LIBERTY) and found["hold", "rise"] < 0
-    with pytest.raises(ConstraintError, match="holds 0.05 and 0.05 ns at \\(0, 0\\), not the bench's 0.06 ns"):
-        liberty_constraints(read_liberty(typical_liberty()), "obc_dlat_x1", (0, 0), 0.06)
+    with pytest.raises(ConstraintError, match="holds 0.05 and 0.05 ns at \\(1, 1\\), not the bench's 0.06 ns"):
+        liberty_constraints(read_liberty(typical_liberty()), "obc_dlat_x1", CONSTRAINT_POINT, 0.06)
+    with pytest.raises(ConstraintError, match="holds 0.005 and 0.005 ns at \\(0, 0\\), not the bench's 0.05 ns"):
+        liberty_constraints(read_liberty(typical_liberty()), "obc_dlat_x1", (0, 0), 0.05)
     text = typical_liberty().read_text()
     cut = text.replace("timing_type : hold_falling;", "timing_type : removal_falling;")
     (tmp_path / "cut.lib").write_text(cut)
     with pytest.raises(ConstraintError, match="obc_dlat_x1.D has no hold_falling group against CLK"):
-        liberty_constraints(read_liberty(tmp_path / "cut.lib"), "obc_dlat_x1", (0, 0), 0.05)
+        liberty_constraints(read_liberty(tmp_path / "cut.lib"), "obc_dlat_x1", CONSTRAINT_POINT, 0.05)
     with pytest.raises(ConstraintError, match="has no latch obc_inv_x1"):
-        liberty_constraints(read_liberty(typical_liberty()), "obc_inv_x1", (0, 0), 0.05)
+        liberty_constraints(read_liberty(typical_liberty()), "obc_inv_x1", CONSTRAINT_POINT, 0.05)
 
 
 def test_the_stored_references_are_read_and_must_be_there():
     results = json.loads((ROOT / "build" / "charz" / f"{CORNER}.json").read_text())
-    references = stored_references(results, "obc_dlat_x1", (0, 0))
+    references = stored_references(results, "obc_dlat_x1", CONSTRAINT_POINT)
     assert 100 < references["rise"] < 200 and 100 < references["fall"] < 200
     setup = next(g for g in results["cells"]["obc_dlat_x1"]["constraints"] if g["type"] == "setup_falling")
     del setup["fall_reference"]
     with pytest.raises(ConstraintError, match="has no reference 'fall_reference'"):
-        stored_references(results, "obc_dlat_x1", (0, 0))
+        stored_references(results, "obc_dlat_x1", CONSTRAINT_POINT)
 
 
 def test_check_constraints_without_a_sweep_is_one_line(project_copy):

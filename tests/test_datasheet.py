@@ -3,11 +3,13 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
+from obcell.charz.latch import CONSTRAINT_POINT
 from obcell.datasheet import DatasheetError, _summary, write_datasheet
 from obcell.libread import read_liberty
 
 CASES = ROOT / "tests" / "cases"
 POINT = (0.06, 0.006)
+I, J = CONSTRAINT_POINT
 AREA = {"sites": 3, "area": 4.8384, "kit": "sg13g2_inv_1", "kit_area": 5.4432, "ratio": 4.8384 / 5.4432,
         "kit_source": "liberty_kit.lib"}
 
@@ -178,14 +180,14 @@ def without_group(text, marker, opener):
     raise AssertionError(f"the group holding {marker!r} is never closed")
 
 
-def test_latch_setup_and_hold_are_the_liberty_entries_at_the_first_slews(cells, latch_libraries, tmp_path):
+def test_latch_setup_and_hold_are_the_liberty_entries_at_the_benches_slews(cells, latch_libraries, tmp_path):
     ours, kit = latch_libraries
     table = rows(latch_sheet(cells, ours, kit, tmp_path))
     for column, (library, _) in enumerate(ours.values()):
         timings = {timing.timing_type: timing.tables for timing in library.cells["obc_dlat_x1"].pins["D"].timings}
         for check in ("setup", "hold"):
             for edge, name in (("rising", "rise_constraint"), ("falling", "fall_constraint")):
-                value = timings[f"{check}_falling"][name].values[0][0] * 1000
+                value = timings[f"{check}_falling"][name].values[I][J] * 1000
                 row = next(row for row in table if row.startswith(f"| {check} | {edge} |"))
                 assert row.split(" | ")[2 + 2 * column] == f"{value:.1f}"
     assert any(row.startswith("| hold | rising | -") for row in table)

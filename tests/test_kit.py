@@ -10,6 +10,7 @@ from obcell.area import (AreaError, Results, latch_measured, listed, measured, r
                          write_area)
 from obcell.charz import jobs_for, kit_cells, ngspice
 from obcell.charz.corners import Corner
+from obcell.charz.latch import CONSTRAINT_POINT
 from obcell.charz.tables import CharacterisationError
 from obcell.liberty import LibertyWriteError, compared_grid
 from obcell.libread import read_liberty
@@ -246,10 +247,11 @@ def test_latch_setup_and_hold_are_the_entries_at_50_ps(slews):
 def test_latch_figures_of_the_built_characterisation():
     results = read_results(ROOT / "build" / "charz" / "typ_1p20V_25C.json", "make")
     setup = results.cells["obc_dlat_x1"]["constraints"][0]
-    assert setup["type"] == "setup_falling" and setup["index_1"][0] == setup["index_2"][0] == 0.05
+    i, j = CONSTRAINT_POINT
+    assert setup["type"] == "setup_falling" and setup["index_1"][i] == setup["index_2"][j] == 0.05
     figures = latch_measured(results, "obc_dlat_x1", ("CLK", "D"), POINTS, 19.3536)
-    assert figures["setup_rise"] == pytest.approx(setup["rise_constraint"][0][0] * 1000)
-    assert figures["setup_fall"] == pytest.approx(setup["fall_constraint"][0][0] * 1000)
+    assert figures["setup_rise"] == pytest.approx(setup["rise_constraint"][i][j] * 1000)
+    assert figures["setup_fall"] == pytest.approx(setup["fall_constraint"][i][j] * 1000)
 
 
 @pytest.mark.parametrize("tpcq", [((0.20, 0.25), (0.22, 0.21)), ((0.22, 0.21), (0.20, 0.25))])

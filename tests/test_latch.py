@@ -11,9 +11,10 @@ from obcell.charz.corners import read_corners, typical
 from obcell.charz.tables import CharacterisationError
 from obcell.kit import SPICEINIT, kit_file
 from obcell.libread import read_liberty
-from obcell.liberty import CONSTRAINT_POINT, LibertyWriteError, read_results
+from obcell.liberty import LibertyWriteError, read_results
 
 CASES = ROOT / "tests" / "cases"
+I, J = latch.CONSTRAINT_POINT
 NAMES = ("CLK", "D", "Q")
 
 
@@ -43,11 +44,11 @@ def test_setup_of_d_rising_agrees_with_a_plain_offset_scan(tmp_path):
     said = dict(line.split(" = ") for line in plain_run("dlat_setup_scan.sp", tmp_path).splitlines()
                 if line.startswith(("setup_ps =", "flat_ps =")))
     setup = next(t for t in latch_liberty().pins["D"].timings if t.timing_type == "setup_falling")
-    ours = setup.tables["rise_constraint"].values[CONSTRAINT_POINT[0]][CONSTRAINT_POINT[1]] * 1000
+    ours = setup.tables["rise_constraint"].values[I][J] * 1000
     assert abs(float(said["setup_ps"]) - ours) <= 1.0, (said, ours)
     results = json.loads((ROOT / "build" / "charz" / "typ_1p20V_25C.json").read_text())
     group = next(g for g in results["cells"]["obc_dlat_x1"]["constraints"] if g["type"] == "setup_falling")
-    assert abs(float(said["flat_ps"]) - group["rise_reference"][0][0] * 1000) <= 1.0
+    assert abs(float(said["flat_ps"]) - group["rise_reference"][I][J] * 1000) <= 1.0
 
 
 def test_a_closing_clock_edge_costs_what_the_supply_charge_gives(tmp_path):
@@ -104,6 +105,12 @@ def test_slower_ramps_widen_the_step_and_keep_the_bracket(data_slew, clock_slew)
     assert deck.count(f"while step < {bisections}") == 2
 
 
+@pytest.mark.parametrize("slews, step_ps", [((0.05, 0.05), 4.1667), ((0.0241, 2.5074), 2.0083), ((0.0239, 0.05), 2.0),
+                                             ((0.005,), 2.0), ((0.119, 0.2), 9.9167), ((0.121, 2.5074), 10.0)])
+def test_the_time_step_is_a_twentieth_of_the_faster_ramp_within_its_bounds(slews, step_ps):
+    assert latch.time_step(*slews) * 1000 == pytest.approx(step_ps, abs=1e-4)
+
+
 def test_a_setup_run_starts_with_d_and_a_hold_run_with_clk():
     decks = {check: latch.constraint_deck("obc_dlat_x1", "latch.spice", corner(), ["D", "CLK", "Q", "VDD", "VSS"],
                                           NAMES, check, "rise", 2.5074, 0.05) for check in ("setup", "hold")}
@@ -121,9 +128,7 @@ def test_every_constraint_of_the_liberty_lies_inside_its_sweeps_grid():
             for table in (timing.tables["rise_constraint"], timing.tables["fall_constraint"]):
                 assert list(table.index_1) == list(table.index_2) == list(latch.CONSTRAINT_SLEWS_NS)
                 for (i, data_slew), (j, clock_slew) in itertools.product(enumerate(table.index_1), repeat=2):
-                    growth = latch.ramp_growth(data_slew, clock_slew)
-                    step, _ = latch.grid(growth)
-                    safe = latch.SAFE_OFFSET_NS[check] + growth / 2
+                    safe, step, _ = latch.window(check, data_slew, clock_slew)
                     assert safe - (latch.GRID_OFFSETS - 1) * step < table.values[i][j] < safe
 
 
@@ -172,30 +177,39 @@ def interpolated(slews, values, x):
 def test_a_downward_bend_is_raised_so_that_interpolation_stays_on_or_above_it():
     def curve(x):
         return 500 * x - 100 * x * x
-    raised = [curve(x) + error for x, error in zip(SLEWS, latch.chord_errors(SLEWS, [curve(x) for x in SLEWS]))]
-    for k in range(1, len(SLEWS) - 1):
-        for share in (0.25, 0.5, 0.75):
+    raised = [curve(x) + error for x, error in zip(SLEWS, latch.chord_errors(SLEWS, [curve(x) for x in SLEWS], I))]
+    for k in [I - 1] + list(range(I + 1, len(SLEWS) - 1)):
+        for share in (0.05, 0.25, 0.5, 0.75, 0.95):
             x = SLEWS[k] + share * (SLEWS[k + 1] - SLEWS[k])
             assert interpolated(SLEWS, raised, x) >= curve(x) - 1e-9
     # A quadratic's second differences are exact, so the widest interval's midpoint is met exactly
     middle = (SLEWS[-2] + SLEWS[-1]) / 2
     assert interpolated(SLEWS, raised, middle) == pytest.approx(curve(middle))
-    assert raised[0] == curve(SLEWS[0])
+    assert raised[I] == curve(SLEWS[I])
+
+
+def test_the_interval_below_the_kept_point_is_raised_at_its_lower_end_only():
+    slews, values = [0.005, 0.05, 0.174], [0.0, 1.0, 1.5]
+    bend = 2 * ((1.5 - 1.0) / 0.124 - 1.0 / 0.045) / 0.169
+    errors = latch.chord_errors(slews, values, 1)
+    assert errors == [pytest.approx(-bend * 0.045 ** 2 / 2), 0.0, 0.0]
+    # Held at the lower end instead, the same line raises both ends of its upper interval
+    assert latch.chord_errors(slews, values, 0)[0] == 0.0
 
 
 def test_an_upward_bend_is_left_as_it_is():
-    assert latch.chord_errors(SLEWS, [100 * x * x + 3 * x for x in SLEWS]) == [0.0] * len(SLEWS)
+    assert latch.chord_errors(SLEWS, [100 * x * x + 3 * x for x in SLEWS], I) == [0.0] * len(SLEWS)
 
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_only_the_downward_end_of_a_line_is_raised(flip):
     bend = [-(x - 1.0) ** 3 for x in SLEWS]
-    errors = latch.chord_errors(SLEWS, [-value for value in bend] if flip else bend)
+    errors = latch.chord_errors(SLEWS, [-value for value in bend] if flip else bend, I)
     # The curve bends down above 1 ns unflipped and below it flipped
     if flip:
-        assert all(error > 0 for error in errors[1:5]) and errors[0] == errors[5] == 0.0
+        assert errors[0] > 0 and errors[I] == errors[6] == 0.0 and all(error > 0 for error in errors[2:6])
     else:
-        assert errors[:3] == [0.0] * 3 and all(error > 0 for error in errors[3:])
+        assert errors[:4] == [0.0] * 4 and all(error > 0 for error in errors[4:])
 
 
 def test_the_table_takes_each_axis_guard():
@@ -206,16 +220,20 @@ def test_the_table_takes_each_axis_guard():
         return 40 * x * x
     table = [[down(x) + across(y) for y in SLEWS] for x in SLEWS]
     raised = latch.guarded(table, SLEWS)
-    errors = latch.chord_errors(SLEWS, [down(x) for x in SLEWS])
+    errors = latch.chord_errors(SLEWS, [down(x) for x in SLEWS], I)
     for i, j in itertools.product(range(len(SLEWS)), repeat=2):
         assert raised[i][j] - table[i][j] == pytest.approx(errors[i])
-    assert raised[0][0] == table[0][0]
+    assert raised[I][J] == table[I][J]
 
 
-def test_a_line_of_two_points_is_left_and_a_short_line_fails():
-    assert latch.chord_errors([0.05, 0.2], [1.0, 0.5]) == [0.0, 0.0]
+def test_a_line_of_two_points_is_left_and_a_short_or_unheld_line_fails():
+    assert latch.chord_errors([0.05, 0.2], [1.0, 0.5], 0) == [0.0, 0.0]
     with pytest.raises(CharacterisationError, match="holds 2 values over 3 slews"):
-        latch.chord_errors([0.05, 0.2, 0.6], [1.0, 0.5])
+        latch.chord_errors([0.05, 0.2, 0.6], [1.0, 0.5], 0)
+    with pytest.raises(CharacterisationError, match="of 3 slews holds no point 3 to keep"):
+        latch.chord_errors([0.05, 0.2, 0.6], [1.0, 0.5, 0.2], 3)
+    with pytest.raises(CharacterisationError, match="0.04, 0.2, 0.6 ns hold no benches' point of 0.05 ns"):
+        latch.guarded([[1.0] * 3] * 3, [0.04, 0.2, 0.6])
 
 
 # JOINED TABLES

@@ -77,18 +77,19 @@ def test_only_flip_flops_are_left_uncharacterised(cells):
 
 
 def test_the_latch_checks_are_the_typical_liberty_at_the_50_ps_point(cells, tmp_path):
-    from obcell.liberty import CONSTRAINT_POINT
+    from obcell.charz.latch import CONSTRAINT_POINT
+    I, J = CONSTRAINT_POINT
     library = read_liberty(typical_liberty())
     write_verilog(cells["obc_dlat_x1"], tmp_path / "latch.v", library, (1, 1), "lib/typ.lib", CONSTRAINT_POINT)
     text = (tmp_path / "latch.v").read_text()
     pins = library.cells["obc_dlat_x1"].pins
     groups = {timing.timing_type: timing.tables for timing in pins["D"].timings}
     for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        setup, hold = (groups[kind][table].values[0][0] for kind in ("setup_falling", "hold_falling"))
+        setup, hold = (groups[kind][table].values[I][J] for kind in ("setup_falling", "hold_falling"))
         assert hold < 0
         assert f"    $setuphold(negedge CLK, {edge} D, {setup:.4f}, {hold:.4f});" in text
     width = next(t for t in pins["CLK"].timings if t.timing_type == "min_pulse_width").tables["rise_constraint"]
-    assert f"    $width(posedge CLK, {width.values[0][0]:.4f});" in text
+    assert f"    $width(posedge CLK, {width.values[0][J]:.4f});" in text
     assert "(posedge CLK => (Q +: D)) = (" in text and "(D => Q) = (" in text
 
 

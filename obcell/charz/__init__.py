@@ -68,7 +68,7 @@ def jobs_for(info, corner, netlist, kit_library, grid=None):
         index_1, index_2 = tables.kit_indices(kit_library, info.kit)
         slews = latch.CONSTRAINT_SLEWS_NS
         if grid is not None:
-            (index_1, index_2), slews = grid(index_1, index_2), slews[:1]
+            (index_1, index_2), slews = grid(index_1, index_2), (latch.BENCH_SLEW_NS,)
         return latch.jobs(info, corner, netlist, ports, index_1, index_2, slews)
     if info.sequential:
         raise CharacterisationError(f"{info.name} is of kind {info.kind}, which the characteriser does not handle yet")

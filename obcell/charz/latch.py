@@ -13,9 +13,15 @@ from .tables import DELAY_AT, SLEW_HIGH, SLEW_LOW, CharacterisationError, edge_t
 GRID_OFFSETS, BISECTIONS, OFFSET_STEP_NS = 12, 8, 0.060
 BRACKET_PS = 0.25
 SAFE_OFFSET_NS = {"setup": 0.560, "hold": 0.100}
-# D and CLK slews of the constraint tables: the benches' 50 ps point, then the delay tables' slews from 0.174 ns
-# out to the largest, which every input's max_transition gives
-CONSTRAINT_SLEWS_NS = (0.05, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# D and CLK slews of the constraint tables. The first lies below the fastest edge that any of our cells drives,
+# which the Liberty writer checks, so that OpenSTA does not extrapolate toward the fast end, where the curves
+# flatten. Then come the benches' 50 ps point and the delay tables' slews from 0.174 ns out to the largest, which
+# every input's max_transition gives.
+BENCH_SLEW_NS = 0.05
+CONSTRAINT_SLEWS_NS = (0.005, BENCH_SLEW_NS, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# Position (data slew index, clock slew index) of the benches' point, where check-constraints, the Verilog checks
+# and the datasheet read the tables
+CONSTRAINT_POINT = (CONSTRAINT_SLEWS_NS.index(BENCH_SLEW_NS),) * 2
 # Q's load while constraints are taken, the benches' 5 fF
 CONSTRAINT_LOAD_PF = 0.005
 # The notes' criteria: D-to-Q 10% above its transparent value for setup, Q 10% of the swing off its held level
@@ -24,12 +30,15 @@ PUSH_OUT, DISTURBANCE = 1.10, 0.10
 # The shortest CLK high pulse that still stores, widened by 10%
 PULSE_MARGIN = 1.10
 # Ramp of D where its slew is no table variable
-DATA_SLEW_NS = 0.05
+DATA_SLEW_NS = BENCH_SLEW_NS
 # Time before the first edge of a constraint run, and the settling after the last
 LEAD_NS, SETTLE_NS = 0.3, 1.5
-# Longest time step of a constraint or pulse run. Q's edge stays fast under slow inputs, and with a step of a
-# twentieth of a 2.5 ns ramp D-to-Q scatters by about 10 ps from run to run and moves the setup's reference.
-MAX_STEP_NS = 0.01
+# Bounds of the time step of a constraint or pulse run, which is a twentieth of the faster ramp. Q's edge stays
+# fast under slow inputs, and with a step of a twentieth of a 2.5 ns ramp D-to-Q scatters by about 10 ps from run
+# to run and moves the setup's reference. Under 5 ps ramps a step below 2 ps moved no figure by more than the
+# bisection's bracket and made the runs three or four times as long, since ngspice steps finely after each PWL
+# corner anyway.
+MIN_STEP_NS, MAX_STEP_NS = 0.002, 0.01
 RISING = {"rise": "rising", "fall": "falling"}
 
 
@@ -54,7 +63,18 @@ def grid(growth_ns):
 
 
 def ramp_growth(*slews):
-    return sum(slew - CONSTRAINT_SLEWS_NS[0] for slew in slews) / (SLEW_HIGH - SLEW_LOW)
+    """How much longer the ramps are together than at the benches' slew, never less than nothing."""
+    return max(0.0, sum(slew - BENCH_SLEW_NS for slew in slews) / (SLEW_HIGH - SLEW_LOW))
+
+
+def window(check, data_slew, clock_slew):
+    """(safe end, step, bisections) of a constraint sweep, in ns."""
+    growth = ramp_growth(data_slew, clock_slew)
+    return (SAFE_OFFSET_NS[check] + growth / 2, *grid(growth))
+
+
+def time_step(*slews):
+    return min(MAX_STEP_NS, max(MIN_STEP_NS, min(slews) / (SLEW_HIGH - SLEW_LOW) / 20))
 
 
 # CONSTRAINTS
@@ -67,9 +87,7 @@ def constraint_deck(cell, netlist, corner, ports, names, check, edge, data_slew,
     vdd = corner.vdd
     half = DELAY_AT * vdd
     data_ramp, clock_ramp = (slew / (SLEW_HIGH - SLEW_LOW) for slew in (data_slew, clock_slew))
-    growth = max(0.0, ramp_growth(data_slew, clock_slew))
-    step, bisections = grid(growth)
-    safe = SAFE_OFFSET_NS[check] + growth / 2
+    safe, step, bisections = window(check, data_slew, clock_slew)
     old, new = _levels(edge, vdd)
     sign = -1 if check == "setup" else 1
     lines = header(cell, netlist, corner)
@@ -85,7 +103,7 @@ def constraint_deck(cell, netlist, corner, ports, names, check, edge, data_slew,
               f"let latest = closing {'-' if sign < 0 else '+'} o + {data_ramp / 2 * 1e-9:.6g}",
               "if latest > stop", "let stop = latest", "end",
               f"let stop = stop + {SETTLE_NS * 1e-9:.6g}", "let qat = stop - 1e-12", "alterparam closing = $&closing"]
-    run = [f"tran 0.5p $&stop 0 {min(data_ramp / 20, clock_ramp / 20, MAX_STEP_NS):.6g}n",
+    run = [f"tran 0.5p $&stop 0 {time_step(data_slew, clock_slew):.6g}n",
            f"meas tran qend FIND v({output}) AT=$&qat",
            f"meas tran qpeak {'MAX' if old == 0 else 'MIN'} v({output}) FROM=0.2n TO=$&qat",
            "let stored = 0", f"if abs(qend - {new:g}) < {half:g}", "let stored = 1", "end",
@@ -207,7 +225,7 @@ def pulse_deck(cell, netlist, corner, ports, names, edge, clock_slew):
               f"VDATA {data} 0 PWL(0 {old:g} {1.3 + clock_ramp:.6g}n {old:g} {1.3 + clock_ramp + data_ramp:.6g}n "
               f"{new:g})",
               f"CLOAD {output} 0 {CONSTRAINT_LOAD_PF:g}p", f"XDUT {' '.join(ports)} {cell}"]
-    run = [f"tran 0.5p {stop:.6g}n 0 {min(clock_ramp / 20, MAX_STEP_NS):.6g}n", f"meas tran qend FIND v({output}) AT={stop - 0.001:.6g}n",
+    run = [f"tran 0.5p {stop:.6g}n 0 {time_step(clock_slew):.6g}n", f"meas tran qend FIND v({output}) AT={stop - 0.001:.6g}n",
            f"meas tran qstart FIND v({output}) AT={middle - clock_ramp / 2 - 0.001:.6g}n",
            "let stored = 0", f"if abs(qend - {new:g}) < {half:g}", "let stored = 1", "end",
            f"let excursion = abs(qstart - {old:g})", "let delay = 0"]
@@ -452,33 +470,47 @@ def jobs(info, corner, netlist, ports, index_1, index_2, constraint_slews):
 
 # INTERPOLATION GUARD
 
-def chord_errors(slews, values):
+def chord_errors(slews, values, held):
     """How far each point of one line of a table must rise so that straight lines between the points stay on or
-    above the curve: the larger estimate of its two intervals. An interval's estimate is h^2 / 8 times the
-    sharper downward bend at its ends, from the second differences of the points. The first interval, from the
-    benches' 50 ps point, takes none, so that point keeps its swept value, and a line of two points or one has
-    no bend to read."""
+    above the curve. An interval's estimate is h^2 / 8 times the sharper downward bend at its ends, from the
+    second differences of the points, and a point takes the larger estimate of its two intervals. The point at
+    index held keeps its swept value. The interval up from it takes nothing, and the interval down to it puts its
+    whole raise on its lower end, four times its estimate, since a chord held at one end must rise by h^2 / 2
+    times the bend there to clear it. A line of two points or one has no bend to read."""
     count = len(slews)
     if count != len(values):
         raise CharacterisationError(f"a table line holds {len(values)} values over {count} slews")
+    if not 0 <= held < count:
+        raise CharacterisationError(f"a table line of {count} slews holds no point {held} to keep")
     if count < 3:
         return [0.0] * count
     slopes = [(values[k + 1] - values[k]) / (slews[k + 1] - slews[k]) for k in range(count - 1)]
     bends = [None] + [2 * (slopes[k] - slopes[k - 1]) / (slews[k + 1] - slews[k - 1]) for k in range(1, count - 1)]
     bends.append(None)
-    errors = [0.0]
-    for k in range(1, count - 1):
+    raises = [0.0] * count
+    for k in range(count - 1):
+        if k == held:
+            continue
         sharpest = min(bend for bend in (bends[k], bends[k + 1]) if bend is not None)
-        errors.append(max(0.0, -sharpest) * (slews[k + 1] - slews[k]) ** 2 / 8)
-    return [max(errors[k - 1] if k > 0 else 0.0, errors[k] if k < count - 1 else 0.0) for k in range(count)]
+        error = max(0.0, -sharpest) * (slews[k + 1] - slews[k]) ** 2 / 8
+        if k + 1 == held:
+            raises[k] = max(raises[k], 4 * error)
+        else:
+            raises[k], raises[k + 1] = max(raises[k], error), max(raises[k + 1], error)
+    return raises
 
 
 def guarded(values, slews):
     """A constraint table raised along each axis by its chord errors, so that OpenSTA's interpolation between
-    points does not read below the curve where the curve bends downward. Convex lines are left as they are."""
+    points does not read below the curve where the curve bends downward. Convex lines are left as they are, and
+    the benches' point keeps its swept value."""
+    if BENCH_SLEW_NS not in slews:
+        raise CharacterisationError(f"the constraint slews {', '.join(f'{slew:g}' for slew in slews)} ns hold no "
+                                    f"benches' point of {BENCH_SLEW_NS:g} ns")
+    held = list(slews).index(BENCH_SLEW_NS)
     size = len(slews)
-    down = [chord_errors(slews, [values[i][j] for i in range(size)]) for j in range(size)]
-    across = [chord_errors(slews, values[i]) for i in range(size)]
+    down = [chord_errors(slews, [values[i][j] for i in range(size)], held) for j in range(size)]
+    across = [chord_errors(slews, values[i], held) for i in range(size)]
     return [[values[i][j] + down[j][i] + across[i][j] for j in range(size)] for i in range(size)]
 
 

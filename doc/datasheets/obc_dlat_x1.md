@@ -72,7 +72,7 @@ We take setup where the D-to-Q delay first rises 10% above its transparent value
 
 The kit columns come from the kit's own Liberty, interpolated at the same slews between its table points of 18.6 and 516.36 ps. Another tool made that Liberty, and we do not know its criterion.
 
-Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz) at index (0, 0) of each table, the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
+Source: ours from lib/obcell_typ_1p20V_25C.lib (`make`, obcell charz) and lib/obcell_slow_1p08V_125C.lib (`make`, obcell charz) at index (1, 1) of each table, the kit cell from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 
 ## Minimum pulse width
 

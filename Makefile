@@ -8,6 +8,10 @@ SOURCES := $(wildcard obcell/*.py) cells/cells.toml cells/drawings.toml $(wildca
 BLOCK := build/block/central/results/ihp-sg13g2/central/base
 FLOW_STAGES := synth floorplan place cts route finish
 
+# Two jobs let the single-process steps, the latch's independent sweep and the kit cells' extraction, run beside
+# the characteriser, which fills the cores itself.
+MAKEFLAGS += --jobs=2
+
 # CELL LIST
 # Read by obcell itself, which needs only the standard library here, so that a garbled cells.toml stops make
 # with obcell's one-line error before the environment exists.
@@ -106,12 +110,16 @@ datasheets: liberty area
 
 # INDEPENDENT SWEEP
 # benches/dlat_seq.sp once a corner through signoff sim, which supplies the models and the extracted netlist.
-build/seq/obc_dlat_x1_%.json: benches/dlat_seq.sp build/extracted/stamp signoff/obcell.toml
+# signoff sim keeps one folder a bench, so the corners run one after the other in one recipe.
+build/seq/swept: benches/dlat_seq.sp build/extracted/stamp signoff/obcell.toml
 	mkdir -p build/seq
-	signoff sim signoff/obcell.toml dlat_seq --corner $* > build/seq/dlat_seq_$*.txt
-	$(OBCELL) sweep-figures dlat_seq obc_dlat_x1 $* build/seq/dlat_seq_$*.txt
+	for corner in $(CORNERS); do \
+		signoff sim signoff/obcell.toml dlat_seq --corner $$corner > build/seq/dlat_seq_$$corner.txt && \
+		$(OBCELL) sweep-figures dlat_seq obc_dlat_x1 $$corner build/seq/dlat_seq_$$corner.txt || exit 1; \
+	done
+	touch $@
 
-build/seq/checked: $(CORNERS:%=build/seq/obc_dlat_x1_%.json) build/lib/stamp obcell/constraints.py
+build/seq/checked: build/seq/swept build/lib/stamp obcell/constraints.py
 	$(OBCELL) check-constraints
 	touch $@
 
@@ -124,7 +132,7 @@ $(BLOCK)/6_final.gds: build/lef/stamp build/lib/stamp $(wildcard block/central/*
 	liberty=$$($(OBCELL) typical-liberty) && cd build/block/central && \
 	for stage in $(FLOW_STAGES); do \
 		echo "flow: $$stage, $$(date +%T)"; \
-		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+		$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
 			LIB_FILES=$(CURDIR)/$$liberty $$stage >> flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
 	done
 
@@ -144,7 +152,13 @@ pytest: all
 signoff: all
 	signoff run signoff/obcell.toml
 
-test: all pytest signoff
+# pytest takes one core beside sign-off, which fills the others. Both print when both are done, sign-off last, so
+# that its verdict ends the output.
+test: all
+	$(VENV)/bin/python -m pytest -q tests > build/pytest.txt 2>&1 & tests=$$!; \
+	signoff run signoff/obcell.toml > build/signoff.txt 2>&1; verdict=$$?; \
+	wait $$tests; passed=$$?; cat build/pytest.txt build/signoff.txt; \
+	[ $$passed -eq 0 ] && [ $$verdict -eq 0 ]
 
 clean:
 	rm -rf build

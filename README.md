@@ -19,8 +19,8 @@ make
 make test
 ```
 
-- `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, OR-Tools, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts, and ends with `obcell: wrote build/reports/central_block.md`.
-- `make test` runs pytest and then the whole sign-off, `signoff run signoff/obcell.toml`. It ends with sign-off's verdict, which is `SIGNOFF OPEN` while `signoff/pending` holds rows.
+- `make` builds the library, its views and the central block. Its first run creates `build/venv` from `requirements.txt`, which pins c4m-pdk-ihpsg13g2, PDKMaster, KLayout's Python module, OR-Tools, pytest and what they import. That step fetches the pinned packages from PyPI, and the environment takes about 450 MB. It never holds obcell itself, so a patched copy of the project imports its own sources. `make` prints each cell as it is drawn, the characterisation's run count for each corner and each flow stage of the block as it starts. It runs two jobs at a time, so that the latch's independent sweep and the kit cells' extraction run beside the characterisation.
+- `make test` runs pytest beside the whole sign-off, `signoff run signoff/obcell.toml`, and prints pytest's output and then sign-off's when both are done. It ends with sign-off's verdict, which is `SIGNOFF OPEN` while `signoff/pending` holds rows.
 
 On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 s and `make test` 298 s (doc/budget.rst, the run of the README's two commands).
 
@@ -31,7 +31,7 @@ On a fresh clone of `213cb34` with an empty HOME and six cores, `make` took 186 
 | target | does |
 |---|---|
 | `make` | builds the library under `build/`: rule table, GDS with the template and rule checks, LEF with antenna areas, the pin access report, extraction, characterisation, Liberty, Verilog, the latch's independent sweep through `signoff sim` and its check against the Liberty, the compared kit cells' extraction and characterisation, area report and goals, datasheets, and the central block through OpenROAD-flow-scripts with its report |
-| `make test` | builds, runs the tests (pytest) and the whole sign-off, `signoff run signoff/obcell.toml` |
+| `make test` | builds, and runs the tests (pytest) beside the whole sign-off, `signoff run signoff/obcell.toml` |
 | `make views` | copies the built views to their committed paths (`rules/`, `lef/`, `lib/`, `verilog/`, `reports/`, `doc/datasheets/`, `signoff/area_goals.toml`) |
 
 The latch obc_dlat_x1 is drawn and characterised, and the central block uses and times it (doc/latch.rst). Its independent sweep, `benches/dlat_seq.sp`, serves the specification's four latch rows in sign-off, and `make` runs it once a corner and checks the Liberty against it. Its slew bench, `benches/dlat_slews.sp`, serves four rows of our own in sign-off. They place D and the CLK pulse at the setup, hold and pulse width that OpenSTA reads from the committed Liberty at D and CLK slews from the fastest edge that our cells drive out to `max_transition`, and fail where the latch stores the wrong level or the value read is optimistic.

@@ -203,6 +203,12 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 774
      - 1291
      - 2113
+   * - ``6ae07c5``
+     - 8
+     - 35
+     - 500
+     - 770
+     - 1305
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -222,6 +228,8 @@ Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner 
 
 Commit ``58961d5`` draws every cell from its chosen drawing (section "Cell stage") and adds the fine grid, the cores and the placer's crossings with their tests. Its 2-core run held cores 0 and 1 while route-proof runs held cores 2 to 7. pytest took 504 s of the 689 s of ``make test``, and ``signoff run`` most of the rest. Commit ``970ec2b`` adds route-proof reports and documents to it, and its 8-core run had the machine to itself. Commit ``0ab3f69`` takes the latch's constraint tables out to 2.5074 ns and adds the slew bench (section "Constraint stage"). Its 8-core run had the machine to itself. The build took 774 s of its 900 s time-out. In ``make test``, pytest took 798 s and ``signoff run`` the rest, its spec group 408 s. We did not run it on two cores.
 
+Commits ``b256444`` to ``6ae07c5`` add the slews below 0.05 ns to the slew bench and a 5 ps point to the latch's tables (section "Constraint stage"), and run ``make`` with two jobs and pytest beside sign-off (README). The 8-core run of ``6ae07c5`` had the machine to itself. The machine ran faster in that session than at ``0ab3f69``: a full ``make`` of ``4fc2d33`` from the environment on took 481 s there, against the 774 s of the build stage at ``0ab3f69``. The build took 500 s. In ``make test``, pytest took 678 s beside ``signoff run``, whose spec group took 706 s, and the stage 770 s. We did not run it on two cores.
+
 Constraint stage
 ----------------
 
@@ -240,23 +248,27 @@ The latch's setup, hold and pulse-width sweeps are 40 ngspice processes, 20 at e
      - 44.2
      - 125.9
 
-The tables now reach 2.5074 ns (doc/latch.rst, section "Characterisation"). The latch's sweeps are 312 ngspice processes, 156 at each corner: setup and hold for each data edge at the 36 points of the 6 x 6 slew grid, and the pulse for each stored level at six slews. A sweep runs 12 grid offsets and two bisections of 8 to 12 steps. We timed ``obcell charz`` of the whole library alone on the idle machine after a full ``make``, at the commit that widens the tables.
+The tables now run from 5 ps to 2.5074 ns (doc/latch.rst, section "Characterisation"). The latch's sweeps are 420 ngspice processes, 210 at each corner: setup and hold for each data edge at the 49 points of the 7 x 7 slew grid, and the pulse for each stored level at seven slews. A sweep runs 12 grid offsets and two bisections of 8 to 12 steps. We timed ``obcell charz`` of the whole library after a full ``make``, at ``0ab3f69`` alone on the idle machine, and in the later session at ``4fc2d33`` and with the 5 ps point. The last of these shared its first 41 s with a bench run of four processes. The summed time is that of each process from its deck to its log, on one core.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - 8 cores (s)
-   * - ``obcell charz``, every cell at both corners, 374 processes
+   * - ``obcell charz``, every cell at both corners, 374 processes, ``0ab3f69``
      - 485 (3745 s of CPU)
    * - its 318 processes of obc_dlat_x1, summed, each on one core
      - 2944
    * - ``make`` from the extraction on, with the central block
      - 736 of the build stage's 900
+   * - ``obcell charz``, 374 processes, ``4fc2d33``, later session
+     - 303 (2371 s summed)
+   * - ``obcell charz`` with the 5 ps point, 482 processes, later session
+     - 359 (2812 s summed)
 
-The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there, past the build stage's 15, so the build no longer fits two cores.
+The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there at ``0ab3f69``, and the 5 ps point adds about a fifth, past the build stage's 15 minutes, so the build no longer fits two cores. With two make jobs the latch's independent sweep and the kit cells' extraction and characterisation run beside it. In the CI run of ``6ae07c5`` the characterisation took 451 s from the extraction to the Liberty, and the independent sweep of both corners ended within it.
 
-The slew bench (doc/latch.rst, section "Slews out to max_transition") adds 112 runs of one ngspice process to ``signoff run``, 56 at each corner. ``signoff run signoff/obcell.toml --only spec`` took 423 s on the idle machine's 8 cores at that commit, 51 minutes of CPU.
+The slew bench (doc/latch.rst, section "Slews out to max_transition") adds 220 runs of one ngspice process to ``signoff run``, 110 at each corner. ``signoff run signoff/obcell.toml --only spec`` took 423 s on the idle machine's 8 cores at ``0ab3f69``, with 112 runs, 51 minutes of CPU. With 220 runs it took 657 s at ``b256444`` and 624 s at ``d99a127`` in the later session. At ``b256444`` the bench's runs took 4906 s summed, the 102 constraint runs with a slew below 0.05 ns 32 s each on average and the 98 others 13 s.
 
 Independent sweep
 -----------------

@@ -48,8 +48,8 @@ Findings of the obcell design review
    * - R7
      - 4 x 4 constraint tables would take 72 minutes on 2 cores.
      - high
-     - The latch's tables are 6 x 6 out to 2.5074 ns (O13), since 2 x 2 tables let OpenSTA extrapolate to wrong stores. Each sweep is one ngspice process with its own ``.control`` search. Its characterisation takes 485 s of 8 cores and would take about 31 minutes of two, so the build fits 8 cores and not two (doc/budget.rst).
-     - ``.ci/run`` on 8 cores at ``0ab3f69``, build 774 s of 900 s. Not run on two cores.
+     - The latch's tables are 7 x 7 from 5 ps to 2.5074 ns (O13, O14), since 2 x 2 tables, and tables that started at 0.05 ns, let OpenSTA extrapolate to wrong stores. Each sweep is one ngspice process with its own ``.control`` search. The characterisation fills 8 cores and would take over 30 minutes of two, so the build fits 8 cores and not two. ``make`` runs two jobs, so that the single-process steps run beside it (doc/budget.rst).
+     - ``.ci/run`` on 8 cores at ``6ae07c5``, build 500 s of 900 s. Not run on two cores.
    * - R8
      - The independent sweeps would run three or four times.
      - high

@@ -248,7 +248,7 @@ The latch's setup, hold and pulse-width sweeps are 40 ngspice processes, 20 at e
      - 44.2
      - 125.9
 
-The tables now run from 5 ps to 2.5074 ns (doc/latch.rst, section "Characterisation"). The latch's sweeps are 420 ngspice processes, 210 at each corner: setup and hold for each data edge at the 49 points of the 7 x 7 slew grid, and the pulse for each stored level at seven slews. A sweep runs 12 grid offsets and two bisections of 8 to 12 steps. We timed ``obcell charz`` of the whole library after a full ``make``, at ``0ab3f69`` alone on the idle machine, and in the later session at ``4fc2d33`` and with the 5 ps point. The last of these shared its first 41 s with a bench run of four processes. The summed time is that of each process from its deck to its log, on one core.
+The tables now run from 5 ps to 2.5074 ns (doc/latch.rst, section "Characterisation"). The latch's sweeps are 420 ngspice processes, 210 at each corner: setup and hold for each data edge at the 49 points of the 7 x 7 slew grid, and the pulse for each stored level at seven slews. A sweep runs 12 grid offsets and two bisections of 8 to 12 steps. We timed ``obcell charz`` of the whole library after a full ``make``, at ``0ab3f69`` alone on the idle machine, and in the later session at ``4fc2d33`` and with the 5 ps point. With the 5 ps point we timed it first with a 2 ps time step at 5 ps, which shared its first 41 s with a bench run of four processes, and then with the 50 ps step, under ``make views`` with two jobs, beside the independent sweep and the kit cells. The summed time is that of each process from its deck to its log, on one core.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,12 @@ The tables now run from 5 ps to 2.5074 ns (doc/latch.rst, section "Characterisat
      - 736 of the build stage's 900
    * - ``obcell charz``, 374 processes, ``4fc2d33``, later session
      - 303 (2371 s summed)
-   * - ``obcell charz`` with the 5 ps point, 482 processes, later session
+   * - ``obcell charz`` with the 5 ps point at a 2 ps step, 482 processes, later session
      - 359 (2812 s summed)
+   * - the same at the 50 ps step, beside two single-process steps
+     - 356 (2797 s summed)
+
+The machine's speed moved between these runs, so the share of the sweeps tells more than their sum. In a scratch run at the 2 ps step, whose sweeps also stopped their grids at the lost store, the 104 setup and hold sweeps with a 5 ps slew summed 927 s against 1177 s for the 288 others. At the 50 ps step they summed 601 s against 1438 s.
 
 The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there at ``0ab3f69``, and the 5 ps point adds about a fifth, past the build stage's 15 minutes, so the build no longer fits two cores. With two make jobs the latch's independent sweep and the kit cells' extraction and characterisation run beside it. In the CI run of ``6ae07c5`` the characterisation took 451 s from the extraction to the Liberty, and the independent sweep of both corners ended within it.
 

@@ -110,10 +110,10 @@ Characterisation
      - two DC sweeps, below
      - 6 states of D, CLK and Q
 
-The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. At 50 ps slews a sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Slower ramps move each safe end out by half of what the two ramps (0% to 100%) grew beyond 50 ps, and the step grows by that growth over 11. At 2.5074 ns on both pins the step is 805 ps and the sweep bisects 12 times, to 0.20 ps. Faster ramps keep the grid of 50 ps. Each run starts its earlier edge 0.3 ns in and stops 1.5 ns after its later one, so a run at a short offset is short. Its time step is a twentieth of the faster ramp, at most 10 ps and at least 2 ps.
+The setup and hold sweeps follow the plan's section "Characterisation". D moves at an offset from the 50% point of CLK's falling edge. At 50 ps slews a sweep takes 12 offsets 60 ps apart from its safe end, setup from 560 ps before the edge and hold from 100 ps after it, then bisects the edge where the wrong level ends up stored for 8 steps, and then the criterion's crossing for 8 more. The bracket is 60 ps / 256 = 0.23 ps, and a bracket wider than 0.25 ps fails the run. Slower ramps move each safe end out by half of what the two ramps (0% to 100%) grew beyond 50 ps, and the step grows by that growth over 11. At 2.5074 ns on both pins the step is 805 ps and the sweep bisects 12 times, to 0.20 ps. Faster ramps keep the grid of 50 ps. Each run starts its earlier edge 0.3 ns in and stops 1.5 ns after its later one, so a run at a short offset is short. Its time step is a twentieth of the faster ramp, at most 10 ps and no finer than at 50 ps, 4.17 ps.
 
 - Q's edge stays fast under slow inputs, and a coarser step scatters D-to-Q from run to run, which moves the setup's reference.
-- ngspice shortens its step after each corner of a PWL source anyway. In a scratch run of the characteriser's decks at ``4fc2d33`` on the extracted latch at slow_1p08V_125C, 16 setup and hold sweeps and 2 pulse sweeps with a 5 ps ramp gave the same values with a 2 ps step as with 0.42 ps, a twentieth of the ramp, within 0.23 ps, one bisection's bracket. They took a quarter to a third of the time.
+- At 50 ps ``check-constraints`` holds the sweeps to an independent bench within 0.08 ps (section "Independent sweep"). A 5 ps ramp takes the same step, and ngspice shortens its step after each corner of a PWL source anyway. In a scratch run of the characteriser's decks at ``4fc2d33`` on the extracted latch at slow_1p08V_125C, 16 setup and hold sweeps and 2 pulse sweeps with a 5 ps ramp gave values within 0.46 ps of those with 0.42 ps, a twentieth of the ramp, and within 0.25 ps, the bracket's bound, in 15 of the 18. They took a fifth of the time or less. The slew bench runs a finer step there, and its allowance of 2 ps covers the difference.
 
 Setup is where D-to-Q first rises 10% above its reference, the smallest D-to-Q of every run that stores, the runs of the first bisection included. Hold is where Q first leaves its held level by 10% of the swing. Each point keeps its reference and the offset where the store is lost beside the constraint in ``build/charz/CORNER.json`` (finding S2). A sweep that never stores, never loses the store or fails at its safe end is an error that names the cell, corner, edge and slews.
 
@@ -263,7 +263,7 @@ A case stores the wrong level where D placed at the setup is not stored, where D
 
 The smallest slew, 6 ps, lies just below the fastest edge that any of our cells drives, 6.4 ps for obc_inv_x8 falling into 1 fF at typ_1p20V_25C. The clock buffers give 15 to 20 ps into one or two latches' CLK pins, and 0.03 ns lies near the middle of the tables' first interval. Past 0.05 ns the tables' own points are not run, and ``check-constraints`` compares the 50 ps point.
 
-In ``signoff run signoff/obcell.toml --only spec`` at the commit that adds the 5 ps point, all four rows pass at both corners, with no wrong store and no optimistic case in the 220 runs. On the tables that started at 0.05 ns the same runs failed all four rows at both corners. D placed at the setup read was lost in 15 of the 100 runs at each corner, always with a slew of 0.03 ns or less. The values read now come closest to the sweep's from below as follows.
+In ``signoff run signoff/obcell.toml --only spec`` on the tables from 5 ps, as the build of the commit that adds this table writes them, all four rows pass at both corners, with no wrong store and no optimistic case in the 220 runs. On the tables that started at 0.05 ns the same runs failed all four rows at both corners. D placed at the setup read was lost in 15 of the 100 runs at each corner, always with a slew of 0.03 ns or less. The values read now come closest to the sweep's from below as follows.
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +273,10 @@ In ``signoff run signoff/obcell.toml --only spec`` at the commit that adds the 5
      - slow_1p08V_125C
    * - setup, read below the sweep by at most
      - 1.09 ps (D falling, D 1.8 ns, CLK 2.5074 ns)
-     - 2.75 ps (D falling, D 0.015 ns, CLK 2.5074 ns), 0.35% of the sweep's value
+     - 2.43 ps (D falling, D 0.015 ns, CLK 2.5074 ns), 0.31% of the sweep's value
    * - hold, read below the sweep by at most
-     - 3.24 ps (D rising, D 2.5074 ns, CLK 0.03 ns), 0.8% of the sweep's value
-     - 1.16 ps (D rising, D 2.5074 ns, CLK 0.03 ns)
+     - 3.37 ps (D rising, D 2.5074 ns, CLK 0.03 ns), 0.85% of the sweep's value
+     - 1.23 ps (D rising, D 2.5074 ns, CLK 0.03 ns)
    * - pulse, largest share of the allowance used
      - 0.83 (D rising, CLK 0.1 ns)
      - 0.37 (D rising, CLK 1.8 ns)

@@ -105,8 +105,8 @@ def test_slower_ramps_widen_the_step_and_keep_the_bracket(data_slew, clock_slew)
     assert deck.count(f"while step < {bisections}") == 2
 
 
-@pytest.mark.parametrize("slews, step_ps", [((0.05, 0.05), 4.1667), ((0.0241, 2.5074), 2.0083), ((0.0239, 0.05), 2.0),
-                                             ((0.005,), 2.0), ((0.119, 0.2), 9.9167), ((0.121, 2.5074), 10.0)])
+@pytest.mark.parametrize("slews, step_ps", [((0.05, 0.05), 4.1667), ((0.0501, 2.5074), 4.175), ((0.0499, 0.06), 4.1667),
+                                             ((0.005,), 4.1667), ((0.119, 0.2), 9.9167), ((0.121, 2.5074), 10.0)])
 def test_the_time_step_is_a_twentieth_of_the_faster_ramp_within_its_bounds(slews, step_ps):
     assert latch.time_step(*slews) * 1000 == pytest.approx(step_ps, abs=1e-4)
 

@@ -33,12 +33,11 @@ PULSE_MARGIN = 1.10
 DATA_SLEW_NS = BENCH_SLEW_NS
 # Time before the first edge of a constraint run, and the settling after the last
 LEAD_NS, SETTLE_NS = 0.3, 1.5
-# Bounds of the time step of a constraint or pulse run, which is a twentieth of the faster ramp. Q's edge stays
-# fast under slow inputs, and with a step of a twentieth of a 2.5 ns ramp D-to-Q scatters by about 10 ps from run
-# to run and moves the setup's reference. Under 5 ps ramps a step below 2 ps moved no figure by more than the
-# bisection's bracket and made the runs three or four times as long, since ngspice steps finely after each PWL
-# corner anyway.
-MIN_STEP_NS, MAX_STEP_NS = 0.002, 0.01
+# Longest time step of a constraint or pulse run. The step is a twentieth of the faster ramp, but no finer than at
+# the benches' 50 ps, where check-constraints holds the sweeps to an independent bench. Q's edge stays fast under
+# slow inputs, and with a step of a twentieth of a 2.5 ns ramp D-to-Q scatters by about 10 ps from run to run and
+# moves the setup's reference.
+MAX_STEP_NS = 0.01
 RISING = {"rise": "rising", "fall": "falling"}
 
 
@@ -74,7 +73,7 @@ def window(check, data_slew, clock_slew):
 
 
 def time_step(*slews):
-    return min(MAX_STEP_NS, max(MIN_STEP_NS, min(slews) / (SLEW_HIGH - SLEW_LOW) / 20))
+    return min(MAX_STEP_NS, max(BENCH_SLEW_NS, min(slews)) / (SLEW_HIGH - SLEW_LOW) / 20)
 
 
 # CONSTRAINTS

@@ -209,6 +209,12 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME, once on all 8 
      - 500
      - 770
      - 1305
+   * - ``d4274d9``
+     - 8
+     - 30
+     - 413
+     - 738
+     - 1181
 
 Commit ``ad77ccc`` drew the five central cells. Commit ``f3386ce`` added their characterisation at both corners: four arc tables of 49 points each, leakage runs and the three benches. Commit ``12ab8c6`` added obc_buf_x2 and the central block through OpenROAD-flow-scripts, which takes about 50 s on 8 cores, and the router's Metal2 bridge, whose search for obc_buf_x2 takes about 20 s. Commit ``d42f4e7`` brought the library to ten drawn cells, with INV X2 to X8 and CLKBUF X8, and the block to all of them. Commit ``a64a0a7`` added the input checks and the area goals, and commit ``1cca142`` the self-tapped cells, with the block flow free of TAP insertion. Commit ``ec49a4a`` added the antenna areas, the pin report and its two-track landings (cell drawing about 59 s in one process), and the kit cells' characterisation for the area report. The characteriser runs one ngspice process a job on a pool as large as the cores it is given.
 
@@ -228,7 +234,7 @@ Commit ``e4e0a76`` adds the latch's independent sweep, which runs once a corner 
 
 Commit ``58961d5`` draws every cell from its chosen drawing (section "Cell stage") and adds the fine grid, the cores and the placer's crossings with their tests. Its 2-core run held cores 0 and 1 while route-proof runs held cores 2 to 7. pytest took 504 s of the 689 s of ``make test``, and ``signoff run`` most of the rest. Commit ``970ec2b`` adds route-proof reports and documents to it, and its 8-core run had the machine to itself. Commit ``0ab3f69`` takes the latch's constraint tables out to 2.5074 ns and adds the slew bench (section "Constraint stage"). Its 8-core run had the machine to itself. The build took 774 s of its 900 s time-out. In ``make test``, pytest took 798 s and ``signoff run`` the rest, its spec group 408 s. We did not run it on two cores.
 
-Commits ``b256444`` to ``6ae07c5`` add the slews below 0.05 ns to the slew bench and a 5 ps point to the latch's tables (section "Constraint stage"), and run ``make`` with two jobs and pytest beside sign-off (README). The 8-core run of ``6ae07c5`` had the machine to itself. The machine ran faster in that session than at ``0ab3f69``: a full ``make`` of ``4fc2d33`` from the environment on took 481 s there, against the 774 s of the build stage at ``0ab3f69``. The build took 500 s. In ``make test``, pytest took 678 s beside ``signoff run``, whose spec group took 706 s, and the stage 770 s. We did not run it on two cores.
+Commits ``b256444`` to ``6ae07c5`` add the slews below 0.05 ns to the slew bench and a 5 ps point to the latch's tables (section "Constraint stage"), and run ``make`` with two jobs and pytest beside sign-off (README). The 8-core run of ``6ae07c5`` had the machine to itself. The machine ran faster in that session than at ``0ab3f69``: a full ``make`` of ``4fc2d33`` from the environment on took 481 s there, against the 774 s of the build stage at ``0ab3f69``. The build took 500 s. In ``make test``, pytest took 678 s beside ``signoff run``, whose spec group took 706 s, and the stage 770 s. Commit ``d4274d9`` gives the latch's 5 ps sweeps the 50 ps time step, and its 8-core run, alone on the machine, took 413 s for the build and 738 s for ``make test``. A second run of ``2877ee8``, which differs from ``6ae07c5`` in documents only, took 569 s and 818 s, so runs on this machine vary by more than a tenth. We did not run them on two cores.
 
 Constraint stage
 ----------------
@@ -270,7 +276,7 @@ The tables now run from 5 ps to 2.5074 ns (doc/latch.rst, section "Characterisat
 
 The machine's speed moved between these runs, so the share of the sweeps tells more than their sum. In a scratch run at the 2 ps step, whose sweeps also stopped their grids at the lost store, the 104 setup and hold sweeps with a 5 ps slew summed 927 s against 1177 s for the 288 others. At the 50 ps step they summed 601 s against 1438 s.
 
-The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there at ``0ab3f69``, and the 5 ps point adds about a fifth, past the build stage's 15 minutes, so the build no longer fits two cores. With two make jobs the latch's independent sweep and the kit cells' extraction and characterisation run beside it. In the CI run of ``6ae07c5`` the characterisation took 451 s from the extraction to the Liberty, and the independent sweep of both corners ended within it.
+The latch's longest processes are its CLK-to-Q deck (75 s) and its D-to-Q deck (48 s). A sweep takes 2 to 20 s, the longest where one pin's slew is 0.05 ns and the other's 2.5074 ns. We did not time the build on two cores. From its CPU time the characterisation alone would take about 31 minutes there at ``0ab3f69``, and the 5 ps point adds about a fifth, past the build stage's 15 minutes, so the build no longer fits two cores. With two make jobs the latch's independent sweep and the kit cells' extraction and characterisation run beside it. In the CI run of ``6ae07c5`` the characterisation took 451 s from the extraction to the Liberty, and in that of ``d4274d9`` 367 s. The independent sweep of both corners ended within it in both.
 
 The slew bench (doc/latch.rst, section "Slews out to max_transition") adds 220 runs of one ngspice process to ``signoff run``, 110 at each corner. ``signoff run signoff/obcell.toml --only spec`` took 423 s on the idle machine's 8 cores at ``0ab3f69``, with 112 runs, 51 minutes of CPU. With 220 runs it took 657 s at ``b256444`` and 624 s at ``d99a127`` in the later session. At ``b256444`` the bench's runs took 4906 s summed, the 102 constraint runs with a slew below 0.05 ns 32 s each on average and the 98 others 13 s.
 

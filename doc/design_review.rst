@@ -49,7 +49,7 @@ Findings of the obcell design review
      - 4 x 4 constraint tables would take 72 minutes on 2 cores.
      - high
      - The latch's tables are 7 x 7 from 5 ps to 2.5074 ns (O13, O14), since 2 x 2 tables, and tables that started at 0.05 ns, let OpenSTA extrapolate to wrong stores. Each sweep is one ngspice process with its own ``.control`` search. The characterisation fills 8 cores and would take over 30 minutes of two, so the build fits 8 cores and not two. ``make`` runs two jobs, so that the single-process steps run beside it (doc/budget.rst).
-     - ``.ci/run`` on 8 cores at ``6ae07c5``, build 500 s of 900 s. Not run on two cores.
+     - ``.ci/run`` on 8 cores at ``d4274d9``, build 413 s of 900 s. Not run on two cores.
    * - R8
      - The independent sweeps would run three or four times.
      - high

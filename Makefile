@@ -146,17 +146,20 @@ views: all
 
 # TESTS
 # Some tests read the built library, the extracted netlists and the routed block.
+PYTEST := $(VENV)/bin/python -m pytest -q tests
+SIGNOFF_RUN := signoff run signoff/obcell.toml
+
 pytest: all
-	$(VENV)/bin/python -m pytest -q tests
+	$(PYTEST)
 
 signoff: all
-	signoff run signoff/obcell.toml
+	$(SIGNOFF_RUN)
 
 # pytest takes one core beside sign-off, which fills the others. Both print when both are done, sign-off last, so
 # that its verdict ends the output.
 test: all
-	$(VENV)/bin/python -m pytest -q tests > build/pytest.txt 2>&1 & tests=$$!; \
-	signoff run signoff/obcell.toml > build/signoff.txt 2>&1; verdict=$$?; \
+	$(PYTEST) > build/pytest.txt 2>&1 & tests=$$!; \
+	$(SIGNOFF_RUN) > build/signoff.txt 2>&1; verdict=$$?; \
 	wait $$tests; passed=$$?; cat build/pytest.txt build/signoff.txt; \
 	[ $$passed -eq 0 ] && [ $$verdict -eq 0 ]
 

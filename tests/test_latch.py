@@ -194,7 +194,8 @@ def test_the_interval_below_the_kept_point_is_raised_at_its_lower_end_only():
     errors = latch.chord_errors(slews, values, 1)
     assert errors == [pytest.approx(-bend * 0.045 ** 2 / 2), 0.0, 0.0]
     # Held at the lower end instead, the same line raises both ends of its upper interval
-    assert latch.chord_errors(slews, values, 0)[0] == 0.0
+    held_low = latch.chord_errors(slews, values, 0)
+    assert held_low[0] == 0.0 and held_low[1] == held_low[2] == pytest.approx(-bend * 0.124 ** 2 / 8)
 
 
 def test_an_upward_bend_is_left_as_it_is():
